@@ -1,0 +1,254 @@
+# Whole slice on transistors: power-up search, the references at the found trim,
+# then an image conversion of a 200 mV photo step with digital CDS
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here measure.tcl]
+
+proc fail {message} {
+    puts stderr "slice: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set vddd $env(SIGNOFF_VDDD)
+
+set cosim [file join $root build cosim atrip_cosim.so]
+if {![file exists $cosim]} {
+    fail "no logic model at $cosim; run make cosim"
+}
+file delete -force [file join $dir atrip_cosim.so]
+file link -symbolic [file join $dir atrip_cosim.so] $cosim
+
+# Bench timing. The photo charge is placed after the logic's first park (which
+# resets the photodiode) and before the search, so it waits on PD until transfer.
+set clockPeriod 50e-9
+set resetRelease 2e-6
+set photoStart 18e-6
+set photoWidth 5e-6
+# 200 mV on FD after charge sharing with the 50 fF photodiode
+set fdCapacitance 45e-15
+set pdCapacitance 50e-15
+set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
+set stopTime 520e-6
+
+set logicIn {clk rst_n comp conv trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 early_stop}
+set logicOut {}
+foreach {stem width} {trim 8} {
+    foreach name [measure::bus_names $stem $width] {
+        lappend logicOut $name
+    }
+}
+lappend logicOut ramp_rstb rstb_img txb_img rstb_ref rstb_rows
+lappend logicOut {*}[measure::bus_names rd_sel 4] {*}[measure::bus_names code 10] {*}[measure::bus_names cds 11] cal_done busy ovf
+set recorded $logicOut
+
+set deck [string map [list \
+    @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
+    @VDD@ $vdd @VDDD@ $vddd @RELEASE@ $resetRelease @STOP@ $stopTime \
+    @PHOTO_START@ $photoStart @PHOTO_END@ [expr {$photoStart + $photoWidth}] @PHOTO@ $photoCurrent \
+    @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
+    @RECORDED@ [join $recorded]] {* atrip slice at one corner
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ramp_gen.spice
+.include @ROOT@/spice/atrip_slice.spice
+.param vddd=@VDDD@
+
+* supplies and bench levels through their source impedance
+vdda vdda_s 0 @VDD@
+rdda vdda_s vdda 0.5
+vrow vrow_s 0 @VDD@
+rrow vrow_s vdda_row 0.5
+vddd vddd_s 0 @VDDD@
+rddd vddd_s vddd 0.5
+ibias vdda ibias 10u
+ribias vdda ibias 100meg
+vstart vstart_s 0 2.45
+rstart vstart_s vstart 100
+vrst vrst_s 0 2.3
+rrst vrst_s vrst 100
+vrefh vrefh_s 0 2.3
+rrefh vrefh_s vrefh 100
+vrefl vrefl_s 0 2.044
+rrefl vrefl_s vrefl 100
+
+xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
++ t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
++ ramp rampx col line rd pd pd_ref fd fd_ref rows_rstba vbn vbnc vcas vbp atrip_slice
+
+* ramp line: 1.28 mm, 250 Ohm and 250 fF in four sections
+rl1 ramp rl1 62.5
+cl1 rl1 0 62.5f
+rl2 rl1 rl2 62.5
+cl2 rl2 0 62.5f
+rl3 rl2 rl3 62.5
+cl3 rl3 0 62.5f
+rl4 rl3 rampx 62.5
+cl4 rampx 0 62.5f
+
+* the other 127 columns as one instance on their own supply, each with its column line
+xrow rampx colr liner compr vbn vbnc vcas vbp vdda_row vddd 0 column m=127
+ccolr colr 0 {127 * 250f}
+cliner liner 0 {127 * 250f}
+
+* the column's other 126 rows, parked through their own reset switches
+xpark rd rows_rstba vdda pdp fdp col line vdda 0 pixel m=126
+cpdp pdp 0 {126 * 50f}
+ccol col 0 250f
+cline line 0 250f
+
+* photodiodes: 50 fF each, the image pixel's with a photo charge
+cpd pd 0 @PDC@
+iph pd 0 pwl(0 0 @PHOTO_START@ 0 {@PHOTO_START@ + 10n} @PHOTO@ @PHOTO_END@ @PHOTO@ {@PHOTO_END@ + 10n} 0)
+cpdref pd_ref 0 @PDC@
+
+* logic inputs with real edges
+vclk clk_s 0 pulse(0 @VDDD@ 25n 2n 2n 23n 50n)
+rclk clk_s clk 100
+vrstn rstn_s 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@ + 2n} @VDDD@)
+rrstn rstn_s rst_n 100
+vconv conv_s 0 @VDDD@
+rconv conv_s conv 100
+vlow low 0 0
+vhigh high 0 @VDDD@
+
+aadc [clk rst_n compx conv low low low low low low low low low high]
++ [d_clk d_rst_n d_comp d_conv d_trim_load d_trim_in0 d_trim_in1 d_trim_in2 d_trim_in3 d_trim_in4 d_trim_in5 d_trim_in6 d_trim_in7 d_early_stop] bridge_in
+.model bridge_in adc_bridge(in_low={@VDDD@ / 2} in_high={@VDDD@ / 2} rise_delay=10p fall_delay=10p)
+
+acosim [d_clk d_rst_n d_comp d_conv d_trim_load d_trim_in0 d_trim_in1 d_trim_in2 d_trim_in3 d_trim_in4 d_trim_in5 d_trim_in6 d_trim_in7 d_early_stop]
++ [@LOGIC_OUT@] logic
+.model logic d_cosim(simulation="./atrip_cosim.so")
+
+adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img rstb_ref rstb_rows rd_sel0 rd_sel1 rd_sel2 rd_sel3]
++ [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high=@VDDD@ out_undef={@VDDD@ / 2} t_rise=1n t_fall=1n)
+
+.tran 10n @STOP@
+.control
+save v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)
+run
+rusage everything
+wrdata analog.txt v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)
+eprvcd @RECORDED@ > events.vcd
+.endc
+.end
+}]
+
+set channel [open [file join $dir slice.sp] w]
+puts $channel $deck
+close $channel
+
+# Run ngspice; any error voids the run
+set log [file join $dir slice.log]
+cd $dir
+if {[catch {exec ngspice -b slice.sp >& $log} result options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        fail "ngspice failed: see $log"
+    }
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+foreach line [split $text \n] {
+    if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|could not find} $line]} {
+        fail "ngspice: $line"
+    }
+}
+foreach {key name} {timepoints {Transient timepoints} iterations {Transient iterations} cpu {Total analysis time \(seconds\)}} {
+    if {![regexp "$name = (\\S+)" $text -> value]} {
+        fail "no '$name' in $log"
+    }
+    set run($key) $value
+}
+
+set events [measure::read_vcd events.vcd]
+set analog [measure::read_wrdata analog.txt {fd fd_ref pd ramp rampx line idda iddd}]
+
+# The search must have ended
+set calDone [dict get $events cal_done]
+set doneTimes [measure::changes_to $calDone 1]
+if {[llength $doneTimes] != 1} {
+    fail "cal_done rose [llength $doneTimes] times"
+}
+set doneTime [lindex $doneTimes 0]
+set trim [measure::bus_at $events [measure::bus_names trim 8] $doneTime]
+set records [measure::conversions $events]
+
+# Span at the found trim, per real diffusion step before each ramp
+lassign [measure::reference_pair $records $trim] high low
+set codeHigh [dict get $high code]
+set codeLow [dict get $low code]
+set fdHigh [measure::value_at [dict get $analog fd_ref] [dict get $high start]]
+set fdLow [measure::value_at [dict get $analog fd_ref] [dict get $low start]]
+set span [measure::codes_per_step $codeHigh $codeLow $fdHigh $fdLow 256]
+
+# Image conversion: the two conversions after calibration
+set image {}
+foreach record $records {
+    if {[dict get $record start] > $doneTime} {
+        lappend image $record
+    }
+}
+if {[llength $image] != 2} {
+    fail "[llength $image] conversions after calibration, not 2"
+}
+lassign $image reset signal
+foreach record $image {
+    if {[dict get $record ovf]} {
+        fail "an image conversion overflowed"
+    }
+}
+set fdReset [measure::value_at [dict get $analog fd] [dict get $reset start]]
+set fdSignal [measure::value_at [dict get $analog fd] [dict get $signal start]]
+set cdsRaw [expr {[dict get $signal code] - [dict get $reset code]}]
+set cds [measure::codes_per_step [dict get $reset code] [dict get $signal code] $fdReset $fdSignal 200]
+
+# FD across the transfer pulse
+set transfer [measure::changes_to [dict get $events txb_img] 0]
+set transfer [lindex [lmap time $transfer {expr {$time > [dict get $reset end] ? $time : [continue]}}] 0]
+if {$transfer eq ""} {
+    fail "no transfer pulse after the reset conversion"
+}
+set transferEnd [lindex [lmap time [measure::changes_to [dict get $events txb_img] 1] {expr {$time > $transfer ? $time : [continue]}}] 0]
+set fdBeforeTransfer [measure::value_at [dict get $analog fd] [expr {$transfer - 20e-9}]]
+set fdAfterTransfer [measure::value_at [dict get $analog fd] [expr {$transferEnd + 500e-9}]]
+
+# Analog power: VDDA with the bias current, over the image conversion
+set window [list [expr {[dict get $reset start] - 2e-6}] [dict get $signal end]]
+set supply [measure::average [dict get $analog idda] {*}$window]
+set power [expr {-$supply * $vdd * 1e6}]
+
+puts "span_codes = [format %.2f $span]"
+puts "span_raw_codes = [expr {$codeLow - $codeHigh}]"
+puts "trim_final = $trim"
+puts "code_vrefh = $codeHigh"
+puts "code_vrefl = $codeLow"
+puts "fd_vrefh_v = [format %.5f $fdHigh]"
+puts "fd_vrefl_v = [format %.5f $fdLow]"
+puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
+puts "cds_code = [format %.2f $cds]"
+puts "cds_raw_codes = $cdsRaw"
+set cdsLogic [measure::bus_at $events [measure::bus_names cds 11] [expr {[dict get $signal end] + 200e-9}]]
+if {$cdsLogic >= 1024} {
+    incr cdsLogic -2048
+}
+puts "cds_logic = $cdsLogic"
+puts "fd_step_mv = [format %.2f [expr {1000 * ($fdReset - $fdSignal)}]]"
+puts "fd_before_transfer_v = [format %.5f $fdBeforeTransfer]"
+puts "fd_after_transfer_v = [format %.5f $fdAfterTransfer]"
+puts "code_reset = [dict get $reset code]"
+puts "code_signal = [dict get $signal code]"
+puts "power_uw = [format %.1f $power]"
+puts "cal_done_us = [format %.1f [expr {$doneTime * 1e6}]]"
+puts "conversions = [llength $records]"
+puts "timepoints = $run(timepoints)"
+puts "iterations = $run(iterations)"
+puts "cpu_s = $run(cpu)"

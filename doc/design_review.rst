@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+requirements and the plan and worked concrete cases through it by hand. A second
+reading of the plan added cases 12 to 15. Each row names the failing case, how much
+it matters, what the design does about it, and the run that shows it. Where a run
+does not exist yet, the row says so and the item is on the pending list
+(``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With FD floating on about 5 fF, Mpix's overlaps drag FD along as COL follows
+       the ramp and the column line swings. At slow and 1.7 V the trip lands 100 to
+       170 mV low, and the line's slew on 0.4 pF adds 35 to 45 mV of lag.
+     - blocks trip_offset
+     - Common-gate cascode on the column line, so the swing happens on a 15 fF sense
+       node. About 40 fF of cap_cmim on FD. The row is taken against FD as the reset
+       left it.
+     - ``trip`` bench at every corner and 40 samples (trip_offset). It prints FD
+       before the ramp, FD at the edge and the line's swing.
+   * - 2
+     - The reset PMOS turns off at a gate level that follows the level it passes, so
+       the VREFL kick exceeds the VREFH kick and calibration puts 256 codes on a
+       smaller gap.
+     - blocks cds_code
+     - FD capacitor, small reset PMOS, controlled RSTB edge through the level shifter.
+     - ``slice`` prints both reference FD levels before each ramp and their gap
+       (fd_gap_mv, 256 +- 1 mV), and the span per real FD step.
+   * - 3
+     - An NMOS transfer gate at VDDA passes nothing above 1.46 V at 2.7 V (body
+       effect), and its kick leaves a large dark offset.
+     - breaks the signal conversion at slow
+     - PMOS transfer gate with its well at VDDA, and the FD capacitor.
+     - ``slice`` prints FD across the transfer pulse and the CDS code at typical.
+       The slow-corner run of the slice (make corners) is not built yet.
+   * - 4
+     - A ramp sink of 100 MOhm at trim 255 and slow loses 2.1% of slope over the
+       1.1 V fall.
+     - blocks ramp_slope
+     - Cascoded sink with its output resistance over 1 GOhm at slow.
+     - ``ramp`` bench at slow, -20 and 85 C. It prints the sink current at 2.45 and
+       1.35 V and the slope in 50 mV windows.
+   * - 5
+     - At 2.7 V the buffer's PMOS pair drops out inside the ramp's range, and the
+       handover step adds local slope error.
+     - blocks ramp_slope, costs INL
+     - A current switch hands the tail to the NMOS pair at a fixed 1.2 V, below every
+       ramp level used.
+     - ``ramp`` at slow, and ``buffer_ac`` at vcm 1.35, 1.9 and 2.45 V. The offset
+       sweep against vcm is not recorded yet.
+   * - 6
+     - The trim range left out the pixel's own gain, so slow corners pinned the
+       search at 255 and k + 1 wrapped to 0.
+     - costs margin, can block span
+     - FD capacitor (gain under 1.03), unit current set for trim 192 at typical, and
+       k + 1 saturates at 255.
+     - ``slice`` prints the final trim. The logic bench has a case whose needed trim
+       is 255.
+   * - 7
+     - A trim from a model with 2% error is 5 codes of span off.
+     - blocks span
+     - Transistors finish with a three-bit search around the model's trim and the
+       final k or k + 1 choice (trim_load).
+     - Not run yet: the model is not built, and the slice runs the whole search on
+       transistors.
+   * - 8
+     - The CPU budget had no run counts, and the whole search with an extracted array
+       was near 56 core-minutes a corner.
+     - CI time
+     - Budget in core-minutes a bench and corner. The whole search runs in CI only
+       while it fits 15 core-minutes a corner.
+     - Every run prints its CPU time in the CI log (tests/cpu_report.tcl). Figures
+       are in doc/cpu.rst.
+   * - 9
+     - Parked rows act like one pixel 0.22 to 0.29 V above their FDs, so a saturated
+       pixel trips on them near code 900 to 990.
+     - wrong code at overflow
+     - The window ends at code 880 with ovf. Benches park their other rows through the
+       real reset switch.
+     - Logic bench case for ovf. The crossing run at ss, 3.6 V, -20 C with FD at
+       1.2 V is not run yet.
+   * - 10
+     - With VDDA up before VDDD, cross-coupled shifters settle anywhere, and the mux
+       can short the references through RD.
+     - costs margin
+     - Each shifter powers up in a set state given by its PON pin, with the logic's
+       registers starting from random values.
+     - ``powerup`` at vddd_lag_us -5 and +5 (startup). It prints the bench
+       references' currents.
+   * - 11
+     - The kit rates hv VGS to 3.3 V only for L >= 0.6 um (NMOS) and 0.5 um (PMOS),
+       and 3.6 V at 85 C is outside the rating.
+     - reliability
+     - Gates that see VDDA are drawn at those lengths. The datasheet states the stress
+       at 3.6 V.
+     - tests/gate_length.tcl on every netlist.
+   * - 12
+     - One column's trip stops the ramp that 128 columns share, so a dark pixel in
+       this column hides a bright one in the next.
+     - wrong codes in other columns
+     - Image ramps run to code 880. The early stop applies to calibration, and to
+       image conversions only with the early_stop input, which transistor benches
+       tie high.
+     - Logic bench cases for both settings of early_stop.
+   * - 13
+     - If the search starts before the ramp has settled, the first VREFH conversion
+       sees no edge, bit 7 is dropped, and cal_done is set at a span near 384 codes.
+     - wrong calibration
+     - rst_n is held until both supplies are valid, and the logic keeps the ramp in
+       reset for at least 25 us before the first trial.
+     - Logic bench case on the wait. A search from a supply ramp on the model is not
+       run yet.
+   * - 14
+     - After calibration the reference pixel floats and leaks up, and after tens of
+       seconds it trips the column before the pixel read.
+     - wrong codes after power-up
+     - The reference pixel is parked again before every image conversion, and the
+       other rows are parked again with it (rstb_rows).
+     - Logic bench case on the re-park.
+   * - 15
+     - The span row converted the same pixel at the same references as the search, so
+       it read 256 whatever FD did.
+     - span row blind to FD errors
+     - The span figure is (L - H) times 256 mV over the FD step measured before each
+       ramp, and the CDS figure is scaled the same way to 200 mV.
+     - ``slice`` (span_codes, cds_code). The measurement has its own known-answer
+       tests (tests/measure.test).

@@ -1,0 +1,31 @@
+# CPU time of every simulation of the last sign-off runs, from ngspice's own logs
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set logs [lsort [concat \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/run.log] \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/slice.log]]]
+if {[llength $logs] == 0} {
+    puts stderr "cpu_report: no simulation logs under build/signoff"
+    exit 1
+}
+
+set total 0.0
+set unread 0
+puts [format "%-58s %10s %10s" run "cpu s" "points"]
+foreach log $logs {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set name [file join {*}[lrange [file split $log] end-4 end-1]]
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+        puts [format "%-58s %10s" $name "no time"]
+        incr unread
+        continue
+    }
+    set points "-"
+    regexp {Transient timepoints = (\d+)} $text -> points
+    puts [format "%-58s %10.1f %10s" $name $seconds $points]
+    set total [expr {$total + $seconds}]
+}
+puts [format "%-58s %10.1f (%.1f core-minutes)" total $total [expr {$total / 60}]]
+exit [expr {$unread > 0}]

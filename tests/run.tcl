@@ -1,0 +1,85 @@
+# The project's test command: own tests, sign-off of every configuration, the pending list
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set passed 0
+set failed 0
+set missed {}
+
+proc outcome {name ok {note ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name $note"
+    }
+}
+
+# Run a command with its output shown as it comes, and return its exit status and output
+proc run {args} {
+    global root
+    puts "+ [join $args]"
+    flush stdout
+    set log [file join $root build test.log]
+    file mkdir [file dirname $log]
+    set status 0
+    set command "[join $args] 2>&1 | tee $log"
+    if {[catch {exec bash -o pipefail -c $command >@stdout} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    return [list $status $output]
+}
+
+# A tcltest file counts each of its cases
+proc tcltests {file} {
+    global passed failed
+    lassign [run tclsh $file] status output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total ok skipped bad]} {
+        outcome $file 0 "no summary line"
+        return
+    }
+    incr passed $ok
+    incr failed $bad
+    if {$skipped > 0} {
+        outcome "$file skipped cases" 0 "$skipped skipped"
+    }
+}
+
+# Own measurement and check code against known answers
+tcltests tests/measure.test
+tcltests tests/gate_length.test
+
+# Gate lengths on VDDA-driven gates in the netlists
+lassign [run tclsh tests/gate_length.tcl] status output
+outcome gate_length [expr {$status == 0}]
+
+# Sign-off of each configuration; OPEN means that all that failed is pending
+foreach config [lsort [glob -directory signoff *.toml]] {
+    if {[string match *.limits.toml $config]} {
+        continue
+    }
+    lassign [run signoff run $config] status output
+    set verdict [lindex [split [string trim $output] \n] end]
+    outcome "signoff run $config" [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $verdict
+}
+
+# CPU time of every simulation
+lassign [run tclsh tests/cpu_report.tcl] status output
+outcome cpu_report [expr {$status == 0}]
+
+puts "\nPending (signoff/pending):"
+if {[file exists signoff/pending]} {
+    set channel [open signoff/pending r]
+    puts [read $channel]
+    close $channel
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,504 @@
+// atrip column sequencer, counter and trim search
+//
+// We run the single-slope conversions of one column here. Each conversion
+// releases the ramp with the count at zero and latches the count on the first
+// synchronised low of comp, while the sequence around it drives the reset drain,
+// the pixel resets and the transfer gate. After rst_n the pixels are parked and
+// the ramp trim is searched until VREFH and VREFL land SPAN_TARGET codes apart,
+// and then each conv gives one image conversion with digital CDS.
+
+module atrip_ctrl #(
+  parameter int RAMP_RESET_CLKS   = 40,   // ramp in reset before every release
+  parameter int STARTUP_HOLD_CLKS = 500,  // ramp in reset after rst_n, before the first release
+  parameter int BREAK_CLKS        = 1,    // rd_sel all off between two selections
+  parameter int RD_SETTLE_CLKS    = 10,   // RD stable before a pulse may start
+  parameter int PULSE_CLKS        = 20,   // reset and transfer pulses
+  parameter int RELEASE_GAP_CLKS  = 4,    // txb_img released ahead of rstb_img
+  parameter int FD_SETTLE_CLKS    = 4,    // after a pulse, before the ramp starts
+  parameter int STOP_DELAY_CLKS   = 8,    // ramp reset after the latch
+  parameter int COUNT_MAX         = 880,  // end of the conversion window
+  parameter int SPAN_TARGET       = 256   // codes between VREFH and VREFL
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              comp,
+  input  logic              conv,
+  input  logic              trim_load,
+  input  logic        [7:0] trim_in,
+  input  logic              early_stop,
+  output logic        [7:0] trim,
+  output logic              ramp_rstb,
+  output logic              rstb_img,
+  output logic              txb_img,
+  output logic              rstb_ref,
+  output logic              rstb_rows,
+  output logic        [3:0] rd_sel,
+  output logic        [9:0] code,
+  output logic signed [10:0] cds,
+  output logic              cal_done,
+  output logic              busy,
+  output logic              ovf
+);
+
+  localparam int HOLD_BITS  = $clog2(STARTUP_HOLD_CLKS + RAMP_RESET_CLKS + 1);
+  localparam int TIMER_BITS = $clog2(BREAK_CLKS + RD_SETTLE_CLKS + PULSE_CLKS
+                                     + RELEASE_GAP_CLKS + FD_SETTLE_CLKS + 1);
+
+  // Reset-drain selections
+  localparam logic [3:0] RD_OFF   = 4'b0000;
+  localparam logic [3:0] RD_VRST  = 4'b0001;
+  localparam logic [3:0] RD_VREFH = 4'b0010;
+  localparam logic [3:0] RD_VREFL = 4'b0100;
+  localparam logic [3:0] RD_VSS   = 4'b1000;
+
+  // One operation runs at a time and each step of the sequence launches one
+  localparam logic [2:0] OP_NONE   = 3'd0;
+  localparam logic [2:0] OP_SELECT = 3'd1;
+  localparam logic [2:0] OP_PULSE  = 3'd2;
+  localparam logic [2:0] OP_GAP    = 3'd3;
+  localparam logic [2:0] OP_ARM    = 3'd4;
+  localparam logic [2:0] OP_COUNT  = 3'd5;
+
+  localparam logic [4:0] BOOT_PD_SELECT     = 5'd0;
+  localparam logic [4:0] BOOT_PD_RESET      = 5'd1;
+  localparam logic [4:0] BOOT_FD_SELECT     = 5'd2;
+  localparam logic [4:0] BOOT_FD_RESET      = 5'd3;
+  localparam logic [4:0] BOOT_REF_RESET     = 5'd4;
+  localparam logic [4:0] CAL_TRIAL          = 5'd5;
+  localparam logic [4:0] CAL_HIGH_SELECT    = 5'd6;
+  localparam logic [4:0] CAL_HIGH_RESET     = 5'd7;
+  localparam logic [4:0] CAL_HIGH_CONVERT   = 5'd8;
+  localparam logic [4:0] CAL_LOW_SELECT     = 5'd9;
+  localparam logic [4:0] CAL_LOW_RESET      = 5'd10;
+  localparam logic [4:0] CAL_LOW_CONVERT    = 5'd11;
+  localparam logic [4:0] CAL_DECIDE         = 5'd12;
+  localparam logic [4:0] CAL_PARK_SELECT    = 5'd13;
+  localparam logic [4:0] CAL_PARK_RESET     = 5'd14;
+  localparam logic [4:0] IDLE               = 5'd15;
+  localparam logic [4:0] IMG_REF_SELECT     = 5'd16;
+  localparam logic [4:0] IMG_REF_RESET      = 5'd17;
+  localparam logic [4:0] IMG_FD_SELECT      = 5'd18;
+  localparam logic [4:0] IMG_FD_RESET       = 5'd19;
+  localparam logic [4:0] IMG_RESET_CONVERT  = 5'd20;
+  localparam logic [4:0] IMG_TRANSFER       = 5'd21;
+  localparam logic [4:0] IMG_SIGNAL_CONVERT = 5'd22;
+  localparam logic [4:0] IMG_RESULT         = 5'd23;
+  localparam logic [4:0] IMG_PD_RESET       = 5'd24;
+  localparam logic [4:0] IMG_PARK_SELECT    = 5'd25;
+  localparam logic [4:0] IMG_PARK_RESET     = 5'd26;
+  localparam logic [4:0] FINISH             = 5'd27;
+  localparam logic [4:0] DONE               = 5'd28;
+
+  localparam logic [1:0] SEARCH   = 2'd0;
+  localparam logic [1:0] FINAL_K  = 2'd1;
+  localparam logic [1:0] FINAL_K1 = 2'd2;
+
+  logic [4:0] step;
+  logic [2:0] op;
+  logic [1:0] phase;
+
+  logic [TIMER_BITS-1:0] timer;
+  logic [HOLD_BITS-1:0]  ramp_held;
+  logic                  boot_hold;
+  logic [3:0]            rd_target;
+
+  logic       comp_meta, comp_sync;
+  logic       conv_meta, conv_sync;
+
+  logic [9:0] count;
+  logic       latched;
+  logic       stop_early;
+  logic [9:0] last_count;
+  logic       last_ovf;
+  logic [9:0] first_count;
+  logic       first_ovf;
+
+  logic [7:0]  base;
+  logic [7:0]  found;
+  logic [7:0]  bit_mask;
+  logic [11:0] best_error;
+
+  // Conversion window and span
+  logic               trip;
+  logic               window_end;
+  logic               early_end;
+  logic               hold_done;
+  logic signed [10:0] pair_diff;
+  logic signed [11:0] span_offset;
+  logic [11:0]        span_error;
+
+  assign trip        = !latched && !comp_sync;
+  assign window_end  = count == 10'(COUNT_MAX - 1);
+  assign early_end   = stop_early && latched && count == last_count + 10'(STOP_DELAY_CLKS);
+  assign hold_done   = ramp_held >= HOLD_BITS'(boot_hold ? STARTUP_HOLD_CLKS : RAMP_RESET_CLKS);
+  assign pair_diff   = $signed({1'b0, last_count}) - $signed({1'b0, first_count});
+  assign span_offset = 12'(pair_diff) - 12'(SPAN_TARGET);
+  assign span_error  = span_offset[11] ? -span_offset : span_offset;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      trim       <= 8'd0;
+      ramp_rstb  <= 1'b0;
+      rstb_img   <= 1'b1;
+      txb_img    <= 1'b1;
+      rstb_ref   <= 1'b1;
+      rstb_rows  <= 1'b1;
+      rd_sel     <= RD_OFF;
+      code       <= 10'd0;
+      cds        <= 11'sd0;
+      cal_done   <= 1'b0;
+      busy       <= 1'b1;
+      ovf        <= 1'b0;
+
+      step        <= BOOT_PD_SELECT;
+      op          <= OP_NONE;
+      timer       <= '0;
+      ramp_held   <= '0;
+      boot_hold   <= 1'b1;
+      rd_target   <= RD_OFF;
+      comp_meta   <= 1'b1;
+      comp_sync   <= 1'b1;
+      conv_meta   <= 1'b0;
+      conv_sync   <= 1'b0;
+      count       <= 10'd0;
+      latched     <= 1'b0;
+      stop_early  <= 1'b1;
+      last_count  <= 10'd0;
+      last_ovf    <= 1'b0;
+      first_count <= 10'd0;
+      first_ovf   <= 1'b0;
+      best_error  <= '0;
+
+      // trim_in and trim_load are taken from the last clock before rst_n rises
+      phase      <= SEARCH;
+      found      <= 8'd0;
+      if (trim_load) begin
+        base     <= trim_in < 8'd4 ? 8'd0 : trim_in > 8'd252 ? 8'd248 : trim_in - 8'd4;
+        bit_mask <= 8'b0000_0100;
+      end else begin
+        base     <= 8'd0;
+        bit_mask <= 8'b1000_0000;
+      end
+    end else begin
+
+      // Synchronisers
+      comp_meta <= comp;
+      comp_sync <= comp_meta;
+      conv_meta <= conv;
+      conv_sync <= conv_meta;
+
+      // Time spent with the ramp in reset
+      if (!ramp_rstb && ramp_held != '1)
+        ramp_held <= ramp_held + 1'b1;
+
+      case (op)
+
+        // Break before make, then let RD settle
+        OP_SELECT: begin
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else if (rd_sel == rd_target) begin
+            op <= OP_NONE;
+          end else if (rd_sel != RD_OFF) begin
+            rd_sel <= RD_OFF;
+            timer  <= TIMER_BITS'(BREAK_CLKS - 1);
+          end else begin
+            rd_sel <= rd_target;
+            timer  <= TIMER_BITS'(RD_SETTLE_CLKS - 1);
+          end
+        end
+
+        // Photodiode reset releases the transfer gate first so that the
+        // photodiode is left empty when its exposure starts
+        OP_PULSE: begin
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else begin
+            txb_img   <= 1'b1;
+            rstb_ref  <= 1'b1;
+            rstb_rows <= 1'b1;
+            if (!txb_img && !rstb_img) begin
+              timer <= TIMER_BITS'(RELEASE_GAP_CLKS - 1);
+              op    <= OP_GAP;
+            end else begin
+              rstb_img <= 1'b1;
+              op       <= OP_NONE;
+            end
+          end
+        end
+
+        OP_GAP: begin
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else begin
+            rstb_img <= 1'b1;
+            op       <= OP_NONE;
+          end
+        end
+
+        // Ramp release on a clock edge with the count at zero
+        OP_ARM: begin
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else if (hold_done) begin
+            ramp_rstb <= 1'b1;
+            boot_hold <= 1'b0;
+            count     <= 10'd0;
+            latched   <= 1'b0;
+            op        <= OP_COUNT;
+          end
+        end
+
+        // Count, latch, and end early or at the window's end. A missed trip
+        // reads as COUNT_MAX with the overflow flag.
+        OP_COUNT: begin
+          count <= count + 1'b1;
+          if (trip) begin
+            latched    <= 1'b1;
+            last_count <= count;
+          end
+          if (window_end || early_end) begin
+            ramp_rstb <= 1'b0;
+            ramp_held <= '0;
+            last_ovf  <= !(latched || trip);
+            if (!(latched || trip))
+              last_count <= 10'(COUNT_MAX);
+            code <= latched ? last_count : trip ? count : 10'(COUNT_MAX);
+            op <= OP_NONE;
+          end
+        end
+
+        default: begin
+          case (step)
+
+            // Start-up parking: photodiode, image FD, reference FD. Every park
+            // with RD at VSS also refreshes the array's other rows (rstb_rows),
+            // whose FDs creep up from leakage like the reference pixel's.
+            BOOT_PD_SELECT: begin
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= BOOT_PD_RESET;
+            end
+            BOOT_PD_RESET: begin
+              rstb_img <= 1'b0;
+              txb_img  <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= BOOT_FD_SELECT;
+            end
+            BOOT_FD_SELECT: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= BOOT_FD_RESET;
+            end
+            BOOT_FD_RESET: begin
+              rstb_img  <= 1'b0;
+              rstb_rows <= 1'b0;
+              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
+              op        <= OP_PULSE;
+              step      <= BOOT_REF_RESET;
+            end
+            BOOT_REF_RESET: begin
+              rstb_ref  <= 1'b0;
+              rstb_rows <= 1'b0;
+              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
+              op        <= OP_PULSE;
+              step      <= CAL_TRIAL;
+            end
+
+            // Trim for the next pair of reference conversions
+            CAL_TRIAL: begin
+              case (phase)
+                SEARCH:  trim <= base + (found | bit_mask);
+                FINAL_K: trim <= base + found;
+                default: trim <= base + found + 8'd1;
+              endcase
+              step <= CAL_HIGH_SELECT;
+            end
+
+            // Reference pixel at VREFH, then at VREFL
+            CAL_HIGH_SELECT: begin
+              rd_target <= RD_VREFH;
+              op        <= OP_SELECT;
+              step      <= CAL_HIGH_RESET;
+            end
+            CAL_HIGH_RESET: begin
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= CAL_HIGH_CONVERT;
+            end
+            CAL_HIGH_CONVERT: begin
+              stop_early <= 1'b1;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= CAL_LOW_SELECT;
+            end
+            CAL_LOW_SELECT: begin
+              first_count <= last_count;
+              first_ovf   <= last_ovf;
+              rd_target   <= RD_VREFL;
+              op          <= OP_SELECT;
+              step        <= CAL_LOW_RESET;
+            end
+            CAL_LOW_RESET: begin
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= CAL_LOW_CONVERT;
+            end
+            CAL_LOW_CONVERT: begin
+              stop_early <= 1'b1;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= CAL_DECIDE;
+            end
+
+            // Search from the MSB, then choose between k and k + 1. A span above
+            // the target means the ramp is too slow, so the bit is kept. code shows
+            // every conversion and cds every reference pair, so a bench can read the span.
+            CAL_DECIDE: begin
+              code <= last_count;
+              cds  <= pair_diff;
+              case (phase)
+                SEARCH: begin
+                  if (pair_diff > 11'(SPAN_TARGET))
+                    found <= found | bit_mask;
+                  bit_mask <= bit_mask >> 1;
+                  if (bit_mask == 8'd1)
+                    phase <= FINAL_K;
+                  step <= CAL_TRIAL;
+                end
+                FINAL_K: begin
+                  best_error <= span_error;
+                  if (trim == 8'd255) begin
+                    step <= CAL_PARK_SELECT;
+                  end else begin
+                    phase <= FINAL_K1;
+                    step  <= CAL_TRIAL;
+                  end
+                end
+                default: begin
+                  if (span_error >= best_error)
+                    trim <= trim - 8'd1;
+                  step <= CAL_PARK_SELECT;
+                end
+              endcase
+            end
+
+            CAL_PARK_SELECT: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= CAL_PARK_RESET;
+            end
+            CAL_PARK_RESET: begin
+              rstb_ref  <= 1'b0;
+              rstb_rows <= 1'b0;
+              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
+              op        <= OP_PULSE;
+              step      <= FINISH;
+            end
+
+            IDLE: begin
+              if (conv_sync) begin
+                busy <= 1'b1;
+                step <= IMG_REF_SELECT;
+              end
+            end
+
+            // The reference FD creeps up from leakage while idle, so it is
+            // parked again before every image conversion
+            IMG_REF_SELECT: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= IMG_REF_RESET;
+            end
+            IMG_REF_RESET: begin
+              rstb_ref  <= 1'b0;
+              rstb_rows <= 1'b0;
+              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
+              op        <= OP_PULSE;
+              step      <= IMG_FD_SELECT;
+            end
+
+            // Reset level, transfer, signal level
+            IMG_FD_SELECT: begin
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= IMG_FD_RESET;
+            end
+            IMG_FD_RESET: begin
+              rstb_img <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= IMG_RESET_CONVERT;
+            end
+            IMG_RESET_CONVERT: begin
+              stop_early <= early_stop;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= IMG_TRANSFER;
+            end
+            IMG_TRANSFER: begin
+              first_count <= last_count;
+              first_ovf   <= last_ovf;
+              txb_img     <= 1'b0;
+              timer       <= TIMER_BITS'(PULSE_CLKS - 1);
+              op          <= OP_PULSE;
+              step        <= IMG_SIGNAL_CONVERT;
+            end
+            IMG_SIGNAL_CONVERT: begin
+              stop_early <= early_stop;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= IMG_RESULT;
+            end
+            IMG_RESULT: begin
+              code      <= last_count;
+              cds       <= pair_diff;
+              ovf       <= last_ovf || first_ovf;
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= IMG_PD_RESET;
+            end
+
+            // Park: photodiode reset starts the next exposure, then the FD
+            IMG_PD_RESET: begin
+              rstb_img <= 1'b0;
+              txb_img  <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= IMG_PARK_SELECT;
+            end
+            IMG_PARK_SELECT: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= IMG_PARK_RESET;
+            end
+            IMG_PARK_RESET: begin
+              rstb_img  <= 1'b0;
+              rstb_rows <= 1'b0;
+              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
+              op        <= OP_PULSE;
+              step      <= FINISH;
+            end
+
+            FINISH: begin
+              rd_target <= RD_OFF;
+              op        <= OP_SELECT;
+              step      <= DONE;
+            end
+            DONE: begin
+              cal_done <= 1'b1;
+              busy     <= 1'b0;
+              step     <= IDLE;
+            end
+
+            default: step <= IDLE;
+          endcase
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,7 +1,7 @@
 # atrip: netlists, logic model for ngspice, benches
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

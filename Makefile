@@ -40,6 +40,10 @@ build/cosim/atrip_cosim.so: $(COSIM_RTL) Makefile
 logic:
 	tclsh benches/logic.tcl
 
+# The whole slice at the typical corner
+typical: netlists cosim
+	signoff sim signoff/atrip.toml slice --corner typ
+
 clean:
 	rm -rf build
 

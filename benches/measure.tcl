@@ -179,13 +179,16 @@ proc measure::average {series t0 t1} {
     return [expr {$area / ($t1 - $t0)}]
 }
 
-# One record per conversion: the ramp's release and stop, the code the logic
-# latched, and the logic's state at the release
-proc measure::conversions {events {settle 100e-9}} {
+# One record per conversion released at or after a time: the ramp's release
+# and stop, the code the logic latched, and the logic's state at the release
+proc measure::conversions {events {from 0} {settle 100e-9}} {
     set release [changes_to [dict get $events ramp_rstb] 1]
     set stop [changes_to [dict get $events ramp_rstb] 0]
     set records {}
     foreach start $release {
+        if {$start < $from} {
+            continue
+        }
         set end ""
         foreach time $stop {
             if {$time > $start} {
@@ -200,8 +203,7 @@ proc measure::conversions {events {settle 100e-9}} {
         lappend records [dict create \
             start $start end $end code $code \
             trim [bus_at $events [bus_names trim 8] $start] \
-            rd_sel [bus_at $events [bus_names rd_sel 4] [expr {$start - $settle}]] \
-            ovf [level_at [dict get $events ovf] [expr {$end + $settle}]]]
+            rd_sel [bus_at $events [bus_names rd_sel 4] [expr {$start - $settle}]]]
     }
     return $records
 }

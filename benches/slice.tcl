@@ -26,57 +26,70 @@ if {![file exists $cosim]} {
 file delete -force [file join $dir atrip_cosim.so]
 file link -symbolic [file join $dir atrip_cosim.so] $cosim
 
-# Bench timing. The photo charge is placed after the logic's first park (which
-# resets the photodiode) and before the search, so it waits on PD until transfer.
-set clockPeriod 50e-9
-set resetRelease 2e-6
-set photoStart 18e-6
+# Bench timing. The supplies ramp up from zero, so that the circuit starts from
+# a plain operating point, and rst_n is held until 2 us after they are valid.
+# The photo charge is placed after the logic's first park (which resets the
+# photodiode) and before the search, so it waits on PD until transfer.
+set supplyStart 1e-6
+set supplyRamp 10e-6
+set resetRelease 13e-6
+set photoStart 20e-6
 set photoWidth 5e-6
 # 200 mV on FD after charge sharing with the 50 fF photodiode
 set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
-set stopTime 520e-6
+set stopTime 470e-6
 
-set logicIn {clk rst_n comp conv trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 early_stop}
-set logicOut {}
-foreach {stem width} {trim 8} {
-    foreach name [measure::bus_names $stem $width] {
-        lappend logicOut $name
+# A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
+set window ""
+if {[lindex $argv 0] eq "window"} {
+    set window [lindex $argv 1]
+    if {![string is double -strict $window] || $window <= 0} {
+        fail "window needs a time in seconds"
     }
+    set stopTime $window
 }
-lappend logicOut ramp_rstb rstb_img txb_img rstb_ref rstb_rows
-lappend logicOut {*}[measure::bus_names rd_sel 4] {*}[measure::bus_names code 10] {*}[measure::bus_names cds 11] cal_done busy ovf
+# the logic's own CDS is shown for the last microsecond
+set showCds 1e-6
+
+# d_cosim vectors, most significant bit first (rtl/atrip_cosim.sv)
+set logicIn {d_clk d_rst_n d_comp d_conv d_trim_load d_early_stop d_show_code
+    d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0}
+set logicOut [concat [lreverse [measure::bus_names trim 8]] \
+    {ramp_rstb rstb_img txb_img rstb_ref rstb_rows} [lreverse [measure::bus_names rd_sel 4]] \
+    {cal_done busy ovf} [lreverse [measure::bus_names code 11]]]
 set recorded $logicOut
 
 set deck [string map [list \
     @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
     @VDD@ $vdd @VDDD@ $vddd @RELEASE@ $resetRelease @STOP@ $stopTime \
+    @UP0@ $supplyStart @UP1@ [expr {$supplyStart + $supplyRamp}] \
     @PHOTO_START@ $photoStart @PHOTO_END@ [expr {$photoStart + $photoWidth}] @PHOTO@ $photoCurrent \
     @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
-    @RECORDED@ [join $recorded]] {* atrip slice at one corner
+    @RECORDED@ [join $recorded] @SHOW_END@ [expr {$stopTime - $showCds}]] {* atrip slice at one corner
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/ramp_gen.spice
 .include @ROOT@/spice/atrip_slice.spice
 .param vddd=@VDDD@
 
-* supplies and bench levels through their source impedance
-vdda vdda_s 0 @VDD@
+* supplies and bench levels come up together, each through its source impedance
+vdda vdda_s 0 pwl(0 0 @UP0@ 0 @UP1@ @VDD@)
 rdda vdda_s vdda 0.5
-vrow vrow_s 0 @VDD@
+vrow vrow_s 0 pwl(0 0 @UP0@ 0 @UP1@ @VDD@)
 rrow vrow_s vdda_row 0.5
-vddd vddd_s 0 @VDDD@
+vddd vddd_s 0 pwl(0 0 @UP0@ 0 @UP1@ @VDDD@)
 rddd vddd_s vddd 0.5
-ibias vdda ibias 10u
+ibias vdda ibias pwl(0 0 @UP0@ 0 @UP1@ 10u)
 ribias vdda ibias 100meg
-vstart vstart_s 0 2.45
+vstart vstart_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.45)
 rstart vstart_s vstart 100
-vrst vrst_s 0 2.3
+vrst vrst_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.3)
 rrst vrst_s vrst 100
-vrefh vrefh_s 0 2.3
+vrefh vrefh_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.3)
 rrefh vrefh_s vrefh 100
-vrefl vrefl_s 0 2.044
+vrefl vrefl_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.044)
 rrefl vrefl_s vrefl 100
 
 xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
@@ -109,29 +122,33 @@ cpd pd 0 @PDC@
 iph pd 0 pwl(0 0 @PHOTO_START@ 0 {@PHOTO_START@ + 10n} @PHOTO@ @PHOTO_END@ @PHOTO@ {@PHOTO_END@ + 10n} 0)
 cpdref pd_ref 0 @PDC@
 
-* logic inputs with real edges
-vclk clk_s 0 pulse(0 @VDDD@ 25n 2n 2n 23n 50n)
-rclk clk_s clk 100
+* logic inputs with real edges; the result field shows each code, then the CDS at the end.
+* The clock is a sine: unlike a pulse it sets no breakpoints, so the step limit of
+* the transient, not the clock's edges, sets the number of timepoints.
+vclk clk_s 0 sin({@VDDD@ / 2} {@VDDD@ / 2} 20meg 0 0 -90)
+rclk clk_s clk 1k
 vrstn rstn_s 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@ + 2n} @VDDD@)
-rrstn rstn_s rst_n 100
+rrstn rstn_s rst_n 1k
 vconv conv_s 0 @VDDD@
-rconv conv_s conv 100
+rconv conv_s conv 1k
+vshow show_s 0 pwl(0 @VDDD@ @SHOW_END@ @VDDD@ {@SHOW_END@ + 2n} 0)
+rshow show_s show_code 1k
 vlow low 0 0
 vhigh high 0 @VDDD@
 
-aadc [clk rst_n compx conv low low low low low low low low low high]
-+ [d_clk d_rst_n d_comp d_conv d_trim_load d_trim_in0 d_trim_in1 d_trim_in2 d_trim_in3 d_trim_in4 d_trim_in5 d_trim_in6 d_trim_in7 d_early_stop] bridge_in
+aadc [clk rst_n compx conv low high show_code low low low low low low low low]
++ [@LOGIC_IN@] bridge_in
 .model bridge_in adc_bridge(in_low={@VDDD@ / 2} in_high={@VDDD@ / 2} rise_delay=10p fall_delay=10p)
 
-acosim [d_clk d_rst_n d_comp d_conv d_trim_load d_trim_in0 d_trim_in1 d_trim_in2 d_trim_in3 d_trim_in4 d_trim_in5 d_trim_in6 d_trim_in7 d_early_stop]
+alogic [@LOGIC_IN@]
 + [@LOGIC_OUT@] logic
-.model logic d_cosim(simulation="./atrip_cosim.so")
+.model logic d_cosim(simulation="./atrip_cosim.so" delay=200p)
 
 adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img rstb_ref rstb_rows rd_sel0 rd_sel1 rd_sel2 rd_sel3]
 + [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high=@VDDD@ out_undef={@VDDD@ / 2} t_rise=1n t_fall=1n)
+.model bridge_out dac_bridge(out_low=0 out_high=@VDDD@ out_undef={@VDDD@ / 2} t_rise=100p t_fall=100p)
 
-.tran 10n @STOP@
+.tran 5n @STOP@ 0 5n
 .control
 save v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)
 run
@@ -169,18 +186,26 @@ foreach {key name} {timepoints {Transient timepoints} iterations {Transient iter
     set run($key) $value
 }
 
+if {$window ne ""} {
+    puts "window_us = [expr {$window * 1e6}]"
+    puts "timepoints = $run(timepoints)"
+    puts "iterations = $run(iterations)"
+    puts "cpu_s = $run(cpu)"
+    exit 0
+}
+
 set events [measure::read_vcd events.vcd]
 set analog [measure::read_wrdata analog.txt {fd fd_ref pd ramp rampx line idda iddd}]
 
 # The search must have ended
 set calDone [dict get $events cal_done]
-set doneTimes [measure::changes_to $calDone 1]
+set doneTimes [lmap time [measure::changes_to $calDone 1] {expr {$time > $resetRelease ? $time : [continue]}}]
 if {[llength $doneTimes] != 1} {
-    fail "cal_done rose [llength $doneTimes] times"
+    fail "cal_done rose [llength $doneTimes] times after rst_n"
 }
 set doneTime [lindex $doneTimes 0]
 set trim [measure::bus_at $events [measure::bus_names trim 8] $doneTime]
-set records [measure::conversions $events]
+set records [measure::conversions $events $resetRelease]
 
 # Span at the found trim, per real diffusion step before each ramp
 lassign [measure::reference_pair $records $trim] high low
@@ -201,10 +226,8 @@ if {[llength $image] != 2} {
     fail "[llength $image] conversions after calibration, not 2"
 }
 lassign $image reset signal
-foreach record $image {
-    if {[dict get $record ovf]} {
-        fail "an image conversion overflowed"
-    }
+if {[measure::level_at [dict get $events ovf] [expr {$stopTime - 100e-9}]] ne "0"} {
+    fail "the image conversion overflowed"
 }
 set fdReset [measure::value_at [dict get $analog fd] [dict get $reset start]]
 set fdSignal [measure::value_at [dict get $analog fd] [dict get $signal start]]
@@ -236,7 +259,7 @@ puts "fd_vrefl_v = [format %.5f $fdLow]"
 puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
 puts "cds_code = [format %.2f $cds]"
 puts "cds_raw_codes = $cdsRaw"
-set cdsLogic [measure::bus_at $events [measure::bus_names cds 11] [expr {[dict get $signal end] + 200e-9}]]
+set cdsLogic [measure::bus_at $events [measure::bus_names code 11] [expr {$stopTime - 100e-9}]]
 if {$cdsLogic >= 1024} {
     incr cdsLogic -2048
 }

@@ -76,6 +76,11 @@ test conversions-known "each conversion gets its code, trim and reference" -body
     lmap record $records {dict get $record code}
 } -result {150 406}
 
+test conversions-from "releases before a time are left out" -body {
+    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]] 5e-6]
+    lmap record $records {dict get $record code}
+} -result {406}
+
 test conversions-select "the reference is read before the release" -body {
     set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]]]
     lmap record $records {dict get $record rd_sel}

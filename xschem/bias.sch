@@ -63,6 +63,13 @@ C {devices/lab_pin.sym} -20 750 0 0 {name=l28 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {triode, sets the tail drain near 0.3 V} 60 790 0 0 0.2 0.2 {}
+T {start-up} 300 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 450 0 0 {name=MST l=160u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l90 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l92 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l93 sig_type=std_logic lab=VDDA}
+T {about 0.2 uA into VBNC, so that the cascodes can never all start off} 360 490 0 0 0.2 0.2 {}
 T {PMOS reference and outputs, 1 uA a unit} 600 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 450 0 0 {name=MP0 l=6u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l31 sig_type=std_logic lab=VDDA}

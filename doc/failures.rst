@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up, with its cause and
+the fix that went in. Figures are from schematic runs at the corner named.
+
+Bias
+----
+
+Dead bias after a supply ramp
+   The powerup bench left the ramp at 1.53 V with IBUF at 0.27 V and VHAND at 0 V
+   (typical, VDDD 5 us behind VDDA). The cascodes of the input diode and of the
+   PMOS reference branch take their gate from VBNC, and VBNC is fed from the PMOS
+   reference, so all-off is a stable state. The operating point of a bench with
+   its supplies already up had found the other state, which hid it. A long PMOS
+   (0.3/160 um, about 0.2 uA) now feeds VBNC from VDDA, so the loop cannot rest
+   with every cascode off. The bench settles 3.1 us after the later supply.
+
+Ramp generator
+--------------
+
+Undriven sink cascode gate
+   xschem stopped on an undriven VBNC inside ramp_core. The sink's cascode gates
+   had no driver. They now hang on the cascode bias stack fed from ICAS.
+
+PMOS cascode in triode
+   The mirror's output cascode had 0.125 V across it at typical, because the
+   cascode bias put 0.6 V across the top devices while the output node sits only
+   0.73 V below VDDA. The bias devices were resized to leave 0.2 to 0.3 V there.
+
+NMOS cascode at the edge of saturation
+   At the fast corner the sink's cascode node is only 0.64 V. Wider current-source
+   units, 6/1 cascodes and a 1/4 triode device in the bias stack fixed it.
+
+Buffer phase margin
+   With the output devices shrunk for headroom, the phase margin fell to 57
+   degrees at ff, -20 C, 3.6 V. A 10 kOhm rppd in series with each Miller
+   capacitor brought it to at least 76 degrees.
+
+DNL at the major carry
+   With 1 um wide DAC units the DNL sigma at the major carry was 0.41 LSB,
+   although the unit sigma was 1.4%. The kit draws its width spread once an
+   instance, and m does not divide it, so the grouped MSB moved by 0.3% as one.
+   Units of 2 um width brought the DNL sigma to 0.23 LSB.
+
+Sink current over the fall
+   The sink current moved 0.09% over the ramp, because the 2/4 um main device had
+   only 18 MOhm. Lengthening it to 4/8 um and the cascode to 2 um left 0.04%.
+
+Column and pixel
+----------------
+
+Half the load current
+   ngspice drops the inner m of every copy of a subcircuit once any copy carries
+   m on its own instance line, as the row load (m = 127) does. The column's load
+   ran at half current, and the follower stack lost its parallel half (offset
+   +41 mV). The column and pixel now use no inner m, only wider devices and ng
+   fingers.
+
+Offset from the column line swing
+   The offset was -17 mV with a 330 mV swing on LINE. FD couples through Mpix to
+   COL and LINE (about 0.9% each), and the LINE cascode started from zero current.
+   A bleed of about 0.1 uA on LINE cut the swing to about 120 mV and moved the
+   offset to between -10 and +1 mV.
+
+Reference gap
+   The gap between the two reference levels on FD was 254 mV. A fast RSTB edge
+   left channel charge on FD in proportion to the level passed (about 9.7 mV/V).
+   The level shifter's rising edge is now slowed to 14 to 19 ns, and the gap is
+   255.6 to 256.4 mV over the three corners.
+
+Level shifter powered up the wrong way
+   A shifter with PON at VDDA came up low, because a PMOS-only latch cannot pull
+   its low node down without VDDD. Weak cross-coupled NMOS keepers and 30 fF from
+   the latch to PON (15 fF from the other side to VSS) fixed it.
+
+Logic and benches
+-----------------
+
+Outputs wider than 32 bits
+   ngspice's d_cosim shim handles at most 32 bits a vector. With a 40-bit output,
+   bit 7 came out on bit 39. The wrapper's result field now carries the code or the
+   CDS, chosen by the show_code input, and the output vector has 31 bits.
+
+Random register start
+   d_cosim passes no arguments to the Verilated model, so the random register start
+   could not be asked for at run time. The wrapper sets random reset with a fixed
+   seed before the model's variables are initialised.
+
+Start-up figure read as zero
+   The first powerup measure took the last fall of the "unsettled" flag. With the
+   bias dead the flag never fell again after the first picosecond, and the run read
+   0 us. The bench now also reads the flag at the end of the run, and a run still
+   unsettled there reads as the whole 25 us window.
+
+Slice operating point
+   With its supplies at full value from the start, the slice's operating point did
+   not converge (gmin and source stepping failed) and the transient fallback took
+   577 s of CPU before the first timepoint. The slice bench now ramps its supplies
+   from zero in 10 us, as the powerup bench does, and releases rst_n 2 us later.
+
+Timepoints forced by the clock
+   A pulse clock sets four breakpoints a period, and ngspice restarts with small
+   steps after each one, so the clock alone asked for about 25 timepoints a period
+   (see doc/cpu.rst).

@@ -1,0 +1,89 @@
+# atrip
+
+atrip is the readout of one pixel column for an always-on vision sensor, built on
+IHP SG13G2. It converts by single slope: a falling ramp is compared in the column
+with the floating diffusion (FD) of the selected pixel, and a 10-bit counter at
+20 MHz counts until the column trips. At power-up the logic calibrates the ramp's
+slope through a reference pixel in the same column, so that two FD levels 256 mV
+apart land 256 codes apart at every corner. Image conversions use digital
+correlated double sampling (CDS). The analog side runs on sg13_hv devices from
+VDDA (2.7 to 3.6 V), the logic on sg13g2_stdcell from VDDD (1.08 to 1.32 V), from
+-20 to 85 C.
+
+## Block diagram
+
+```
+VSTART 2.45 V ──[reset switch]──┐
+trim[7:0] ─▶ DAC 8 b ─▶ PMOS 32:1 ─▶ NMOS sink ──┴── CRAMP 20 pF ─▶ BUFFER ─▶ RAMP line ─▶ 128 columns
+                                                                   (class AB, unity gain)     │
+ pixel       FD ─▶ Mpix ──┐ COL ┌── Mfol ◀─ RAMP                                                │
+ reference   FD ─▶ Mpix ──┤     └── cascoded sink 4 uA                         column ◀────────┘
+                          LINE ─▶ cascode ─▶ SENSE ── PMOS load 2 uA
+                                              └─▶ skewed inverter (VDDA) ─▶ hv inverter (VDDD) ─▶ COMP
+ RD line ◀── mux (VRST 2.3, VREFH 2.3, VREFL 2.044, VSS) ◀── level shifters ◀── logic ◀── COMP, CLK
+```
+
+The pixel's comparator NMOS (Mpix) and the column's ramp follower (Mfol) share the
+column node COL and its current sink. While the ramp is above FD the follower takes
+the whole tail current. As the ramp falls past FD the current moves to Mpix, the
+column line LINE passes it through a common-gate cascode to the sense node, and
+the sense node falls through the inverters to COMP. The reference pixel is reset
+through the reset drain line RD to VREFH and VREFL in turn, and the search sets
+trim[7:0] so that the two conversions lie 256 codes apart.
+
+## Results
+
+Every figure below is from the schematic, with estimated wire loads, in ngspice
+under `signoff sim` or `signoff run signoff/atrip.toml`. No layout is drawn yet, and
+the model is not built. The rows of the specification that are not met or not yet
+run are in `signoff/pending`, which `make test` prints.
+
+| Row | Limit | Figure | Corners run | Run |
+|---|---|---|---|---|
+| span (whole slice, transistors) | 256 +- 3 codes | see doc/datasheet.rst | typ | slice |
+| cds_code (200 mV step) | 200 +- 5 codes | see doc/datasheet.rst | typ | slice |
+| power | <= 550 uW | see doc/datasheet.rst | typ | slice |
+| ramp_fall (trim 255) | >= 1.1 V | 1.435 V at slow, -20 C | typ, slow, fast | ramp |
+| ramp_slope (trim 255) | <= 2 % | 0.032 % at slow, 85 C | typ, slow, fast | ramp |
+| trip_offset (40 samples) | +- 60 mV | -26.5 to +22.6 mV | typ, slow, fast | trip |
+| buffer_pm | >= 55 deg | 77.8 deg at fast | typ, slow, fast | buffer_ac |
+| startup | <= 20 us | see doc/datasheet.rst | typ, slow, fast | powerup |
+| logic bench | 0 failures | 0 failures in 4110 checks | none (RTL) | logic |
+| logic reset | 0 unknown | 0 | none (RTL) | logic |
+
+doc/datasheet.rst gives the figures per corner, with the run that made each.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make netlists` | netlists every xschem cell into build/xschem/ |
+| `make cosim` | builds the logic for ngspice's d_cosim with Verilator (build/cosim/) |
+| `make logic` | runs the self-checking logic bench and the reset test in Icarus |
+| `make typical` | runs the whole slice at the typical corner: the power-up search, the references at the found trim, then a reset and a signal conversion with digital CDS |
+| `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
+
+`bash .ci/run` installs what is missing, builds everything from source and runs
+`make test`. The targets `corners`, `mc`, `layout`, `lvs`, `pex`, `model`, `inl` and
+`fullcal` of the specification are not built yet; they are on the pending list.
+
+## Tools
+
+The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator, Icarus
+Verilog, Tcl 8.6 with tcltest, GNU make and a C++ compiler, and the IHP SG13G2 kit
+under `$PDK_ROOT/ihp-sg13g2`. The sign-off command is `signoff`, installed on the
+machine. It judges every row of the specification over corners and mismatch and
+ends with one verdict line. Only a last line of `SIGNOFF PASS` is a sign-off. While
+items remain on the pending list the verdict is `SIGNOFF OPEN`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: pixel, column, dac_array, ramp_core, ramp_buffer, level_shifter, rd_mux, bias |
+| spice/ | the levels above: ramp_gen.spice and atrip_slice.spice |
+| rtl/ | the logic (atrip_ctrl.sv) and its d_cosim wrapper |
+| benches/ | ngspice decks and the Tcl command benches (slice, logic) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the project's own measurement and check code, the logic testbenches, test cases |
+| doc/ | datasheet, design review, CPU budget, design failures |

@@ -52,7 +52,8 @@ cpd pd 0 50f
 cpdref pd_ref 0 50f
 
 * the logic runs from random register values and is held in reset throughout
-vclk clk_s 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+* a sine clock sets no breakpoints, so the step limit of the transient sets the timepoints
+vclk clk_s 0 sin({vddd / 2} {vddd / 2} 20meg 0 0 -90)
 rclk clk_s clk 1k
 vlow low 0 0
 aadc [clk low compx low low low low low low low low low low low low]
@@ -69,7 +70,8 @@ adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img
 + [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=100p t_fall=100p)
 
-.tran 20n {t_later + 25u}
+.option xtrtol=7
+.tran 10n {t_later + 25u} 0 10n
 
 * settled: ramp within 5 mV of its start level, ramp reset on, pixel switches and the mux off.
 * Still unsettled at the end reads as the whole 25 us window.

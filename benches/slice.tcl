@@ -148,7 +148,10 @@ adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img
 + [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=@VDDD@ out_undef={@VDDD@ / 2} t_rise=100p t_fall=100p)
 
-.tran 5n @STOP@ 0 5n
+* XSPICE sets trtol to 1 by default; the step limit of 10 ns bounds the error in
+* each clock and comparator edge that the bridges see to a fifth of a count
+.option xtrtol=7
+.tran 5n @STOP@ 0 10n
 .control
 save v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)
 run

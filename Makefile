@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim logic typical test clean
+.PHONY: all netlists cosim logic typical plots test clean
 
 all: netlists
 
@@ -43,6 +43,10 @@ logic:
 # The whole slice at the typical corner
 typical: netlists cosim
 	signoff sim signoff/atrip.toml slice --corner typ
+
+# Datasheet plots from the last runs of the ramp, slice and trip benches
+plots:
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

@@ -39,7 +39,7 @@ set photoWidth 5e-6
 set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
-set stopTime 470e-6
+set stopTime 440e-6
 
 # A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
 set window ""
@@ -67,6 +67,7 @@ set deck [string map [list \
     @UP0@ $supplyStart @UP1@ [expr {$supplyStart + $supplyRamp}] \
     @PHOTO_START@ $photoStart @PHOTO_END@ [expr {$photoStart + $photoWidth}] @PHOTO@ $photoCurrent \
     @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
+    @LOGIC_IN_BUT_CONV@ [join [lsearch -all -inline -not $logicIn d_conv]] \
     @RECORDED@ [join $recorded] @SHOW_END@ [expr {$stopTime - $showCds}]] {* atrip slice at one corner
 .include @HEADER@
 .include @NETLIST@
@@ -129,15 +130,21 @@ vclk clk_s 0 sin({@VDDD@ / 2} {@VDDD@ / 2} 20meg 0 0 -90)
 rclk clk_s clk 1k
 vrstn rstn_s 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@ + 2n} @VDDD@)
 rrstn rstn_s rst_n 1k
-vconv conv_s 0 @VDDD@
-rconv conv_s conv 1k
 vshow show_s 0 pwl(0 @VDDD@ @SHOW_END@ @VDDD@ {@SHOW_END@ + 2n} 0)
 rshow show_s show_code 1k
 vlow low 0 0
 vhigh high 0 @VDDD@
 
-aadc [clk rst_n compx conv low high show_code low low low low low low low low]
-+ [@LOGIC_IN@] bridge_in
+aadc [clk rst_n compx low high show_code low low low low low low low low]
++ [@LOGIC_IN_BUT_CONV@] bridge_in
+
+* the system asks for one image conversion when calibration ends: a 1 us pulse
+adone cal_done cal_done_late request_delay
+.model request_delay d_buffer(rise_delay=1u fall_delay=1u)
+alate cal_done_late cal_done_early request_invert
+.model request_invert d_inverter(rise_delay=1n fall_delay=1n)
+arequest [cal_done cal_done_early] d_conv request_and
+.model request_and d_and(rise_delay=1n fall_delay=1n)
 .model bridge_in adc_bridge(in_low={@VDDD@ / 2} in_high={@VDDD@ / 2} rise_delay=10p fall_delay=10p)
 
 alogic [@LOGIC_IN@]
@@ -226,7 +233,7 @@ foreach record $records {
     }
 }
 if {[llength $image] != 2} {
-    fail "[llength $image] conversions after calibration, not 2"
+    fail "[llength $image] conversions after calibration, not the 2 of one image conversion"
 }
 lassign $image reset signal
 if {[measure::level_at [dict get $events ovf] [expr {$stopTime - 100e-9}]] ne "0"} {
@@ -251,6 +258,17 @@ set fdAfterTransfer [measure::value_at [dict get $analog fd] [expr {$transferEnd
 set window [list [expr {[dict get $reset start] - 2e-6}] [dict get $signal end]]
 set supply [measure::average [dict get $analog idda] {*}$window]
 set power [expr {-$supply * $vdd * 1e6}]
+
+# Every reference pair of the search, with FD before each ramp
+foreach first [lrange $records 0 end-1] second [lrange $records 1 end] {
+    if {[dict get $first rd_sel] == 2 && [dict get $second rd_sel] == 4} {
+        set gap [expr {1000 * ([measure::value_at [dict get $analog fd_ref] [dict get $first start]]
+                              - [measure::value_at [dict get $analog fd_ref] [dict get $second start]])}]
+        puts [format "pair at trim %3d: VREFH %3d, VREFL %3d, codes %3d, FD gap %.2f mV" \
+            [dict get $first trim] [dict get $first code] [dict get $second code] \
+            [expr {[dict get $second code] - [dict get $first code]}] $gap]
+    }
+}
 
 puts "span_codes = [format %.2f $span]"
 puts "span_raw_codes = [expr {$codeLow - $codeHigh}]"

@@ -63,8 +63,8 @@ does not exist yet, the row says so and the item is on the pending list
      - costs margin, can block span
      - FD capacitor (gain under 1.03), unit current set for trim 192 at typical, and
        k + 1 saturates at 255.
-     - ``slice`` prints the final trim. The logic bench has a case whose needed trim
-       is 255.
+     - ``slice`` prints the final trim at every corner. The logic bench has a case
+       whose needed trim is 255.
    * - 7
      - A trim from a model with 2% error is 5 codes of span off.
      - blocks span
@@ -117,8 +117,9 @@ does not exist yet, the row says so and the item is on the pending list
      - wrong calibration
      - rst_n is held until both supplies are valid, and the logic keeps the ramp in
        reset for at least 25 us before the first trial.
-     - Logic bench case on the wait. A search from a supply ramp on the model is not
-       run yet.
+     - Logic bench case on the wait. The slice bench ramps both supplies from zero,
+       releases rst_n 2 us after they are valid and runs the whole search on
+       transistors at every corner.
    * - 14
      - After calibration the reference pixel floats and leaks up, and after tens of
        seconds it trips the column before the pixel read.

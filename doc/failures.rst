@@ -93,6 +93,16 @@ Start-up figure read as zero
    0 us. The bench now also reads the flag at the end of the run, and a run still
    unsettled there reads as the whole 25 us window.
 
+Reference reset long before the first ramp
+   At the slow corner the first reference pair of the search read an FD gap of
+   352 mV instead of 256 mV (typical: 262 mV). The logic reset the reference pixel
+   to VREFH right after the start-up park and only then waited out the 25 us
+   start-up hold, so FD floated for 19 us while the column's bias and the ramp came
+   up, and LINE and COL pulled it up by about 100 mV through Mpix. The first trial
+   happened to keep the right bit. The logic now waits out the hold before the
+   first reference reset, and the logic bench checks that every calibration ramp
+   starts within 80 clocks of the reference reset that precedes it.
+
 Slice operating point
    With its supplies at full value from the start, the slice's operating point did
    not converge (gmin and source stepping failed) and the transient fallback took

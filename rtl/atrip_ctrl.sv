@@ -88,6 +88,7 @@ module atrip_ctrl #(
   localparam logic [4:0] IMG_PARK_RESET     = 5'd26;
   localparam logic [4:0] FINISH             = 5'd27;
   localparam logic [4:0] DONE               = 5'd28;
+  localparam logic [4:0] BOOT_WAIT          = 5'd29;
 
   localparam logic [1:0] SEARCH   = 2'd0;
   localparam logic [1:0] FINAL_K  = 2'd1;
@@ -303,7 +304,15 @@ module atrip_ctrl #(
               rstb_rows <= 1'b0;
               timer     <= TIMER_BITS'(PULSE_CLKS - 1);
               op        <= OP_PULSE;
-              step      <= CAL_TRIAL;
+              step      <= BOOT_WAIT;
+            end
+
+            // The start-up hold runs out before the first reference reset. A
+            // reset made earlier would float for the rest of the hold while the
+            // column's bias and the ramp come up, and FD would drift with them.
+            BOOT_WAIT: begin
+              if (hold_done)
+                step <= CAL_TRIAL;
             end
 
             // Trim for the next pair of reference conversions

@@ -1,7 +1,8 @@
 # Gate lengths of hv devices whose gates can see VDDA
 #
 # usage: tclsh tests/gate_length.tcl [netlist ...]   (default: build/xschem/*.spice)
-# A gate sees VDDA unless its net is listed below as a logic-level net of its cell.
+# A gate sees VDDA unless it is tied to VSS or its net is listed below as a
+# logic-level net of its cell.
 # Thin-oxide (lv) devices may have their gates on such nets only.
 
 set minimum {sg13_hv_nmos 0.6e-6 sg13_hv_pmos 0.5e-6}
@@ -50,7 +51,7 @@ proc check {path} {
             error "$path: $line: no gate length"
         }
         set length [number $length]
-        set logic [expr {[dict exists $logicNets $cell] && $gate in [dict get $logicNets $cell]}]
+        set logic [expr {$gate eq "VSS" || [dict exists $logicNets $cell] && $gate in [dict get $logicNets $cell]}]
         if {$oxide eq "lv" && !$logic} {
             lappend faults "$cell [lindex $words 0]: thin-oxide gate on $gate, which can see VDDA"
         } elseif {$oxide eq "hv" && !$logic && $length < [dict get $minimum $model] - 1e-12} {

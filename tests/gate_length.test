@@ -33,6 +33,10 @@ test gate-logic "a short gate on a listed logic net passes" -body {
     lindex [check gate_logic.spice] 0
 } -result 0
 
+test gate-vss "a short gate tied to VSS passes" -body {
+    lindex [check gate_vss.spice] 0
+} -result 0
+
 test gate-nolength "a device without a length fails" -body {
     check gate_nolength.spice
 } -match glob -result {1 *no gate length*}

@@ -94,7 +94,7 @@ module atrip_ctrl_tb;
   logic [3:0] rd_prev = RD_OFF;
   int  rd_since = 0;
   bit  ramp_prev = 1'b0, img_prev = 1'b1, tx_prev = 1'b1, ref_prev = 1'b1, rows_prev = 1'b1, busy_prev = 1'b1;
-  int  ramp_low_at = 0, img_low_at = 0, tx_low_at = 0, ref_low_at = 0, tx_high_at = 0;
+  int  ramp_low_at = 0, img_low_at = 0, tx_low_at = 0, ref_low_at = 0, tx_high_at = 0, ref_high_at = 0;
   bit  pd_pulse = 1'b0;
 
   int  events[$];
@@ -176,8 +176,10 @@ module atrip_ctrl_tb;
       if (pd_pulse)
         check(txb_img && tx_high_at < cycle, "txb_img not released ahead of rstb_img");
     end
-    if (!ref_prev && rstb_ref)
+    if (!ref_prev && rstb_ref) begin
       check(cycle - ref_low_at >= PULSE_CLKS, "rstb_ref pulse too short");
+      ref_high_at = cycle;
+    end
     if (!tx_prev && txb_img) begin
       check(cycle - tx_low_at >= PULSE_CLKS, "txb_img pulse too short");
       tx_high_at = cycle;
@@ -193,8 +195,12 @@ module atrip_ctrl_tb;
               $sformatf("first release %0.2f us after rst_n", ($realtime - reset_rise_ns) / 1000.0));
         first_release = 1'b0;
       end
-      if (calibrating)
+      if (calibrating) begin
         check(trim != 8'd0, "calibration conversion at trim 0");
+        // the reference FD floats from its reset to the release, so that must be short
+        check(cycle - ref_high_at <= 2 * RAMP_RESET_CLKS,
+              $sformatf("reference reset ended %0d clocks before the release", cycle - ref_high_at));
+      end
       events.push_back(EV_RAMP | rd_sel);
       release_cycle = cycle;
       release_ns    = $realtime - CLK_NS / 2.0;

@@ -1,0 +1,114 @@
+Simulation time
+===============
+
+Every ngspice run prints its own CPU time, and ``make test`` lists the CPU time and
+the number of timepoints of each run after ``signoff run`` (tests/cpu_report.tcl),
+so the CI log carries them. The figures below are ngspice's "Total analysis time",
+which is CPU time of one thread, from schematic netlists at the typical corner on
+this machine. They were measured while other simulations shared the machine, so
+they are good to about 20%.
+
+Why the clock sets the cost
+---------------------------
+
+The slice holds about 330 MOS devices of the kit's PSP model after the hierarchy is
+expanded (2325 circuit equations), and one Newton iteration costs about 4 ms, almost
+all of it in evaluating the devices. The run time is therefore the number of
+iterations, and that is set by how the 20 MHz clock reaches the logic:
+
+* A pulse clock sets four breakpoints a period, and ngspice restarts with small
+  steps after each one. The clock alone then asks for about 25 timepoints a period,
+  some 200,000 for the search.
+* A sine clock through its source resistor sets no breakpoints, so the step limit
+  of the transient decides the timepoints. The bridge sees each clock edge at the
+  first timepoint after it, so a 10 ns limit bounds the error of each edge to a
+  fifth of a count.
+* XSPICE lowers the truncation tolerance trtol to 1 when digital devices are
+  present. The slice sets it back to the default of 7 (``.option xtrtol=7``), since
+  the step limit already bounds the edges.
+
+Measured windows
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Window
+     - Timepoints
+     - Iterations
+     - CPU (s)
+   * - slice, 5 ns step limit, trtol 1
+     - 0 to 20 us
+     - 8,103
+     - 27,091
+     - 114
+   * - slice, 5 ns step limit, trtol 7
+     - 0 to 20 us
+     - 6,099
+     - 21,610
+     - 93
+   * - slice, 5 ns step limit, trtol 7
+     - 0 to 60 us
+     - 14,940
+     - 50,566
+     - 228
+   * - slice, 10 ns step limit, trtol 7 (as committed)
+     - 0 to 60 us
+     - 9,115
+     - 39,425
+     - 169
+
+The first 20 us hold the supply ramp and the first park, and the first conversion
+starts at 38 us. Each window was run with ``tclsh benches/slice.tcl window T`` on the
+netlists that ``signoff sim signoff/atrip.toml slice --corner typ`` had written.
+
+Whole search
+------------
+
+``signoff sim signoff/atrip.toml slice --corner typ,slow,fast -j 3`` ran the whole
+slice (470 us, with the search ending near 366 us) in three parallel runs while
+other simulations shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints
+     - Iterations
+     - CPU (s)
+   * - typ
+     - 75,261
+     - 325,751
+     - 1,441
+   * - fast
+     - 76,354
+     - 337,875
+     - 1,456
+
+That is 24 core-minutes a corner, over the 15 core-minutes that the plan allows the
+whole search on transistors. At about 4.4 ms an iteration, 15 minutes holds some
+200,000 iterations. The search needs 10 reference pairs over about 330 us, and the
+step limit alone asks for 100 timepoints a microsecond, so the remaining levers are
+fewer devices a timepoint (the nine level shifters hold 135 of the 330 devices) and
+fewer iterations a timepoint (4.3 now). The plan's fallback, a coarse trim from the
+model's search with only the three-bit trim_load search on transistors, waits for
+the model.
+
+The drawn array
+---------------
+
+``tclsh scripts/expand_units.tcl`` writes the slice's netlist with every DAC unit as
+an instance of its own, as the extracted array will be (1,262 instances against 158).
+A 20 us window then took 436 s of CPU against 93 s with the units grouped by m
+(4,208 against 4,245 timepoints, 17,498 against 17,622 iterations). The whole
+search with the drawn array would therefore take about 4.7 times as long, near
+110 core-minutes a corner, which confirms that the array must not enter the
+whole-search run.
+
+Other benches
+-------------
+
+The powerup bench took 99 s a run with a sine clock and a 10 ns step limit, against
+252 to 520 s with a pulse clock. A trip run takes about 9 s and a ramp run about
+27 s for its two temperatures.

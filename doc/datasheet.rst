@@ -1,0 +1,219 @@
+atrip datasheet
+===============
+
+atrip converts the floating diffusion (FD) of one pixel column into a 10-bit code
+with a single-slope ramp at 20 MHz. At power-up it trims its own ramp so that two
+FD levels 256 mV apart land 256 codes apart, and it reads pixels with digital
+correlated double sampling (CDS). This sheet gives the first cut's figures. Every
+figure is from the schematic with estimated wire loads, simulated in ngspice 45 on
+the IHP SG13G2 models. No layout is drawn yet, and the real-number model is not
+built. Each table names the bench and the command that made it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA
+     - VDDD
+     - Temperature
+     - Passives
+   * - typ
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 2.7 V
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - bcs
+
+The bench supplies IBIAS (10 uA), the 20 MHz clock, VRST (2.3 V), VSTART (2.45 V),
+VREFH (2.3 V) and VREFL (2.044 V). Gates that see VDDA are drawn at L >= 0.6 um
+(NMOS) and 0.5 um (PMOS), where the kit rates VGS to 3.3 V. At the top of the
+supply range (3.6 V, fast corner, 85 C) these gates see 3.6 V, which is outside
+that rating. The specification's range is kept, and the stress is stated here.
+
+Conversion
+----------
+
+One code is one clock (50 ns) and, after calibration, 1 mV of FD. A reset level of
+2.3 V reads near code 150, a level of 1.7 V near 750, and the window ends at code
+880 (ramp near 1.57 V), where ``ovf`` is set and no code is given. The logic
+latches the count on the first synchronised low of COMP, so the latency of the two
+synchroniser flops is the same in every conversion and cancels in the span and in
+the CDS. Calibration conversions stop the ramp 8 clocks after the latch. Image
+conversions run the ramp to code 880, because the ramp is shared by 128 columns,
+unless the input ``early_stop`` is high (transistor benches tie it high).
+
+Whole slice (slice bench)
+-------------------------
+
+``signoff sim signoff/atrip.toml slice --corner typ,slow,fast`` runs, on transistors,
+the supply ramp, the park, the whole power-up search, and one image conversion of
+a 200 mV photo step. The span is the code difference of the two reference
+conversions at the found trim, scaled by 256 mV over the FD step that was measured
+just before each ramp, so that it judges codes per real FD voltage. The CDS figure
+is scaled the same way to a 200 mV step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - span_codes (codes for 256 mV of FD)
+     - 253 to 259
+     - T_SPAN
+     - 256.51
+     - 255.85
+   * - codes between the references at the found trim
+     - 
+     - T_RAW
+     - 256
+     - 256
+   * - final trim
+     - 
+     - T_TRIM
+     - 213
+     - 176
+   * - FD gap of the references before the ramps
+     - 256 +- 1 mV
+     - T_GAP mV
+     - 255.49 mV
+     - 256.15 mV
+   * - cds_code (codes for 200 mV of FD)
+     - 195 to 205 (typ)
+     - T_CDS
+     - 200.99
+     - 200.91
+   * - CDS as the logic gives it, and the FD step
+     - 
+     - T_CDSRAW codes, T_STEP mV
+     - 197 codes, 196.0 mV
+     - 213 codes, 212.0 mV
+   * - analog power (VDDA with IBIAS)
+     - <= 550 uW (typ)
+     - T_POWER uW
+     - 240.1 uW
+     - 303.4 uW
+   * - calibration done after
+     - 
+     - T_DONE us
+     - 382.5 us
+     - 364.5 us
+
+The typical column is from ``make typical`` on the committed design. The slow and
+fast columns are from the same bench one revision earlier, before the logic moved the
+first reference reset after the start-up hold (doc/failures.rst) and while it still
+asked for image conversions with a level; the search's last pairs and the image
+conversion are the same in both. The photo step is set by a charge on the
+photodiode, so the FD step that it gives follows the corner's capacitors (196 to
+212 mV), and the CDS figure is scaled to 200 mV by that measured step.
+
+Block benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - ramp_fall at trim 255 (ramp), -20 / 85 C
+     - >= 1.1 V
+     - 1.582 / 1.583 V
+     - 1.435 / 1.436 V
+     - 1.759 / 1.761 V
+   * - ramp_slope at trim 255 (ramp), -20 / 85 C
+     - <= 2 %
+     - 0.026 / 0.026 %
+     - 0.026 / 0.034 %
+     - 0.026 / 0.019 %
+   * - sink current at 2.45 / 1.35 V (ramp), -20 C
+     - no limit
+     - 532.7 / 532.5 nA
+     - 531.0 / 530.8 nA
+     - 533.8 / 533.6 nA
+   * - buffer_pm, vcm 1.35 to 2.45 V (buffer_ac)
+     - >= 55 deg
+     - 80.7 to 81.2 deg
+     - 82.6 to 82.9 deg
+     - 77.8 to 78.2 deg
+   * - trip_offset, 40 samples, vfd 1.7 V (trip)
+     - +-60 mV
+     - -30.8 to +9.1 mV
+     - not rerun
+     - not rerun
+   * - startup, VDDD 5 us behind / ahead (powerup)
+     - <= 20 us
+     - 3.1 / 8.1 us
+     - 13.0 / 18.0 us
+     - 5.1 / 10.1 us
+
+The ramp rows are judged at the slow corner only. The typical and fast columns of
+the ramp rows come from the same bench run at those corners with
+``signoff sim signoff/atrip.toml ramp --corner typ,slow,fast``, and buffer_ac ran as
+``signoff sim signoff/atrip.toml buffer_ac --corner typ,slow,fast --at vcm=1.35,1.9,2.45``. The fall at the slow
+corner is limited by the bench's 63 us window, not by the slope. buffer_ac breaks the
+loop at INN under the row load, with a unity-gain frequency of 3.9 to 4.4 MHz and a
+DC loop gain of 107 to 111 dB. The trip figures are from
+``signoff sim signoff/atrip.toml trip --corner typ --at vfd=1.7`` (40 samples, sigma
+9.3 mV, LINE swing 123 to 126 mV). Before the bias got its start-up device, the whole
+row (``--corner typ,slow,fast --at vfd=1.7,2.3``, 240 runs) gave -26.5 to +22.6 mV
+with a sigma near 8.3 mV at every corner. The whole row now runs in CI only. The
+powerup bench ramps both supplies in 10 us with the logic held in reset from random
+register values, and waits for the ramp to sit within 5 mV of VSTART with every level
+shifter in its reset state. The bench references' peak currents during power-up are
+0.2 to 0.4 nA (VRST, VREFH, VREFL), so no mux path shorts them.
+
+Ramp
+----
+
+The DAC's unit is 66.7 nA by design (2 uA into 30 reference units). In the ramp
+bench the slope at trim 255 is 26.5 mV/us (typ), 24.0 (slow) and 29.5 (fast), so
+20 mV/us needs a trim near 193 at typical, and the slice's search found 194 there,
+where the pixel's own gain enters too. The ramp resets to within 0.05 mV of its
+start level in 2 us (ramp bench, all three corners).
+
+.. image:: ramp_slope.png
+
+Trip point
+----------
+
+.. image:: trip_offset.png
+
+Power-up search
+---------------
+
+.. image:: search.png
+
+Known limitations
+-----------------
+
+* The first reference pair after the park reads an FD gap about 6 mV larger than
+  the later pairs (261.9 against 256.0 mV at typical), because the first VREFH
+  reset starts from the parked level. The first trial is far from the final trim,
+  so it decides no bit wrongly, but the reset's dependence on the level before it
+  is not yet understood.
+* The parked FD reached 1.36 V at ss, -20 C and 3.6 V in the trip bench, above the
+  1.25 V that the 880-code window assumes. The crossing run that checks overflow
+  there is not built.
+* Noise is not simulated. ngspice's devices are silent in transient, and no
+  ``.noise`` estimate has been made yet.

@@ -86,7 +86,9 @@ other simulations shared the machine:
      - 337,875
      - 1,456
 
-That is 24 core-minutes a corner, over the 15 core-minutes that the plan allows the
+With the committed bench (440 us, one image conversion) the typical corner took
+65,434 timepoints, 288,354 iterations and 1,296 s (benches/slice.tcl on the netlists
+of the run above, with other runs beside it). That is 22 to 24 core-minutes a corner, over the 15 core-minutes that the plan allows the
 whole search on transistors. At about 4.4 ms an iteration, 15 minutes holds some
 200,000 iterations. The search needs 10 reference pairs over about 330 us, and the
 step limit alone asks for 100 timepoints a microsecond, so the remaining levers are

@@ -78,46 +78,48 @@ is scaled the same way to a 200 mV step.
      - fast
    * - span_codes (codes for 256 mV of FD)
      - 253 to 259
-     - T_SPAN
+     - 257.02
      - 256.51
      - 255.85
    * - codes between the references at the found trim
      - 
-     - T_RAW
+     - 257
      - 256
      - 256
    * - final trim
      - 
-     - T_TRIM
+     - 194
      - 213
      - 176
    * - FD gap of the references before the ramps
      - 256 +- 1 mV
-     - T_GAP mV
+     - 255.98 mV
      - 255.49 mV
      - 256.15 mV
    * - cds_code (codes for 200 mV of FD)
      - 195 to 205 (typ)
-     - T_CDS
+     - 202.07
      - 200.99
      - 200.91
    * - CDS as the logic gives it, and the FD step
      - 
-     - T_CDSRAW codes, T_STEP mV
+     - 206 codes, 203.9 mV
      - 197 codes, 196.0 mV
      - 213 codes, 212.0 mV
    * - analog power (VDDA with IBIAS)
      - <= 550 uW (typ)
-     - T_POWER uW
+     - 300.9 uW
      - 240.1 uW
      - 303.4 uW
    * - calibration done after
      - 
-     - T_DONE us
+     - 369.2 us
      - 382.5 us
      - 364.5 us
 
-The typical column is from ``make typical`` on the committed design. The slow and
+The typical column is from benches/slice.tcl on the committed design, run on the
+netlists and header that ``signoff sim signoff/atrip.toml slice --corner typ`` wrote
+(the same run that ``make typical`` makes). The slow and
 fast columns are from the same bench one revision earlier, before the logic moved the
 first reference reset after the start-up hold (doc/failures.rst) and while it still
 asked for image conversions with a level; the search's last pairs and the image
@@ -207,11 +209,6 @@ Power-up search
 Known limitations
 -----------------
 
-* The first reference pair after the park reads an FD gap about 6 mV larger than
-  the later pairs (261.9 against 256.0 mV at typical), because the first VREFH
-  reset starts from the parked level. The first trial is far from the final trim,
-  so it decides no bit wrongly, but the reset's dependence on the level before it
-  is not yet understood.
 * The parked FD reached 1.36 V at ss, -20 C and 3.6 V in the trip bench, above the
   1.25 V that the 880-code window assumes. The crossing run that checks overflow
   there is not built.

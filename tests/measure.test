@@ -7,6 +7,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 set cases [file join $root tests cases]
 
+# event files are written from tests/cases/make_events.tcl into build/
+set eventFolder [file join $root build tests]
+exec tclsh [file join $cases make_events.tcl] $eventFolder
+
 # waveforms
 
 test wrdata-known "wrdata columns are read by name" -body {
@@ -52,49 +56,49 @@ test average-empty "an empty window fails" -body {
 # events
 
 test vcd-levels "levels and buses from an event file" -body {
-    set events [measure::read_vcd [file join $cases events_pair.vcd]]
+    set events [measure::read_vcd [file join $eventFolder events_pair.vcd]]
     list [measure::bus_at $events [measure::bus_names code 10] 12e-6] \
          [measure::bus_at $events [measure::bus_names trim 8] 0] \
          [measure::level_at [dict get $events ramp_rstb] 4e-6]
 } -result {150 192 1}
 
 test vcd-missing "a missing event file fails" -body {
-    measure::read_vcd [file join $cases no_such_file.vcd]
+    measure::read_vcd [file join $eventFolder no_such_file.vcd]
 } -returnCodes error -match glob -result {*no event file*}
 
 test vcd-garbled "a garbled event file fails" -body {
-    measure::read_vcd [file join $cases events_garbled.vcd]
+    measure::read_vcd [file join $eventFolder events_garbled.vcd]
 } -returnCodes error -match glob -result {*bad time*}
 
 test vcd-edges "release and stop are told apart" -body {
-    set events [measure::read_vcd [file join $cases events_pair.vcd]]
+    set events [measure::read_vcd [file join $eventFolder events_pair.vcd]]
     lmap time [concat [measure::changes_to [dict get $events ramp_rstb] 1] [measure::changes_to [dict get $events ramp_rstb] 0]] {format %.3e $time}
 } -result {3.000e-06 1.400e-05 1.135e-05 3.470e-05}
 
 test conversions-known "each conversion gets its code, trim and reference" -body {
-    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]]]
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_pair.vcd]]]
     lmap record $records {dict get $record code}
 } -result {150 406}
 
 test conversions-from "releases before a time are left out" -body {
-    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]] 5e-6]
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_pair.vcd]] 5e-6]
     lmap record $records {dict get $record code}
 } -result {406}
 
 test conversions-select "the reference is read before the release" -body {
-    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]]]
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_pair.vcd]]]
     lmap record $records {dict get $record rd_sel}
 } -result {2 4}
 
 # span and CDS
 
 test pair-found "the reference pair at a trim" -body {
-    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]]]
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_pair.vcd]]]
     lmap record [measure::reference_pair $records 192] {dict get $record code}
 } -result {150 406}
 
 test pair-absent "no pair at another trim fails" -body {
-    set records [measure::conversions [measure::read_vcd [file join $cases events_pair.vcd]]]
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_pair.vcd]]]
     measure::reference_pair $records 193
 } -returnCodes error -match glob -result {*no VREFH and VREFL*}
 

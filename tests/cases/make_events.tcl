@@ -1,5 +1,8 @@
-# Writes events_pair.vcd and events_garbled.vcd: a VREFH conversion (code 150)
-# and a VREFL conversion (code 406) at trim 192, as ngspice's eprvcd prints them
+# Writes events_pair.vcd and events_garbled.vcd into a folder: a VREFH conversion
+# (code 150) and a VREFL conversion (code 406) at trim 192, as ngspice's eprvcd
+# prints them. The tests write them afresh each run, so no event file is kept.
+#
+#   tclsh tests/cases/make_events.tcl FOLDER
 
 set names {}
 foreach {stem width} {code 10 trim 8 rd_sel 4} {
@@ -48,7 +51,12 @@ foreach {ns changes} [list \
     lappend lines "#[expr {$ns * 1000}]" {*}$changes
 }
 
-set folder [file dirname [info script]]
+set folder [lindex $argv 0]
+if {$folder eq ""} {
+    puts stderr "usage: tclsh tests/cases/make_events.tcl FOLDER"
+    exit 1
+}
+file mkdir $folder
 set channel [open [file join $folder events_pair.vcd] w]
 puts $channel [join $lines \n]
 close $channel

@@ -40,8 +40,9 @@ does not exist yet, the row says so and the item is on the pending list
        effect), and its kick leaves a large dark offset.
      - breaks the signal conversion at slow
      - PMOS transfer gate with its well at VDDA, and the FD capacitor.
-     - ``slice`` prints FD across the transfer pulse and the CDS code at typical.
-       The slow-corner run of the slice (make corners) is not built yet.
+     - ``slice`` runs at every corner with a 200 mV photo step and prints FD across
+       the transfer pulse and the CDS code (judged at typical). The dark CDS is not
+       recorded yet.
    * - 4
      - A ramp sink of 100 MOhm at trim 255 and slow loses 2.1% of slope over the
        1.1 V fall.

@@ -45,6 +45,9 @@ meas ac dc_gain_db find loop_db at=10
 let pm_deg = 180 + phase_at_ugf
 let ugf_mhz = ugf / 1e6
 print pm_deg ugf_mhz
+
+* CPU time for the CI log
+rusage time
 .endc
 
 .end

@@ -109,6 +109,9 @@ print isink_245_na isink_135_na
 meas tran v_back find v(rampx) at=67u
 let reset_error_mv = 1000 * (v_back - v_start)
 print reset_error_mv
+
+* CPU time for the CI log
+rusage time tranpoints
 .endc
 
 .end

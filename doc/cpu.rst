@@ -97,6 +97,14 @@ fewer iterations a timepoint (4.3 now). The plan's fallback, a coarse trim from 
 model's search with only the three-bit trim_load search on transistors, waits for
 the model.
 
+In CI
+-----
+
+The first full run of ``.ci/run`` on a clean clone took about 47 minutes on 8 cores.
+Its ngspice runs added up to 129.6 core-minutes, of which the slice took 1,241 s
+(typ, 65,434 timepoints), 2,469 s (slow, 64,823) and 1,313 s (fast, 65,308), running
+side by side with the 240 trip runs and the powerup runs (77 to 171 s each).
+
 The drawn array
 ---------------
 

@@ -79,17 +79,17 @@ is scaled the same way to a 200 mV step.
    * - span_codes (codes for 256 mV of FD)
      - 253 to 259
      - 257.02
-     - 256.51
+     - 257.51
      - 255.85
    * - codes between the references at the found trim
      - 
      - 257
-     - 256
+     - 257
      - 256
    * - final trim
      - 
      - 194
-     - 213
+     - 212
      - 176
    * - FD gap of the references before the ramps
      - 256 +- 1 mV
@@ -109,21 +109,17 @@ is scaled the same way to a 200 mV step.
    * - analog power (VDDA with IBIAS)
      - <= 550 uW (typ)
      - 300.9 uW
-     - 240.1 uW
-     - 303.4 uW
+     - 239.9 uW
+     - 331.0 uW
    * - calibration done after
      - 
      - 369.2 us
-     - 382.5 us
-     - 364.5 us
+     - 392.8 us
+     - 366.8 us
 
-The typical column is from benches/slice.tcl on the committed design, run on the
-netlists and header that ``signoff sim signoff/atrip.toml slice --corner typ`` wrote
-(the same run that ``make typical`` makes). The slow and
-fast columns are from the same bench one revision earlier, before the logic moved the
-first reference reset after the start-up hold (doc/failures.rst) and while it still
-asked for image conversions with a level; the search's last pairs and the image
-conversion are the same in both. The photo step is set by a charge on the
+All three columns are from ``signoff run signoff/atrip.toml`` in a clean clone of
+the committed design (the run that CI makes), where the typical figures equal those
+of ``make typical``. The photo step is set by a charge on the
 photodiode, so the FD step that it gives follows the corner's capacitors (196 to
 212 mV), and the CDS figure is scaled to 200 mV by that measured step.
 
@@ -158,11 +154,11 @@ Block benches
      - 80.7 to 81.2 deg
      - 82.6 to 82.9 deg
      - 77.8 to 78.2 deg
-   * - trip_offset, 40 samples, vfd 1.7 V (trip)
+   * - trip_offset, 40 samples, vfd 1.7 and 2.3 V (trip)
      - +-60 mV
-     - -30.8 to +9.1 mV
-     - not rerun
-     - not rerun
+     - -34.2 to +17.5 mV over the three corners (worst: slow, 2.3 V)
+     -
+     -
    * - startup, VDDD 5 us behind / ahead (powerup)
      - <= 20 us
      - 3.1 / 8.1 us
@@ -175,11 +171,9 @@ the ramp rows come from the same bench run at those corners with
 ``signoff sim signoff/atrip.toml buffer_ac --corner typ,slow,fast --at vcm=1.35,1.9,2.45``. The fall at the slow
 corner is limited by the bench's 63 us window, not by the slope. buffer_ac breaks the
 loop at INN under the row load, with a unity-gain frequency of 3.9 to 4.4 MHz and a
-DC loop gain of 107 to 111 dB. The trip figures are from
-``signoff sim signoff/atrip.toml trip --corner typ --at vfd=1.7`` (40 samples, sigma
-9.3 mV, LINE swing 123 to 126 mV). Before the bias got its start-up device, the whole
-row (``--corner typ,slow,fast --at vfd=1.7,2.3``, 240 runs) gave -26.5 to +22.6 mV
-with a sigma near 8.3 mV at every corner. The whole row now runs in CI only. The
+DC loop gain of 107 to 111 dB. The trip figures are from the same ``signoff run`` (240 runs). The plot below is
+from ``signoff sim signoff/atrip.toml trip --corner typ --at vfd=1.7`` (40 samples,
+-30.8 to +9.1 mV, sigma 9.3 mV, LINE swing 123 to 126 mV). The
 powerup bench ramps both supplies in 10 us with the logic held in reset from random
 register values, and waits for the ramp to sit within 5 mV of VSTART with every level
 shifter in its reset state. The bench references' peak currents during power-up are

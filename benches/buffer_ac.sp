@@ -1,5 +1,6 @@
 * atrip ramp buffer: loop gain as a unity follower under the row load, at vcm
 
+.include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2 vcm=1.9
 
 vdda vdda 0 {vdd}
@@ -18,21 +19,9 @@ rin in_s inp 1k
 xbuf inp inn ramp ibuf vhand vdda 0 ramp_buffer
 vloop inn ramp dc 0 ac 1
 
-* ramp line, 1.28 mm, with 127 columns and one at the far end
-rl1 ramp rl1 62.5
-cl1 rl1 0 62.5f
-rl2 rl1 rl2 62.5
-cl2 rl2 0 62.5f
-rl3 rl2 rl3 62.5
-cl3 rl3 0 62.5f
-rl4 rl3 rampx 62.5
-cl4 rampx 0 62.5f
-xrow rampx colr liner compr vbn vbnc vcas vbp vdda_row vddd 0 column m=127
-ccolr colr 0 {127 * 250f}
-cliner liner 0 {127 * 250f}
+* ramp line, the other 127 columns and the read column at the far end, its other rows parked
+xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
-ccol col 0 250f
-cline line 0 250f
 
 .control
 ac dec 20 10 1g

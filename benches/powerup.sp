@@ -2,6 +2,7 @@
 
 .include ../spice/ramp_gen.spice
 .include ../spice/atrip_slice.spice
+.include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2 vddd_lag_us=5
 .param lag={vddd_lag_us * 1u}
 .param t_a={max(0, -lag) + 1u}
@@ -32,22 +33,8 @@ xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
 + t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
 + ramp rampx col line rd pd pd_ref fd fd_ref rows_rstba vbn vbnc vcas vbp atrip_slice
 
-* ramp line and row load as in the slice bench
-rl1 ramp rl1 62.5
-cl1 rl1 0 62.5f
-rl2 rl1 rl2 62.5
-cl2 rl2 0 62.5f
-rl3 rl2 rl3 62.5
-cl3 rl3 0 62.5f
-rl4 rl3 rampx 62.5
-cl4 rampx 0 62.5f
-xrow rampx colr liner compr vbn vbnc vcas vbp vdda_row vddd 0 column m=127
-ccolr colr 0 {127 * 250f}
-cliner liner 0 {127 * 250f}
-xpark rd rows_rstba vdda pdp fdp col line vdda 0 pixel m=126
-cpdp pdp 0 {126 * 50f}
-ccol col 0 250f
-cline line 0 250f
+* ramp line, the other 127 columns and the column's other 126 rows
+xload ramp rampx col line rd rows_rstba colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 cpd pd 0 50f
 cpdref pd_ref 0 50f
 

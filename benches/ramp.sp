@@ -1,6 +1,7 @@
 * atrip ramp: trim 255, ramp released from VSTART and read at the far end of the ramp line
 
 .include ../spice/ramp_gen.spice
+.include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2
 
 * supplies; the row's follower drains have their own
@@ -31,21 +32,9 @@ rrst rstb_s rstb 1k
 xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
 xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
-* ramp line, 1.28 mm, with 127 columns and one at the far end
-rl1 ramp rl1 62.5
-cl1 rl1 0 62.5f
-rl2 rl1 rl2 62.5
-cl2 rl2 0 62.5f
-rl3 rl2 rl3 62.5
-cl3 rl3 0 62.5f
-rl4 rl3 rampx 62.5
-cl4 rampx 0 62.5f
-xrow rampx colr liner compr vbn vbnc vcas vbp vdda_row vddd 0 column m=127
-ccolr colr 0 {127 * 250f}
-cliner liner 0 {127 * 250f}
+* ramp line, the other 127 columns and the read column at the far end, its other rows parked
+xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
-ccol col 0 250f
-cline line 0 250f
 
 * sink current: a second DAC and core at trim 255, with the capacitor node held at 2.45 V, then at 1.35 V
 ibias2 vdda ibias2 10u

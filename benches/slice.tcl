@@ -73,6 +73,7 @@ set deck [string map [list \
 .include @NETLIST@
 .include @ROOT@/spice/ramp_gen.spice
 .include @ROOT@/spice/atrip_slice.spice
+.include @ROOT@/benches/column_load.spice
 .param vddd=@VDDD@
 
 * supplies and bench levels come up together, each through its source impedance
@@ -97,26 +98,8 @@ xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
 + t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
 + ramp rampx col line rd pd pd_ref fd fd_ref rows_rstba vbn vbnc vcas vbp atrip_slice
 
-* ramp line: 1.28 mm, 250 Ohm and 250 fF in four sections
-rl1 ramp rl1 62.5
-cl1 rl1 0 62.5f
-rl2 rl1 rl2 62.5
-cl2 rl2 0 62.5f
-rl3 rl2 rl3 62.5
-cl3 rl3 0 62.5f
-rl4 rl3 rampx 62.5
-cl4 rampx 0 62.5f
-
-* the other 127 columns as one instance on their own supply, each with its column line
-xrow rampx colr liner compr vbn vbnc vcas vbp vdda_row vddd 0 column m=127
-ccolr colr 0 {127 * 250f}
-cliner liner 0 {127 * 250f}
-
-* the column's other 126 rows, parked through their own reset switches
-xpark rd rows_rstba vdda pdp fdp col line vdda 0 pixel m=126
-cpdp pdp 0 {126 * 50f}
-ccol col 0 250f
-cline line 0 250f
+* ramp line, the other 127 columns and the column's other 126 rows
+xload ramp rampx col line rd rows_rstba colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 
 * photodiodes: 50 fF each, the image pixel's with a photo charge
 cpd pd 0 @PDC@

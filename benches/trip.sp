@@ -1,4 +1,5 @@
 * trip point of the pixel and column against the floating diffusion
+.include ../benches/column_load.spice
 .param vfd=1.7
 .param tramp=3u slope=20e3
 .param tstop={tramp + (2.45 - vfd + 0.08)/slope}
@@ -48,38 +49,17 @@ xpix rd rstb_img txb pd fd col line vdda 0 pixel
 Cpd pd 0 50f
 xcol ramp_col col line comp vbn vbnc vcas vbp vdda vddd 0 column
 xcompload comp_x comp vddd 0 sg13g2_buf_1
-Ccolw col 0 250f
-Clinew line 0 250f
 
-* parked rows on the same column
-* Cells taken with m here keep no m inside: ngspice drops an inner m in every
-* copy of a subcircuit once any copy of it carries m.
-xpark rd rstb_park txb pd_park fd_park col line vdda 0 pixel m=126
-Cpdpark pd_park 0 6.3p
-
-* ramp and its line
+* ramp line, the other 127 columns and the column's other 126 rows, parked
+xload ramp0 ramp_col col line rd rstb_park colr liner vbn vbnc vcas vbp vdda vrow vddd 0 column_load
 Vramp ramp_src 0 pwl(0 2.45 {tramp} 2.45 {tstop} {2.45 - slope*(tstop - tramp)})
 Rramp ramp_src ramp0 200
-R1 ramp0 ramp1 62.5
-C1 ramp1 0 62.5f
-R2 ramp1 ramp2 62.5
-C2 ramp2 0 62.5f
-R3 ramp2 ramp3 62.5
-C3 ramp3 0 62.5f
-R4 ramp3 ramp_col 62.5
-C4 ramp_col 0 62.5f
-
-* rest of the row, halfway along the line
-xrow ramp2 col_row line_row comp_row vbn vbnc vcas vbp vrow vddd 0 column m=127
-Ccolrow col_row 0 31.75p
-* The row's own pixels are left out, so a leak keeps their line defined.
-Rlinerow line_row 0 1g
 
 Vhalf half 0 {vddd/2}
 
 .tran 50n {tstop}
 .meas tran fd_before_v find v(fd) at={tramp - 10n}
-.meas tran fd_park_v find v(fd_park) at={tramp - 10n}
+.meas tran fd_park_v find v(xload.fdp) at={tramp - 10n}
 .meas tran t_trip when v(comp)=v(half) fall=1 td={tramp}
 .meas tran ramp_trip find v(ramp_col) when v(comp)=v(half) fall=1 td={tramp}
 .meas tran fd_edge_v find v(fd) when v(comp)=v(half) fall=1 td={tramp}

@@ -2,13 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
+SHELL := /bin/bash
+comma := ,
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim logic typical plots test clean
+.PHONY: all netlists cosim logic typical corners mc crossings plots test clean
 
 all: netlists
 
@@ -43,6 +45,28 @@ logic:
 # The whole slice at the typical corner
 typical: netlists cosim
 	signoff sim signoff/atrip.toml slice --corner typ
+
+# Recorded sweeps: each run's verdict lines and figures go to doc/, failures too.
+# A sweep that fails still writes its table, and make then stops with the failure.
+JOBS ?= 8
+CORNER_BENCHES := slice ramp trip buffer_ac powerup
+define record
+	@mkdir -p build/$(1)
+	signoff sim $(2) -j $(JOBS) --out build/$(1)/sim 2>&1 | tee build/$(1)/sim.log; \
+	status=$${PIPESTATUS[0]}; \
+	tclsh scripts/corner_table.tcl "$(3)" build/$(1)/sim/spec/values.csv build/$(1)/sim.log \
+		"signoff sim $(2)" > doc/$(1).rst || exit 1; \
+	exit $$status
+endef
+
+corners: netlists cosim
+	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) --corner typ$(comma)slow$(comma)fast --samples 0,Figures at the three corners)
+
+mc: netlists cosim
+	$(call record,mismatch,signoff/atrip.toml trip --corner typ$(comma)slow$(comma)fast --samples 40,Trip offset over mismatch)
+
+crossings: netlists cosim
+	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup,Figures at the crossings)
 
 # Datasheet plots from the last runs of the ramp, slice and trip benches
 plots:

@@ -63,6 +63,7 @@ Vhalf half 0 {vddd/2}
 .meas tran t_trip when v(comp)=v(half) fall=1 td={tramp}
 .meas tran ramp_trip find v(ramp_col) when v(comp)=v(half) fall=1 td={tramp}
 .meas tran fd_edge_v find v(fd) when v(comp)=v(half) fall=1 td={tramp}
+.meas tran fd_park_edge_v find v(xload.fdp) when v(comp)=v(half) fall=1 td={tramp}
 .meas tran offset_mv param='1000*(ramp_trip - fd_before_v)'
 .meas tran col_trip_v find v(col) when v(comp)=v(half) fall=1 td={tramp}
 .meas tran line_start find v(line) at={tramp}

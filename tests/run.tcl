@@ -55,6 +55,7 @@ proc tcltests {file} {
 # Own measurement and check code against known answers
 tcltests tests/measure.test
 tcltests tests/gate_length.test
+tcltests tests/corner_table.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

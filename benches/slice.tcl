@@ -253,6 +253,18 @@ foreach first [lrange $records 0 end-1] second [lrange $records 1 end] {
     }
 }
 
+# FD droop over each reference ramp at the found trim, against the ramp's own fall.
+# The image pixel is parked during calibration, so it shows a parked row's droop.
+set droop {}
+foreach {name record} [list vrefh $high vrefl $low] {
+    set start [dict get $record start]
+    set end [dict get $record end]
+    dict set droop $name [list \
+        [expr {1000 * ([measure::value_at [dict get $analog fd_ref] $start] - [measure::value_at [dict get $analog fd_ref] $end])}] \
+        [expr {1000 * ([measure::value_at [dict get $analog fd] $start] - [measure::value_at [dict get $analog fd] $end])}] \
+        [expr {1000 * ([measure::value_at [dict get $analog rampx] $start] - [measure::value_at [dict get $analog rampx] $end])}]]
+}
+
 puts "span_codes = [format %.2f $span]"
 puts "span_raw_codes = [expr {$codeLow - $codeHigh}]"
 puts "trim_final = $trim"
@@ -274,6 +286,12 @@ puts "fd_after_transfer_v = [format %.5f $fdAfterTransfer]"
 puts "code_reset = [dict get $reset code]"
 puts "code_signal = [dict get $signal code]"
 puts "power_uw = [format %.1f $power]"
+foreach name {vrefh vrefl} {
+    lassign [dict get $droop $name] referenceMv parkedMv fallMv
+    puts "droop_${name}_mv = [format %.2f $referenceMv]"
+    puts "droop_parked_${name}_mv = [format %.2f $parkedMv]"
+    puts "ramp_fall_${name}_mv = [format %.1f $fallMv]"
+}
 puts "cal_done_us = [format %.1f [expr {$doneTime * 1e6}]]"
 puts "conversions = [llength $records]"
 puts "timepoints = $run(timepoints)"

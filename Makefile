@@ -1,4 +1,4 @@
-# atrip: netlists, logic model for ngspice, benches
+# atrip: netlists, logic model for ngspice, the drawn DAC array, benches
 
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim logic typical plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical plots test clean
 
 all: netlists
 
@@ -37,6 +37,29 @@ build/cosim/atrip_cosim.so: $(COSIM_RTL) Makefile
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
+# The DAC array, drawn by a Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@rm -f $@ && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >dac_array.log 2>&1 </dev/null || { cat dac_array.log; exit 1; }
+	@test -s $@ || { cat $(@D)/dac_array.log; exit 1; }
+
+# signoff's own extraction and match (Magic and netgen) into build/extracted
+build/extracted/dac_array.spice: build/layout/dac_array.gds build/xschem/dac_array.spice signoff/dac_array.toml
+	signoff extract signoff/dac_array.toml dac_array
+
+lvs: build/extracted/dac_array.spice
+
+# The slice simulates the array with each bit's units merged (signoff/atrip.toml)
+pex: build/pex/dac_array.spice
+
+build/pex/dac_array.spice: build/extracted/dac_array.spice scripts/merge_units.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/merge_units.tcl $< $@
+
 logic:
 	tclsh benches/logic.tcl
 
@@ -51,5 +74,5 @@ plots:
 clean:
 	rm -rf build
 
-test: netlists cosim
+test: netlists cosim pex
 	tclsh tests/run.tcl

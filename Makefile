@@ -67,9 +67,15 @@ logic:
 typical: netlists cosim
 	signoff sim signoff/atrip.toml slice --corner typ
 
-# Datasheet plots from the last runs of the ramp, slice and trip benches
-plots:
+# Datasheet plots from the last runs of the ramp, slice and trip benches, and
+# the drawn array through KLayout's Python module
+PYTHON_EXE ?= python3
+
+plots: doc/dac_array.png
 	tclsh scripts/plots.tcl
+
+doc/dac_array.png: build/layout/dac_array.gds
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 1000, 760)' $< $@
 
 clean:
 	rm -rf build

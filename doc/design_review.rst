@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it by hand. A second
-reading of the plan added cases 12 to 15. Each row names the failing case, how much
+reading of the plan added cases 12 to 16. Each row names the failing case, how much
 it matters, what the design does about it, and the run that shows it. Where a run
 does not exist yet, the row says so and the item is on the pending list
 (``signoff/pending``).
@@ -136,3 +136,18 @@ does not exist yet, the row says so and the item is on the pending list
        ramp, and the CDS figure is scaled the same way to 200 mV.
      - ``slice`` (span_codes, cds_code). The measurement has its own known-answer
        tests (tests/measure.test).
+   * - 16
+     - With a unit sigma near 1.4%, the DNL sigma at the major carry is about
+       0.23 LSB. Every one of 40 mismatch samples must hold, so a DNL limit of
+       0.5 LSB fails some samples, although the span needs far less.
+     - blocks dac_array's own row
+     - The limit comes from the span. The search ends on an integer trim, which
+       leaves half a trim step of span error, and the count adds one code of
+       quantisation. A trim step moves the span by 1.1 to 1.6 codes over the
+       trim range 165 to 229, and a carry of DNL d moves it by d times half a
+       step. The sum step/2 + 1 + d step/2 must stay within the span's 3 codes,
+       which at a step of 1.6 codes gives 0.8 + 1 + 0.8 d <= 3, so d <= 1.5 LSB.
+       At 0.23 LSB sigma that limit lies more than 6 sigma out. The units keep
+       their 40 um2 (one 2/20 device each).
+     - ``dnl`` row of signoff/dac_array.toml: the extracted array, one device per
+       unit, 40 samples at typical, every code step from 165 to 229.

@@ -74,6 +74,36 @@ Level shifter powered up the wrong way
    its low node down without VDDD. Weak cross-coupled NMOS keepers and 30 fF from
    the latch to PON (15 fF from the other side to VSS) fixed it.
 
+DAC array layout
+----------------
+
+Diffusion contacts too near the gate
+   Magic's check found 4,650 places where a source or drain contact sat 0.07 um
+   from the gate, against 0.11 um (Cnt.f). The contacts had been placed with the
+   diffusion's own surround on both sides. They now sit where the kit's device
+   generator puts them, 0.11 to 0.27 um from the gate.
+
+Stale cell in the build folder
+   A second run of the layout script read the dac_array.mag left by the first, and
+   drew the new shapes over the old ones. The script now deletes the cell file
+   before it starts.
+
+Cascodes out of reach of a substrate tie
+   KLayout's deck reported 23 LU.b errors: the far end of the bit-7 cascode row
+   (128 devices, 282 um) lay more than 20 um from a tie, because the tap strips of
+   the shorter switch rows ended with their last device. Each switch row's tap now
+   runs on to the risers at the right.
+
+Short rows
+   The rows of bit 0 hold one device, whose gate line was under Metal1's minimum
+   area and whose Metal2 line ended 0.02 um past its via. Both now extend at least
+   1 um.
+
+DNL bench time
+   Sweeping all 256 codes took about 50 s of CPU a sample. The bench now solves the
+   two end codes for the LSB and then the 65 codes of the trim range, which takes
+   about 20 s.
+
 Logic and benches
 -----------------
 

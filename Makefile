@@ -51,7 +51,8 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 build/extracted/dac_array.spice: build/layout/dac_array.gds build/xschem/dac_array.spice signoff/dac_array.toml
 	signoff extract signoff/dac_array.toml dac_array
 
-lvs: build/extracted/dac_array.spice
+lvs: build/layout/dac_array.gds build/xschem/dac_array.spice
+	signoff extract signoff/dac_array.toml dac_array
 
 # The slice simulates the array with each bit's units merged (signoff/atrip.toml)
 pex: build/pex/dac_array.spice

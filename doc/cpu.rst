@@ -108,13 +108,49 @@ side by side with the 240 trip runs and the powerup runs (77 to 171 s each).
 The drawn array
 ---------------
 
-``tclsh scripts/expand_units.tcl`` writes the slice's netlist with every DAC unit as
-an instance of its own, as the extracted array will be (1,262 instances against 158).
-A 20 us window then took 436 s of CPU against 93 s with the units grouped by m
-(4,208 against 4,245 timepoints, 17,498 against 17,622 iterations). The whole
-search with the drawn array would therefore take about 4.7 times as long, near
-110 core-minutes a corner, which confirms that the array must not enter the
-whole-search run.
+Magic's extraction of the DAC array holds 930 devices, one for every unit, cascode,
+switch and dummy, and 246 capacitances. With every unit as an instance of its own,
+the slice would slow down by far: ``tclsh scripts/expand_units.tcl`` wrote such a
+netlist from the old schematic (1,262 instances against 158), and a 20 us window
+took 436 s of CPU against 93 s (4,208 against 4,245 timepoints, 17,498 against
+17,622 iterations).
+
+The array is drawn so that this cost goes away. Each unit is a single 2/20 device
+whose drain and source are nets of its bit (D0 to D7, S0 to S7), and the cascodes
+and switches stand beside the array, so every device of a bit shares all four nets
+with the others of its kind. ``make pex`` merges such parallel devices into one
+instance with m (scripts/merge_units.tcl), which leaves 28 instances, and keeps all
+of Magic's capacitance, summed by net pair. signoff/atrip.toml gives this netlist
+as the array's ``extracted`` view, so every bench that holds the array simulates it.
+The DNL row of signoff/dac_array.toml simulates Magic's netlist as it is, with one
+device and one mismatch draw per unit.
+
+The window below runs from 0 to 62 us at typical and holds the supply ramp, the
+park and the first reference conversion (40.0 to 51.3 us). The two netlists came
+from ``signoff sim signoff/atrip.toml slice --corner typ --out build/cpu_drawn`` and
+the same command with ``--schematic --out build/cpu_schematic``, and
+``tclsh benches/slice.tcl window 62e-6`` ran on each with the SIGNOFF variables
+that signoff sets for the bench. The two windows ran side by side, twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array netlist
+     - Timepoints
+     - Iterations
+     - CPU (s), two runs
+   * - schematic (xschem/dac_array.sch)
+     - 9,246
+     - 40,042
+     - 150.3, 159.6
+   * - extracted layout, units merged by bit
+     - 9,220
+     - 39,811
+     - 160.9, 166.1
+
+The extracted array takes 1.00 times the timepoints, 0.99 times the iterations and
+1.04 to 1.07 times the CPU of the schematic. Each iteration costs about 5% more,
+which is the capacitances' share of the matrix.
 
 Other benches
 -------------

@@ -4,9 +4,10 @@ atrip datasheet
 atrip converts the floating diffusion (FD) of one pixel column into a 10-bit code
 with a single-slope ramp at 20 MHz. At power-up it trims its own ramp so that two
 FD levels 256 mV apart land 256 codes apart, and it reads pixels with digital
-correlated double sampling (CDS). This sheet gives the first cut's figures. Every
-figure is from the schematic with estimated wire loads, simulated in ngspice 45 on
-the IHP SG13G2 models. No layout is drawn yet, and the real-number model is not
+correlated double sampling (CDS). This sheet gives the first cut's figures. Unless a
+section says otherwise, a figure is from the schematic with estimated wire loads,
+simulated in ngspice 45 on the IHP SG13G2 models. The DAC array is drawn, and its
+section gives figures from the extracted layout. The real-number model is not
 built. Each table names the bench and the command that made it.
 
 Operating conditions
@@ -165,7 +166,10 @@ Block benches
      - 13.0 / 18.0 us
      - 5.1 / 10.1 us
 
-The ramp rows are judged at the slow corner only. The typical and fast columns of
+The ramp rows above were run before the array was drawn. With one 2/20 device a
+unit in place of two 2/10 halves, ``signoff sim signoff/atrip.toml ramp --corner slow``
+gave 1.435 / 1.436 V and 0.026 / 0.035 % on the new schematic, and 1.435 / 1.436 V
+and 0.025 / 0.033 % with the extracted array. The ramp rows are judged at the slow corner only. The typical and fast columns of
 the ramp rows come from the same bench run at those corners with
 ``signoff sim signoff/atrip.toml ramp --corner typ,slow,fast``, and buffer_ac ran as
 ``signoff sim signoff/atrip.toml buffer_ac --corner typ,slow,fast --at vcm=1.35,1.9,2.45``. The fall at the slow
@@ -189,6 +193,48 @@ where the pixel's own gain enters too. The ramp resets to within 0.05 mV of its
 start level in 2 us (ramp bench, all three corners).
 
 .. image:: ramp_slope.png
+
+DAC array (extracted layout)
+----------------------------
+
+The array is drawn by layout/dac_array.tcl (``make layout``): 255 units of one 2/20
+device each in a 16 by 16 common centroid, with the spare site, a ring of dummies
+and two rows of the 30 reference units above it. Each bit's units are spread in
+point pairs (bits 0 and 1 share the centre four sites with the spare), so every
+bit's centroid is the array's centre. The cascodes (1/1) and switches (2/0.45),
+one of each a unit, stand in rows below the bit buses. The cell measures
+64,097 um2.
+
+.. image:: dac_array.png
+
+The picture is KLayout's view of build/layout/dac_array.gds, written by
+``make plots``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Figure
+   * - drc (KLayout deck)
+     - 0 errors
+     - 0
+   * - lvs (Magic and netgen)
+     - match
+     - match
+   * - dnl: worst DNL, code steps 165 to 229, 40 samples at typ
+     - <= 1.5 LSB
+     - 0.049 to 0.459 LSB (mean 0.152)
+   * - DNL at the step into 192, 40 samples
+     - (printed)
+     - -0.459 to +0.323 LSB (sigma 0.151)
+   * - LSB current, 40 samples
+     - (printed)
+     - 66.42 to 67.08 nA (sigma 0.15 nA)
+
+The figures are from ``signoff run signoff/dac_array.toml``. The dnl bench holds
+IOUT at VDDA - 1 V, feeds 2 uA into IREF and sweeps the code, and takes the LSB
+from codes 0 and 255.
 
 Trip point
 ----------

@@ -40,17 +40,17 @@ that holds it simulates its extraction; the ramp rows were rerun on the array as
 drawn, and CI reruns the others. The model is not built. The rows of the specification that are not met or not yet
 run are in `signoff/pending`, which `make test` prints.
 
-| Row | Limit | Figure (schematic) | Run |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
 | span, whole slice on transistors | 256 +- 3 codes | 257.0 at typ, 257.5 at slow, 255.9 at fast | slice |
 | cds_code, 200 mV step | 200 +- 5 codes | 202.1 at typ | slice |
 | power, ramp generator, buffer, column and pixel | <= 550 uW | 300.9 uW at typ | slice |
-| ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C | ramp |
-| ramp_slope at trim 255 | <= 2 % | 0.034 % at slow, 85 C | ramp |
+| ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C (extracted array) | ramp |
+| ramp_slope at trim 255 | <= 2 % | 0.033 % at slow, 85 C (extracted array) | ramp |
 | trip_offset, 40 samples | +- 60 mV | -34.2 to +17.5 mV over three corners, FD 1.7 and 2.3 V | trip |
 | buffer_pm under the row load | >= 55 deg | 77.8 deg at fast, vcm 1.35 V | buffer_ac |
 | startup, each supply leading by 5 us | <= 20 us | 18.0 us at slow, VDDD first | powerup |
-| DAC array DNL, code steps 165 to 229, 40 samples | <= 1.5 LSB | DNLWORST LSB at typ (extracted) | dnl (signoff/dac_array.toml) |
+| DAC array DNL, code steps 165 to 229, 40 samples | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ (extracted) | dnl (signoff/dac_array.toml) |
 | logic bench | 0 failures | 0 failures in 4110 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
 

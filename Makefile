@@ -1,4 +1,4 @@
-# atrip: netlists, logic model for ngspice, benches
+# atrip: netlists, logic model for ngspice, the drawn DAC array, benches
 
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim logic typical corners mc crossings plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings plots test clean
 
 all: netlists
 
@@ -39,11 +39,35 @@ build/cosim/atrip_cosim.so: $(COSIM_RTL) Makefile
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
+# The DAC array, drawn by a Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@rm -f $@ && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >dac_array.log 2>&1 </dev/null || { cat dac_array.log; exit 1; }
+	@test -s $@ || { cat $(@D)/dac_array.log; exit 1; }
+
+# signoff's own extraction and match (Magic and netgen) into build/extracted
+build/extracted/dac_array.spice: build/layout/dac_array.gds build/xschem/dac_array.spice signoff/dac_array.toml
+	signoff extract signoff/dac_array.toml dac_array
+
+lvs: build/layout/dac_array.gds build/xschem/dac_array.spice
+	signoff extract signoff/dac_array.toml dac_array
+
+# The slice simulates the array with each bit's units merged (signoff/atrip.toml)
+pex: build/pex/dac_array.spice
+
+build/pex/dac_array.spice: build/extracted/dac_array.spice scripts/merge_units.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/merge_units.tcl $< $@
+
 logic:
 	tclsh benches/logic.tcl
 
 # The whole slice at the typical corner
-typical: netlists cosim
+typical: netlists cosim pex
 	signoff sim signoff/atrip.toml slice --corner typ
 
 # Recorded sweeps: each run's verdict lines and figures go to doc/, failures too.
@@ -59,21 +83,28 @@ define record
 	exit $$status
 endef
 
-corners: netlists cosim
+corners: netlists cosim pex
 	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) --corner typ$(comma)slow$(comma)fast --samples 0,Figures at the three corners)
 
-mc: netlists cosim
+mc: netlists cosim pex
 	$(call record,mismatch,signoff/atrip.toml trip --corner typ$(comma)slow$(comma)fast --samples 40,Trip offset over mismatch)
 
-crossings: netlists cosim
+crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup,Figures at the crossings)
 
-# Datasheet plots from the last runs of the ramp, slice and trip benches
-plots:
+
+# Datasheet plots from the last runs of the ramp, slice and trip benches, and
+# the drawn array through KLayout's Python module
+PYTHON_EXE ?= python3
+
+plots: doc/dac_array.png
 	tclsh scripts/plots.tcl
+
+doc/dac_array.png: build/layout/dac_array.gds
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 1000, 760)' $< $@
 
 clean:
 	rm -rf build
 
-test: netlists cosim
+test: netlists cosim pex
 	tclsh tests/run.tcl

@@ -18,7 +18,7 @@ vddd vddd_s 0 pwl(0 0 {t_d} 0 {t_d + 10u} {vddd})
 rddd vddd_s vddd 0.5
 
 * bench levels come up with VDDA
-ibias vdda ibias 10u
+ibias vdda ibias pwl(0 0 {t_a} 0 {t_a + 10u} 10u)
 ribias vdda ibias 100meg
 vstart vstart_s 0 pwl(0 0 {t_a} 0 {t_a + 10u} 2.45)
 rstart vstart_s vstart 100

@@ -79,12 +79,12 @@ C {devices/lab_pin.sym} 1080 150 0 0 {name=l36 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l37 sig_type=std_logic lab=NSTARVE}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {VDDA gate length} 1160 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=MI1S l=6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=MI1S l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l39 sig_type=std_logic lab=NSTARVE}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l40 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l40 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {one bias unit, limits the pull-down to 2 uA} 1160 340 0 0 0.2 0.2 {}
+T {2 uA from the cascode line. It turns on at every trip, so it is kept small: its channel charge, times 127 columns, lands on the line} 1160 340 0 0 0.2 0.2 {}
 T {output inverter on VDDD} 1500 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MI2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l43 sig_type=std_logic lab=VDDD}

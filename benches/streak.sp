@@ -1,0 +1,89 @@
+* atrip streaking: the read column's code alone and with the other 127 columns tripping at its level
+
+.include ../spice/ramp_gen.spice
+.include ../benches/column_load.spice
+.param vdd=3.3 vddd=1.2 vfd=1.7
+.param t_rel=3u
+.param tstop={t_rel + (2.45 - vfd + 0.1) / 14e3}
+
+* One slice of the array with its own bias and ramp generator at trim 192. CROWD_RD
+* is the reset drain of the other columns' pixels: at VSS they park near 1.2 V and
+* never trip, at the read level they trip with the read column.
+.subckt streak_group RAMP RAMPX COMP FD VBP VBN VBNC CROWD_RD RD RSTB RAMP_RSTB ROWS_RSTB VDDA VDDA_ROW VDDD VSS
+ibias VDDA ibias 10u
+xbias ibias idac icas ibuf VBN VBNC vcas VBP vhand VDDA VSS bias
+xramp VSS VSS VSS VSS VSS VSS VDDD VDDD RAMP_RSTB RAMP vstart idac icas ibuf vhand VDDA VSS ramp_gen
+vstart vstart_s VSS 2.45
+rstart vstart_s vstart 100
+
+* read column and its pixel, the column's other rows parked at VSS
+xcol RAMPX col line COMP VBN VBNC vcas VBP VDDA VDDD VSS column
+xpix RD RSTB VDDA pd FD col line VDDA VSS pixel
+cpd pd VSS 50f
+xload RAMP RAMPX col line VSS ROWS_RSTB colr liner VBN VBNC vcas VBP VDDA VDDA_ROW VDDD VSS column_load
+
+* the row's pixels on the other 127 columns
+xcrowd CROWD_RD RSTB VDDA pdr fdr colr liner VDDA VSS pixel m=127
+cpdr pdr VSS {127 * 50f}
+.ends streak_group
+
+* supplies
+vdda vdda 0 {vdd}
+vrow vdda_row 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reset levels
+vrd rd_s 0 {vfd}
+rrd rd_s rd 1k
+
+* parked rows released at 0.5 us, pixel resets at 1.5 us, the ramp at t_rel
+vpark park_s 0 pwl(0 0 0.5u 0 0.52u {vdd})
+rpark park_s rows_rstb 1k
+vrstb rstb_s 0 pwl(0 0 1.5u 0 1.52u {vdd})
+rrstb rstb_s rstb 1k
+vramprst ramprst_s 0 pwl(0 0 {t_rel} 0 {t_rel + 5n} {vdd})
+rramprst ramprst_s ramp_rstb 1k
+
+xlone ramp_l rampx_l comp_l fd_l vbp_l vbn_l vbnc_l 0 rd rstb ramp_rstb rows_rstb vdda vdda_row vddd 0 streak_group
+xall ramp_a rampx_a comp_a fd_a vbp_a vbn_a vbnc_a rd rd rstb ramp_rstb rows_rstb vdda vdda_row vddd 0 streak_group
+xcompl comp_lx comp_l vddd 0 sg13g2_buf_1
+xcompa comp_ax comp_a vddd 0 sg13g2_buf_1
+vhalf half 0 {vddd / 2}
+
+* 1 TOhm from every node: the pixels' photodiode nodes float in DC, and without it the
+* operating point fails and ngspice falls back to a transient start from a wrong state
+.option rshunt=1e12
+.csparam t_rel={t_rel}
+.csparam tstop={tstop}
+
+.control
+tran 50n $&tstop
+
+* codes of 50 ns from the ramp's release
+meas tran fd_lone find v(fd_l) at=$&t_rel
+meas tran fd_all find v(fd_a) at=$&t_rel
+meas tran crowd_fd_all find v(xall.fdr) at=$&t_rel
+meas tran t_lone when v(comp_l)=v(half) fall=1 td=$&t_rel
+meas tran t_all when v(comp_a)=v(half) fall=1 td=$&t_rel
+meas tran ramp_lone find v(rampx_l) when v(comp_l)=v(half) fall=1 td=$&t_rel
+meas tran ramp_all find v(rampx_a) when v(comp_a)=v(half) fall=1 td=$&t_rel
+let code_lone = (t_lone - t_rel) / 50n
+let code_all = (t_all - t_rel) / 50n
+let code_shift = code_all - code_lone
+let level_shift_mv = 1000 * ((ramp_all - fd_all) - (ramp_lone - fd_lone))
+print code_lone code_all code_shift level_shift_mv
+
+* bias lines and ramp against the lone group's
+let vbp_dip = 1000 * (v(vbp_l) - v(vbp_a))
+let vbn_kick = 1000 * abs(v(vbn_l) - v(vbn_a))
+let vbnc_kick = 1000 * abs(v(vbnc_l) - v(vbnc_a))
+let ramp_gap = 1000 * (v(rampx_l) - v(rampx_a))
+meas tran vbp_dip_mv max vbp_dip from=$&t_rel to=$&tstop
+meas tran vbn_kick_mv max vbn_kick from=$&t_rel to=$&tstop
+meas tran vbnc_kick_mv max vbnc_kick from=$&t_rel to=$&tstop
+meas tran ramp_gap_mv find ramp_gap when v(comp_l)=v(half) fall=1 td=$&t_rel
+
+* CPU time and timepoints for the CI log
+rusage time tranpoints
+.endc
+.end

@@ -71,6 +71,9 @@ bunsettled unsettled 0 v = u(abs(v(rampx) - v(vstart)) - 5m)
 .meas tran unsettled_end find v(unsettled) at={t_later + 24.9u}
 .meas tran settle_us param='unsettled_end > 0.5 ? 25 : max(0, (t_settled - t_later) / 1u)'
 
+* analog supply current once settled, logic in reset and the ramp held at VSTART
+.meas tran idda_ua avg par('-i(vdda) * 1e6') from={t_later + 20u} to={t_later + 24.9u}
+
 * the bench references' currents while the supplies come up
 .meas tran iref_vrst_ua max par('abs(i(vrst)) * 1e6')
 .meas tran iref_vrefh_ua max par('abs(i(vrefh)) * 1e6')

@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 620 950 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {two MNC2 units} 660 990 0 0 0.2 0.2 {}
 T {column load line, driven by a source follower} 900 580 0 0 0.2 0.2 {}
 T {The 127 other load gates dump their channel charge on VBP when their columns trip together,} 900 605 0 0 0.2 0.2 {}
-T {so the line needs a low impedance. The follower gives it 1/gm at 16 uA in weak inversion.} 900 630 0 0 0.2 0.2 {}
+T {so the line needs a low impedance. The follower gives it 1/gm at 16 uA near weak inversion.} 900 630 0 0 0.2 0.2 {}
 T {The replica branch puts its gate one follower drop below a load-unit diode, so VBP matches that diode.} 900 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=MP8 l=6u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l69 sig_type=std_logic lab=VDDA}

@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l39 sig_type=std_logic lab=NSTARVE}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l40 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {2 uA from the cascode line. It turns on at every trip, so it is kept small: its channel charge, times 127 columns, lands on the line} 1160 340 0 0 0.2 0.2 {}
+T {2 uA from the cascode line. Kept small, because it turns on at every trip and the channel charge of 127 of them lands on that line} 1160 340 0 0 0.2 0.2 {}
 T {output inverter on VDDD} 1500 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MI2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l43 sig_type=std_logic lab=VDDD}

@@ -3,17 +3,17 @@
 .include ../spice/ramp_gen.spice
 .include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2 vfd=1.7
-.param t_rel=3u
+.param t_rel=20u
 .param tstop={t_rel + (2.45 - vfd + 0.1) / 14e3}
 
 * One slice of the array with its own bias and ramp generator at trim 192. CROWD_RD
 * is the reset drain of the other columns' pixels: at VSS they park near 1.2 V and
 * never trip, at the read level they trip with the read column.
 .subckt streak_group RAMP RAMPX COMP FD VBP VBN VBNC CROWD_RD RD RSTB RAMP_RSTB ROWS_RSTB VDDA VDDA_ROW VDDD VSS
-ibias VDDA ibias 10u
+ibias VDDA ibias pwl(0 0 1u 10u)
 xbias ibias idac icas ibuf VBN VBNC vcas VBP vhand VDDA VSS bias
 xramp VSS VSS VSS VSS VSS VSS VDDD VDDD RAMP_RSTB RAMP vstart idac icas ibuf vhand VDDA VSS ramp_gen
-vstart vstart_s VSS 2.45
+vstart vstart_s VSS pwl(0 0 1u 2.45)
 rstart vstart_s vstart 100
 
 * read column and its pixel, the column's other rows parked at VSS
@@ -27,19 +27,23 @@ xcrowd CROWD_RD RSTB VDDA pdr fdr colr liner VDDA VSS pixel m=127
 cpdr pdr VSS {127 * 50f}
 .ends streak_group
 
-* supplies
-vdda vdda 0 {vdd}
-vrow vdda_row 0 {vdd}
-vddd vddd 0 {vddd}
-
-* reset levels
-vrd rd_s 0 {vfd}
+* Supplies and levels ramp up from zero in 1 us. The deck's operating point with
+* everything at full value is hard to find, and a failed one silently becomes a
+* transient start from a wrong state. The ramp is released at 20 us because the
+* DAC's reference, with the gates of its 255 units on it, is still settling at 10 us.
+vdda vdda 0 pwl(0 0 1u {vdd})
+vrow vdda_row 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+vrd rd_s 0 pwl(0 0 1u {vfd})
 rrd rd_s rd 1k
 
-* parked rows released at 0.5 us, pixel resets at 1.5 us, the ramp at t_rel
-vpark park_s 0 pwl(0 0 0.5u 0 0.52u {vdd})
+* Reset-drain wire. Without it the node is stiff enough to stop the transient.
+crd rd 0 1p
+
+* parked rows released at 3 us, pixel resets at 4 us, the ramp at t_rel
+vpark park_s 0 pwl(0 0 3u 0 3.02u {vdd})
 rpark park_s rows_rstb 1k
-vrstb rstb_s 0 pwl(0 0 1.5u 0 1.52u {vdd})
+vrstb rstb_s 0 pwl(0 0 4u 0 4.02u {vdd})
 rrstb rstb_s rstb 1k
 vramprst ramprst_s 0 pwl(0 0 {t_rel} 0 {t_rel + 5n} {vdd})
 rramprst ramprst_s ramp_rstb 1k
@@ -50,9 +54,6 @@ xcompl comp_lx comp_l vddd 0 sg13g2_buf_1
 xcompa comp_ax comp_a vddd 0 sg13g2_buf_1
 vhalf half 0 {vddd / 2}
 
-* 1 TOhm from every node: the pixels' photodiode nodes float in DC, and without it the
-* operating point fails and ngspice falls back to a transient start from a wrong state
-.option rshunt=1e12
 .csparam t_rel={t_rel}
 .csparam tstop={tstop}
 
@@ -82,6 +83,10 @@ meas tran vbp_dip_mv max vbp_dip from=$&t_rel to=$&tstop
 meas tran vbn_kick_mv max vbn_kick from=$&t_rel to=$&tstop
 meas tran vbnc_kick_mv max vbnc_kick from=$&t_rel to=$&tstop
 meas tran ramp_gap_mv find ramp_gap when v(comp_l)=v(half) fall=1 td=$&t_rel
+meas tran idac_release find v(xlone.idac) at=$&t_rel
+meas tran idac_trip find v(xlone.idac) when v(comp_l)=v(half) fall=1 td=$&t_rel
+let idac_drift_mv = 1000 * (idac_trip - idac_release)
+print idac_drift_mv
 
 * CPU time and timepoints for the CI log
 rusage time tranpoints

@@ -37,7 +37,7 @@ vddd vddd 0 pwl(0 0 1u {vddd})
 vrd rd_s 0 pwl(0 0 1u {vfd})
 rrd rd_s rd 1k
 
-* Reset-drain wire. Without it the node is stiff enough to stop the transient.
+* Reset-drain wire. Without it the transient stopped on this node at one corner.
 crd rd 0 1p
 
 * parked rows released at 3 us, pixel resets at 4 us, the ramp at t_rel

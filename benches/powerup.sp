@@ -18,7 +18,7 @@ vddd vddd_s 0 pwl(0 0 {t_d} 0 {t_d + 10u} {vddd})
 rddd vddd_s vddd 0.5
 
 * bench levels come up with VDDA
-ibias vdda ibias 10u
+ibias vdda ibias pwl(0 0 {t_a} 0 {t_a + 10u} 10u)
 ribias vdda ibias 100meg
 vstart vstart_s 0 pwl(0 0 {t_a} 0 {t_a + 10u} 2.45)
 rstart vstart_s vstart 100
@@ -70,6 +70,9 @@ bunsettled unsettled 0 v = u(abs(v(rampx) - v(vstart)) - 5m)
 .meas tran t_settled when v(unsettled)=0.5 fall=last
 .meas tran unsettled_end find v(unsettled) at={t_later + 24.9u}
 .meas tran settle_us param='unsettled_end > 0.5 ? 25 : max(0, (t_settled - t_later) / 1u)'
+
+* analog supply current once settled, logic in reset and the ramp held at VSTART
+.meas tran idda_ua avg par('-i(vdda) * 1e6') from={t_later + 20u} to={t_later + 24.9u}
 
 * the bench references' currents while the supplies come up
 .meas tran iref_vrst_ua max par('abs(i(vrst)) * 1e6')

@@ -62,14 +62,40 @@ tcltests tests/merge_units.test
 lassign [run tclsh tests/gate_length.tcl] status output
 outcome gate_length [expr {$status == 0}]
 
-# Sign-off of each configuration; OPEN means that all that failed is pending
+# Sign-off of each configuration, all started together so that the short ones run
+# beside the slice; each log is shown whole once its run has ended. OPEN means that
+# all that failed is pending.
+set configs {}
 foreach config [lsort [glob -directory signoff *.toml]] {
-    if {[string match *.limits.toml $config]} {
-        continue
+    if {![string match *.limits.toml $config]} {
+        lappend configs $config
     }
-    lassign [run signoff run $config] status output
+}
+set logFolder [file join $root build signoff-logs]
+file delete -force $logFolder
+file mkdir $logFolder
+foreach config $configs {
+    set name [file rootname [file tail $config]]
+    puts "+ signoff run $config (log in build/signoff-logs/$name.log)"
+    exec bash -c "signoff run $config >$logFolder/$name.log 2>&1; echo \$? >$logFolder/$name.status" &
+}
+flush stdout
+foreach config $configs {
+    set name [file rootname [file tail $config]]
+    set statusFile [file join $logFolder $name.status]
+    while {![file exists $statusFile] || [file size $statusFile] == 0} {
+        after 5000
+    }
+    set channel [open $statusFile r]
+    set status [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $logFolder $name.log] r]
+    set output [read $channel]
+    close $channel
+    puts "+ signoff run $config"
+    puts $output
     set verdict [lindex [split [string trim $output] \n] end]
-    outcome "signoff run $config" [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $verdict
+    outcome "signoff run $config" [expr {$status eq "0" && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $verdict
 }
 
 # CPU time of every simulation

@@ -179,8 +179,36 @@ proc measure::average {series t0 t1} {
     return [expr {$area / ($t1 - $t0)}]
 }
 
+# The last level that RD was set to before time t. RD returns to VSS before each
+# ramp so that the other rows stay held in reset, so all-off and VSS are passed over.
+proc measure::reset_level {events t} {
+    set names [bus_names rd_sel 4]
+    set times {}
+    foreach name $names {
+        if {![dict exists $events $name]} {
+            error "measure: no wire $name"
+        }
+        foreach {time value} [dict get $events $name] {
+            if {$time <= $t} {
+                lappend times $time
+            }
+        }
+    }
+    set level ""
+    foreach time [lsort -real -unique $times] {
+        set value [bus_at $events $names $time]
+        if {$value ni {0 8}} {
+            set level $value
+        }
+    }
+    if {$level eq ""} {
+        return [bus_at $events $names $t]
+    }
+    return $level
+}
+
 # One record per conversion released at or after a time: the ramp's release
-# and stop, the code the logic latched, and the logic's state at the release
+# and stop, the code the logic latched, the trim and the level of the reset
 proc measure::conversions {events {from 0} {settle 100e-9}} {
     set release [changes_to [dict get $events ramp_rstb] 1]
     set stop [changes_to [dict get $events ramp_rstb] 0]
@@ -203,7 +231,7 @@ proc measure::conversions {events {from 0} {settle 100e-9}} {
         lappend records [dict create \
             start $start end $end code $code \
             trim [bus_at $events [bus_names trim 8] $start] \
-            rd_sel [bus_at $events [bus_names rd_sel 4] [expr {$start - $settle}]]]
+            rd_sel [reset_level $events [expr {$start - $settle}]]]
     }
     return $records
 }

@@ -6,16 +6,18 @@
 * Four conversions at trim 192 on the whole ramp generator: a dark pixel with only the
 * parked rows to trip the column, the lowest signal, then the reference pixel at VREFH
 * and VREFL. Codes are scaled to the trim that calibration would find at this corner.
-* The DAC is linear, so that trim makes VREFH to VREFL exactly 256 codes, and every
-* ramp time scales by 256 over the span found here.
+* The DAC is linear, so the slope goes with the trim, and every ramp time scales by
+* the calibrated span over the span found here at trim 192. The search ends within
+* 1.7 codes of 256, and each margin takes the end of that range that is worse for it.
 
-* lowest signal: reset level less 0.6 V, moved by the trip bench's worst offset
+* Lowest signal: reset level less 0.6 V, moved by the trip bench's worst offset over
+* 40 samples at three corners. This run's own offset comes on top of it.
 .param offset_worst=-34.2m
 .param vsignal={1.7 + offset_worst}
 
 * sequence in clocks of 50 ns, as the logic runs it
 .param clk=50n
-.param prep=67
+.param prep=49
 .param ramp_dark=1150 ramp_signal=1000 ramp_high=300 ramp_low=600
 .param start_dark=4
 .param start_signal={start_dark + prep + ramp_dark}
@@ -56,53 +58,54 @@ xbt5 b5 0 vddd 0 sg13g2_buf_1
 xbt6 b6 trim_hi vddd 0 sg13g2_buf_1
 xbt7 b7 trim_hi vddd 0 sg13g2_buf_1
 
-* Logic outputs. Every FD starts at VREFH, the highest level a row can be left at, and
-* is parked from there. Each conversion parks the rows with RD at VSS for 20 clocks,
-* selects its level, pulses its pixel's reset and releases the ramp 4 clocks later.
-* The dark pixel is parked with the rows, as a saturated pixel sits near the same floor.
+* Logic outputs. Every FD starts at VREFH, the highest level a row can be left at. RD
+* rests at VSS with the other rows held in reset, and each conversion lets the rows go,
+* selects its level, pulses its pixel's reset, returns RD to VSS, holds the rows again
+* and releases the ramp 4 clocks later. The dark pixel is parked with the reference,
+* as a saturated pixel sits near the same floor, and the rows are parked afresh from
+* VREFH just before its ramp.
 vramp ramp_s 0 pwl(0 0
 + {release_dark} 0 {release_dark + 2n} {vddd} {end_dark} {vddd} {end_dark + 2n} 0
 + {release_signal} 0 {release_signal + 2n} {vddd} {end_signal} {vddd} {end_signal + 2n} 0
 + {release_high} 0 {release_high + 2n} {vddd} {end_high} {vddd} {end_high + 2n} 0
 + {release_low} 0 {release_low + 2n} {vddd} {end_low} {vddd} {end_low + 2n} 0)
 vsel0 sel0_s 0 pwl(0 0
-+ {(start_signal + 33) * clk} 0 {(start_signal + 33) * clk + 2n} {vddd}
-+ {start_high * clk} {vddd} {start_high * clk + 2n} 0)
++ {(start_signal + 3) * clk} 0 {(start_signal + 3) * clk + 2n} {vddd}
++ {(start_signal + 34) * clk} {vddd} {(start_signal + 34) * clk + 2n} 0)
 vsel1 sel1_s 0 pwl(0 {vddd} {3 * clk} {vddd} {3 * clk + 2n} 0
-+ {(start_high + 33) * clk} 0 {(start_high + 33) * clk + 2n} {vddd}
-+ {start_low * clk} {vddd} {start_low * clk + 2n} 0)
++ {(start_high + 3) * clk} 0 {(start_high + 3) * clk + 2n} {vddd}
++ {(start_high + 34) * clk} {vddd} {(start_high + 34) * clk + 2n} 0)
 vsel2 sel2_s 0 pwl(0 0
-+ {(start_low + 33) * clk} 0 {(start_low + 33) * clk + 2n} {vddd})
++ {(start_low + 3) * clk} 0 {(start_low + 3) * clk + 2n} {vddd}
++ {(start_low + 34) * clk} {vddd} {(start_low + 34) * clk + 2n} 0)
 vsel3 sel3_s 0 pwl(0 0
 + {(start_dark + 1) * clk} 0 {(start_dark + 1) * clk + 2n} {vddd}
-+ {(start_signal + 32) * clk} {vddd} {(start_signal + 32) * clk + 2n} 0
-+ {(start_high + 1) * clk} 0 {(start_high + 1) * clk + 2n} {vddd}
-+ {(start_high + 32) * clk} {vddd} {(start_high + 32) * clk + 2n} 0
-+ {(start_low + 1) * clk} 0 {(start_low + 1) * clk + 2n} {vddd}
-+ {(start_low + 32) * clk} {vddd} {(start_low + 32) * clk + 2n} 0)
++ {(start_signal + 2) * clk} {vddd} {(start_signal + 2) * clk + 2n} 0
++ {(start_signal + 35) * clk} 0 {(start_signal + 35) * clk + 2n} {vddd}
++ {(start_high + 2) * clk} {vddd} {(start_high + 2) * clk + 2n} 0
++ {(start_high + 35) * clk} 0 {(start_high + 35) * clk + 2n} {vddd}
++ {(start_low + 2) * clk} {vddd} {(start_low + 2) * clk + 2n} 0
++ {(start_low + 35) * clk} 0 {(start_low + 35) * clk + 2n} {vddd})
 vrows rows_s 0 pwl(0 0 {2 * clk} 0 {2 * clk + 2n} {vddd}
 + {(start_dark + 11) * clk} {vddd} {(start_dark + 11) * clk + 2n} 0
-+ {(start_dark + 31) * clk} 0 {(start_dark + 31) * clk + 2n} {vddd}
-+ {(start_signal + 11) * clk} {vddd} {(start_signal + 11) * clk + 2n} 0
-+ {(start_signal + 31) * clk} 0 {(start_signal + 31) * clk + 2n} {vddd}
-+ {(start_high + 11) * clk} {vddd} {(start_high + 11) * clk + 2n} 0
-+ {(start_high + 31) * clk} 0 {(start_high + 31) * clk + 2n} {vddd}
-+ {(start_low + 11) * clk} {vddd} {(start_low + 11) * clk + 2n} 0
-+ {(start_low + 31) * clk} 0 {(start_low + 31) * clk + 2n} {vddd})
++ {(start_signal + 1) * clk} 0 {(start_signal + 1) * clk + 2n} {vddd}
++ {(start_signal + 45) * clk} {vddd} {(start_signal + 45) * clk + 2n} 0
++ {(start_high + 1) * clk} 0 {(start_high + 1) * clk + 2n} {vddd}
++ {(start_high + 45) * clk} {vddd} {(start_high + 45) * clk + 2n} 0
++ {(start_low + 1) * clk} 0 {(start_low + 1) * clk + 2n} {vddd}
++ {(start_low + 45) * clk} {vddd} {(start_low + 45) * clk + 2n} 0)
 vimg img_s 0 pwl(0 0 {2 * clk} 0 {2 * clk + 2n} {vddd}
-+ {(start_dark + 11) * clk} {vddd} {(start_dark + 11) * clk + 2n} 0
-+ {(start_dark + 31) * clk} 0 {(start_dark + 31) * clk + 2n} {vddd}
-+ {(start_signal + 43) * clk} {vddd} {(start_signal + 43) * clk + 2n} 0
-+ {(start_signal + 63) * clk} 0 {(start_signal + 63) * clk + 2n} {vddd})
++ {(start_dark + 13) * clk} {vddd} {(start_dark + 13) * clk + 2n} 0
++ {(start_dark + 33) * clk} 0 {(start_dark + 33) * clk + 2n} {vddd}
++ {(start_signal + 13) * clk} {vddd} {(start_signal + 13) * clk + 2n} 0
++ {(start_signal + 33) * clk} 0 {(start_signal + 33) * clk + 2n} {vddd})
 vref ref_s 0 pwl(0 0 {2 * clk} 0 {2 * clk + 2n} {vddd}
-+ {(start_dark + 11) * clk} {vddd} {(start_dark + 11) * clk + 2n} 0
-+ {(start_dark + 31) * clk} 0 {(start_dark + 31) * clk + 2n} {vddd}
-+ {(start_signal + 11) * clk} {vddd} {(start_signal + 11) * clk + 2n} 0
-+ {(start_signal + 31) * clk} 0 {(start_signal + 31) * clk + 2n} {vddd}
-+ {(start_high + 43) * clk} {vddd} {(start_high + 43) * clk + 2n} 0
-+ {(start_high + 63) * clk} 0 {(start_high + 63) * clk + 2n} {vddd}
-+ {(start_low + 43) * clk} {vddd} {(start_low + 43) * clk + 2n} 0
-+ {(start_low + 63) * clk} 0 {(start_low + 63) * clk + 2n} {vddd})
++ {(start_dark + 13) * clk} {vddd} {(start_dark + 13) * clk + 2n} 0
++ {(start_dark + 33) * clk} 0 {(start_dark + 33) * clk + 2n} {vddd}
++ {(start_high + 13) * clk} {vddd} {(start_high + 13) * clk + 2n} 0
++ {(start_high + 33) * clk} 0 {(start_high + 33) * clk + 2n} {vddd}
++ {(start_low + 13) * clk} {vddd} {(start_low + 13) * clk + 2n} 0
++ {(start_low + 33) * clk} 0 {(start_low + 33) * clk + 2n} {vddd})
 
 * kit buffers, then level shifters with their power-on levels
 rramp ramp_s ramp_in 1k
@@ -187,13 +190,12 @@ meas tran fd_park_end_v find v(xload.fdp) at=$&before
 let fd_gap_mv = 1000 * (fd_high_v - fd_low_v)
 
 * Calibrated codes. The latched code is between t/T + 1 and t/T + 2 clocks after the
-* release, so each margin takes the end that is worse for it.
+* release, and again each margin takes the worse end.
 let span_192 = clocks_low - clocks_high
-let scale = 256 / span_192
-let trim_calibrated = 192 / scale
-let code_high = clocks_high * scale + 2
-let code_dark = clocks_dark * scale + 1
-let code_signal = clocks_signal * scale + 2
+let trim_calibrated = 192 * span_192 / 256
+let code_high = clocks_high * 256 / span_192 + 2
+let code_dark = clocks_dark * (256 - 1.7) / span_192 + 1
+let code_signal = clocks_signal * (256 + 1.7) / span_192 + 2
 let parked_margin_codes = code_dark - 880
 let signal_margin_codes = 880 - code_signal
 print span_192 trim_calibrated code_high fd_gap_mv fd_signal_v fd_park_v fd_park_end_v tripped_dark

@@ -141,6 +141,10 @@ adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img
 * XSPICE sets trtol to 1 by default; the step limit of 10 ns bounds the error in
 * each clock and comparator edge that the bridges see to a fifth of a count
 .option xtrtol=7
+* A shunt of 1e15 Ohm on every node (22 uV of droop on FD over the run) takes the
+* solver through the ramp buffer's wake-up near 17 us, where the typical run once
+* stopped with its time step too small.
+.option rshunt=1e15
 .tran 5n @STOP@ 0 10n
 .control
 save v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)

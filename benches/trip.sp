@@ -1,7 +1,7 @@
 * trip point of the pixel and column against the floating diffusion
 .include ../benches/column_load.spice
 .param vfd=1.7
-.param tramp=3u slope=20e3
+.param tramp=3.5u slope=20e3
 .param tstop={tramp + (2.45 - vfd + 0.08)/slope}
 
 * supplies and bias
@@ -23,11 +23,12 @@ Rrefh vrefh_src vrefh 1k
 Vrefl vrefl_src 0 2.044
 Rrefl vrefl_src vrefl 1k
 
-* logic sequence: park every row, then reset the read pixel to vfd
+* logic sequence: park every row, reset the read pixel to vfd, then hold the other
+* rows in reset with RD back at VSS through the ramp
 Vsel0 sel0_src 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0 1.65u 0 1.652u {vddd} 2.7u {vddd} 2.702u 0)
-Vsel3 sel3_src 0 pwl(0 0 0.15u 0 0.152u {vddd} 1.6u {vddd} 1.602u 0)
+Vsel3 sel3_src 0 pwl(0 0 0.15u 0 0.152u {vddd} 1.6u {vddd} 1.602u 0 2.75u 0 2.752u {vddd})
 Vrsti rsti_src 0 pwl(0 0 2.5u 0 2.502u {vddd})
-Vrstp rstp_src 0 pwl(0 0 1.5u 0 1.502u {vddd})
+Vrstp rstp_src 0 pwl(0 0 1.5u 0 1.502u {vddd} 3.25u {vddd} 3.252u 0)
 Rsel0 sel0_src sel0_in 1k
 Rsel3 sel3_src sel3_in 1k
 Rrsti rsti_src rsti_in 1k

@@ -122,3 +122,8 @@ Other benches
 The powerup bench took 99 s a run with a sine clock and a 10 ns step limit, against
 252 to 520 s with a pulse clock. A trip run takes about 9 s and a ramp run about
 27 s for its two temperatures.
+
+The overflow bench (four conversions, 170 us) took 76 to 80 s a corner at 5,804 to
+6,375 timepoints, and ``signoff run signoff/overflow.toml`` 314 s of CPU over its
+four corners. A step limit of 200 ns gave codes within 0.6 of those at 50 ns, with
+28% fewer timepoints (first deck, ss, 3.6 V, -20 C).

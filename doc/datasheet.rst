@@ -58,6 +58,48 @@ the CDS. Calibration conversions stop the ramp 8 clocks after the latch. Image
 conversions run the ramp to code 880, because the ramp is shared by 128 columns,
 unless the input ``early_stop`` is high (transistor benches tie it high).
 
+Rows that are not read are held in reset with RD at VSS through every ramp. RD
+leaves VSS only for a reset pulse of the image or reference pixel, and the rows
+are let go one clock before. A held row sits at the reset PMOS's floor and keeps
+sinking, so the 126 parked rows trip the column only beyond the window.
+
+The overflow bench converts at trim 192 on the whole ramp generator and scales its
+codes to the trim that calibration finds at each corner. It gives the code at which
+the parked rows alone trip the column, less 880, and 880 less the code of the
+lowest signal (FD 1.7 V moved by the worst trip offset, -34.2 mV). Both rows ask
+for 20 codes. The figures below are from the schematic, with the first four
+columns from ``signoff run signoff/overflow.toml`` and the last three from the
+same bench run once at those crossings. Where the dark ramp ended before the rows
+tripped, the figure is the ramp's end, a lower bound (marked >=).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typ
+     - slow
+     - fast
+     - ss, 3.6 V, -20 C
+     - ff, 2.7 V, 85 C, bcs
+     - ss, 2.7 V, -20 C, bcs
+     - ff, 3.6 V, 85 C, wcs
+   * - parked rows past 880 (codes)
+     - 226
+     - >= 152
+     - 258
+     - 67
+     - >= 371
+     - 284
+     - >= 142
+   * - lowest signal before 880 (codes)
+     - 100
+     - 86
+     - 109
+     - 100
+     - 94
+     - 86
+     - 107
+
 Whole slice (slice bench)
 -------------------------
 
@@ -203,8 +245,5 @@ Power-up search
 Known limitations
 -----------------
 
-* The parked FD reached 1.36 V at ss, -20 C and 3.6 V in the trip bench, above the
-  1.25 V that the 880-code window assumes. The crossing run that checks overflow
-  there is not built.
 * Noise is not simulated. ngspice's devices are silent in transient, and no
   ``.noise`` estimate has been made yet.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it by hand. A second
-reading of the plan added cases 12 to 15. Each row names the failing case, how much
+reading of the plan added cases 12 to 15, and case 16 came from the trip bench's
+parked level at the slow, cold, 3.6 V crossing. Each row names the failing case, how much
 it matters, what the design does about it, and the run that shows it. Where a run
 does not exist yet, the row says so and the item is on the pending list
 (``signoff/pending``).
@@ -87,8 +88,7 @@ does not exist yet, the row says so and the item is on the pending list
      - wrong code at overflow
      - The window ends at code 880 with ovf. Benches park their other rows through the
        real reset switch.
-     - Logic bench case for ovf. The crossing run at ss, 3.6 V, -20 C with FD at
-       1.2 V is not run yet.
+     - Logic bench case for ovf. The crossings are covered by case 16.
    * - 10
      - With VDDA up before VDDD, cross-coupled shifters settle anywhere, and the mux
        can short the references through RD.
@@ -136,3 +136,16 @@ does not exist yet, the row says so and the item is on the pending list
        ramp, and the CDS figure is scaled the same way to 200 mV.
      - ``slice`` (span_codes, cds_code). The measurement has its own known-answer
        tests (tests/measure.test).
+   * - 16
+     - At ss, 3.6 V and -20 C the reset PMOS leaves a parked FD at 1.37 V, and the
+       rows, let go after a 1 us park, trip the column at code 865. A pixel darker
+       than the window then reads code 865 instead of ovf.
+     - wrong code at overflow
+     - The other rows are held in reset whenever RD rests at VSS, and RD returns to
+       VSS after every reset pulse, so the rows sit at their floor, still falling,
+       through every ramp. Their trip moves to code 947 there, and the lowest signal
+       stays 100 codes inside the window.
+     - ``overflow`` bench (signoff/overflow.toml, rows parked_margin and
+       signal_margin, 20 codes each) at the three corners and the slow, cold, 3.6 V
+       crossing. Logic bench cases with the rows at 1.60 V when let go and 1.48 V
+       when held.

@@ -74,6 +74,18 @@ Level shifter powered up the wrong way
    its low node down without VDDD. Weak cross-coupled NMOS keepers and 30 fF from
    the latch to PON (15 fF from the other side to VSS) fixed it.
 
+Parked rows inside the window
+   At ss, 3.6 V and -20 C the overflow bench read the parked rows' trip at code
+   865, 15 codes inside the 880-code window, while the lowest signal read 779. The
+   logic let the rows go after a 1 us park, so they floated at the reset PMOS's
+   floor of 1.37 V, where the well at 3.6 V raises its threshold most. A window
+   ending near code 822 would have left about 43 codes on each side there, but it
+   would rest on rows that float, and floating rows creep up from leakage between
+   parks as the reference pixel does. The rows are now held in reset whenever RD
+   rests at VSS, and RD returns to VSS after every reset pulse and stays there
+   through the ramp. Held rows keep sinking below the floor (1.25 V at the end of
+   the dark ramp), and their trip moved to code 947 with the window left at 880.
+
 Logic and benches
 -----------------
 
@@ -113,3 +125,23 @@ Timepoints forced by the clock
    A pulse clock sets four breakpoints a period, and ngspice restarts with small
    steps after each one, so the clock alone asked for about 25 timepoints a period
    (see doc/cpu.rst).
+
+Overflow bench analysed twice
+   The first overflow deck had both a .tran line and a control block that called
+   run, and ngspice in batch mode ran the transient twice (242 s of CPU instead of
+   about 100 s). The analysis now runs only from the control block.
+
+Measure results in .meas param lines
+   .meas param lines that combined earlier results failed with "insertnumber:
+   fails" in a deck with a control block, and every figure read as failed. The
+   figures are now computed with let in the control block, from times that
+   .csparam passes in.
+
+Slice stopped at the ramp buffer's wake-up
+   Once the rows were held in reset, the typical slice run stopped at 17.07 us with
+   its time step too small. The ramp buffer's output sat at 1.53 V for about 6 us
+   after the supplies were valid and then woke toward VSTART, and the solver failed
+   in that fast swing. The same deck ran through with a 5 ns step limit, with
+   reltol at 5e-5 or with a shunt on every node, so the solver and not the circuit
+   was stuck. The slice deck now sets rshunt to 1e15 Ohm, which droops FD by 22 uV
+   over the whole run.

@@ -3,7 +3,8 @@
 // We run the single-slope conversions of one column here. Each conversion
 // releases the ramp with the count at zero and latches the count on the first
 // synchronised low of comp, while the sequence around it drives the reset drain,
-// the pixel resets and the transfer gate. After rst_n the pixels are parked and
+// the pixel resets and the transfer gate. RD returns to VSS before every ramp,
+// so that the other rows stay held in reset. After rst_n the pixels are parked and
 // the ramp trim is searched until VREFH and VREFL land SPAN_TARGET codes apart,
 // and then each conv gives one image conversion with digital CDS.
 
@@ -59,42 +60,45 @@ module atrip_ctrl #(
   localparam logic [2:0] OP_ARM    = 3'd4;
   localparam logic [2:0] OP_COUNT  = 3'd5;
 
-  localparam logic [4:0] BOOT_PD_SELECT     = 5'd0;
-  localparam logic [4:0] BOOT_PD_RESET      = 5'd1;
-  localparam logic [4:0] BOOT_FD_SELECT     = 5'd2;
-  localparam logic [4:0] BOOT_FD_RESET      = 5'd3;
-  localparam logic [4:0] BOOT_REF_RESET     = 5'd4;
-  localparam logic [4:0] CAL_TRIAL          = 5'd5;
-  localparam logic [4:0] CAL_HIGH_SELECT    = 5'd6;
-  localparam logic [4:0] CAL_HIGH_RESET     = 5'd7;
-  localparam logic [4:0] CAL_HIGH_CONVERT   = 5'd8;
-  localparam logic [4:0] CAL_LOW_SELECT     = 5'd9;
-  localparam logic [4:0] CAL_LOW_RESET      = 5'd10;
-  localparam logic [4:0] CAL_LOW_CONVERT    = 5'd11;
-  localparam logic [4:0] CAL_DECIDE         = 5'd12;
-  localparam logic [4:0] CAL_PARK_SELECT    = 5'd13;
-  localparam logic [4:0] CAL_PARK_RESET     = 5'd14;
-  localparam logic [4:0] IDLE               = 5'd15;
-  localparam logic [4:0] IMG_REF_SELECT     = 5'd16;
-  localparam logic [4:0] IMG_REF_RESET      = 5'd17;
-  localparam logic [4:0] IMG_FD_SELECT      = 5'd18;
-  localparam logic [4:0] IMG_FD_RESET       = 5'd19;
-  localparam logic [4:0] IMG_RESET_CONVERT  = 5'd20;
-  localparam logic [4:0] IMG_TRANSFER       = 5'd21;
-  localparam logic [4:0] IMG_SIGNAL_CONVERT = 5'd22;
-  localparam logic [4:0] IMG_RESULT         = 5'd23;
-  localparam logic [4:0] IMG_PD_RESET       = 5'd24;
-  localparam logic [4:0] IMG_PARK_SELECT    = 5'd25;
-  localparam logic [4:0] IMG_PARK_RESET     = 5'd26;
-  localparam logic [4:0] FINISH             = 5'd27;
-  localparam logic [4:0] DONE               = 5'd28;
-  localparam logic [4:0] BOOT_WAIT          = 5'd29;
+  localparam logic [5:0] BOOT_PD_SELECT     = 6'd0;
+  localparam logic [5:0] BOOT_PD_RESET      = 6'd1;
+  localparam logic [5:0] BOOT_FD_SELECT     = 6'd2;
+  localparam logic [5:0] BOOT_FD_RESET      = 6'd3;
+  localparam logic [5:0] BOOT_REF_RESET     = 6'd4;
+  localparam logic [5:0] CAL_TRIAL          = 6'd5;
+  localparam logic [5:0] CAL_HIGH_SELECT    = 6'd6;
+  localparam logic [5:0] CAL_HIGH_RESET     = 6'd7;
+  localparam logic [5:0] CAL_HIGH_CONVERT   = 6'd8;
+  localparam logic [5:0] CAL_LOW_SELECT     = 6'd9;
+  localparam logic [5:0] CAL_LOW_RESET      = 6'd10;
+  localparam logic [5:0] CAL_LOW_CONVERT    = 6'd11;
+  localparam logic [5:0] CAL_DECIDE         = 6'd12;
+  localparam logic [5:0] CAL_PARK_SELECT    = 6'd13;
+  localparam logic [5:0] CAL_PARK_RESET     = 6'd14;
+  localparam logic [5:0] IDLE               = 6'd15;
+  localparam logic [5:0] IMG_REF_SELECT     = 6'd16;
+  localparam logic [5:0] IMG_REF_RESET      = 6'd17;
+  localparam logic [5:0] IMG_FD_SELECT      = 6'd18;
+  localparam logic [5:0] IMG_FD_RESET       = 6'd19;
+  localparam logic [5:0] IMG_RESET_CONVERT  = 6'd20;
+  localparam logic [5:0] IMG_TRANSFER       = 6'd21;
+  localparam logic [5:0] IMG_SIGNAL_CONVERT = 6'd22;
+  localparam logic [5:0] IMG_RESULT         = 6'd23;
+  localparam logic [5:0] IMG_PD_RESET       = 6'd24;
+  localparam logic [5:0] IMG_PARK_SELECT    = 6'd25;
+  localparam logic [5:0] IMG_PARK_RESET     = 6'd26;
+  localparam logic [5:0] FINISH             = 6'd27;
+  localparam logic [5:0] DONE               = 6'd28;
+  localparam logic [5:0] BOOT_WAIT          = 6'd29;
+  localparam logic [5:0] CAL_HIGH_PARK      = 6'd30;
+  localparam logic [5:0] CAL_LOW_PARK       = 6'd31;
+  localparam logic [5:0] IMG_FD_PARK        = 6'd32;
 
   localparam logic [1:0] SEARCH   = 2'd0;
   localparam logic [1:0] FINAL_K  = 2'd1;
   localparam logic [1:0] FINAL_K1 = 2'd2;
 
-  logic [4:0] step;
+  logic [5:0] step;
   logic [2:0] op;
   logic [1:0] phase;
 
@@ -194,12 +198,18 @@ module atrip_ctrl #(
 
       case (op)
 
-        // Break before make, then let RD settle
+        // Break before make, then let RD settle. The other rows are held in
+        // reset while RD rests at VSS, and let go a clock before RD leaves it.
         OP_SELECT: begin
           if (timer != 0) begin
             timer <= timer - 1'b1;
           end else if (rd_sel == rd_target) begin
+            if (rd_target == RD_VSS)
+              rstb_rows <= 1'b0;
             op <= OP_NONE;
+          end else if (!rstb_rows) begin
+            rstb_rows <= 1'b1;
+            timer     <= TIMER_BITS'(BREAK_CLKS - 1);
           end else if (rd_sel != RD_OFF) begin
             rd_sel <= RD_OFF;
             timer  <= TIMER_BITS'(BREAK_CLKS - 1);
@@ -215,9 +225,8 @@ module atrip_ctrl #(
           if (timer != 0) begin
             timer <= timer - 1'b1;
           end else begin
-            txb_img   <= 1'b1;
-            rstb_ref  <= 1'b1;
-            rstb_rows <= 1'b1;
+            txb_img  <= 1'b1;
+            rstb_ref <= 1'b1;
             if (!txb_img && !rstb_img) begin
               timer <= TIMER_BITS'(RELEASE_GAP_CLKS - 1);
               op    <= OP_GAP;
@@ -272,9 +281,12 @@ module atrip_ctrl #(
         default: begin
           case (step)
 
-            // Start-up parking: photodiode, image FD, reference FD. Every park
-            // with RD at VSS also refreshes the array's other rows (rstb_rows),
-            // whose FDs creep up from leakage like the reference pixel's.
+            // Start-up parking: photodiode, image FD, reference FD. From here on
+            // RD rests at VSS with the array's other rows held in reset, and it
+            // leaves VSS only for a reset pulse. A held row keeps sinking below
+            // the reset PMOS's floor, so the rows stay beyond the window's end
+            // even at ss, 3.6 V, -20 C, where rows let go after a short park
+            // would trip inside it.
             BOOT_PD_SELECT: begin
               rd_target <= RD_VRST;
               op        <= OP_SELECT;
@@ -293,18 +305,16 @@ module atrip_ctrl #(
               step      <= BOOT_FD_RESET;
             end
             BOOT_FD_RESET: begin
-              rstb_img  <= 1'b0;
-              rstb_rows <= 1'b0;
-              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
-              op        <= OP_PULSE;
-              step      <= BOOT_REF_RESET;
+              rstb_img <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= BOOT_REF_RESET;
             end
             BOOT_REF_RESET: begin
-              rstb_ref  <= 1'b0;
-              rstb_rows <= 1'b0;
-              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
-              op        <= OP_PULSE;
-              step      <= BOOT_WAIT;
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= BOOT_WAIT;
             end
 
             // The start-up hold runs out before the first reference reset. A
@@ -335,7 +345,12 @@ module atrip_ctrl #(
               rstb_ref <= 1'b0;
               timer    <= TIMER_BITS'(PULSE_CLKS - 1);
               op       <= OP_PULSE;
-              step     <= CAL_HIGH_CONVERT;
+              step     <= CAL_HIGH_PARK;
+            end
+            CAL_HIGH_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= CAL_HIGH_CONVERT;
             end
             CAL_HIGH_CONVERT: begin
               stop_early <= 1'b1;
@@ -354,7 +369,12 @@ module atrip_ctrl #(
               rstb_ref <= 1'b0;
               timer    <= TIMER_BITS'(PULSE_CLKS - 1);
               op       <= OP_PULSE;
-              step     <= CAL_LOW_CONVERT;
+              step     <= CAL_LOW_PARK;
+            end
+            CAL_LOW_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= CAL_LOW_CONVERT;
             end
             CAL_LOW_CONVERT: begin
               stop_early <= 1'b1;
@@ -401,11 +421,10 @@ module atrip_ctrl #(
               step      <= CAL_PARK_RESET;
             end
             CAL_PARK_RESET: begin
-              rstb_ref  <= 1'b0;
-              rstb_rows <= 1'b0;
-              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
-              op        <= OP_PULSE;
-              step      <= FINISH;
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= FINISH;
             end
 
             IDLE: begin
@@ -423,11 +442,10 @@ module atrip_ctrl #(
               step      <= IMG_REF_RESET;
             end
             IMG_REF_RESET: begin
-              rstb_ref  <= 1'b0;
-              rstb_rows <= 1'b0;
-              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
-              op        <= OP_PULSE;
-              step      <= IMG_FD_SELECT;
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= IMG_FD_SELECT;
             end
 
             // Reset level, transfer, signal level
@@ -440,7 +458,12 @@ module atrip_ctrl #(
               rstb_img <= 1'b0;
               timer    <= TIMER_BITS'(PULSE_CLKS - 1);
               op       <= OP_PULSE;
-              step     <= IMG_RESET_CONVERT;
+              step     <= IMG_FD_PARK;
+            end
+            IMG_FD_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= IMG_RESET_CONVERT;
             end
             IMG_RESET_CONVERT: begin
               stop_early <= early_stop;
@@ -485,15 +508,14 @@ module atrip_ctrl #(
               step      <= IMG_PARK_RESET;
             end
             IMG_PARK_RESET: begin
-              rstb_img  <= 1'b0;
-              rstb_rows <= 1'b0;
-              timer     <= TIMER_BITS'(PULSE_CLKS - 1);
-              op        <= OP_PULSE;
-              step      <= FINISH;
+              rstb_img <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= FINISH;
             end
 
             FINISH: begin
-              rd_target <= RD_OFF;
+              rd_target <= RD_VSS;
               op        <= OP_SELECT;
               step      <= DONE;
             end

@@ -90,6 +90,24 @@ test conversions-select "the reference is read before the release" -body {
     lmap record $records {dict get $record rd_sel}
 } -result {2 4}
 
+test conversions-parked "the reference is found with RD back at VSS for the ramp" -body {
+    set records [measure::conversions [measure::read_vcd [file join $eventFolder events_parked.vcd]]]
+    lmap record $records {list [dict get $record rd_sel] [dict get $record code]}
+} -result {{2 150} {4 406}}
+
+test reset-level-order "the later of two levels wins" -body {
+    set events [measure::read_vcd [file join $eventFolder events_parked.vcd]]
+    list [measure::reset_level $events 2.5e-6] [measure::reset_level $events 13e-6]
+} -result {2 4}
+
+test reset-level-none "with no level yet the bus itself is read" -body {
+    measure::reset_level [measure::read_vcd [file join $eventFolder events_parked.vcd]] 0.5e-6
+} -result 0
+
+test reset-level-missing "a missing select wire fails" -body {
+    measure::reset_level [dict create ramp_rstb {0 0}] 1e-6
+} -returnCodes error -match glob -result {*no wire rd_sel0*}
+
 # span and CDS
 
 test pair-found "the reference pair at a trim" -body {

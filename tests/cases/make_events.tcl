@@ -1,6 +1,6 @@
-# Writes events_pair.vcd and events_garbled.vcd into a folder: a VREFH conversion
-# (code 150) and a VREFL conversion (code 406) at trim 192, as ngspice's eprvcd
-# prints them. The tests write them afresh each run, so no event file is kept.
+# Writes events_pair.vcd, events_parked.vcd and events_garbled.vcd into a folder: a
+# VREFH conversion (code 150) and a VREFL conversion (code 406) at trim 192, as
+# ngspice's eprvcd prints them. The tests write them afresh each run, so no event file is kept.
 #
 #   tclsh tests/cases/make_events.tcl FOLDER
 
@@ -59,6 +59,28 @@ if {$folder eq ""} {
 file mkdir $folder
 set channel [open [file join $folder events_pair.vcd] w]
 puts $channel [join $lines \n]
+close $channel
+
+# the same pair as the logic runs it now: RD back at VSS before each release
+set parked [lrange $lines 0 [lsearch -exact $lines {$end}]]
+foreach {ns changes} [list \
+        1000 [bus rd_sel 4 2] \
+        2000 [bus rd_sel 4 0] \
+        2050 [bus rd_sel 4 8] \
+        3000 [list 1$id(ramp_rstb)] \
+        10950 [bus code 10 150] \
+        11350 [list 0$id(ramp_rstb)] \
+        11400 [bus rd_sel 4 0] \
+        11450 [bus rd_sel 4 4] \
+        12500 [bus rd_sel 4 0] \
+        12550 [bus rd_sel 4 8] \
+        14000 [list 1$id(ramp_rstb)] \
+        34300 [bus code 10 406] \
+        34700 [list 0$id(ramp_rstb)]] {
+    lappend parked "#[expr {$ns * 1000}]" {*}$changes
+}
+set channel [open [file join $folder events_parked.vcd] w]
+puts $channel [join $parked \n]
 close $channel
 
 # the same with one value change cut to an unknown word

@@ -7,6 +7,7 @@ module atrip_analog_model (
   input  logic       rstb_img,
   input  logic       txb_img,
   input  logic       rstb_ref,
+  input  logic       rstb_rows,
   input  logic [3:0] rd_sel,
   input  logic [7:0] trim,
   output logic       comp
@@ -20,8 +21,11 @@ module atrip_analog_model (
 
   // A parked FD stops near 1.15 V because the PMOS reset cannot pull it
   // lower, and the other rows of the array act like one pixel at 1.45 V.
-  localparam real FD_FLOOR    = 1.15;
-  localparam real PARKED_ROWS = 1.45;
+  // A bench can set the rows apart for when they are held in reset with RD
+  // at VSS and for when they float, as at the slow, cold, 3.6 V crossing.
+  localparam real FD_FLOOR = 1.15;
+  real rows_held  = 1.45;
+  real rows_float = 1.45;
 
   // 20 mV/us at trim 192 and unit gain, in V/ns
   localparam real SLOPE_NOMINAL = 20.0e-6;
@@ -76,7 +80,7 @@ module atrip_analog_model (
     else
       ramp = VSTART;
 
-    level = max2(max2(fd_img, fd_ref), PARKED_ROWS);
+    level = max2(max2(fd_img, fd_ref), rstb_rows === 1'b0 && rd_level == 0.0 ? rows_held : rows_float);
     comp <= #(COMP_DELAY_NS) (ramp > level);
   end
 

@@ -57,7 +57,7 @@ module atrip_ctrl_tb;
   );
 
   atrip_analog_model analog (
-    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rd_sel, .trim, .comp
+    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 
   int checks   = 0;
@@ -142,6 +142,7 @@ module atrip_ctrl_tb;
       check(onehot0(rd_sel), $sformatf("rd_sel %b is not one-hot", rd_sel));
       check(rd_prev == RD_OFF || rd_sel == RD_OFF,
             $sformatf("rd_sel went %b to %b without an all-off clock", rd_prev, rd_sel));
+      check(!rst_n || rstb_rows && rows_prev || rd_sel == RD_VSS, "RD left VSS with the rows held in reset");
       rd_since = cycle;
     end
 
@@ -159,10 +160,12 @@ module atrip_ctrl_tb;
       ref_low_at = cycle;
       events.push_back(EV_REF | rd_sel);
     end
-    // The other rows are refreshed with every park, and only with RD at VSS
+    // The other rows are held in reset only with RD settled at VSS
     if (rows_prev && !rstb_rows)
       check(rd_sel == RD_VSS && cycle - rd_since >= RD_SETTLE_CLKS,
             "rstb_rows fell without RD settled at VSS");
+    if (!rows_prev && rstb_rows)
+      check(!ramp_rstb, "rows let go during a ramp");
     if (ref_prev && !rstb_ref && rd_sel == RD_VSS)
       check(!rstb_rows, "reference parked without refreshing the other rows");
     if (tx_prev && !txb_img) begin
@@ -201,6 +204,8 @@ module atrip_ctrl_tb;
         check(cycle - ref_high_at <= 2 * RAMP_RESET_CLKS,
               $sformatf("reference reset ended %0d clocks before the release", cycle - ref_high_at));
       end
+      // the rows are held at their floor through every ramp
+      check(rd_sel == RD_VSS && !rstb_rows, "rows not held in reset at the ramp release");
       events.push_back(EV_RAMP | rd_sel);
       release_cycle = cycle;
       release_ns    = $realtime - CLK_NS / 2.0;
@@ -349,12 +354,12 @@ module atrip_ctrl_tb;
       bits  = load ? 3 : 8;
       pairs = pair_trims.size();
       for (int i = 0; i < pairs; i++)
-        check(events[3 + 4 * i] == (EV_REF | RD_VREFH) && events[4 + 4 * i] == (EV_RAMP | RD_VREFH) &&
-              events[5 + 4 * i] == (EV_REF | RD_VREFL) && events[6 + 4 * i] == (EV_RAMP | RD_VREFL),
+        check(events[3 + 4 * i] == (EV_REF | RD_VREFH) && events[4 + 4 * i] == (EV_RAMP | RD_VSS) &&
+              events[5 + 4 * i] == (EV_REF | RD_VREFL) && events[6 + 4 * i] == (EV_RAMP | RD_VSS),
               $sformatf("reference pair %0d sequence", i));
       check(events.size() == 4 + 4 * pairs && events[3 + 4 * pairs] == (EV_REF | RD_VSS),
             "reference parked after the search");
-      check(rd_sel == RD_OFF, "RD off after the search");
+      check(rd_sel == RD_VSS && !rstb_rows, "rows not held after the search");
 
       // Final choice between k and k + 1
       final_trim = trim;
@@ -427,11 +432,11 @@ module atrip_ctrl_tb;
       check(events.size() > start_events && events[start_events] == (EV_REF | RD_VSS),
             "reference not parked before the image conversion");
       check(events.size() == start_events + 7 &&
-            events[start_events + 1] == (EV_FD | RD_VRST) && events[start_events + 2] == (EV_RAMP | RD_VRST) &&
-            events[start_events + 3] == (EV_TX | RD_VRST) && events[start_events + 4] == (EV_RAMP | RD_VRST) &&
+            events[start_events + 1] == (EV_FD | RD_VRST) && events[start_events + 2] == (EV_RAMP | RD_VSS) &&
+            events[start_events + 3] == (EV_TX | RD_VSS) && events[start_events + 4] == (EV_RAMP | RD_VSS) &&
             events[start_events + 5] == (EV_PD | RD_VRST) && events[start_events + 6] == (EV_FD | RD_VSS),
             "image conversion sequence");
-      check(rd_sel == RD_OFF, "RD off after the image conversion");
+      check(rd_sel == RD_VSS && !rstb_rows, "rows not held after the image conversion");
 
       lsb = trim / 192.0 * analog.gain;
       if (levels == SIGNAL_BELOW) begin
@@ -465,6 +470,16 @@ module atrip_ctrl_tb;
     analog.reset_offset = -1.0;
     image(-0.800, 1'b0, RESET_BELOW, 1'b0);
     analog.reset_offset = 0.0;
+
+    // Slow, cold, 3.6 V: rows let go after a short park would trip inside the
+    // window, near code 850, and only rows held at VSS stay beyond its end
+    analog.rows_float = 1.60;
+    analog.rows_held  = 1.48;
+    image(1.100, 1'b0, SIGNAL_BELOW, 1'b0);
+    image(1.100, 1'b1, SIGNAL_BELOW, 1'b0);
+    image(0.500, 1'b0, IN_WINDOW, 1'b0);
+    analog.rows_float = 1.45;
+    analog.rows_held  = 1.45;
 
     calibrate("fast ramp", 1.10, 1'b0, 8'd0, 1'b0);
     image(0.200, 1'b1, IN_WINDOW, 1'b0);

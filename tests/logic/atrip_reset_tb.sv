@@ -32,7 +32,7 @@ module atrip_reset_tb;
   );
 
   atrip_analog_model analog (
-    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rd_sel, .trim, .comp
+    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 
   wire [OUTPUT_BITS-1:0] outputs = {trim, ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel,

@@ -72,26 +72,28 @@ typical: netlists cosim pex
 
 # Recorded sweeps: each run's verdict lines and figures go to doc/, failures too.
 # A sweep that fails still writes its table, and make then stops with the failure.
+# The trip bench runs at nominal devices in corners, and over mismatch in mc.
 JOBS ?= 8
-CORNER_BENCHES := slice ramp trip buffer_ac powerup
+CORNER_BENCHES := slice ramp buffer_ac powerup streak
+CORNERS := --corner typ$(comma)slow$(comma)fast
 define record
-	@mkdir -p build/$(1)
-	signoff sim $(2) -j $(JOBS) --out build/$(1)/sim 2>&1 | tee build/$(1)/sim.log; \
-	status=$${PIPESTATUS[0]}; \
-	tclsh scripts/corner_table.tcl "$(3)" build/$(1)/sim/spec/values.csv build/$(1)/sim.log \
-		"signoff sim $(2)" > doc/$(1).rst || exit 1; \
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	set -o pipefail; status=0; \
+	signoff sim $(2) -j $(JOBS) --out build/$(1)/first 2>&1 | tee build/$(1)/sim.log || status=1; \
+	$(if $(3),signoff sim $(3) -j $(JOBS) --out build/$(1)/second 2>&1 | tee -a build/$(1)/sim.log || status=1;) \
+	tclsh scripts/corner_table.tcl "$(4)" build/$(1)/sim.log "signoff sim $(2)$(if $(3), and signoff sim $(3))" \
+		build/$(1)/first/spec/values.csv $(if $(3),build/$(1)/second/spec/values.csv) > doc/$(1).rst || exit 1; \
 	exit $$status
 endef
 
 corners: netlists cosim pex
-	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) --corner typ$(comma)slow$(comma)fast --samples 0,Figures at the three corners)
+	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) $(CORNERS),signoff/atrip.toml trip $(CORNERS) --samples 0 --at vfd=2.3$(comma)1.7,Figures at the three corners)
 
 mc: netlists cosim pex
-	$(call record,mismatch,signoff/atrip.toml trip --corner typ$(comma)slow$(comma)fast --samples 40,Trip offset over mismatch)
+	$(call record,mismatch,signoff/atrip.toml trip $(CORNERS) --samples 40,,Trip offset over mismatch)
 
 crossings: netlists cosim pex
-	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup,Figures at the crossings)
-
+	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
 
 # Datasheet plots from the last runs of the ramp, slice and trip benches, and
 # the drawn array through KLayout's Python module

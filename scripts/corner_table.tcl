@@ -1,6 +1,6 @@
 # Per-corner table of the figures that one `signoff sim` run left in spec/values.csv
 #
-#   tclsh scripts/corner_table.tcl TITLE VALUES.CSV SIM.LOG COMMAND > doc/NAME.rst
+#   tclsh scripts/corner_table.tcl TITLE SIM.LOG COMMAND VALUES.CSV ... > doc/NAME.rst
 
 namespace eval corner_table {}
 
@@ -77,7 +77,7 @@ proc corner_table::number {value} {
 
 proc corner_table::rst {title summary logLines command} {
     set out "$title\n[string repeat = [string length $title]]\n\n"
-    append out "Written by scripts/corner_table.tcl from the run of\n``$command``.\n\n"
+    append out "Written by scripts/corner_table.tcl from the runs of\n``$command``.\n\n"
     append out ".. list-table::\n   :header-rows: 1\n\n"
     append out "   * - Row\n     - Corner\n     - Condition\n     - Runs\n     - Least\n     - Greatest\n     - Mean\n     - Sigma\n     - Unit\n     - Netlist\n"
     foreach entry $summary {
@@ -119,13 +119,17 @@ proc corner_table::verdicts {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh scripts/corner_table.tcl TITLE VALUES.CSV SIM.LOG COMMAND"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh scripts/corner_table.tcl TITLE SIM.LOG COMMAND VALUES.CSV ..."
         exit 2
     }
-    lassign $argv title values log command
+    set valueFiles [lassign $argv title log command]
     if {[catch {
-        set summary [corner_table::summarise [corner_table::read_values $values]]
+        set records {}
+        foreach values $valueFiles {
+            lappend records {*}[corner_table::read_values $values]
+        }
+        set summary [corner_table::summarise $records]
         puts -nonewline [corner_table::rst $title $summary [corner_table::verdicts $log] $command]
     } message]} {
         puts stderr "corner_table: $message"

@@ -164,3 +164,52 @@ does not exist yet, the row says so and the item is on the pending list
        their 40 um2 (one 2/20 device each).
      - ``dnl`` row of signoff/dac_array.toml: the extracted array, one device per
        unit, 40 samples at typical, every code step from 165 to 229.
+   * - 18
+     - When the other 127 columns trip together (a bright row, and every reset
+       conversion), their sense nodes fall and drag the bias lines that every column
+       shared with the ramp generator. The read column's trip moved 10.8 to 18.3 mV
+       lower, 5.8 to 12.1 codes later, than when it tripped alone, and CDS does not
+       cancel it when the reset and signal conversions see different crowds.
+     - wrong codes, scene-dependent (streaking)
+     - The ramp generator has a reference of its own, VBP is driven by a source
+       follower, VBNC has its own branch, and the comparator's starve device is a
+       small device on VBNC. The shift is 0.49 to 0.58 codes.
+     - ``streak`` bench (row streak, at most 1 code either way) at every corner, FD
+       2.3 and 1.7 V, in signoff/atrip.toml, with a planted fault on the follower's
+       pull-up. Also at the four crossings (make crossings).
+   * - 19
+     - Start-up settled 18.0 us after the later supply at slow with VDDD leading,
+       against 20 us, and the ramp settled the same time after VDDA in either order
+       (25.9 us at slow). The 0.2 uA start-up leaker charged the shared VBNC line and
+       its 128 cascode gates before any branch conducted.
+     - costs margin
+     - The bias split above leaves the leaker only the bias-internal cascode gate.
+       The ramp settles 10.2 us after VDDA starts at every corner, when VSTART ends
+       its own ramp, so the row reads at most 1.2 us.
+     - ``powerup`` (startup) at every corner in both supply orders, and at the four
+       crossings (make crossings).
+   * - 20
+     - Magic extracts the drawn array with one device per unit. With every unit an
+       instance of its own, a window of the slice took 4.7 times the schematic's CPU,
+       and the whole search would have taken about 110 core-minutes a corner.
+     - CI time
+     - Each unit is one 2/20 device whose drain and source are nets of its bit, with
+       the cascodes and switches beside the array, so a bit's units share all four
+       nets. make pex merges them (scripts/merge_units.tcl) for the slice's benches,
+       with all of Magic's capacitance. A 62 us window holding one reference
+       conversion costs 1.00 times the timepoints, 0.99 times the iterations and
+       1.04 to 1.07 times the CPU of the schematic.
+     - doc/cpu.rst (the window, run side by side). The DNL row keeps Magic's netlist
+       with one device per unit.
+   * - 21
+     - lvs merges parallel devices before it compares, so two units swapped between
+       bits keep every count and pass, and a slip in the placement table can go
+       unseen.
+     - planted fault not caught
+     - The layout script checks that each label of its table has the count and the
+       centroid that the legend gives it, and that the legend's counts, taken
+       together, are the eight binary weights. It does not pair a count with its
+       bit, so a legend entry that names the wrong bit passes both checks and moves
+       a unit from one bit to another, which lvs sees as two bits' widths changed.
+     - [[fault]] array_unit_to_wrong_bit in signoff/dac_array.toml (fails lvs). A
+       wrong letter in the table is stopped by the script's own count check.

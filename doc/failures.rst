@@ -16,6 +16,43 @@ Dead bias after a supply ramp
    (0.3/160 um, about 0.2 uA) now feeds VBNC from VDDA, so the loop cannot rest
    with every cascode off. The bench settles 3.1 us after the later supply.
 
+Streaking from the shared bias lines
+   With the other 127 columns tripping at the read pixel's level, the read column
+   tripped 10.8 to 18.3 mV lower than alone, 5.8 to 12.1 codes later, at all three
+   corners (streak bench). Four paths added up. The ramp generator's mirrors hung
+   on the column load line VBP, so a dip there raised the slope. VBP was fed by a
+   2 uA diode and carries 128 load gates (about 7 pF), and each load's channel
+   charge changes as SENSE sags before a trip, which dragged VBP by 21 to 31 mV.
+   Each comparator's starve device sat on VBN and turned on at every trip, which
+   kicked VBN by 29 to 36 mV. VCAS sat behind a long rppd and bounced as the line
+   cascodes turned on. The ramp generator now has its own PMOS reference and
+   internal cascode gate, VBP is driven by a PMOS source follower at 16 uA, VBNC
+   has its own branch, the starve device is a small device on VBNC, and the VCAS
+   resistor is short. The shift is now 0.49 to 0.58 codes at every corner.
+
+Slow start-up
+   The ramp settled 25.9 us after VDDA started at slow (17.1 at typical). The
+   0.2 uA start-up leaker had to charge the shared VBNC line, with the gates of
+   128 tail cascodes (about 2.5 pF), to near 0.8 V before any branch conducted.
+   After the bias split the leaker charges only the bias-internal cascode gate,
+   and the ramp settles 10.2 us after VDDA starts at all three corners, which is
+   when VSTART ends its own 10 us ramp.
+
+Weak inverter in place of the starved stack
+   A plain inverter after SENSE, tried to take the starve device off the bias
+   lines, moved the trip 8 mV lower. It was reverted, and the starve device moved
+   to VBNC instead.
+
+Streak bench operating point
+   The bench's operating point with everything at full value failed and silently
+   became a transient start from a wrong state (VBN near 1.9 V at the start). The
+   supplies now ramp from zero and the ramp is released at 20 us. The reset-drain
+   node needed 1 pF of wire, or the transient stopped there at one corner.
+
+IBIAS with no supply
+   The powerup bench drove IBIAS at a constant 10 uA, which pushed the node to
+   13.9 V while VDDA was still at zero. IBIAS now ramps with VDDA.
+
 Ramp generator
 --------------
 

@@ -77,7 +77,9 @@ proc corner_table::number {value} {
 
 proc corner_table::rst {title summary logLines command} {
     set out "$title\n[string repeat = [string length $title]]\n\n"
-    append out "Written by scripts/corner_table.tcl from the runs of\n``$command``.\n\n"
+    append out "Written by scripts/corner_table.tcl from the runs of\n``$command``.\n"
+    append out "The DAC array is simulated as its extracted layout (make pex) and every other\n"
+    append out "block as its schematic, which signoff reports as a schematic run.\n\n"
     append out ".. list-table::\n   :header-rows: 1\n\n"
     append out "   * - Row\n     - Corner\n     - Condition\n     - Runs\n     - Least\n     - Greatest\n     - Mean\n     - Sigma\n     - Unit\n     - Netlist\n"
     foreach entry $summary {

@@ -31,6 +31,13 @@ the sense node falls through the inverters to COMP. The reference pixel is reset
 through the reset drain line RD to VREFH and VREFL in turn, and the search sets
 trim[7:0] so that the two conversions lie 256 codes apart.
 
+The other rows of the column are held in reset with RD at VSS whenever no pixel is
+being reset, so they sit at the reset PMOS's floor through every ramp and trip the
+column only well after the 880-code window has ended with ovf. The 128 columns share
+the ramp and the bias lines. The ramp generator has a bias reference of its own, and
+the column load line is driven by a source follower, so the read column's code moves
+by under one code when every other column trips at its level.
+
 ## Results
 
 The figures below come from the schematics with estimated wire loads, in ngspice
@@ -69,11 +76,16 @@ that made it is given. CI reruns every row at every corner it names.
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
 | `make typical` | runs the whole slice at the typical corner: the power-up search, the references at the found trim, then a reset and a signal conversion with digital CDS |
+| `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip at nominal devices) at typ, slow and fast, and writes doc/corners.rst, failures included |
+| `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
+| `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
+| `make plots` | redraws the datasheet's plots from the last runs, and the layout picture |
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs
-`make test`. The targets `corners`, `mc`, `model`, `inl` and `fullcal` of the
-specification are not built yet; they are on the pending list.
+`make test`. The sweeps take long (make corners about 45 minutes on 8 cores) and are
+not part of CI; their last results are committed in doc/. The targets `model`, `inl`
+and `fullcal` of the specification are not built yet; they are on the pending list.
 
 ## Tools
 
@@ -93,6 +105,7 @@ items remain on the pending list the verdict is `SIGNOFF OPEN`.
 | spice/ | the levels above: ramp_gen.spice and atrip_slice.spice |
 | rtl/ | the logic (atrip_ctrl.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl command benches (slice, logic) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the project's own measurement and check code, the logic testbenches, test cases |
-| doc/ | datasheet, design review, CPU budget, design failures |
+| signoff/ | the sign-off configurations (atrip, dac_array, overflow), the locked limits and the pending list |
+| sweeps/ | the crossings configuration, which CI does not run |
+| tests/ | tests of the project's own measurement and script code, the logic testbenches, planted faults, test cases |
+| doc/ | datasheet, design review, CPU budget, design failures, the sweeps' tables |

@@ -72,9 +72,8 @@ typical: netlists cosim pex
 
 # Recorded sweeps: each run's verdict lines and figures go to doc/, failures too.
 # A sweep that fails still writes its table, and make then stops with the failure.
-# The trip bench runs at nominal devices in corners, and over mismatch in mc.
 JOBS ?= 8
-CORNER_BENCHES := slice ramp buffer_ac powerup streak
+CORNER_BENCHES := slice ramp buffer_ac powerup streak trip
 CORNERS := --corner typ$(comma)slow$(comma)fast
 define record
 	@rm -rf build/$(1) && mkdir -p build/$(1)
@@ -87,7 +86,7 @@ define record
 endef
 
 corners: netlists cosim pex
-	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) $(CORNERS),signoff/atrip.toml trip $(CORNERS) --samples 0 --at vfd=2.3$(comma)1.7,Figures at the three corners)
+	$(call record,corners,signoff/atrip.toml $(CORNER_BENCHES) $(CORNERS),,Figures at the three corners)
 
 mc: netlists cosim pex
 	$(call record,mismatch,signoff/atrip.toml trip $(CORNERS) --samples 40,,Trip offset over mismatch)

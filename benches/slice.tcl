@@ -39,7 +39,7 @@ set photoWidth 5e-6
 set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
-set stopTime 440e-6
+set stopTime 460e-6
 
 # A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
 set window ""
@@ -223,6 +223,12 @@ if {[llength $image] != 2} {
     fail "[llength $image] conversions after calibration, not the 2 of one image conversion"
 }
 lassign $image reset signal
+
+# The result field turns to the CDS for the last microsecond, so the signal code
+# must have been latched before then
+if {[dict get $signal end] + 200e-9 > $stopTime - $showCds} {
+    fail "the signal conversion ended at [format %.2f [expr {[dict get $signal end] * 1e6}]] us, too close to the CDS display at [format %.2f [expr {($stopTime - $showCds) * 1e6}]] us"
+}
 if {[measure::level_at [dict get $events ovf] [expr {$stopTime - 100e-9}]] ne "0"} {
     fail "the image conversion overflowed"
 }

@@ -76,7 +76,7 @@ that made it is given. CI reruns every row at every corner it names.
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
 | `make typical` | runs the whole slice at the typical corner: the power-up search, the references at the found trim, then a reset and a signal conversion with digital CDS |
-| `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip at nominal devices) at typ, slow and fast, and writes doc/corners.rst, failures included |
+| `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
 | `make plots` | redraws the datasheet's plots from the last runs, and the layout picture |

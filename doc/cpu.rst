@@ -97,6 +97,40 @@ fewer iterations a timepoint (4.3 now). The plan's fallback, a coarse trim from 
 model's search with only the three-bit trim_load search on transistors, waits for
 the model.
 
+Slice at each corner
+--------------------
+
+``make corners`` ran the slice at the three corners with the drawn array, the held
+rows and the new bias, side by side with the other block benches (460 us, the whole
+search and one image conversion):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints
+     - Iterations
+     - CPU (s)
+   * - typ
+     - 77,157
+     - 329,993
+     - 1,443
+   * - slow
+     - 76,493
+     - 317,775
+     - 2,563
+   * - fast
+     - 76,937
+     - 332,284
+     - 1,417
+
+The first landing's slice took 65,434 timepoints and 288,354 iterations at typical
+over 440 us. The extra 20 us at the end (the slow corner's signal conversion ended at
+439 us) and the held rows' extra steps in each conversion (RD back to VSS before
+every ramp) account for most of the 18% more timepoints. The drawn array itself
+costs no more than the schematic (The drawn array, below). The slow corner costs
+most CPU a point, because its devices take more iterations on each step at -20 C.
+
 In CI
 -----
 

@@ -4,11 +4,11 @@ atrip datasheet
 atrip converts the floating diffusion (FD) of one pixel column into a 10-bit code
 with a single-slope ramp at 20 MHz. At power-up it trims its own ramp so that two
 FD levels 256 mV apart land 256 codes apart, and it reads pixels with digital
-correlated double sampling (CDS). This sheet gives the first cut's figures. Unless a
-section says otherwise, a figure is from the schematic with estimated wire loads,
-simulated in ngspice 45 on the IHP SG13G2 models. The DAC array is drawn, and its
-section gives figures from the extracted layout. The real-number model is not
-built. Each table names the bench and the command that made it.
+correlated double sampling (CDS). Every figure is from ngspice 45 on the IHP SG13G2
+models, with the DAC array as its extracted layout and every other block as its
+schematic with estimated wire loads. The ramp core and the ramp buffer are not drawn
+yet, and the real-number model is not built. Each table names the bench and the
+command that made it.
 
 Operating conditions
 --------------------
@@ -104,12 +104,13 @@ tripped, the figure is the ramp's end, a lower bound (marked >=).
 Whole slice (slice bench)
 -------------------------
 
-``signoff sim signoff/atrip.toml slice --corner typ,slow,fast`` runs, on transistors,
-the supply ramp, the park, the whole power-up search, and one image conversion of
-a 200 mV photo step. The span is the code difference of the two reference
-conversions at the found trim, scaled by 256 mV over the FD step that was measured
-just before each ramp, so that it judges codes per real FD voltage. The CDS figure
-is scaled the same way to a 200 mV step.
+``make corners`` (``signoff sim signoff/atrip.toml slice ... --corner typ,slow,fast``)
+runs, on transistors, the supply ramp, the park, the whole power-up search, and one
+image conversion of a 200 mV photo step. The span is the code difference of the two
+reference conversions at the found trim, scaled by 256 mV over the FD step that was
+measured just before each ramp, so that it judges codes per real FD voltage. The CDS
+figure is scaled the same way to a 200 mV step. The DAC array is its extracted
+layout, and every other block its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +122,17 @@ is scaled the same way to a 200 mV step.
      - fast
    * - span_codes (codes for 256 mV of FD)
      - 253 to 259
-     - 257.02
-     - 257.51
+     - 256.02
+     - 256.51
      - 255.85
    * - codes between the references at the found trim
      - 
-     - 257
-     - 257
+     - 256
+     - 256
      - 256
    * - final trim
      - 
-     - 194
+     - 195
      - 212
      - 176
    * - FD gap of the references before the ramps
@@ -141,30 +142,30 @@ is scaled the same way to a 200 mV step.
      - 256.15 mV
    * - cds_code (codes for 200 mV of FD)
      - 195 to 205 (typ)
-     - 202.07
+     - 200.12
      - 200.99
-     - 200.91
+     - 200.93
    * - CDS as the logic gives it, and the FD step
      - 
-     - 206 codes, 203.9 mV
+     - 204 codes, 203.9 mV
      - 197 codes, 196.0 mV
      - 213 codes, 212.0 mV
    * - analog power (VDDA with IBIAS)
      - <= 550 uW (typ)
-     - 300.9 uW
-     - 239.9 uW
-     - 331.0 uW
+     - 374.0 uW
+     - 299.5 uW
+     - 410.5 uW
    * - calibration done after
      - 
-     - 369.2 us
-     - 392.8 us
-     - 366.8 us
+     - 383.1 us
+     - 406.7 us
+     - 381.2 us
 
-All three columns are from ``signoff run signoff/atrip.toml`` in a clean clone of
-the committed design (the run that CI makes), where the typical figures equal those
-of ``make typical``. The photo step is set by a charge on the
-photodiode, so the FD step that it gives follows the corner's capacitors (196 to
-212 mV), and the CDS figure is scaled to 200 mV by that measured step.
+The photo step is set by a charge on the photodiode, so the FD step that it gives
+follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
+200 mV by that measured step. The power rose by 73 uW at typical with the bias that
+holds against streaking (a source follower on the column load line and a reference
+of the ramp generator's own).
 
 Block benches
 -------------
@@ -180,13 +181,13 @@ Block benches
    * - ramp_fall at trim 255 (ramp), -20 / 85 C
      - >= 1.1 V
      - 1.582 / 1.583 V
-     - 1.435 / 1.436 V
+     - 1.435 / 1.435 V
      - 1.759 / 1.761 V
    * - ramp_slope at trim 255 (ramp), -20 / 85 C
      - <= 2 %
-     - 0.026 / 0.026 %
-     - 0.026 / 0.034 %
-     - 0.026 / 0.019 %
+     - 0.030 / 0.032 %
+     - 0.029 / 0.048 %
+     - 0.027 / 0.021 %
    * - sink current at 2.45 / 1.35 V (ramp), -20 C
      - no limit
      - 532.7 / 532.5 nA
@@ -199,38 +200,44 @@ Block benches
      - 77.8 to 78.2 deg
    * - trip_offset, 40 samples, vfd 1.7 and 2.3 V (trip)
      - +-60 mV
-     - -34.2 to +17.5 mV over the three corners (worst: slow, 2.3 V)
-     -
-     -
+     - -29.6 to +7.8 mV
+     - -31.5 to +0.9 mV
+     - -29.3 to +11.6 mV
+   * - trip_offset sigma, vfd 2.3 / 1.7 V (trip)
+     - 
+     - 8.7 / 8.5 mV
+     - 8.4 / 8.3 mV
+     - 8.8 / 8.7 mV
    * - startup, VDDD 5 us behind / ahead (powerup)
      - <= 20 us
-     - 3.1 / 8.1 us
-     - 13.0 / 18.0 us
-     - 5.1 / 10.1 us
+     - 0 / 1.18 us
+     - 0 / 1.18 us
+     - 0 / 1.17 us
+   * - streak, FD 2.3 / 1.7 V (streak)
+     - +-1 code
+     - 0.54 / 0.54 codes
+     - 0.58 / 0.56 codes
+     - 0.50 / 0.49 codes
 
-The ramp rows above were run before the array was drawn. With one 2/20 device a
-unit in place of two 2/10 halves, ``signoff sim signoff/atrip.toml ramp --corner slow``
-gave 1.435 / 1.436 V and 0.026 / 0.035 % on the new schematic, and 1.435 / 1.436 V
-and 0.025 / 0.033 % with the extracted array. The ramp rows are judged at the slow corner only. The typical and fast columns of
-the ramp rows come from the same bench run at those corners with
-``signoff sim signoff/atrip.toml ramp --corner typ,slow,fast``, and buffer_ac ran as
-``signoff sim signoff/atrip.toml buffer_ac --corner typ,slow,fast --at vcm=1.35,1.9,2.45``. The fall at the slow
-corner is limited by the bench's 63 us window, not by the slope. buffer_ac breaks the
-loop at INN under the row load, with a unity-gain frequency of 3.9 to 4.4 MHz and a
-DC loop gain of 107 to 111 dB. The trip figures are from the same ``signoff run`` (240 runs). The plot below is
-from ``signoff sim signoff/atrip.toml trip --corner typ --at vfd=1.7`` (40 samples,
--30.8 to +9.1 mV, sigma 9.3 mV, LINE swing 123 to 126 mV). The
-powerup bench ramps both supplies in 10 us with the logic held in reset from random
-register values, and waits for the ramp to sit within 5 mV of VSTART with every level
-shifter in its reset state. The bench references' peak currents during power-up are
-0.2 to 0.4 nA (VRST, VREFH, VREFL), so no mux path shorts them.
+Every figure in this table is from ``make corners`` (doc/corners.rst) and, for the
+trip rows, ``make mc`` (doc/mismatch.rst), with the DAC array extracted. The ramp
+rows are judged at the slow corner only, and the bench ran at the other corners too.
+The fall at the slow corner is limited by the bench's 63 us window, not by the
+slope. buffer_ac breaks the loop at INN under the row load. The powerup bench ramps
+both supplies and IBIAS in 10 us with the logic held in reset from random register
+values, and waits for the ramp to sit within 5 mV of VSTART with every level shifter
+in its reset state. The ramp settles 10.2 us after VDDA starts at every corner, when
+VSTART ends its own ramp, so the row, taken from the later supply, reads at most
+1.18 us. The streak bench converts at trim 192 with the read column alone and with
+the other 127 columns' pixels at the same level, and gives the difference of the
+read column's code.
 
 Ramp
 ----
 
 The DAC's unit is 66.7 nA by design (2 uA into 30 reference units). In the ramp
 bench the slope at trim 255 is 26.5 mV/us (typ), 24.0 (slow) and 29.5 (fast), so
-20 mV/us needs a trim near 193 at typical, and the slice's search found 194 there,
+20 mV/us needs a trim near 193 at typical, and the slice's search found 195 there,
 where the pixel's own gain enters too. The ramp resets to within 0.05 mV of its
 start level in 2 us (ramp bench, all three corners).
 
@@ -293,3 +300,6 @@ Known limitations
 
 * Noise is not simulated. ngspice's devices are silent in transient, and no
   ``.noise`` estimate has been made yet.
+* The whole slice (calibration and image conversion) has run at the three corners
+  only. At the four crossings of sweeps/crossings.toml every block bench has run
+  once (doc/crossings.rst), and every row held there.

@@ -213,3 +213,73 @@ does not exist yet, the row says so and the item is on the pending list
        a unit from one bit to another, which lvs sees as two bits' widths changed.
      - [[fault]] array_unit_to_wrong_bit in signoff/dac_array.toml (fails lvs). A
        wrong letter in the table is stopped by the script's own count check.
+   * - 22
+     - FD droops during every ramp, by about 6 mV at VREFH and 11 mV at VREFL on the
+       reference pixel and by 2 to 5 mV on a floating parked pixel (slice, typical).
+       COL follows the ramp down one VGS below it, and FD (about 45 fF) loses
+       charge through Mpix's gate capacitance to COL. While Mpix is off only its
+       overlap couples, and as the ramp nears FD its channel forms and the coupling
+       about doubles. LINE moves only 50 to 140 mV behind the cascode, so the drain
+       side adds little.
+     - costs window margin
+     - None needed. Calibration converts through the same cell, so the trim takes
+       the droop in (the ramp falls slightly more than 1 mV a code) and the span
+       is unchanged. CDS sees the same gain, and only the droop's change of slope
+       between the reference range and the CDS range is left. The held rows do not
+       droop, so the ramp's lower end comes nearer to them, which the overflow
+       bench includes. The figures at each corner are in the table below.
+     - ``slice`` at every corner prints droop_vrefh_mv, droop_vrefl_mv and the
+       floating pixel's droop beside the ramp's fall (make corners).
+
+FD droop at each corner
+-----------------------
+
+The slice prints the reference FD's droop over each reference ramp at the found
+trim and the ramp's fall over the same ramp. The droop's slope between the two
+references is the extra ramp that calibration adds, and it sets how far the
+ramp's end at code 880 lies below 880 mV under the release level. The CDS cost is
+the CDS gain (raw CDS codes over the measured FD step) against the span gain (raw
+span codes over the measured reference gap), for a 200 mV step. Both raw counts
+are whole codes, so this figure carries up to one code of quantisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - reference droop at VREFH / VREFL (mV)
+     - 5.91 / 11.24
+     - 6.05 / 9.78
+     - 6.14 / 12.96
+   * - ramp fall over those ramps (mV)
+     - 154.1 / 413.9
+     - 163.9 / 419.5
+     - 149.3 / 410.1
+   * - droop slope between the references
+     - 2.05 %
+     - 1.46 %
+     - 2.61 %
+   * - floating parked pixel's droop slope
+     - 0.97 %
+     - 0.83 %
+     - 0.90 %
+   * - span (codes for 256 mV, judged against FD before each ramp)
+     - 256.02
+     - 256.51
+     - 255.85
+   * - CDS gain against span gain, on 200 codes
+     - +0.1 code
+     - +0.6 code
+     - +1.1 code
+   * - ramp's end at code 880, below 880 mV under the release level
+     - 18 mV
+     - 13 mV
+     - 23 mV
+
+Figures from ``make corners`` (doc/corners.rst), schematic with the extracted DAC
+array. The span row costs nothing, because it is taken against FD before each ramp
+and calibration folds the droop into the trim. The window keeps its 880 codes of FD,
+while the ramp itself ends 13 to 23 mV lower, and the held rows, which do not droop,
+still trip at least 67 codes beyond it (overflow bench, doc/crossings.rst).

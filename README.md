@@ -40,30 +40,35 @@ by under one code when every other column trips at its level.
 
 ## Results
 
-The figures below come from the schematics with estimated wire loads, in ngspice
-under `signoff sim` or `signoff run signoff/atrip.toml`, except the DAC array's DNL,
-which comes from its extracted layout. The DAC array is now drawn, and every bench
-that holds it simulates its extraction; the ramp rows were rerun on the array as
-drawn, and CI reruns the others. The model is not built. The rows of the specification that are not met or not yet
+Every figure below is from ngspice with the DAC array as its extracted layout
+(make pex) and every other block as its schematic with estimated wire loads. The
+slice and block figures are from `make corners` (doc/corners.rst), the trip figures
+from `make mc` (doc/mismatch.rst), the overflow figures from
+`signoff run signoff/overflow.toml` and the DNL from `signoff run signoff/dac_array.toml`.
+The model is not built. The rows of the specification that are not met or not yet
 run are in `signoff/pending`, which `make test` prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| span, whole slice on transistors | 256 +- 3 codes | 257.0 at typ, 257.5 at slow, 255.9 at fast | slice |
-| cds_code, 200 mV step | 200 +- 5 codes | 202.1 at typ | slice |
-| power, ramp generator, buffer, column and pixel | <= 550 uW | 300.9 uW at typ | slice |
-| ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C (extracted array) | ramp |
-| ramp_slope at trim 255 | <= 2 % | 0.033 % at slow, 85 C (extracted array) | ramp |
-| trip_offset, 40 samples | +- 60 mV | -34.2 to +17.5 mV over three corners, FD 1.7 and 2.3 V | trip |
+| span, whole slice on transistors | 256 +- 3 codes | 256.02 at typ, 256.51 at slow, 255.85 at fast | slice |
+| cds_code, 200 mV step | 200 +- 5 codes | 200.12 at typ (200.99 at slow, 200.93 at fast) | slice |
+| power, ramp generator, buffer, column and pixel | <= 550 uW | 374.0 uW at typ | slice |
+| ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C | ramp |
+| ramp_slope at trim 255 | <= 2 % | 0.048 % at slow, 85 C | ramp |
+| trip_offset, 40 samples | +- 60 mV | -31.5 to +11.6 mV over three corners, FD 1.7 and 2.3 V | trip |
 | buffer_pm under the row load | >= 55 deg | 77.8 deg at fast, vcm 1.35 V | buffer_ac |
-| startup, each supply leading by 5 us | <= 20 us | 18.0 us at slow, VDDD first | powerup |
-| DAC array DNL, code steps 165 to 229, 40 samples | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ (extracted) | dnl (signoff/dac_array.toml) |
-| logic bench | 0 failures | 0 failures in 4110 checks | logic |
+| startup, each supply leading by 5 us | <= 20 us | 1.18 us at typ, VDDD first (the ramp settles 10.2 us after VDDA starts) | powerup |
+| streak, 127 other columns tripping at the read level (project row) | +- 1 code | 0.49 to 0.58 codes over three corners, FD 1.7 and 2.3 V | streak |
+| overflow, parked rows past the window's end (project row) | >= 20 codes | 67.5 at ss, 3.6 V, -20 C; 151.7 to 259.4 at the three corners | overflow |
+| overflow, lowest signal before the window's end (project row) | >= 20 codes | 85.1 at slow | overflow |
+| DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
+| logic bench | 0 failures | 0 failures in 5,644 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
 
-Each figure is the worst of the runs named in doc/datasheet.rst, where the command
-that made it is given. CI reruns every row at every corner it names.
-
+Every block bench also ran once at the four crossings of sweeps/crossings.toml
+(`make crossings`, doc/crossings.rst), and every row held there. The datasheet
+(doc/datasheet.rst) gives the figures at each corner and the command that made them.
+CI reruns every row at every corner it names.
 
 ## Make targets
 
@@ -83,7 +88,8 @@ that made it is given. CI reruns every row at every corner it names.
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs
-`make test`. The sweeps take long (make corners about 45 minutes on 8 cores) and are
+`make test`. The sweeps take long (make corners about 45 minutes on 8 cores, most of it
+the slow slice) and are
 not part of CI; their last results are committed in doc/. The targets `model`, `inl`
 and `fullcal` of the specification are not built yet; they are on the pending list.
 

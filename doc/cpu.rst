@@ -125,11 +125,14 @@ search and one image conversion):
      - 1,417
 
 The first landing's slice took 65,434 timepoints and 288,354 iterations at typical
-over 440 us. The extra 20 us at the end (the slow corner's signal conversion ended at
-439 us) and the held rows' extra steps in each conversion (RD back to VSS before
-every ramp) account for most of the 18% more timepoints. The drawn array itself
-costs no more than the schematic (The drawn array, below). The slow corner costs
-most CPU a point, because its devices take more iterations on each step at -20 C.
+over 440 us. The run is now 20 us longer (the slow corner's signal conversion ended
+at 439 us, where the result field already showed the CDS), and with RD back at VSS
+before every ramp the search ends 14 us later (383 against 369 us at typical).
+Together these lengthen the simulated time by about 8%, and the rest of the 18% more
+timepoints has not been traced. The drawn array itself costs no more than the
+schematic (see The drawn array, below). The slow corner took 8.1 ms an iteration
+against 4.4 ms at typical and 4.3 ms at fast, with fewer iterations; the cause was
+not traced.
 
 In CI
 -----

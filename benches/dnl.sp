@@ -64,5 +64,8 @@ echo "dnl_worst_code = $&worst_code"
 echo "dnl_carry192_lsb = $&carry"
 echo "lsb_na = $&lsb_na"
 echo "full_scale_na = $full_a"
+
+* CPU time for the CI log
+rusage time
 .endc
 .end

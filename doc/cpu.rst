@@ -137,10 +137,17 @@ not traced.
 In CI
 -----
 
-The first full run of ``.ci/run`` on a clean clone took about 47 minutes on 8 cores.
-Its ngspice runs added up to 129.6 core-minutes, of which the slice took 1,241 s
-(typ, 65,434 timepoints), 2,469 s (slow, 64,823) and 1,313 s (fast, 65,308), running
-side by side with the 240 trip runs and the powerup runs (77 to 171 s each).
+The run of ``.ci/run`` on a clean clone of the commit that added the DNL bench's CPU
+print (d8a0c5b), with an empty HOME, took 45.5 minutes on 8 cores and ended
+"54 passed, 0 failed". The three sign-off configurations ran side by side. Its
+ngspice runs added up to 220.2 core-minutes (tests/cpu_report.tcl), of which the
+slice took 1,364 s (typ, 77,157 timepoints), 2,576 s (slow, 76,493) and 1,360 s
+(fast, 76,937). The slow slice alone sets the run's length. signoff/dac_array.toml
+(40 DNL samples, DRC, LVS, its fault) and signoff/overflow.toml (four corners)
+finished within the first 15 minutes.
+
+The first landing's CI run took about 47 minutes, with 129.6 core-minutes of
+ngspice, when the configurations ran one after another.
 
 The drawn array
 ---------------

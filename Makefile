@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings fullcal plots test clean
 
 all: netlists
 
@@ -93,6 +93,18 @@ mc: netlists cosim pex
 
 crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
+
+# The whole search on transistors at typical, with the model's search beside it.
+# The slice's own lines (each reference pair, both trims, the figures) follow the table.
+fullcal: netlists cosim pex
+	@rm -rf build/fullcal && mkdir -p build/fullcal
+	set -o pipefail; status=0; \
+	signoff sim sweeps/fullcal.toml slice --corner typ --out build/fullcal/first 2>&1 | tee build/fullcal/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl "Whole search on transistors at typical" build/fullcal/sim.log \
+		"signoff sim sweeps/fullcal.toml slice --corner typ" build/fullcal/first/spec/values.csv > doc/fullcal.rst || exit 1; \
+	{ printf '\nThe slice bench printed these lines (benches/slice.tcl whole)::\n\n'; \
+	  grep -hE '^(pair at trim|[a-z_]+ = )' build/fullcal/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/fullcal.rst; \
+	exit $$status
 
 # Datasheet plots from the last runs of the ramp, slice and trip benches, and
 # the drawn array through KLayout's Python module

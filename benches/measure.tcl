@@ -267,3 +267,39 @@ proc measure::codes_per_step {codeHigh codeLow fdHigh fdLow nominalMv} {
     }
     return [expr {($codeLow - $codeHigh) * $nominalMv / $stepMv}]
 }
+
+# Width of the logic's fine search, read from the RTL's parameter
+proc measure::fine_bits {path} {
+    if {![file readable $path]} {
+        error "measure: no RTL at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {parameter\s+int\s+FINE_BITS\s*=\s*(\d+)} $text -> bits] || $bits < 1 || $bits > 7} {
+        error "measure: no FINE_BITS parameter in $path"
+    }
+    return $bits
+}
+
+# Lowest and highest trim that the fine search can end on, around trim_in
+proc measure::fine_window {trimIn bits} {
+    if {![string is integer -strict $trimIn] || $trimIn < 0 || $trimIn > 255} {
+        error "measure: trim_in $trimIn is not a trim"
+    }
+    set half [expr {1 << ($bits - 1)}]
+    set top [expr {256 - (1 << $bits)}]
+    set base [expr {$trimIn < $half ? 0 : min($trimIn - $half, $top)}]
+    return [list $base [expr {min($base + (1 << $bits), 255)}]]
+}
+
+# Model against transistors on one CDS code, in percent of the transistors'
+proc measure::model_error_pct {modelCds transistorCds} {
+    if {![string is double -strict $modelCds] || ![string is double -strict $transistorCds]} {
+        error "measure: CDS codes '$modelCds' and '$transistorCds' are not numbers"
+    }
+    if {$transistorCds <= 0} {
+        error "measure: transistor CDS code $transistorCds"
+    }
+    return [expr {100.0 * ($modelCds - $transistorCds) / $transistorCds}]
+}

@@ -1,9 +1,12 @@
-# Whole slice on transistors: power-up search, the references at the found trim,
-# then an image conversion of a 200 mV photo step with digital CDS
+# Whole slice on transistors: the model's search gives trim_in, the fine search
+# runs on transistors, then an image conversion of a 200 mV photo step with
+# digital CDS. `tclsh benches/slice.tcl whole` runs the whole search on
+# transistors instead (make fullcal).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measure.tcl]
+source [file join $root model model.tcl]
 
 proc fail {message} {
     puts stderr "slice: $message"
@@ -39,7 +42,15 @@ set photoWidth 5e-6
 set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
-set stopTime 460e-6
+
+# The fine search ends near 260 us at slow and the whole search near 410 us;
+# the image conversion then takes up to 35 us
+set search fine
+set stopTime 330e-6
+if {[lindex $argv 0] eq "whole"} {
+    set search whole
+    set stopTime 460e-6
+}
 
 # A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
 set window ""
@@ -52,6 +63,23 @@ if {[lindex $argv 0] eq "window"} {
 }
 # the logic's own CDS is shown for the last microsecond
 set showCds 1e-6
+
+# The model, fitted from block runs at this corner, makes the whole search
+if {$window eq ""} {
+    if {[catch {
+        set params [model::fit_corner $dir]
+        set trimModel [model::search $dir $params]
+    } message]} {
+        fail "model: $message"
+    }
+} else {
+    set trimModel 0
+}
+
+# Fine-search window around trim_in, as the logic computes it
+set windowEnds [measure::fine_window $trimModel [measure::fine_bits [file join $root rtl atrip_ctrl.sv]]]
+set trimLoad [expr {$search eq "fine" && $window eq "" ? "high" : "low"}]
+set trimBits [lmap bit {7 6 5 4 3 2 1 0} {expr {($trimModel >> $bit) & 1 ? "high" : "low"}}]
 
 # d_cosim vectors, most significant bit first (rtl/atrip_cosim.sv)
 set logicIn {d_clk d_rst_n d_comp d_conv d_trim_load d_early_stop d_show_code
@@ -68,7 +96,8 @@ set deck [string map [list \
     @PHOTO_START@ $photoStart @PHOTO_END@ [expr {$photoStart + $photoWidth}] @PHOTO@ $photoCurrent \
     @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
     @LOGIC_IN_BUT_CONV@ [join [lsearch -all -inline -not $logicIn d_conv]] \
-    @RECORDED@ [join $recorded] @SHOW_END@ [expr {$stopTime - $showCds}]] {* atrip slice at one corner
+    @RECORDED@ [join $recorded] @SHOW_END@ [expr {$stopTime - $showCds}] \
+    @TRIM_LOAD@ $trimLoad @TRIM_IN@ [join $trimBits]] {* atrip slice at one corner
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/ramp_gen.spice
@@ -118,7 +147,7 @@ rshow show_s show_code 1k
 vlow low 0 0
 vhigh high 0 @VDDD@
 
-aadc [clk rst_n compx low high show_code low low low low low low low low]
+aadc [clk rst_n compx @TRIM_LOAD@ high show_code @TRIM_IN@]
 + [@LOGIC_IN_BUT_CONV@] bridge_in
 
 * the system asks for one image conversion when calibration ends: a 1 us pulse
@@ -145,6 +174,9 @@ adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img
 * solver through the ramp buffer's wake-up near 17 us, where the typical run once
 * stopped with its time step too small.
 .option rshunt=1e15
+* KLU: at slow, Sparse 1.3 spent 95 of 213 s of a 40 us window in factoring,
+* KLU 7 of 105 s, with the same timepoints and iterations
+.option klu
 .tran 5n @STOP@ 0 10n
 .control
 save v(fd) v(fd_ref) v(pd) v(ramp) v(rampx) v(line) i(vdda) i(vddd)
@@ -204,6 +236,11 @@ set doneTime [lindex $doneTimes 0]
 set trim [measure::bus_at $events [measure::bus_names trim 8] $doneTime]
 set records [measure::conversions $events $resetRelease]
 
+# A fine search that ends at either end of its window may have missed the best trim
+if {$search eq "fine" && $trim in $windowEnds} {
+    fail "the fine search ended at trim $trim, an end of its window [join $windowEnds { to }] around trim_in $trimModel"
+}
+
 # Span at the found trim, per real diffusion step before each ramp
 lassign [measure::reference_pair $records $trim] high low
 set codeHigh [dict get $high code]
@@ -236,6 +273,15 @@ set fdReset [measure::value_at [dict get $analog fd] [dict get $reset start]]
 set fdSignal [measure::value_at [dict get $analog fd] [dict get $signal start]]
 set cdsRaw [expr {[dict get $signal code] - [dict get $reset code]}]
 set cds [measure::codes_per_step [dict get $reset code] [dict get $signal code] $fdReset $fdSignal 200]
+
+# The model converts the FD levels that the transistors held before each ramp,
+# at its own calibrated trim
+if {[catch {model::convert $dir $params $trimModel [list [list $fdReset $fdSignal]]} modelCodes]} {
+    fail "model: $modelCodes"
+}
+lassign [lindex $modelCodes 0] modelReset modelSignal
+set cdsModel [expr {$modelSignal - $modelReset}]
+set modelError [measure::model_error_pct $cdsModel $cdsRaw]
 
 # FD across the transfer pulse
 set transfer [measure::changes_to [dict get $events txb_img] 0]
@@ -276,6 +322,12 @@ foreach {name record} [list vrefh $high vrefl $low] {
 }
 
 puts "span_codes = [format %.2f $span]"
+puts "search = $search"
+puts "trim_model = $trimModel"
+if {$search eq "fine"} {
+    puts "trim_in = $trimModel"
+    puts "fine_window = [join $windowEnds { to }]"
+}
 puts "span_raw_codes = [expr {$codeLow - $codeHigh}]"
 puts "trim_final = $trim"
 puts "code_vrefh = $codeHigh"
@@ -290,6 +342,11 @@ if {$cdsLogic >= 1024} {
     incr cdsLogic -2048
 }
 puts "cds_logic = $cdsLogic"
+puts "cds_model_codes = $cdsModel"
+puts "code_reset_model = $modelReset"
+puts "code_signal_model = $modelSignal"
+puts "model_error_pct = [format %.3f [expr {abs($modelError)}]]"
+puts "model_error_signed_pct = [format %.3f $modelError]"
 puts "fd_step_mv = [format %.2f [expr {1000 * ($fdReset - $fdSignal)}]]"
 puts "fd_before_transfer_v = [format %.5f $fdBeforeTransfer]"
 puts "fd_after_transfer_v = [format %.5f $fdAfterTransfer]"

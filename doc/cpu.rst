@@ -134,6 +134,14 @@ schematic (see The drawn array, below). The slow corner took 8.1 ms an iteration
 against 4.4 ms at typical and 4.3 ms at fast, with fewer iterations; the cause was
 not traced.
 
+The slow corner's extra cost was in factoring the matrix. Its run log gave 1,195 s
+of factoring against 125 s at typical, with the same matrix and a tenth of a second
+of reordering. A 40 us window at slow (``tclsh benches/slice.tcl window 40e-6`` on
+the netlists of that run) took 213.1 s with ngspice's default Sparse 1.3 solver, 95.1 s
+of it factoring, and 104.7 s with KLU (``.option klu``), 7.5 s of it factoring. Both
+took 6,593 timepoints and 27,504 iterations. The slice now uses KLU. The other
+benches keep Sparse 1.3, because KLU breaks .noise and their runs are short.
+
 In CI
 -----
 

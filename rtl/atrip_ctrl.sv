@@ -18,7 +18,8 @@ module atrip_ctrl #(
   parameter int FD_SETTLE_CLKS    = 4,    // after a pulse, before the ramp starts
   parameter int STOP_DELAY_CLKS   = 8,    // ramp reset after the latch
   parameter int COUNT_MAX         = 880,  // end of the conversion window
-  parameter int SPAN_TARGET       = 256   // codes between VREFH and VREFL
+  parameter int SPAN_TARGET       = 256,  // codes between VREFH and VREFL
+  parameter int FINE_BITS         = 3     // bits searched around trim_in
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -42,6 +43,8 @@ module atrip_ctrl #(
 );
 
   localparam int HOLD_BITS  = $clog2(STARTUP_HOLD_CLKS + RAMP_RESET_CLKS + 1);
+  localparam logic [7:0] FINE_HALF = 8'(1 << (FINE_BITS - 1));
+  localparam logic [7:0] FINE_TOP  = 8'(256 - (1 << FINE_BITS));
   localparam int TIMER_BITS = $clog2(BREAK_CLKS + RD_SETTLE_CLKS + PULSE_CLKS
                                      + RELEASE_GAP_CLKS + FD_SETTLE_CLKS + 1);
 
@@ -178,8 +181,8 @@ module atrip_ctrl #(
       phase      <= SEARCH;
       found      <= 8'd0;
       if (trim_load) begin
-        base     <= trim_in < 8'd4 ? 8'd0 : trim_in > 8'd252 ? 8'd248 : trim_in - 8'd4;
-        bit_mask <= 8'b0000_0100;
+        base     <= trim_in < FINE_HALF ? 8'd0 : trim_in - FINE_HALF > FINE_TOP ? FINE_TOP : trim_in - FINE_HALF;
+        bit_mask <= FINE_HALF;
       end else begin
         base     <= 8'd0;
         bit_mask <= 8'b1000_0000;

@@ -158,4 +158,48 @@ test cds-known "CDS of 200 codes on a 200 mV step" -body {
     format %.3f [measure::codes_per_step 152 352 2.292 2.092 200]
 } -result 200.000
 
+# fine search window and the model's error
+
+set rtlCases [file join $root tests cases]
+
+test fine-bits-known "the fine search width is read from the RTL" -body {
+    measure::fine_bits [file join $rtlCases fine_bits_4.sv]
+} -result 4
+
+test fine-bits-missing "RTL without the parameter fails" -body {
+    measure::fine_bits [file join $rtlCases wave_ramp.txt]
+} -returnCodes error -match glob -result {*no FINE_BITS*}
+
+test fine-window-three "three bits span trim_in - 4 to trim_in + 4" -body {
+    measure::fine_window 212 3
+} -result {208 216}
+
+test fine-window-four "four bits span trim_in - 8 to trim_in + 8" -body {
+    measure::fine_window 212 4
+} -result {204 220}
+
+test fine-window-low "the window stops at trim 0" -body {
+    measure::fine_window 2 3
+} -result {0 8}
+
+test fine-window-high "the window stops at trim 255" -body {
+    measure::fine_window 254 3
+} -result {248 255}
+
+test fine-window-garbled "a trim outside 0 to 255 fails" -body {
+    measure::fine_window 256 3
+} -returnCodes error -match glob -result {*not a trim*}
+
+test model-error-high "a model 2 codes above 200 is +1 %" -body {
+    format %.3f [measure::model_error_pct 202 200]
+} -result 1.000
+
+test model-error-low "a model 4 codes below 200 is -2 %" -body {
+    format %.3f [measure::model_error_pct 196 200]
+} -result -2.000
+
+test model-error-garbled "a code that is no number fails" -body {
+    measure::model_error_pct 202 {}
+} -returnCodes error -match glob -result {*not numbers*}
+
 cleanupTests

@@ -351,7 +351,7 @@ module atrip_ctrl_tb;
             "start-up sequence");
 
       // Every pair is VREFH, ramp, VREFL, ramp, and the reference is parked last
-      bits  = load ? 3 : 8;
+      bits  = load ? dut.FINE_BITS : 8;
       pairs = pair_trims.size();
       for (int i = 0; i < pairs; i++)
         check(events[3 + 4 * i] == (EV_REF | RD_VREFH) && events[4 + 4 * i] == (EV_RAMP | RD_VSS) &&

@@ -94,15 +94,17 @@ mc: netlists cosim pex
 crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
 
-# Datasheet plots from the last runs of the ramp, slice and trip benches, and
-# the drawn array through KLayout's Python module
+# Datasheet plots from the record folders of make corners and make mc, and the
+# drawn array through KLayout's Python module
 PYTHON_EXE ?= python3
+CORNERS_RECORD ?= build/corners/first
+MC_RECORD ?= build/mismatch/first
 
 plots: doc/dac_array.png
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(CORNERS_RECORD) $(MC_RECORD)
 
 doc/dac_array.png: build/layout/dac_array.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 1000, 760)' $< $@
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 640, 400)' $< $@
 
 clean:
 	rm -rf build

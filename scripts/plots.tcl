@@ -1,100 +1,156 @@
-# Plots for the datasheet, drawn with gnuplot from the runs that signoff sim left in build/
+# Datasheet plots, drawn with gnuplot from the record folders that signoff sim leaves
 #
-#   make plots   (after: signoff sim signoff/atrip.toml ramp --corner slow,
-#                        signoff sim signoff/atrip.toml slice --corner typ,
-#                        signoff sim signoff/atrip.toml trip --corner typ --at vfd=1.7)
+#   tclsh scripts/plots.tcl CORNERS_RECORD MC_RECORD   (make plots)
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches measure.tcl]
-set runs [file join $root build signoff]
-set out [file join $root doc]
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
+namespace eval plots {
+    variable style {set terminal pngcairo size 640,400 font "DejaVu Sans,9"
+set grid
+set key off}
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "no $path"
+# Counts in bins of the given width, as {lower count} pairs from the least to the greatest bin
+proc plots::histogram {values width} {
+    if {[llength $values] == 0} {
+        error "plots: no values to bin"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    if {$width <= 0} {
+        error "plots: bin width $width"
+    }
+    set counts [dict create]
+    foreach value $values {
+        set bin [expr {int(floor(double($value) / $width))}]
+        dict incr counts $bin
+    }
+    set bins [lsort -integer [dict keys $counts]]
+    set result {}
+    for {set bin [lindex $bins 0]} {$bin <= [lindex $bins end]} {incr bin} {
+        set count [expr {[dict exists $counts $bin] ? [dict get $counts $bin] : 0}]
+        lappend result [list [expr {$bin * $width}] $count]
+    }
+    return $result
 }
 
-proc gnuplot {script} {
+# Values of one row at one corner and condition, in sample order
+proc plots::samples {records row corner condition} {
+    set found {}
+    foreach record $records {
+        if {[dict get $record row] eq $row && [dict get $record corner] eq $corner
+                && [dict get $record condition] eq $condition} {
+            lappend found [list [dict get $record sample] [dict get $record value]]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "plots: no $row at $corner $condition"
+    }
+    set result {}
+    foreach pair [lsort -integer -index 0 $found] {
+        lappend result [lindex $pair 1]
+    }
+    return $result
+}
+
+proc plots::write {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc plots::gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} {
-        fail "gnuplot not found"
+        error "plots: gnuplot not found"
     }
     exec gnuplot << $script
 }
 
-set style {set terminal pngcairo size 640,400 font "DejaVu Sans,10"
-set grid
-set key off}
+proc plots::main {root cornersRecord mcRecord} {
+    variable style
+    set data [file join $root build plots]
+    set out [file join $root doc]
+    set cornersSpec [file join $cornersRecord spec]
+    set mcSpec [file join $mcRecord spec]
 
-# Ramp slope in 50 mV windows at trim 255, slow corner, both temperatures
-set data [file join $root build plots ramp.dat]
-file mkdir [file dirname $data]
-set channel [open $data w]
-foreach temp {-20 85} {
-    set text [slurp [file join $runs atrip.sim.ramp spec ramp slow_temp_$temp run.log]]
-    foreach {- level slope} [regexp -all -inline {down to (\S+) V, slope (\S+) mV/us} $text] {
-        puts $channel "$level $slope"
+    # Both tables must be readable, although the curves below need only part of them
+    records::table [file join $cornersSpec table.md]
+    records::table [file join $mcSpec table.md]
+
+    # Ramp slope in 50 mV windows, trim 255, slow corner
+    set blocks {}
+    foreach temp {-20 85} {
+        set lines {}
+        foreach window [records::ramp_windows [file join $cornersSpec ramp slow_temp_$temp run.log]] {
+            lappend lines "[lindex $window 1] [lindex $window 2]"
+        }
+        lappend blocks [join $lines \n]
     }
-    puts $channel "\n"
-}
-close $channel
-gnuplot "$style
-set key top left
+    write [file join $data ramp.dat] [list [join $blocks "\n\n\n"]]
+    gnuplot "$style
+set key bottom left
 set output '[file join $out ramp_slope.png]'
-set title 'Buffered ramp at trim 255, slow corner (schematic, ramp bench)'
-set xlabel 'ramp level at the far end of the line (V)'
-set ylabel 'slope in 50 mV windows (mV/us)'
-set xrange \[2.5:1.2\]
-plot '$data' index 0 with linespoints title '-20 C', '' index 1 with linespoints title '85 C'"
+set title 'Ramp at RAMPX, trim 255, slow corner (schematic, extracted DAC; ramp bench)'
+set xlabel 'ramp level at the end of each 50 mV window (V)'
+set ylabel 'slope (mV/us)'
+set xrange \[2.45:1.0\]
+plot '[file join $data ramp.dat]' index 0 with linespoints pointtype 7 pointsize 0.5 title '-20 C', '' index 1 with linespoints pointtype 7 pointsize 0.5 title '85 C'"
 
-# Power-up search on transistors, typical corner
-set folder [file join $runs atrip.sim.slice spec slice typ]
-set events [measure::read_vcd [file join $folder events.vcd]]
-set records [measure::conversions $events 13e-6]
-set data [file join $root build plots search.dat]
-set channel [open $data w]
-set step 0
-foreach first [lrange $records 0 end-1] second [lrange $records 1 end] {
-    if {[dict get $first rd_sel] == 2 && [dict get $second rd_sel] == 4} {
-        incr step
-        puts $channel "$step [dict get $first trim] [expr {[dict get $second code] - [dict get $first code]}]"
+    # Trip offset histograms, 40 samples a corner and FD level
+    set records [records::values [file join $mcSpec values.csv]]
+    set panels {}
+    foreach level {2.3 1.7} {
+        foreach corner {typ slow fast} {
+            set values [samples $records trip_offset $corner vfd=$level]
+            set lines {}
+            foreach bin [histogram $values 4.0] {
+                lappend lines "[expr {[lindex $bin 0] + 2.0}] [lindex $bin 1]"
+            }
+            set name [file join $data trip_${corner}_$level.dat]
+            write $name $lines
+            append panels "set title '$corner, FD $level V ([llength $values] samples)'
+plot '$name' with boxes fill solid 0.5 lc rgb '#3060a0'
+"
+        }
     }
-}
-close $channel
-gnuplot "$style
+    gnuplot "$style
+set output '[file join $out trip_offset.png]'
+set multiplot layout 2,3 title 'Trip offset over mismatch (schematic, trip bench, make mc)'
+set xrange \[-60:60\]
+set yrange \[0:*\]
+set boxwidth 4.0
+set xtics 30
+set xlabel 'mV'
+$panels
+unset multiplot"
+
+    # Power-up search: codes between the references against trim, pair by pair
+    set series {}
+    foreach corner {typ slow fast} {
+        set lines {}
+        foreach pair [records::search_pairs [file join $cornersSpec slice $corner command.log]] {
+            lappend lines "[lindex $pair 0] [lindex $pair 1]"
+        }
+        set name [file join $data search_$corner.dat]
+        write $name $lines
+        lappend series "'$name' with linespoints pointtype 7 pointsize 0.6 title '$corner'"
+    }
+    gnuplot "$style
 set key top right
 set output '[file join $out search.png]'
-set title 'Power-up search, typical corner (schematic, slice bench)'
-set xlabel 'reference pair'
-set ylabel 'trim'
-set y2label 'VREFL code less VREFH code'
-set ytics nomirror
-set y2tics
-set xtics 1
-plot '$data' using 1:2 axes x1y1 with linespoints title 'trim', '' using 1:3 axes x1y2 with linespoints title 'codes for 256 mV', 256 axes x1y2 with lines dashtype 2 title 'target'"
+set title 'Power-up search, each reference pair in order (schematic, extracted DAC; slice bench)'
+set xlabel 'trim'
+set ylabel 'VREFL code less VREFH code'
+plot [join $series ", "], 256 with lines dashtype 2 lc rgb 'gray' title '256'"
+}
 
-# Trip offset over mismatch samples, typical corner, FD at 1.7 V
-set data [file join $root build plots trip.dat]
-set channel [open $data w]
-foreach log [lsort -dictionary [glob -nocomplain -directory [file join $runs atrip.sim.trip spec trip] typ_vfd_1.7_sample_*/run.log]] {
-    if {[regexp {sample_(\d+)} $log -> sample] && [regexp {offset_mv\s*=\s*(\S+)} [slurp $log] -> offset]} {
-        puts $channel "$sample $offset"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/plots.tcl CORNERS_RECORD MC_RECORD"
+        exit 2
+    }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {plots::main $root {*}$argv} message]} {
+        puts stderr $message
+        exit 1
     }
 }
-close $channel
-gnuplot "$style
-set output '[file join $out trip_offset.png]'
-set title 'Trip offset, 40 mismatch samples, typical, FD 1.7 V (schematic, trip bench)'
-set xlabel 'sample'
-set ylabel 'ramp at the trip less FD (mV)'
-set yrange \[-60:60\]
-plot '$data' with points pointtype 7"

@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings noise plots test clean
 
 all: netlists
 
@@ -93,6 +93,21 @@ mc: netlists cosim pex
 
 crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
+
+# Noise estimate from .noise at typical, one ngspice run after another. The kit's
+# own .spiceinit loads its OSDI models and finds its model files.
+NOISE_BENCHES := rppd column ramp
+
+noise: netlists pex
+	@rm -rf build/noise && mkdir -p build/noise
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/noise/
+	echo "set num_threads=1" >> build/noise/.spiceinit
+	for bench in $(NOISE_BENCHES); do \
+		(cd build/noise && ngspice -b ../../benches/noise_$$bench.sp >$$bench.log 2>&1) || { tail -20 build/noise/$$bench.log; exit 1; }; \
+		grep -q "Total analysis time" build/noise/$$bench.log || { tail -20 build/noise/$$bench.log; exit 1; }; \
+	done
+	tclsh scripts/noise_report.tcl build/noise > build/noise/noise.rst
+	mv build/noise/noise.rst doc/noise.rst
 
 # Datasheet plots from the record folders of make corners and make mc, and the
 # drawn array through KLayout's Python module

@@ -58,6 +58,7 @@ tcltests tests/gate_length.test
 tcltests tests/corner_table.test
 tcltests tests/merge_units.test
 tcltests tests/plots.test
+tcltests tests/noise.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings noise plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings noise plots results test clean
 
 all: netlists
 
@@ -120,6 +120,20 @@ plots: doc/dac_array.png
 
 doc/dac_array.png: build/layout/dac_array.gds
 	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 640, 400)' $< $@
+
+# Results table of the datasheet from the record folders, each with the command that
+# made it. A row held by no folder is written as not yet run.
+RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml
+RESULT_RECORDS ?= \
+	build/mismatch/first "make mc" \
+	build/corners/first "make corners" \
+	build/logic_record "signoff sim signoff/atrip.toml logic" \
+	build/signoff/overflow "signoff run signoff/overflow.toml" \
+	build/signoff/dac_array "signoff run signoff/dac_array.toml"
+
+results:
+	tclsh scripts/datasheet_table.tcl $(RESULT_CONFIGS) -- $(RESULT_RECORDS) > build/results.rst
+	mv build/results.rst doc/results.rst
 
 clean:
 	rm -rf build

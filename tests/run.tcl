@@ -59,6 +59,7 @@ tcltests tests/corner_table.test
 tcltests tests/merge_units.test
 tcltests tests/plots.test
 tcltests tests/noise.test
+tcltests tests/datasheet_table.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

@@ -1,17 +1,215 @@
 atrip datasheet
 ===============
 
-atrip converts the floating diffusion (FD) of one pixel column into a 10-bit code
-with a single-slope ramp at 20 MHz. At power-up it trims its own ramp so that two
-FD levels 256 mV apart land 256 codes apart, and it reads pixels with digital
-correlated double sampling (CDS). Every figure is from ngspice 45 on the IHP SG13G2
-models, with the DAC array as its extracted layout and every other block as its
-schematic with estimated wire loads. The ramp core and the ramp buffer are not drawn
-yet, and the real-number model is not built. Each table names the bench and the
-command that made it.
+atrip reads one pixel column of an always-on vision sensor on IHP SG13G2. It converts
+the floating diffusion (FD) of the selected pixel into a 10-bit code by single slope:
+a buffered ramp falls from VSTART, the column compares it with FD, and a counter at
+20 MHz counts until the column trips. At power-up the logic trims the ramp's slope
+through a reference pixel in the same column, so that two FD levels 256 mV apart land
+256 codes apart at every corner. After calibration one code is 1 mV of FD. Image
+conversions use digital correlated double sampling (CDS). The analog side runs on
+sg13_hv devices from VDDA, the logic on sg13g2_stdcell from VDDD.
+
+Every figure here is from ngspice 45 on the IHP SG13G2 models, with the DAC array as
+its extracted layout (make pex) and every other block as its schematic with estimated
+wire loads. The ramp core and the ramp buffer are not drawn yet, and the real-number
+model and the logic's flow are not built. Each figure names the run that made it.
+
+How it works
+------------
+
+The pixel's comparator NMOS (Mpix) and the column's ramp follower (Mfol) share the
+column node COL and its current sink. While the ramp is above FD the follower takes
+the whole tail current. As the ramp falls past FD the current moves to Mpix, the
+column line LINE passes it through a common-gate cascode to the sense node, and the
+sense node falls through two inverters to COMP. The logic latches the count on the
+first synchronised low of COMP.
+
+The ramp is a current into a 20 pF capacitor, set by an 8-bit DAC (255 units of
+66.7 nA by design) divided by 32 in a PMOS mirror and sunk by a cascoded NMOS. A class
+AB unity-gain buffer drives the ramp line, which the 128 columns share. The reset
+drain line RD is switched between VRST, VREFH, VREFL and VSS, so the logic can reset
+the image pixel for a conversion and the reference pixel to VREFH and VREFL in turn.
+The power-up search sets trim[7:0] so that those two reference conversions lie 256
+codes apart.
+
+Pins
+----
+
+The analog slice (``atrip_slice`` in spice/atrip_slice.spice) takes its logic inputs
+at VDDD levels through kit buffers and level shifters, and gives COMP back through a
+kit buffer. Active-low controls are named with a B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 2.7 to 3.6 V
+     - analog supply (sg13_hv)
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply (sg13g2_stdcell), also the output level of the comparator's second inverter
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - bias current, from which every bias line and the DAC reference are mirrored
+   * - VSTART
+     - input
+     - 2.45 V
+     - ramp start level, held on the capacitor while RAMP_RSTB is low
+   * - VRST
+     - input
+     - 2.3 V
+     - reset level of the image pixel
+   * - VREFH, VREFL
+     - input
+     - 2.3 V, 2.044 V
+     - reset levels of the reference pixel for calibration
+   * - T0 to T7
+     - input
+     - VDDD
+     - trim bits of the DAC (T7 is the MSB)
+   * - RAMP_RSTB
+     - input
+     - VDDD
+     - low holds the ramp at VSTART, high releases it
+   * - RSTB_IMG, TXB_IMG
+     - input
+     - VDDD
+     - reset and transfer gate of the image pixel, both active low
+   * - RSTB_REF
+     - input
+     - VDDD
+     - reset of the reference pixel, active low
+   * - RSTB_ROWS
+     - input
+     - VDDD
+     - reset of the column's other rows, active low, so they are held at RD
+   * - SEL0 to SEL3
+     - input
+     - VDDD
+     - RD to VRST, VREFH, VREFL or VSS, at most one high
+   * - COMPX
+     - output
+     - VDDD
+     - comparator, falls when the ramp passes FD
+   * - RAMP, RAMPX
+     - output
+     - VSTART and below
+     - ramp at the buffer and at the far end of the ramp line
+   * - VBN, VBNC, VCAS, VBP
+     - output
+     - analog
+     - bias lines to the other 127 columns
+   * - COL, LINE, RD, ROWS_RSTBA
+     - bidirectional
+     - analog
+     - column nodes, reset drain line and the other rows' reset at VDDA level, for the row load
+   * - PD, PD_REF, FD, FD_REF
+     - bidirectional
+     - analog
+     - photodiode and floating diffusion of the image and reference pixels
+
+The logic (``atrip_ctrl`` in rtl/atrip_ctrl.sv) runs from VDDD. Its outputs drive the
+slice's inputs of the same names (trim to T0 to T7, rd_sel to SEL0 to SEL3), and comp
+comes from COMPX.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - 20 MHz clock, one code a period
+   * - rst_n
+     - input
+     - 1
+     - reset, held low until both supplies are valid, and the search starts when it rises
+   * - comp
+     - input
+     - 1
+     - from COMPX, synchronised by two flops
+   * - conv
+     - input
+     - 1
+     - starts one image conversion (synchronised)
+   * - trim_load, trim_in
+     - input
+     - 1, 8
+     - taken on the last clock before rst_n rises, and with trim_load high the search runs three bits up from trim_in - 4
+   * - early_stop
+     - input
+     - 1
+     - high stops an image ramp 8 clocks after the latch; low runs it to code 880
+   * - trim
+     - output
+     - 8
+     - DAC trim, the search's trial and then its result
+   * - ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows
+     - output
+     - 1 each
+     - ramp reset and pixel controls, active low
+   * - rd_sel
+     - output
+     - 4
+     - one-hot RD selection (VRST, VREFH, VREFL, VSS), all low between two selections
+   * - code
+     - output
+     - 10
+     - the last conversion's count
+   * - cds
+     - output
+     - 11, signed
+     - signal less reset code of an image conversion, or the span of a reference pair
+   * - cal_done
+     - output
+     - 1
+     - set when the search has ended
+   * - busy
+     - output
+     - 1
+     - high during calibration and image conversions
+   * - ovf
+     - output
+     - 1
+     - a conversion reached code 880 without a trip
 
 Operating conditions
 --------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - VDDA
+     - 2.7 to 3.6 V (3.3 V typical)
+   * - VDDD
+     - 1.08 to 1.32 V (1.2 V typical)
+   * - Temperature
+     - -20 to 85 C
+   * - IBIAS
+     - 10 uA
+   * - VSTART, VRST, VREFH, VREFL
+     - 2.45 V, 2.3 V, 2.3 V, 2.044 V
+   * - Clock
+     - 20 MHz
+
+The corners of the specification combine these ranges as follows.
 
 .. list-table::
    :header-rows: 1
@@ -41,36 +239,152 @@ Operating conditions
      - 85 C
      - bcs
 
-The bench supplies IBIAS (10 uA), the 20 MHz clock, VRST (2.3 V), VSTART (2.45 V),
-VREFH (2.3 V) and VREFL (2.044 V). Gates that see VDDA are drawn at L >= 0.6 um
-(NMOS) and 0.5 um (PMOS), where the kit rates VGS to 3.3 V. At the top of the
-supply range (3.6 V, fast corner, 85 C) these gates see 3.6 V, which is outside
-that rating. The specification's range is kept, and the stress is stated here.
+Gates that see VDDA are drawn at L >= 0.6 um (NMOS) and 0.5 um (PMOS), where the kit
+rates VGS to 3.3 V. At the top of the supply range (3.6 V, fast corner, 85 C) these
+gates see 3.6 V, which is outside that rating. The specification's range is kept,
+and the stress is stated here.
 
 Conversion
 ----------
 
 One code is one clock (50 ns) and, after calibration, 1 mV of FD. A reset level of
 2.3 V reads near code 150, a level of 1.7 V near 750, and the window ends at code
-880 (ramp near 1.57 V), where ``ovf`` is set and no code is given. The logic
-latches the count on the first synchronised low of COMP, so the latency of the two
-synchroniser flops is the same in every conversion and cancels in the span and in
-the CDS. Calibration conversions stop the ramp 8 clocks after the latch. Image
+880 (ramp near 1.57 V), where ``ovf`` is set and no code is given. The latency of the
+two synchroniser flops is the same in every conversion, so it cancels in the span and
+in the CDS. Calibration conversions stop the ramp 8 clocks after the latch. Image
 conversions run the ramp to code 880, because the ramp is shared by 128 columns,
-unless the input ``early_stop`` is high (transistor benches tie it high).
+unless ``early_stop`` is high (transistor benches tie it high).
 
 Rows that are not read are held in reset with RD at VSS through every ramp. RD
-leaves VSS only for a reset pulse of the image or reference pixel, and the rows
-are let go one clock before. A held row sits at the reset PMOS's floor and keeps
-sinking, so the 126 parked rows trip the column only beyond the window.
+leaves VSS only for a reset pulse of the image or reference pixel, and the rows are
+let go one clock before. A held row sits at the reset PMOS's floor and keeps sinking,
+so the 126 held rows trip the column only beyond the window.
+
+Results
+-------
+
+The table below gives every row of the specification (signoff/atrip.limits.toml) and
+the project's own rows (streak in signoff/atrip.toml, parked_margin and signal_margin
+in signoff/overflow.toml, dnl in signoff/dac_array.toml) at every corner. It is
+written by scripts/datasheet_table.tcl (``make results``) from the spec/values.csv and
+spec/table.md of each record folder, so it can be regenerated from the final runs.
+Where a row ran at several conditions or mismatch samples, a cell gives the least and
+greatest figure and the number of runs. The view is the netlist that signoff reports.
+A schematic run simulates the DAC array as its extracted layout, as signoff/atrip.toml
+and signoff/overflow.toml give it, and the dnl row simulates Magic's own extraction
+with one device a unit. The records read now are those of the last ``make corners``,
+``make mc``, ``signoff sim signoff/atrip.toml logic`` and ``signoff run`` of
+signoff/overflow.toml and signoff/dac_array.toml.
+
+.. include:: results.rst
+
+The rows inl and inl_stretch need the real-number model and the inl bench, and
+model_agree needs the model in the slice bench. The rows logic_routed, logic_setup
+and logic_hold need the logic's flow script. None of these is built, so the rows are
+not yet run and stand on the pending list (signoff/pending).
+
+Whole slice
+-----------
+
+``make corners`` runs, on transistors, the supply ramp, the park, the whole power-up
+search, and one image conversion of a 200 mV photo step (slice bench). The span is
+the code difference of the two reference conversions at the found trim, scaled by
+256 mV over the FD step that was measured just before each ramp, so that it judges
+codes per real FD voltage. The CDS figure is scaled the same way to a 200 mV step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (slice bench, make corners)
+     - typ
+     - slow
+     - fast
+   * - codes between the references at the found trim
+     - 256
+     - 256
+     - 256
+   * - final trim
+     - 195
+     - 212
+     - 176
+   * - FD gap of the references before the ramps
+     - 255.98 mV
+     - 255.49 mV
+     - 256.15 mV
+   * - CDS as the logic gives it, and the FD step
+     - 204 codes, 203.9 mV
+     - 197 codes, 196.0 mV
+     - 213 codes, 212.0 mV
+   * - analog power (VDDA with IBIAS)
+     - 374.0 uW
+     - 299.5 uW
+     - 410.5 uW
+   * - calibration done after
+     - 383.1 us
+     - 406.7 us
+     - 381.2 us
+
+The photo step is set by a charge on the photodiode, so the FD step that it gives
+follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
+200 mV by that measured step. The power includes the bias that holds against
+streaking (a source follower on the column load line and a reference of the ramp
+generator's own), which added 73 uW at typical.
+
+The search converts a reference pair at each trial trim and keeps a bit when the pair
+lies more than 256 codes apart. It ends with the choice between k and k + 1. The plot
+shows every pair in order at the three corners (slice bench, make corners).
+
+.. image:: search.png
+
+Ramp
+----
+
+The DAC's unit is 66.7 nA by design (2 uA into 30 reference units). In the ramp bench
+(make corners) the slope at trim 255 is 26.5 mV/us (typ), 24.0 (slow) and 29.5
+(fast), so 20 mV/us needs a trim near 193 at typical, and the slice's search found
+195 there, where the pixel's own gain enters too. The sink current at trim 255 is
+532.7 nA at typical and moves by 0.2 nA between a capacitor node at 2.45 V and at
+1.35 V (ramp bench, -20 C). The ramp resets to within 0.05 mV of its start level in
+2 us at all three corners. The fall at the slow corner is limited by the bench's
+63 us window, not by the slope. The plot gives the slope in 50 mV windows at the slow
+corner, where the ramp_fall and ramp_slope rows are judged.
+
+.. image:: ramp_slope.png
+
+Trip point
+----------
+
+The trip offset is the ramp at the column's input when COMP switches, less FD as the
+reset left it. ``make mc`` runs the trip bench over 40 fixed-seed mismatch samples at
+each corner and FD level. The sigma is 8.7 / 8.5 mV (FD 2.3 / 1.7 V) at typical,
+8.4 / 8.3 mV at slow and 8.8 / 8.7 mV at fast. The mean lies 4 to 13 mV below zero,
+so the ramp has passed FD by that much when COMP switches. Calibration converts
+through the same pixel and column, so the part of the offset that both levels share
+cancels in the span and in the CDS.
+
+.. image:: trip_offset.png
+
+Start-up and streaking
+----------------------
+
+The powerup bench ramps both supplies and IBIAS in 10 us with the logic held in reset
+from random register values, and waits for the ramp to sit within 5 mV of VSTART with
+every level shifter in its reset state. The ramp settles 10.2 us after VDDA starts at
+every corner, when VSTART ends its own ramp, so the startup row, taken from the later
+supply, reads at most 1.18 us. The streak bench converts at trim 192 with the read
+column alone and with the other 127 columns' pixels at the same level, and gives the
+difference of the read column's code.
+
+Overflow
+--------
 
 The overflow bench converts at trim 192 on the whole ramp generator and scales its
 codes to the trim that calibration finds at each corner. It gives the code at which
-the parked rows alone trip the column, less 880, and 880 less the code of the
-lowest signal (FD 1.7 V moved by the worst trip offset, -34.2 mV). Both rows ask
-for 20 codes. The figures below are from the schematic, with the first four
-columns from ``signoff run signoff/overflow.toml`` and the last three from the
-same bench run once at those crossings. Where the dark ramp ended before the rows
+the held rows alone trip the column, less 880, and 880 less the code of the lowest
+signal (FD 1.7 V moved by the worst trip offset, -34.2 mV). Both rows ask for 20
+codes. The figures are from the schematic, with the first four columns from
+``signoff run signoff/overflow.toml`` and the last three from the same bench run once
+at those crossings (make crossings). Where the dark ramp ended before the rows
 tripped, the figure is the ramp's end, a lower bound (marked >=).
 
 .. list-table::
@@ -84,7 +398,7 @@ tripped, the figure is the ramp's end, a lower bound (marked >=).
      - ff, 2.7 V, 85 C, bcs
      - ss, 2.7 V, -20 C, bcs
      - ff, 3.6 V, 85 C, wcs
-   * - parked rows past 880 (codes)
+   * - held rows past 880 (codes)
      - 226
      - >= 152
      - 258
@@ -101,158 +415,23 @@ tripped, the figure is the ramp's end, a lower bound (marked >=).
      - 86
      - 107
 
-Whole slice (slice bench)
--------------------------
+Linearity
+---------
 
-``make corners`` (``signoff sim signoff/atrip.toml slice ... --corner typ,slow,fast``)
-runs, on transistors, the supply ramp, the park, the whole power-up search, and one
-image conversion of a 200 mV photo step. The span is the code difference of the two
-reference conversions at the found trim, scaled by 256 mV over the FD step that was
-measured just before each ramp, so that it judges codes per real FD voltage. The CDS
-figure is scaled the same way to a 200 mV step. The DAC array is its extracted
-layout, and every other block its schematic.
+The INL plot (inl.png) is drawn by ``make inl`` from the inl bench on the real-number
+model. Neither is built yet, so no INL figure exists.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - typ
-     - slow
-     - fast
-   * - span_codes (codes for 256 mV of FD)
-     - 253 to 259
-     - 256.02
-     - 256.51
-     - 255.85
-   * - codes between the references at the found trim
-     - 
-     - 256
-     - 256
-     - 256
-   * - final trim
-     - 
-     - 195
-     - 212
-     - 176
-   * - FD gap of the references before the ramps
-     - 256 +- 1 mV
-     - 255.98 mV
-     - 255.49 mV
-     - 256.15 mV
-   * - cds_code (codes for 200 mV of FD)
-     - 195 to 205 (typ)
-     - 200.12
-     - 200.99
-     - 200.93
-   * - CDS as the logic gives it, and the FD step
-     - 
-     - 204 codes, 203.9 mV
-     - 197 codes, 196.0 mV
-     - 213 codes, 212.0 mV
-   * - analog power (VDDA with IBIAS)
-     - <= 550 uW (typ)
-     - 374.0 uW
-     - 299.5 uW
-     - 410.5 uW
-   * - calibration done after
-     - 
-     - 383.1 us
-     - 406.7 us
-     - 381.2 us
-
-The photo step is set by a charge on the photodiode, so the FD step that it gives
-follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
-200 mV by that measured step. The power rose by 73 uW at typical with the bias that
-holds against streaking (a source follower on the column load line and a reference
-of the ramp generator's own).
-
-Block benches
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row (bench)
-     - Limit
-     - typ
-     - slow
-     - fast
-   * - ramp_fall at trim 255 (ramp), -20 / 85 C
-     - >= 1.1 V
-     - 1.582 / 1.583 V
-     - 1.435 / 1.435 V
-     - 1.759 / 1.761 V
-   * - ramp_slope at trim 255 (ramp), -20 / 85 C
-     - <= 2 %
-     - 0.030 / 0.032 %
-     - 0.029 / 0.048 %
-     - 0.027 / 0.021 %
-   * - sink current at 2.45 / 1.35 V (ramp), -20 C
-     - no limit
-     - 532.7 / 532.5 nA
-     - 531.0 / 530.8 nA
-     - 533.8 / 533.6 nA
-   * - buffer_pm, vcm 1.35 to 2.45 V (buffer_ac)
-     - >= 55 deg
-     - 80.7 to 81.2 deg
-     - 82.6 to 82.9 deg
-     - 77.8 to 78.2 deg
-   * - trip_offset, 40 samples, vfd 1.7 and 2.3 V (trip)
-     - +-60 mV
-     - -29.6 to +7.8 mV
-     - -31.5 to +0.9 mV
-     - -29.3 to +11.6 mV
-   * - trip_offset sigma, vfd 2.3 / 1.7 V (trip)
-     - 
-     - 8.7 / 8.5 mV
-     - 8.4 / 8.3 mV
-     - 8.8 / 8.7 mV
-   * - startup, VDDD 5 us behind / ahead (powerup)
-     - <= 20 us
-     - 0 / 1.18 us
-     - 0 / 1.18 us
-     - 0 / 1.17 us
-   * - streak, FD 2.3 / 1.7 V (streak)
-     - +-1 code
-     - 0.54 / 0.54 codes
-     - 0.58 / 0.56 codes
-     - 0.50 / 0.49 codes
-
-Every figure in this table is from ``make corners`` (doc/corners.rst) and, for the
-trip rows, ``make mc`` (doc/mismatch.rst), with the DAC array extracted. The ramp
-rows are judged at the slow corner only, and the bench ran at the other corners too.
-The fall at the slow corner is limited by the bench's 63 us window, not by the
-slope. buffer_ac breaks the loop at INN under the row load. The powerup bench ramps
-both supplies and IBIAS in 10 us with the logic held in reset from random register
-values, and waits for the ramp to sit within 5 mV of VSTART with every level shifter
-in its reset state. The ramp settles 10.2 us after VDDA starts at every corner, when
-VSTART ends its own ramp, so the row, taken from the later supply, reads at most
-1.18 us. The streak bench converts at trim 192 with the read column alone and with
-the other 127 columns' pixels at the same level, and gives the difference of the
-read column's code.
-
-Ramp
-----
-
-The DAC's unit is 66.7 nA by design (2 uA into 30 reference units). In the ramp
-bench the slope at trim 255 is 26.5 mV/us (typ), 24.0 (slow) and 29.5 (fast), so
-20 mV/us needs a trim near 193 at typical, and the slice's search found 195 there,
-where the pixel's own gain enters too. The ramp resets to within 0.05 mV of its
-start level in 2 us (ramp bench, all three corners).
-
-.. image:: ramp_slope.png
+.. image:: inl.png
 
 DAC array (extracted layout)
 ----------------------------
 
 The array is drawn by layout/dac_array.tcl (``make layout``): 255 units of one 2/20
-device each in a 16 by 16 common centroid, with the spare site, a ring of dummies
-and two rows of the 30 reference units above it. Each bit's units are spread in
-point pairs (bits 0 and 1 share the centre four sites with the spare), so every
-bit's centroid is the array's centre. The cascodes (1/1) and switches (2/0.45),
-one of each a unit, stand in rows below the bit buses. The cell measures
-64,097 um2.
+device each in a 16 by 16 common centroid, with the spare site, a ring of dummies and
+two rows of the 30 reference units above it. Each bit's units are spread in point
+pairs (bits 0 and 1 share the centre four sites with the spare), so every bit's
+centroid is the array's centre. The cascodes (1/1) and switches (2/0.45), one of each
+a unit, stand in rows below the bit buses. The cell measures 64,097 um2.
 
 .. image:: dac_array.png
 
@@ -262,7 +441,7 @@ The picture is KLayout's view of build/layout/dac_array.gds, written by
 .. list-table::
    :header-rows: 1
 
-   * - Check
+   * - Check (signoff run signoff/dac_array.toml)
      - Limit
      - Figure
    * - drc (KLayout deck)
@@ -271,9 +450,6 @@ The picture is KLayout's view of build/layout/dac_array.gds, written by
    * - lvs (Magic and netgen)
      - match
      - match
-   * - dnl: worst DNL, code steps 165 to 229, 40 samples at typ
-     - <= 1.5 LSB
-     - 0.049 to 0.459 LSB (mean 0.152)
    * - DNL at the step into 192, 40 samples
      - (printed)
      - -0.459 to +0.323 LSB (sigma 0.151)
@@ -281,25 +457,60 @@ The picture is KLayout's view of build/layout/dac_array.gds, written by
      - (printed)
      - 66.42 to 67.08 nA (sigma 0.15 nA)
 
-The figures are from ``signoff run signoff/dac_array.toml``. The dnl bench holds
-IOUT at VDDA - 1 V, feeds 2 uA into IREF and sweeps the code, and takes the LSB
-from codes 0 and 255.
+The dnl bench holds IOUT at VDDA - 1 V, feeds 2 uA into IREF and sweeps the code, and
+takes the LSB from codes 0 and 255.
 
-Trip point
-----------
+Noise
+-----
 
-.. image:: trip_offset.png
+Noise is an estimate from ngspice's .noise analysis at typical (``make noise``,
+doc/noise.rst), on the schematics with the DAC array as its extracted layout. The
+conversion is a clocked, large-signal event and ngspice's devices make no noise in a
+transient run, so no simulated conversion includes noise. The column bench holds FD
+with the input source, sets the ramp at the DC trip point and refers the noise at the
+sense node to FD. The ramp bench gives the noise at RAMPX under the row load and,
+apart, the random walk that the core's current noise leaves on the 20 pF capacitor
+over the 880-code window.
 
-Power-up search
----------------
+The band is 10 kHz to 10 MHz. The count at 20 MHz resolves 50 ns, so its Nyquist
+frequency of 10 MHz bounds what can move a code, and the comparator's gain from FD to
+the sense node falls to one at 5.8 MHz (pole at 57 kHz, gain 96). Noise slower than
+10 kHz appears alike in both conversions of a CDS pair, which take about 100 us.
 
-.. image:: search.png
+.. list-table::
+   :header-rows: 1
+
+   * - Part (make noise, typical)
+     - At FD (mV rms, which is codes rms)
+   * - pixel, column and bias
+     - 0.243
+   * - ramp buffer, bias and ramp line at RAMPX
+     - 0.109
+   * - ramp core and DAC current over 880 codes, from 10 kHz
+     - 0.071
+   * - one conversion, root sum of squares
+     - 0.276
+   * - CDS pair
+     - 0.391
+
+The pixel's Mpix gives about half of the column's noise power. The count's quantisation
+(0.29 codes rms a conversion) is of the same size. The reset's kTC noise on FD
+(0.30 mV rms on about 45 fF) cancels in digital CDS and stays in each calibration
+reference. Below 10 kHz the sink current's noise (337 ppm rms from 10 Hz) acts as a
+slope error, which is 0.2 codes on a 600-code CDS. The kit's rppd resistors make
+their thermal noise in .noise (a single resistor gives 1.000 of sqrt(4kTR)), and they
+carry 1 % of the sense node's noise power and 8 % of RAMPX's (the buffer's zero
+resistors). The ramp and the bias lines are shared by 128 columns, so their part is
+common to a row.
 
 Known limitations
 -----------------
 
-* Noise is not simulated. ngspice's devices are silent in transient, and no
-  ``.noise`` estimate has been made yet.
+* Noise is an estimate from .noise at the typical corner only.
 * The whole slice (calibration and image conversion) has run at the three corners
-  only. At the four crossings of sweeps/crossings.toml every block bench has run
-  once (doc/crossings.rst), and every row held there.
+  only. At the four crossings of sweeps/crossings.toml every block bench has run once
+  (doc/crossings.rst), and every row held there.
+* The real-number model, the inl bench and the logic's flow are not built, so the rows
+  inl, model_agree, logic_routed, logic_setup and logic_hold are not yet run.
+* The ramp core and the ramp buffer are simulated as schematics with estimated wire
+  loads. Only the DAC array is drawn.

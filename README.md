@@ -84,7 +84,9 @@ CI reruns every row at every corner it names.
 | `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
-| `make plots` | redraws the datasheet's plots from the last runs, and the layout picture |
+| `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |
+| `make plots` | redraws the datasheet's plots from the record folders of make corners and make mc, and the layout picture |
+| `make results` | writes the datasheet's results table (doc/results.rst) from the record folders of the last runs |
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs

@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings noise plots results test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings noise plots results logic_record test clean
 
 all: netlists
 
@@ -120,6 +120,10 @@ plots: doc/dac_array.png
 
 doc/dac_array.png: build/layout/dac_array.gds
 	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 640, 400)' $< $@
+
+# The logic bench's own record folder, which make logic does not leave
+logic_record:
+	signoff sim signoff/atrip.toml logic --out build/logic_record
 
 # Results table of the datasheet from the record folders, each with the command that
 # made it. A row held by no folder is written as not yet run.

@@ -2,8 +2,8 @@ Noise estimate
 ==============
 
 Written by scripts/noise_report.tcl from the runs of ``make noise`` (benches/noise_column.sp,
-benches/noise_ramp.sp and benches/noise_rppd.sp) at the typical corner, on the schematics
-with the DAC array as its extracted layout. The figures are an estimate from ngspice's
+benches/noise_ramp.sp and benches/noise_rppd.sp) at the typical corner, on the schematics,
+with the ramp bench's DAC array as its extracted layout. The figures are an estimate from ngspice's
 small-signal .noise analysis at a fixed operating point. The conversion itself is a
 large-signal, clocked event, and ngspice's devices make no noise in a transient run.
 

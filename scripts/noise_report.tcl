@@ -119,8 +119,8 @@ proc noise::rst {folder} {
 
     set out "Noise estimate\n==============\n\n"
     append out "Written by scripts/noise_report.tcl from the runs of ``make noise`` (benches/noise_column.sp,\n"
-    append out "benches/noise_ramp.sp and benches/noise_rppd.sp) at the typical corner, on the schematics\n"
-    append out "with the DAC array as its extracted layout. The figures are an estimate from ngspice's\n"
+    append out "benches/noise_ramp.sp and benches/noise_rppd.sp) at the typical corner, on the schematics,\n"
+    append out "with the ramp bench's DAC array as its extracted layout. The figures are an estimate from ngspice's\n"
     append out "small-signal .noise analysis at a fixed operating point. The conversion itself is a\n"
     append out "large-signal, clocked event, and ngspice's devices make no noise in a transient run.\n\n"
     append out "After calibration one code is 1 mV of FD, so a figure in mV rms at FD is also in\n"

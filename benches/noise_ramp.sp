@@ -40,15 +40,12 @@ xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 .csparam vlevel={vlevel}
-.csparam cramp=20p
-.csparam window=44u
 
 .control
 op
 let isink_na = -1e9 * i(vhold)
 let rampx_v = v(rampx)
 print isink_na rampx_v
-set isink_na = "$&isink_na"
 
 * buffer, bias and ramp line at the far end, the capacitor node quiet
 noise v(rampx) vhold dec 20 10k 10meg 1
@@ -59,24 +56,13 @@ wrdata buffer_noise.txt onoise_spectrum
 setplot next
 print all > buffer_noise_devices.txt
 
-* Core current into the capacitor. Over a window T the ramp moves by the current's
-* integral over T divided by C, whose weight in frequency is (sin(pi f T) / (pi f C))^2.
-* The walk is taken from 10 kHz up. The current's slower part changes the slope
-* alike in both conversions of a CDS pair, so it is given apart, as a gain error.
+* Core current into the capacitor, written for scripts/noise_report.tcl, which
+* turns it into the ramp's walk over the window
 noise v(isense) vhold dec 50 10 10meg
 setplot previous
 wrdata core_noise.txt onoise_spectrum
-let points = length(frequency)
-let step = frequency[1, points - 1] - frequency[0, points - 2]
-let upper = frequency[1, points - 1]
-let power = onoise_spectrum[1, points - 1]^2 * step
-let weight = (sin(pi * upper * window) / (pi * upper * cramp))^2
-let fast = upper ge 10k
-let slow = upper lt 10k
-let core_walk_uv = 1e6 * sqrt(mean(power * weight * fast) * (points - 1))
-let core_slow_ppm = 1e6 * sqrt(mean(power * slow) * (points - 1)) / ($isink_na * 1e-9)
-let core_white_fa = 1e15 * onoise_spectrum[points - 1]
-print core_walk_uv core_slow_ppm core_white_fa
+let core_white_fa = 1e15 * onoise_spectrum[length(frequency) - 1]
+print core_white_fa
 
 rusage time
 .endc

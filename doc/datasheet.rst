@@ -491,12 +491,12 @@ the sense node falls to one at 5.8 MHz (pole at 57 kHz, gain 96). Noise slower t
    * - one conversion, root sum of squares
      - 0.276
    * - CDS pair
-     - 0.391
+     - 0.390
 
 The pixel's Mpix gives about half of the column's noise power. The count's quantisation
 (0.29 codes rms a conversion) is of the same size. The reset's kTC noise on FD
 (0.30 mV rms on about 45 fF) cancels in digital CDS and stays in each calibration
-reference. Below 10 kHz the sink current's noise (337 ppm rms from 10 Hz) acts as a
+reference. Below 10 kHz the sink current's noise (342 ppm rms from 10 Hz to 10 kHz) acts as a
 slope error, which is 0.2 codes on a 600-code CDS. The kit's rppd resistors make
 their thermal noise in .noise (a single resistor gives 1.000 of sqrt(4kTR)), and they
 carry 1 % of the sense node's noise power and 8 % of RAMPX's (the buffer's zero

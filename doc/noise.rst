@@ -52,7 +52,7 @@ Figures
      - 0.276
    * - CDS pair (two conversions)
      - 
-     - 0.391
+     - 0.390
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ Figures
    * - ramp sink current at trim 195, and its noise at 10 MHz
      - 407.4 nA, 295 fA/rtHz
    * - sink current noise from 10 Hz to 10 kHz, as a slope error
-     - 337 ppm rms
+     - 342 ppm rms
    * - rppd noise in .noise against 4kTR (one 0.5/20 resistor)
      - 1.0000
    * - rppd share of the sense node's noise (bias resistors)

@@ -68,6 +68,63 @@ proc noise::part {devices pattern} {
     return [expr {sqrt($power)}]
 }
 
+# wrdata of a noise spectrum: {frequency density} pairs, frequency rising
+proc noise::spectrum {path} {
+    set result {}
+    set last -1
+    foreach line [split [records::slurp $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![records::number [lindex $fields 0]] || ![records::number [lindex $fields 1]]} {
+            error "noise: $path: unreadable line '$line'"
+        }
+        lassign $fields frequency density
+        if {$frequency <= $last} {
+            error "noise: $path: frequency $frequency does not rise"
+        }
+        set last $frequency
+        lappend result [list $frequency $density]
+    }
+    if {[llength $result] < 2} {
+        error "noise: $path holds [llength $result] points"
+    }
+    return $result
+}
+
+# Root of the integrated power of a current density from lower to upper (trapezoids)
+proc noise::band {spectrum lower upper} {
+    set power 0.0
+    foreach left [lrange $spectrum 0 end-1] right [lrange $spectrum 1 end] {
+        lassign $left f1 d1
+        lassign $right f2 d2
+        if {$f1 >= $lower && $f2 <= $upper} {
+            set power [expr {$power + 0.5 * ($d1 * $d1 + $d2 * $d2) * ($f2 - $f1)}]
+        }
+    }
+    return [expr {sqrt($power)}]
+}
+
+# Walk of a capacitor's voltage that a current noise leaves over a window T, from the
+# lower frequency up. The current's integral over T has the weight
+# (sin(pi f T) / (pi f))^2, and the capacitor divides it by C.
+proc noise::walk {spectrum window capacitance lower} {
+    set pi [expr {acos(-1)}]
+    set power 0.0
+    set previous ""
+    foreach point $spectrum {
+        lassign $point frequency density
+        set weight [expr {(sin($pi * $frequency * $window) / ($pi * $frequency * $capacitance)) ** 2}]
+        set value [expr {$density * $density * $weight}]
+        if {$previous ne "" && [lindex $previous 0] >= $lower} {
+            set power [expr {$power + 0.5 * ($value + [lindex $previous 1]) * ($frequency - [lindex $previous 0])}]
+        }
+        set previous [list $frequency $value]
+    }
+    return [expr {sqrt($power)}]
+}
+
 proc noise::need {figures name} {
     if {![dict exists $figures $name]} {
         error "noise: the log prints no $name"
@@ -97,14 +154,15 @@ proc noise::rst {folder} {
     set columnUv [need $column column_noise_uv]
     set senseUv [need $column sense_noise_uv]
     set bufferUv [need $ramp buffer_noise_uv]
-    set walkUv [need $ramp core_walk_uv]
-    set slowPpm [need $ramp core_slow_ppm]
+    set core [spectrum [file join $folder core_noise.txt]]
+    set walkUv [expr {1e6 * [walk $core 44e-6 20e-12 10e3]}]
     set gain [need $column gain_low]
     set corner [need $column f3db_hz]
     set unity [need $column unity_hz]
     set trip [need $column dc_trip_mv]
     set isink [need $ramp isink_na]
     set white [need $ramp core_white_fa]
+    set slowPpm [expr {1e6 * [band $core 10 10e3] / ($isink * 1e-9)}]
     set total [expr {sqrt($columnUv ** 2 + $bufferUv ** 2 + $walkUv ** 2)}]
     set columnRppd [part $columnDevices *.nr1]
     set bufferRppd [part $bufferDevices *.nr1]

@@ -42,4 +42,43 @@ test devices-none "a log without a listing fails" -body {
     noise::devices [file join $cases records_ramp.log]
 } -returnCodes error -match glob -result {*lists no device*}
 
+# White current noise d over a window T on C walks by d sqrt(T / 2) / C
+proc white {density} {
+    set spectrum {}
+    for {set index 0} {$index <= 1600} {incr index} {
+        set frequency [expr {10 ** ($index / 200.0)}]
+        lappend spectrum [list $frequency $density]
+    }
+    return $spectrum
+}
+
+test walk-white "a white current's walk over the whole band" -body {
+    set walk [noise::walk [white 1e-12] 44e-6 20e-12 0]
+    set expected [expr {1e-12 * sqrt(44e-6 / 2) / 20e-12}]
+    format %.2f [expr {$walk / $expected}]
+} -result {1.00}
+
+test walk-window "four times the window doubles the walk" -body {
+    format %.2f [expr {[noise::walk [white 1e-12] 176e-6 20e-12 0] / [noise::walk [white 1e-12] 44e-6 20e-12 0]}]
+} -result {2.00}
+
+test walk-lower "from 1/T up the walk loses the part below" -body {
+    set all [noise::walk [white 1e-12] 44e-6 20e-12 0]
+    set upper [noise::walk [white 1e-12] 44e-6 20e-12 [expr {1 / 44e-6}]]
+    expr {$upper < 0.5 * $all && $upper > 0.1 * $all}
+} -result {1}
+
+test band-known "trapezoids of the power between two frequencies" -body {
+    set spectrum [noise::spectrum [file join $cases noise_spectrum.txt]]
+    list [format %.4e [noise::band $spectrum 10 100]] [format %.4e [noise::band $spectrum 10 1000]]
+} -result {1.8974e-11 5.1088e-11}
+
+test spectrum-garbled "a density that is not a number fails" -body {
+    noise::spectrum [file join $cases noise_spectrum_garbled.txt]
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test spectrum-falling "a frequency that falls fails" -body {
+    noise::spectrum [file join $cases noise_spectrum_falling.txt]
+} -returnCodes error -match glob -result {*does not rise*}
+
 cleanupTests

@@ -154,7 +154,7 @@ comes from COMPX.
    * - early_stop
      - input
      - 1
-     - high stops an image ramp 8 clocks after the latch; low runs it to code 880
+     - high stops an image ramp 8 clocks after the latch, low runs it to code 880
    * - trim
      - output
      - 8
@@ -493,15 +493,15 @@ the sense node falls to one at 5.8 MHz (pole at 57 kHz, gain 96). Noise slower t
    * - CDS pair
      - 0.390
 
-The pixel's Mpix gives about half of the column's noise power. The count's quantisation
-(0.29 codes rms a conversion) is of the same size. The reset's kTC noise on FD
-(0.30 mV rms on about 45 fF) cancels in digital CDS and stays in each calibration
-reference. Below 10 kHz the sink current's noise (342 ppm rms from 10 Hz to 10 kHz) acts as a
-slope error, which is 0.2 codes on a 600-code CDS. The kit's rppd resistors make
-their thermal noise in .noise (a single resistor gives 1.000 of sqrt(4kTR)), and they
-carry 1 % of the sense node's noise power and 8 % of RAMPX's (the buffer's zero
-resistors). The ramp and the bias lines are shared by 128 columns, so their part is
-common to a row.
+The pixel's Mpix gives about half of the column's noise power. The count's
+quantisation (0.29 codes rms a conversion) is of the same size. The reset's kTC noise
+on FD (0.30 mV rms on about 45 fF) cancels in digital CDS and stays in each
+calibration reference. Below 10 kHz the sink current's noise (342 ppm rms from 10 Hz
+to 10 kHz) acts as a slope error, which is 0.2 codes on a 600-code CDS. The kit's
+rppd resistors make their thermal noise in .noise (a single resistor gives 1.000 of
+sqrt(4kTR)), and they carry 1 % of the sense node's noise power and 8 % of RAMPX's
+(the buffer's zero resistors). The ramp and the bias lines are shared by 128 columns,
+so their part is common to a row.
 
 Known limitations
 -----------------

@@ -467,7 +467,7 @@ Noise is an estimate from ngspice's .noise analysis at typical (``make noise``,
 doc/noise.rst), on the schematics with the DAC array as its extracted layout. The
 conversion is a clocked, large-signal event and ngspice's devices make no noise in a
 transient run, so no simulated conversion includes noise. The column bench holds FD
-with the input source, sets the ramp at the DC trip point and refers the noise at the
+with the input source, sets the ramp at the DC trip point (FD 1.7 V) and refers the noise at the
 sense node to FD. The ramp bench gives the noise at RAMPX under the row load and,
 apart, the random walk that the core's current noise leaves on the 20 pF capacitor
 over the 880-code window.

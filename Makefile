@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings fullcal plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings fullcal noise plots results logic_record test clean
 
 all: netlists
 
@@ -106,15 +106,50 @@ fullcal: netlists cosim pex
 	  grep -hE '^(pair at trim|[a-z_]+ = )' build/fullcal/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/fullcal.rst; \
 	exit $$status
 
-# Datasheet plots from the last runs of the ramp, slice and trip benches, and
-# the drawn array through KLayout's Python module
+# Noise estimate from .noise at typical, one ngspice run after another. The kit's
+# own .spiceinit loads its OSDI models and finds its model files.
+NOISE_BENCHES := rppd column ramp
+
+noise: netlists pex
+	@rm -rf build/noise && mkdir -p build/noise
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/noise/
+	echo "set num_threads=1" >> build/noise/.spiceinit
+	for bench in $(NOISE_BENCHES); do \
+		(cd build/noise && ngspice -b ../../benches/noise_$$bench.sp >$$bench.log 2>&1) || { tail -20 build/noise/$$bench.log; exit 1; }; \
+		grep -q "Total analysis time" build/noise/$$bench.log || { tail -20 build/noise/$$bench.log; exit 1; }; \
+	done
+	tclsh scripts/noise_report.tcl build/noise > build/noise/noise.rst
+	mv build/noise/noise.rst doc/noise.rst
+
+# Datasheet plots from the record folders of make corners and make mc, and the
+# drawn array through KLayout's Python module
 PYTHON_EXE ?= python3
+CORNERS_RECORD ?= build/corners/first
+MC_RECORD ?= build/mismatch/first
 
 plots: doc/dac_array.png
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(CORNERS_RECORD) $(MC_RECORD)
 
 doc/dac_array.png: build/layout/dac_array.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 1000, 760)' $< $@
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[2], 640, 400)' $< $@
+
+# The logic bench's own record folder, which make logic does not leave
+logic_record:
+	signoff sim signoff/atrip.toml logic --out build/logic_record
+
+# Results table of the datasheet from the record folders, each with the command that
+# made it. A row held by no folder is written as not yet run.
+RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml
+RESULT_RECORDS ?= \
+	build/mismatch/first "make mc" \
+	build/corners/first "make corners" \
+	build/logic_record "signoff sim signoff/atrip.toml logic" \
+	build/signoff/overflow "signoff run signoff/overflow.toml" \
+	build/signoff/dac_array "signoff run signoff/dac_array.toml"
+
+results:
+	tclsh scripts/datasheet_table.tcl $(RESULT_CONFIGS) -- $(RESULT_RECORDS) > build/results.rst
+	mv build/results.rst doc/results.rst
 
 clean:
 	rm -rf build

@@ -39,14 +39,20 @@ proc figure {output name log} {
     return $value
 }
 
+# The model runs with the parameters that its fit gave at the typical corner
+set params tests/cases/model_typ.params
+if {![file readable $params]} {
+    fail "no model parameters at $params"
+}
+
 # The design is compiled last so that it takes the testbench's timescale
 set results {}
 foreach top {atrip_ctrl_tb atrip_reset_tb} {
     set image [file join $work $top.vvp]
-    set sources [list tests/logic/atrip_analog_model.sv tests/logic/$top.sv rtl/atrip_ctrl.sv]
+    set sources [list model/atrip_model.sv tests/logic/$top.sv rtl/atrip_ctrl.sv]
     run [file join $work $top.compile.log] iverilog -g2012 -Wall -Wno-timescale -o $image {*}$sources
     set log [file join $work $top.log]
-    set output [run $log vvp -n $image]
+    set output [run $log vvp -n $image +params=$params]
     foreach line [split $output \n] {
         if {[string match "FAIL*" $line] || [string match "ERROR*" $line]} {
             puts stderr $line

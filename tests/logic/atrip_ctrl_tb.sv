@@ -14,6 +14,9 @@ module atrip_ctrl_tb;
   localparam real STARTUP_HOLD_NS  = 25000.0;
   localparam int SPAN_TARGET       = 256;
   localparam real SPAN_TOLERANCE   = 1.7;
+  localparam real VRST             = 2.3;
+  localparam real VREFH            = 2.3;
+  localparam real VREFL            = 2.044;
 
   localparam logic [3:0] RD_OFF   = 4'b0000;
   localparam logic [3:0] RD_VRST  = 4'b0001;
@@ -56,9 +59,11 @@ module atrip_ctrl_tb;
     .code, .cds, .cal_done, .busy, .ovf
   );
 
-  atrip_analog_model analog (
+  atrip_model_analog analog (
     .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
+
+  string params;
 
   int checks   = 0;
   int failures = 0;
@@ -79,9 +84,23 @@ module atrip_ctrl_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Codes between VREFH and VREFL that the model gives at a trim
+  // Codes between two reset levels that the model gives at a trim
+  function automatic real codes_between(input real high_level, input real low_level, input int trim_value);
+    return 1e9 * (analog.trip_time(analog.trip_level(low_level), trim_value)
+                  - analog.trip_time(analog.trip_level(high_level), trim_value)) / CLK_NS;
+  endfunction
+
   function automatic real true_span(input int trim_value);
-    return SPAN_TARGET * 192.0 / (trim_value * analog.gain);
+    return codes_between(analog.reset_level(VREFH), analog.reset_level(VREFL), trim_value);
+  endfunction
+
+  // Trim whose span lies nearest the target, at the model's present gain
+  function automatic int best_trim();
+    int best = 1;
+    for (int t = 2; t < 256; t++)
+      if (abs_real(true_span(t) - SPAN_TARGET) < abs_real(true_span(best) - SPAN_TARGET))
+        best = t;
+    return best;
   endfunction
 
   // Monitor state, sampled on the falling clock edge
@@ -304,6 +323,10 @@ module atrip_ctrl_tb;
     real span;
     real search_end_ns;
     int  measured;
+    int  best;
+    int  half;
+    int  window_low;
+    int  window_high;
     bit  seen;
 
     $display("case %s: gain %0.3f, trim_load %b, trim_in %0d", name, gain, load, load_value);
@@ -376,15 +399,31 @@ module atrip_ctrl_tb;
               $sformatf("%0d pairs, final trim %0d", pairs, final_trim));
       end
 
+      // A fine search whose window misses the best trim ends at the window's nearer end
+      best = best_trim();
+      if (load) begin
+        half        = 1 << (bits - 1);
+        window_low  = load_value < half ? 0 : load_value - half > 256 - 2 * half ? 256 - 2 * half : load_value - half;
+        window_high = window_low + 2 * half > 255 ? 255 : window_low + 2 * half;
+      end else begin
+        window_low  = 0;
+        window_high = 255;
+      end
       span = true_span(final_trim);
-      check(abs_real(span - SPAN_TARGET) <= SPAN_TOLERANCE,
-            $sformatf("span %0.2f codes at trim %0d", span, final_trim));
-      measured = -1;
-      for (int i = 0; i < pairs; i++)
-        if (pair_trims[i] == final_trim)
-          measured = pair_spans[i];
-      check(abs_real(measured - SPAN_TARGET) <= SPAN_TOLERANCE,
-            $sformatf("measured span %0d at trim %0d", measured, final_trim));
+      if (best < window_low || best > window_high) begin
+        check(final_trim == (best < window_low ? window_low : window_high),
+              $sformatf("final trim %0d, not the end of window %0d to %0d nearest trim %0d",
+                        final_trim, window_low, window_high, best));
+      end else begin
+        check(abs_real(span - SPAN_TARGET) <= SPAN_TOLERANCE,
+              $sformatf("span %0.2f codes at trim %0d", span, final_trim));
+        measured = -1;
+        for (int i = 0; i < pairs; i++)
+          if (pair_trims[i] == final_trim)
+            measured = pair_spans[i];
+        check(abs_real(measured - SPAN_TARGET) <= SPAN_TOLERANCE,
+              $sformatf("measured span %0d at trim %0d", measured, final_trim));
+      end
       $display("  trim %0d after %0d pairs in %0.0f clocks, span %0.2f codes (model), %0d measured",
                final_trim, pairs, (search_end_ns - reset_rise_ns) / CLK_NS, span, measured);
 
@@ -399,7 +438,7 @@ module atrip_ctrl_tb;
   task automatic image(input real photo, input bit stop_early, input int levels, input bit busy_conv);
     int  start_events;
     int  start_count;
-    real lsb;
+    real expected_cds;
     bit  seen;
 
     analog.photo = photo;
@@ -438,15 +477,16 @@ module atrip_ctrl_tb;
             "image conversion sequence");
       check(rd_sel == RD_VSS && !rstb_rows, "rows not held after the image conversion");
 
-      lsb = trim / 192.0 * analog.gain;
+      expected_cds = codes_between(analog.reset_level(VRST) + analog.reset_offset,
+                                   analog.reset_level(VRST) + analog.reset_offset - photo, trim);
       if (levels == SIGNAL_BELOW) begin
         check(ovf && code == COUNT_MAX, $sformatf("signal below the window gave code %0d, ovf %b", code, ovf));
       end else if (levels == RESET_BELOW) begin
         check(ovf, "reset level below the window without ovf");
       end else begin
         check(!ovf, "ovf on a level inside the window");
-        check(abs_real(cds - photo * 1000.0 / lsb) <= 1.5,
-              $sformatf("cds %0d for %0.0f mV, expected %0.1f", cds, photo * 1000.0, photo * 1000.0 / lsb));
+        check(abs_real(cds - expected_cds) <= 1.5,
+              $sformatf("cds %0d for %0.0f mV, expected %0.1f", cds, photo * 1000.0, expected_cds));
       end
       $display("  image %0.0f mV, early_stop %b: code %0d, cds %0d, ovf %b",
                photo * 1000.0, stop_early, code, cds, ovf);
@@ -458,7 +498,19 @@ module atrip_ctrl_tb;
     end
   endtask
 
+  int nominal;
+  int fine_half;
+  real saturating_gain;
+
   initial begin
+    if (!$value$plusargs("params=%s", params))
+      $fatal(1, "no +params= file for the model");
+    analog.load(params);
+    analog.gain = 1.0;
+    nominal = best_trim();
+    saturating_gain = true_span(255) / 257.0;
+    fine_half = 1 << (dut.FINE_BITS - 1);
+    $display("model: best trim %0d at unit gain", nominal);
     monitoring = 1'b1;
 
     calibrate("nominal", 1.00, 1'b0, 8'd0, 1'b1);
@@ -487,13 +539,17 @@ module atrip_ctrl_tb;
     calibrate("slow ramp", 0.87, 1'b0, 8'd0, 1'b0);
     image(0.200, 1'b0, IN_WINDOW, 1'b0);
 
-    calibrate("trim at 255", 0.75, 1'b0, 8'd0, 1'b0);
+    // A ramp this slow needs a trim just above 255, so the search stops there
+    calibrate("trim at 255", saturating_gain, 1'b0, 8'd0, 1'b0);
     image(0.200, 1'b0, IN_WINDOW, 1'b0);
 
-    calibrate("trim_load", 1.00, 1'b1, 8'd190, 1'b0);
+    // Fine search: trim_in off by the most the window holds, either way, and a
+    // trim_in so far off that the search ends on the window's edge
+    calibrate("trim_load below", 1.00, 1'b1, 8'(nominal - fine_half + 1), 1'b0);
     image(0.200, 1'b1, IN_WINDOW, 1'b0);
-
-    calibrate("trim_load at 255", 0.75, 1'b1, 8'd253, 1'b0);
+    calibrate("trim_load above", 1.00, 1'b1, 8'(nominal + fine_half - 1), 1'b0);
+    calibrate("trim_load beyond", 1.00, 1'b1, 8'(nominal + fine_half + 3), 1'b0);
+    calibrate("trim_load at 255", saturating_gain, 1'b1, 8'd253, 1'b0);
 
     check(output_glitches == 0, $sformatf("%0d output changes away from a clock edge", output_glitches));
 

@@ -31,7 +31,7 @@ module atrip_reset_tb;
     .code, .cds, .cal_done, .busy, .ovf
   );
 
-  atrip_analog_model analog (
+  atrip_model_analog analog (
     .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 

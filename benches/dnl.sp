@@ -32,38 +32,14 @@ rb7 b7_s b7 1k
 xdac b0 b1 b2 b3 b4 b5 b6 b7 iout iref 0 dac_array
 
 .control
-* endpoints first: the LSB is the mean step over the whole range
+* both sweeps go to the run folder, and benches/dnl.tcl takes the DNL from them.
+* wrdata's default 9 digits round the current by about 1e-6 LSB, as much as the
+* DNL of nominal devices, so we write 15.
+set numdgt=15
 dc vcode 0 255 255
-let ends = -i(vout)
-let lsb = (ends[1] - ends[0]) / 255
-set lsb_a = "$&lsb"
-let full_na = ends[1] * 1e9
-set full_a = "$&full_na"
-
-* codes 165 to 229: the step into code k is element k - 166
+wrdata dnl_ends.txt i(vout)
 dc vcode 165 229 1
-let lsb = $lsb_a
-let current = -i(vout)
-let step = current[1,64] - current[0,63]
-let dnl = step / lsb - 1
-let worst = vecmax(abs(dnl))
-let at = 0
-let index = 0
-while index < length(dnl)
-  if abs(dnl[index]) > abs(dnl[at])
-    let at = index
-  end
-  let index = index + 1
-end
-let worst_code = at + 166
-let carry = dnl[192 - 166]
-let lsb_na = lsb * 1e9
-
-echo "dnl_worst_lsb = $&worst"
-echo "dnl_worst_code = $&worst_code"
-echo "dnl_carry192_lsb = $&carry"
-echo "lsb_na = $&lsb_na"
-echo "full_scale_na = $full_a"
+wrdata dnl_steps.txt i(vout)
 
 * CPU time for the CI log
 rusage time

@@ -458,7 +458,10 @@ The picture is KLayout's view of build/layout/dac_array.gds, written by
      - 66.42 to 67.08 nA (sigma 0.15 nA)
 
 The dnl bench holds IOUT at VDDA - 1 V, feeds 2 uA into IREF and sweeps the code, and
-takes the LSB from codes 0 and 255.
+takes the LSB from codes 0 and 255. The deck writes both sweeps, and benches/dnl.tcl
+works out the DNL after each run. tests/dnl.test checks that script on hand-written
+sweeps and runs the deck itself on an ideal array with units moved between bits,
+where the DNL is known.
 
 Noise
 -----

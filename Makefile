@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings fullcal noise plots results logic_record test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings buffer_offset fullcal noise plots results logic_record test clean
 
 all: netlists
 
@@ -93,6 +93,21 @@ mc: netlists cosim pex
 
 crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
+
+# Ramp buffer offset against its input level at 2.7 V on the slow process and at
+# typical, nominal and with mismatch. The level table follows the corner table.
+OFFSET_CORNERS := typ slow_cold slow_hot
+
+buffer_offset: netlists
+	@rm -rf build/buffer_offset && mkdir -p build/buffer_offset
+	set -o pipefail; status=0; \
+	signoff sim sweeps/buffer_offset.toml buffer_offset -j $(JOBS) --out build/buffer_offset/first 2>&1 | tee build/buffer_offset/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl -netlists "Every block of the bench (bias, ramp buffer, column and pixel) is simulated as its schematic." \
+		"Ramp buffer offset against its input level" build/buffer_offset/sim.log \
+		"signoff sim sweeps/buffer_offset.toml buffer_offset" build/buffer_offset/first/spec/values.csv > build/buffer_offset/table.rst || exit 1; \
+	tclsh scripts/offset_levels.tcl build/buffer_offset/first/spec/buffer_offset $(OFFSET_CORNERS) >> build/buffer_offset/table.rst || status=1; \
+	mv build/buffer_offset/table.rst doc/buffer_offset.rst; \
+	exit $$status
 
 # The whole search on transistors at typical, with the model's search beside it.
 # The slice's own lines (each reference pair, both trims, the figures) follow the table.

@@ -1,6 +1,6 @@
 # Per-corner table of the figures that one `signoff sim` run left in spec/values.csv
 #
-#   tclsh scripts/corner_table.tcl TITLE SIM.LOG COMMAND VALUES.CSV ... > doc/NAME.rst
+#   tclsh scripts/corner_table.tcl [-netlists TEXT] TITLE SIM.LOG COMMAND VALUES.CSV ... > doc/NAME.rst
 
 namespace eval corner_table {}
 
@@ -75,11 +75,17 @@ proc corner_table::number {value} {
     return [format %.4g $value]
 }
 
-proc corner_table::rst {title summary logLines command} {
+# What the runs simulated, for benches that include the DAC array
+set corner_table::netlists "The DAC array is simulated as its extracted layout (make pex) and every other
+block as its schematic, which signoff reports as a schematic run."
+
+proc corner_table::rst {title summary logLines command {netlists ""}} {
+    if {$netlists eq ""} {
+        set netlists $corner_table::netlists
+    }
     set out "$title\n[string repeat = [string length $title]]\n\n"
     append out "Written by scripts/corner_table.tcl from the runs of\n``$command``.\n"
-    append out "The DAC array is simulated as its extracted layout (make pex) and every other\n"
-    append out "block as its schematic, which signoff reports as a schematic run.\n\n"
+    append out "$netlists\n\n"
     append out ".. list-table::\n   :header-rows: 1\n\n"
     append out "   * - Row\n     - Corner\n     - Condition\n     - Runs\n     - Least\n     - Greatest\n     - Mean\n     - Sigma\n     - Unit\n     - Netlist\n"
     foreach entry $summary {
@@ -121,8 +127,12 @@ proc corner_table::verdicts {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set netlists ""
+    if {[lindex $argv 0] eq "-netlists"} {
+        set argv [lassign $argv - netlists]
+    }
     if {[llength $argv] < 4} {
-        puts stderr "usage: tclsh scripts/corner_table.tcl TITLE SIM.LOG COMMAND VALUES.CSV ..."
+        puts stderr "usage: tclsh scripts/corner_table.tcl \[-netlists TEXT\] TITLE SIM.LOG COMMAND VALUES.CSV ..."
         exit 2
     }
     set valueFiles [lassign $argv title log command]
@@ -132,7 +142,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             lappend records {*}[corner_table::read_values $values]
         }
         set summary [corner_table::summarise $records]
-        puts -nonewline [corner_table::rst $title $summary [corner_table::verdicts $log] $command]
+        puts -nonewline [corner_table::rst $title $summary [corner_table::verdicts $log] $command $netlists]
     } message]} {
         puts stderr "corner_table: $message"
         exit 1

@@ -58,4 +58,15 @@ test verdicts-none "a log without verdicts fails" -body {
     corner_table::verdicts [file join $cases values_two_corners.csv]
 } -returnCodes error -match glob -result {*no row verdicts*}
 
+test rst-netlists-default "the table says by default that the DAC array is extracted" -body {
+    set summary [corner_table::summarise [corner_table::read_values [file join $cases values_two_corners.csv]]]
+    regexp {DAC array is simulated as its extracted layout} [corner_table::rst Title $summary {} "signoff sim x"]
+} -result 1
+
+test rst-netlists-given "a bench without the DAC array says what it simulated" -body {
+    set summary [corner_table::summarise [corner_table::read_values [file join $cases values_two_corners.csv]]]
+    set out [corner_table::rst Title $summary {} "signoff sim x" "Every block is simulated as its schematic."]
+    list [regexp {DAC array} $out] [regexp {Every block is simulated as its schematic\.} $out]
+} -result {0 1}
+
 cleanupTests

@@ -55,6 +55,7 @@ proc tcltests {file} {
 # Own measurement and check code against known answers
 tcltests tests/measure.test
 tcltests tests/dnl.test
+tcltests tests/buffer_offset.test
 tcltests tests/gate_length.test
 tcltests tests/corner_table.test
 tcltests tests/merge_units.test

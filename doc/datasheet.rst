@@ -351,6 +351,17 @@ corner, where the ramp_fall and ramp_slope rows are judged.
 
 .. image:: ramp_slope.png
 
+The ramp buffer's offset (output less input) was swept from 1.1 to 2.45 V under the
+row load by ``make buffer_offset`` (doc/buffer_offset.rst, schematics), at typical and
+at 2.7 V on the slow process at -20 and 85 C. With nominal devices it stays below
+10 uV. Over 20 mismatch samples at each of those corners it lies between -6.7 and
++12.1 mV, and within one sample it moves by at most 0.63 mV over the range at
+typical and 3.7 mV at 2.7 V. The largest change between levels 50 mV apart, 1.2 mV
+at 2.7 V, lies below 1.35 V, near the handover of the tail current between the
+input pairs at 1.2 V. A fall of 1.1 V from 2.45 V ends at 1.35 V, and from there up
+the offset changes by at most 0.072 mV between levels 50 mV apart, which is 0.14 %
+of the slope in the ramp bench's 50 mV windows.
+
 Trip point
 ----------
 

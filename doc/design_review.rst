@@ -57,8 +57,8 @@ does not exist yet, the row says so and the item is on the pending list
      - blocks ramp_slope, costs INL
      - A current switch hands the tail to the NMOS pair at a fixed 1.2 V, below every
        ramp level used.
-     - ``ramp`` at slow, and ``buffer_ac`` at vcm 1.35, 1.9 and 2.45 V. The offset
-       sweep against vcm is not recorded yet.
+     - ``ramp`` at slow, and ``buffer_ac`` at vcm 1.35, 1.9 and 2.45 V. ``make
+       buffer_offset`` sweeps the input from 1.1 to 2.45 V (doc/buffer_offset.rst).
    * - 6
      - The trim range left out the pixel's own gain, so slow corners pinned the
        search at 255 and k + 1 wrapped to 0.

@@ -44,7 +44,8 @@ Every figure below is from ngspice with the DAC array as its extracted layout
 (make pex) and every other block as its schematic with estimated wire loads. The
 slice and block figures are from `make corners` (doc/corners.rst), the trip figures
 from `make mc` (doc/mismatch.rst), the overflow figures from
-`signoff run signoff/overflow.toml` and the DNL from `signoff run signoff/dac_array.toml`.
+`signoff run signoff/overflow.toml`, the DNL from `signoff run signoff/dac_array.toml`
+and the buffer offset from `make buffer_offset` (doc/buffer_offset.rst).
 The model is not built. The rows of the specification that are not met or not yet
 run are in `signoff/pending`, which `make test` prints.
 
@@ -57,6 +58,7 @@ run are in `signoff/pending`, which `make test` prints.
 | ramp_slope at trim 255 | <= 2 % | 0.048 % at slow, 85 C | ramp |
 | trip_offset, 40 samples | +- 60 mV | -31.5 to +11.6 mV over three corners, FD 1.7 and 2.3 V | trip |
 | buffer_pm under the row load | >= 55 deg | 77.8 deg at fast, vcm 1.35 V | buffer_ac |
+| ramp buffer offset, 1.1 to 2.45 V, 20 samples | none | -6.7 to +12.1 mV; over the levels from 1.35 V up it moves by at most 0.072 mV between levels 50 mV apart | buffer_offset (sweeps/buffer_offset.toml) |
 | startup, each supply leading by 5 us | <= 20 us | 1.18 us at typ, VDDD first (the ramp settles 10.2 us after VDDA starts) | powerup |
 | streak, 127 other columns tripping at the read level (project row) | +- 1 code | 0.49 to 0.58 codes over three corners, FD 1.7 and 2.3 V | streak |
 | overflow, parked rows past the window's end (project row) | >= 20 codes | 67.5 at ss, 3.6 V, -20 C; 151.7 to 259.4 at the three corners | overflow |
@@ -84,6 +86,7 @@ CI reruns every row at every corner it names.
 | `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
+| `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
 | `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |
 | `make plots` | redraws the datasheet's plots from the record folders of make corners and make mc, and the layout picture |
 | `make results` | writes the datasheet's results table (doc/results.rst) from the record folders of the last runs |
@@ -114,6 +117,6 @@ items remain on the pending list the verdict is `SIGNOFF OPEN`.
 | rtl/ | the logic (atrip_ctrl.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl command benches (slice, logic) |
 | signoff/ | the sign-off configurations (atrip, dac_array, overflow), the locked limits and the pending list |
-| sweeps/ | the crossings configuration, which CI does not run |
+| sweeps/ | the crossings, whole-search and buffer offset configurations, which CI does not run |
 | tests/ | tests of the project's own measurement and script code, the logic testbenches, planted faults, test cases |
 | doc/ | datasheet, design review, CPU budget, design failures, the sweeps' tables |

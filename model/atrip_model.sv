@@ -1,0 +1,302 @@
+// atrip slice in real numbers: ramp generator, column, pixels and the logic
+//
+// We compute each conversion once, when the ramp is released: the buffered ramp
+// falls from its rest level at a slope set by the trim's DAC current, the column
+// trips where it crosses the diffusion's trip level, and comp falls a delay later.
+// Every parameter is fitted from block runs at one corner (model/fit.tcl) and can
+// be read at run time from the file that the fit writes.
+
+`timescale 1ns/1ps
+
+module atrip_model_analog (
+  input  logic       ramp_rstb,
+  input  logic       rstb_img,
+  input  logic       txb_img,
+  input  logic       rstb_ref,
+  input  logic       rstb_rows,
+  input  logic [3:0] rd_sel,
+  input  logic [7:0] trim,
+  output logic       comp
+);
+
+  // Bench levels (V)
+  localparam real VRST  = 2.3;
+  localparam real VREFH = 2.3;
+  localparam real VREFL = 2.044;
+
+  // Parked rows, as in the logic testbench's stand-in
+  localparam real FD_FLOOR = 1.15;
+  real rows_held  = 1.45;
+  real rows_float = 1.45;
+
+  // Bench knobs
+  real gain         = 1.0;
+  real photo        = 0.0;
+  real reset_offset = 0.0;
+
+  // Image FD set directly for a conversion (levels measured on transistors)
+  bit  fd_direct    = 1'b0;
+  real fd_reset_set  = 2.3;
+  real fd_signal_set = 2.1;
+
+  // The ramp runs at this trim instead of the logic's when it is 0 to 255
+  int  trim_override = -1;
+
+  // Ramp: rest level (V), slope per DAC current (V/s per A), DAC bits (A),
+  // relative slope 1 + e1 u + e2 u^2 after a fall of u, release delay (s)
+  real ramp_v0       = 2.4476;
+  real slope_per_amp = 5.30e10;
+  real dac_bit [8]   = '{2.1e-9, 4.3e-9, 8.5e-9, 17.0e-9, 34.0e-9, 68.0e-9, 136.0e-9, 272.0e-9};
+  real shape_e1      = 0.0;
+  real shape_e2      = 0.0;
+  real release_delay = 15e-9;
+
+  // Buffer and ramp line: offset at the rest level, its change with level,
+  // and the lag behind the core (s)
+  real buffer_offset       = 0.0;
+  real buffer_offset_slope = 0.0;
+  real buffer_lag          = 37e-9;
+
+  // Column: the ramp trips at offset + gain FD + bow (FD - 2)^2, comp a delay later
+  real trip_offset = -0.053;
+  real trip_gain   = 1.021;
+  real trip_bow    = 0.0;
+  real trip_delay  = 40e-9;
+
+  // Reset: FD lands at the level passed plus kick_offset + kick_slope (level - 2)
+  real kick_offset = 9e-3;
+  real kick_slope  = 0.0;
+
+  real rd_level = 0.0;
+  real fd_img   = FD_FLOOR;
+  real fd_ref   = FD_FLOOR;
+  int  ramp_run = 0;
+
+  // Last conversion, for benches
+  real last_level;
+  real last_trip_ns;
+
+  initial comp = 1'b1;
+
+  function automatic real max2(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
+
+  function automatic real dac_current(input int code);
+    real sum = 0.0;
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      if ((code >> bit_index) & 1)
+        sum += dac_bit[bit_index];
+    return sum;
+  endfunction
+
+  function automatic real relative_slope(input real u);
+    return 1.0 + shape_e1 * u + shape_e2 * u * u;
+  endfunction
+
+  // Time to fall by u at initial slope s: the integral of du / (s r(u)), Simpson's rule
+  function automatic real fall_time(input real u, input real s);
+    real h, sum;
+    if (u <= 0.0)
+      return 0.0;
+    h = u / 32.0;
+    sum = 0.0;
+    for (int i = 0; i <= 32; i++)
+      sum += (i == 0 || i == 32 ? 1.0 : (i % 2 ? 4.0 : 2.0)) / relative_slope(i * h);
+    return sum * h / 3.0 / s;
+  endfunction
+
+  function automatic real reset_level(input real level);
+    return level + kick_offset + kick_slope * (level - 2.0);
+  endfunction
+
+  function automatic real trip_level(input real fd);
+    return trip_offset + trip_gain * fd + trip_bow * (fd - 2.0) * (fd - 2.0);
+  endfunction
+
+  // Seconds from the release to comp falling, for a trip level at the far end
+  // of the ramp line. The buffered ramp is the core plus the buffer's offset and
+  // lag, so the core's level at the trip is solved for in two passes.
+  function automatic real trip_time(input real level, input int code);
+    real s, core, u;
+    s = slope_per_amp * dac_current(code) * gain;
+    if (s <= 0.0)
+      return 1.0;
+    u = 0.0;
+    repeat (2) begin
+      core = (level - buffer_offset - buffer_lag * s * relative_slope(u)
+              + buffer_offset_slope * ramp_v0) / (1.0 + buffer_offset_slope);
+      u = ramp_v0 - core;
+    end
+    return release_delay + fall_time(u, s) + trip_delay;
+  endfunction
+
+  function automatic real column_level();
+    real rows = rstb_rows === 1'b0 && rd_level == 0.0 ? rows_held : rows_float;
+    return max2(max2(fd_img, fd_ref), rows);
+  endfunction
+
+  // RD keeps its last level while the mux is off
+  always @(rd_sel) begin
+    case (rd_sel)
+      4'b0001: rd_level = VRST;
+      4'b0010: rd_level = VREFH;
+      4'b0100: rd_level = VREFL;
+      4'b1000: rd_level = 0.0;
+      default: ;
+    endcase
+  end
+
+  // Resets follow RD while their switch is on and keep the kick when it opens
+  always @(rstb_ref or rd_level)
+    if (rstb_ref === 1'b0)
+      fd_ref = max2(reset_level(rd_level), FD_FLOOR);
+
+  always @(rstb_img or rd_level)
+    if (rstb_img === 1'b0) begin
+      if (fd_direct && rd_level == VRST)
+        fd_img = fd_reset_set;
+      else
+        fd_img = max2(reset_level(rd_level), FD_FLOOR) + reset_offset;
+    end
+
+  // Transfer moves the exposure's signal onto the image FD
+  always @(negedge txb_img)
+    if (rstb_img === 1'b1)
+      fd_img = fd_direct ? fd_signal_set : fd_img - photo;
+
+  // Each release schedules its own trip; a reset cancels it
+  always @(posedge ramp_rstb) begin
+    int code;
+    ramp_run++;
+    code = trim_override >= 0 ? trim_override : trim;
+    last_level = trip_level(column_level());
+    last_trip_ns = 1e9 * trip_time(last_level, code);
+    schedule_fall(ramp_run, last_trip_ns);
+  end
+
+  always @(negedge ramp_rstb) begin
+    ramp_run++;
+    schedule_rise(ramp_run);
+  end
+
+  task automatic schedule_fall(input int run, input real delay_ns);
+    fork
+      begin
+        #(delay_ns);
+        if (run == ramp_run)
+          comp = 1'b0;
+      end
+    join_none
+  endtask
+
+  // The ramp returns above every level within a few tens of nanoseconds
+  task automatic schedule_rise(input int run);
+    fork
+      begin
+        #(trip_delay * 1e9);
+        if (run == ramp_run)
+          comp = 1'b1;
+      end
+    join_none
+  endtask
+
+  // Parameters from a file of "name value" lines, # for comments
+  task automatic load(input string path);
+    int file, count;
+    string name, line;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "atrip_model: no parameter file %s", path);
+    while (!$feof(file)) begin
+      if ($fgets(line, file) == 0)
+        break;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+        continue;
+      count = $sscanf(line, "%s %f", name, value);
+      if (count != 2)
+        $fatal(1, "atrip_model: unreadable line in %s: %s", path, line);
+      if (name == "ramp_v0")
+        ramp_v0 = value;
+      else if (name == "slope_per_amp")
+        slope_per_amp = value;
+      else if (name == "dac_bit0")
+        dac_bit[0] = value;
+      else if (name == "dac_bit1")
+        dac_bit[1] = value;
+      else if (name == "dac_bit2")
+        dac_bit[2] = value;
+      else if (name == "dac_bit3")
+        dac_bit[3] = value;
+      else if (name == "dac_bit4")
+        dac_bit[4] = value;
+      else if (name == "dac_bit5")
+        dac_bit[5] = value;
+      else if (name == "dac_bit6")
+        dac_bit[6] = value;
+      else if (name == "dac_bit7")
+        dac_bit[7] = value;
+      else if (name == "shape_e1")
+        shape_e1 = value;
+      else if (name == "shape_e2")
+        shape_e2 = value;
+      else if (name == "release_delay")
+        release_delay = value;
+      else if (name == "buffer_offset")
+        buffer_offset = value;
+      else if (name == "buffer_offset_slope")
+        buffer_offset_slope = value;
+      else if (name == "buffer_lag")
+        buffer_lag = value;
+      else if (name == "trip_offset")
+        trip_offset = value;
+      else if (name == "trip_gain")
+        trip_gain = value;
+      else if (name == "trip_bow")
+        trip_bow = value;
+      else if (name == "trip_delay")
+        trip_delay = value;
+      else if (name == "kick_offset")
+        kick_offset = value;
+      else if (name == "kick_slope")
+        kick_slope = value;
+      else
+        $fatal(1, "atrip_model: unknown parameter %s in %s", name, path);
+    end
+    $fclose(file);
+  endtask
+
+endmodule
+
+// The logic itself around the real-number analog side
+module atrip_model (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              conv,
+  input  logic              trim_load,
+  input  logic        [7:0] trim_in,
+  input  logic              early_stop,
+  output logic        [7:0] trim,
+  output logic        [9:0] code,
+  output logic signed [10:0] cds,
+  output logic              cal_done,
+  output logic              busy,
+  output logic              ovf
+);
+
+  logic       comp;
+  logic       ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows;
+  logic [3:0] rd_sel;
+
+  atrip_ctrl logic_core (
+    .clk, .rst_n, .comp, .conv, .trim_load, .trim_in, .early_stop,
+    .trim, .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
+    .code, .cds, .cal_done, .busy, .ovf
+  );
+
+  atrip_model_analog analog (
+    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
+  );
+
+endmodule

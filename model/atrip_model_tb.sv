@@ -1,0 +1,96 @@
+// Runs the model: the power-up search, then image conversions of FD pairs from a file
+//
+//   vvp atrip_model.vvp +parameters=FILE [+pairs=FILE] [+trim=N]
+
+`timescale 1ns/1ps
+
+module atrip_model_tb;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              conv = 1'b0;
+  logic        [7:0] trim;
+  logic        [9:0] code;
+  logic signed [10:0] cds;
+  logic              cal_done, busy, ovf;
+
+  atrip_model dut (
+    .clk, .rst_n, .conv, .trim_load(1'b0), .trim_in(8'd0), .early_stop(1'b1),
+    .trim, .code, .cds, .cal_done, .busy, .ovf
+  );
+
+  // 20 MHz
+  always #25 clk = ~clk;
+
+  // Every calibration conversion: trim, reference FD and code
+  real  fd_at_release;
+  logic [7:0] trim_at_release;
+
+  always @(posedge dut.ramp_rstb) begin
+    fd_at_release = dut.analog.fd_ref;
+    trim_at_release = trim;
+  end
+
+  always @(negedge dut.ramp_rstb)
+    if (!cal_done) begin
+      @(posedge clk);
+      $display("conversion trim %0d fd %.6f code %0d", trim_at_release, fd_at_release, code);
+    end
+
+  string parameters, pairs, line;
+  int    file, forced, count;
+  real   fd_reset, fd_signal;
+  int    reset_code;
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", parameters))
+      $fatal(1, "atrip_model_tb: no +parameters=FILE");
+    dut.analog.load(parameters);
+    if ($value$plusargs("trim=%d", forced))
+      dut.analog.trim_override = forced;
+
+    repeat (10) @(posedge clk);
+    rst_n <= 1'b1;
+
+    wait (cal_done === 1'b1);
+    $display("trim = %0d", trim);
+    $display("level_vrefh_v = %.6f", dut.analog.reset_level(2.3));
+    $display("level_vrefl_v = %.6f", dut.analog.reset_level(2.044));
+    $display("level_vrst_v = %.6f", dut.analog.reset_level(2.3));
+
+    if ($value$plusargs("pairs=%s", pairs)) begin
+      file = $fopen(pairs, "r");
+      if (file == 0)
+        $fatal(1, "atrip_model_tb: no pair file %s", pairs);
+      dut.analog.fd_direct = 1'b1;
+      while ($fgets(line, file) != 0) begin
+        if (line.len() <= 1 || line[0] == "#")
+          continue;
+        count = $sscanf(line, "%f %f", fd_reset, fd_signal);
+        if (count != 2)
+          $fatal(1, "atrip_model_tb: unreadable pair: %s", line);
+        dut.analog.fd_reset_set = fd_reset;
+        dut.analog.fd_signal_set = fd_signal;
+        @(posedge clk);
+        conv <= 1'b1;
+        wait (busy === 1'b1);
+        @(posedge clk);
+        conv <= 1'b0;
+        wait (busy === 1'b0);
+        reset_code = code - cds;
+        $display("pair %.6f %.6f reset %0d signal %0d cds %0d ovf %0d", fd_reset, fd_signal,
+                 reset_code, code, cds, ovf);
+      end
+      $fclose(file);
+    end
+    $display("done");
+    $finish;
+  end
+
+  // Stop on a hung search
+  initial begin
+    #200ms;
+    $fatal(1, "atrip_model_tb: time-out");
+  end
+
+endmodule

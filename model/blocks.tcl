@@ -1,0 +1,331 @@
+# Block runs for the model: ramp at several trims, DAC current per bit, trip and reset levels
+
+namespace eval blocks {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # ramp deck: the long ramp, at a trim held since the operating point, sets
+    # the slope, its shape and the buffer's offset. The short ones check the
+    # slope at other trims, but their sink has had only a few microseconds to
+    # settle (its mirror node takes several), so they are not fitted.
+    variable longTrim 224
+    variable shortTrims {192 160}
+    variable settle 6e-6
+    variable longRamp 40e-6
+    variable shortRamp 4.5e-6
+    variable rampReset 3e-6
+
+    # DAC deck: every bit off in turn from 255
+    variable dacTrims {255 254 253 251 247 239 223 191 127}
+
+    # trip deck: three levels at two slopes (V/s)
+    variable tripRuns {{2.3 20e3} {2.0 20e3} {1.7 20e3} {2.3 40e3} {2.0 40e3} {1.7 40e3}}
+    variable tripStart 3.5e-6
+    variable vstart 2.45
+}
+
+# PWL of a logic level through a list of {time level} states with 2 ns edges
+proc blocks::pwl {states} {
+    set points {}
+    set last ""
+    foreach {time level} $states {
+        if {$last eq ""} {
+            lappend points 0 $level
+        } elseif {$level != $last} {
+            lappend points [format %.9g $time] $last [format %.9g [expr {$time + 2e-9}]] $level
+        }
+        set last $level
+    }
+    return "pwl([join $points])"
+}
+
+# One PWL source per trim bit, through 1k into a kit buffer, from {time trim} states
+proc blocks::trim_sources {states vddd} {
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set levels {}
+        foreach {time trim} $states {
+            lappend levels $time [expr {($trim >> $bit) & 1 ? $vddd : 0}]
+        }
+        lappend lines "vt$bit ts$bit 0 [pwl $levels]"
+        lappend lines "rt$bit ts$bit ti$bit 1k"
+        lappend lines "xbt$bit b$bit ti$bit vddd 0 sg13g2_buf_1"
+    }
+    return [join $lines \n]
+}
+
+proc blocks::header {name} {
+    variable root
+    global env
+    return "* atrip model block: $name
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/ramp_gen.spice
+.include $root/benches/column_load.spice
+.param vddd=$env(SIGNOFF_VDDD)
+
+* supplies and bias
+vdda vdda_s 0 {vdd}
+rdda vdda_s vdda 0.5
+vrow vdda_row 0 {vdd}
+vddd vddd_s 0 {vddd}
+rddd vddd_s vddd 0.5
+ibias vdda ibias 10u
+vstart vstart_s 0 2.45
+rstart vstart_s vstart 100"
+}
+
+# Release and reset times of the ramp deck, as {release reset trim} triples
+proc blocks::ramp_schedule {} {
+    variable longTrim
+    variable shortTrims
+    variable settle
+    variable longRamp
+    variable shortRamp
+    variable rampReset
+    set schedule [list [list $settle [expr {$settle + $longRamp}] $longTrim]]
+    set time [expr {$settle + $longRamp}]
+    foreach trim $shortTrims {
+        set release [expr {$time + $rampReset}]
+        set time [expr {$release + $shortRamp}]
+        lappend schedule [list $release $time $trim]
+    }
+    return $schedule
+}
+
+proc blocks::ramp_deck {vddd} {
+    set schedule [ramp_schedule]
+    set trims {}
+    set release {0 0}
+    foreach segment $schedule {
+        lassign $segment on off trim
+        # trim changes while the ramp is held, 200 ns after the reset
+        if {$trims eq ""} {
+            lappend trims 0 $trim
+        } else {
+            lappend trims [expr {$previousOff + 200e-9}] $trim
+        }
+        lappend release $on $vddd $off 0
+        set previousOff $off
+    }
+    set stop [expr {[lindex $schedule end 1] + 0.5e-6}]
+    return "[header {buffered ramp at several trims}]
+
+[trim_sources $trims $vddd]
+
+* ramp reset through a kit buffer and the slice's level shifter
+vrr rr_s 0 [pwl $release]
+rrr rr_s rr_in 1k
+xbrr rr_d rr_in vddd 0 sg13g2_buf_1
+xlrr rr_d rstb rstbb 0 vdda vddd 0 level_shifter
+
+xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
+xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
+
+* ramp line, the other 127 columns, the read column and its parked rows
+xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
+xcompload compx comp vddd 0 sg13g2_buf_1
+
+.control
+save v(xramp.rampc) v(rampx)
+tran 5n [format %.9g $stop] 0 50n
+rusage everything
+wrdata ramp.txt v(xramp.rampc) v(rampx)
+.endc
+.end
+"
+}
+
+# Operating points, one for every state: the DAC's output settles over
+# several microseconds after a large step, which a transient would have to wait out
+proc blocks::dac_deck {vddd} {
+    variable dacTrims
+    set sources {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend sources "vt$bit ts$bit 0 dc $vddd" "rt$bit ts$bit ti$bit 1k" "xbt$bit b$bit ti$bit vddd 0 sg13g2_buf_1"
+    }
+    set control {}
+    foreach trim $dacTrims {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend control "alter vt$bit dc = [expr {($trim >> $bit) & 1 ? $vddd : 0}]"
+        }
+        lappend control "op" "let dac_$trim = i(vhold)" "print dac_$trim"
+    }
+    return "[header {DAC current per bit into the ramp core}]
+
+[join $sources \n]
+
+* the core's input mirror is the DAC's load; its switch is closed as between ramps
+xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
+rbuf ibuf 0 100k
+chand vhand 0 20f
+xdac b0 b1 b2 b3 b4 b5 b6 b7 iout idac 0 dac_array
+vhold iin iout 0
+xcore iin rampc 0 vstart icas vdda 0 ramp_core
+
+.control
+[join $control \n]
+rusage everything
+.endc
+.end
+"
+}
+
+proc blocks::trip_stop {level slope} {
+    variable tripStart
+    variable vstart
+    return [expr {$tripStart + ($vstart - $level + 0.08) / $slope}]
+}
+
+# The read pixel is reset through RD to the level, the other rows are held in
+# reset with RD back at VSS, and a PWL ramp runs through the ramp line
+proc blocks::trip_deck {level slope vddd} {
+    variable tripStart
+    variable vstart
+    set stop [trip_stop $level $slope]
+    set end [expr {$vstart - $slope * ($stop - $tripStart)}]
+    set map [list @T@ $tripStart @STOP@ [format %.9g $stop] @END@ [format %.6g $end] @VFD@ $level \
+        @VDDD@ $vddd @BEFORE@ [format %.9g [expr {$tripStart - 10e-9}]]]
+    return "[header "trip at FD $level V, ramp [expr {$slope / 1e3}] mV/us"]
+
+[string map $map {* reset levels
+vrst vrst_s 0 @VFD@
+rrst vrst_s vrst 1k
+vrefh vrefh_s 0 2.3
+rrefh vrefh_s vrefh 1k
+vrefl vrefl_s 0 2.044
+rrefl vrefl_s vrefl 1k
+rdac idac 0 300k
+rcas icas 0 600k
+rbuf ibuf 0 120k
+chand vhand 0 20f
+xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
+
+* park every row, reset the read pixel to the level, then hold the other rows
+* in reset with RD back at VSS through the ramp
+vsel0 sel0_s 0 pwl(0 @VDDD@ 0.1u @VDDD@ 0.102u 0 1.65u 0 1.652u @VDDD@ 2.7u @VDDD@ 2.702u 0)
+vsel3 sel3_s 0 pwl(0 0 0.15u 0 0.152u @VDDD@ 1.6u @VDDD@ 1.602u 0 2.75u 0 2.752u @VDDD@)
+vrsti rsti_s 0 pwl(0 0 2.5u 0 2.502u @VDDD@)
+vrstp rstp_s 0 pwl(0 0 1.5u 0 1.502u @VDDD@ 3.25u @VDDD@ 3.252u 0)
+rsel0 sel0_s sel0_in 1k
+rsel3 sel3_s sel3_in 1k
+rrsti rsti_s rsti_in 1k
+rrstp rstp_s rstp_in 1k
+xbsel0 sel0_d sel0_in vddd 0 sg13g2_buf_1
+xbsel3 sel3_d sel3_in vddd 0 sg13g2_buf_1
+xbrsti rsti_d rsti_in vddd 0 sg13g2_buf_1
+xbrstp rstp_d rstp_in vddd 0 sg13g2_buf_1
+xbtx tx_d vddd vddd 0 sg13g2_buf_1
+xlsel0 sel0_d sel0 sel0b 0 vdda vddd 0 level_shifter
+xlsel3 sel3_d sel3 sel3b 0 vdda vddd 0 level_shifter
+xlrsti rsti_d rstb_img rstb_imgb vdda vdda vddd 0 level_shifter
+xlrstp rstp_d rstb_park rstb_parkb vdda vdda vddd 0 level_shifter
+xltx tx_d txb txbb vdda vdda vddd 0 level_shifter
+xmux sel0 0 0 sel3 rd vrst vrefh vrefl vdda 0 rd_mux
+
+* read pixel and its column
+xpix rd rstb_img txb pd fd col line vdda 0 pixel
+cpd pd 0 50f
+xcol ramp_col col line comp vbn vbnc vcas vbp vdda vddd 0 column
+xcompload comp_x comp vddd 0 sg13g2_buf_1
+
+* ramp line, the other 127 columns and the other 126 rows, parked
+xload ramp0 ramp_col col line rd rstb_park colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+vramp ramp_s 0 pwl(0 2.45 @T@ 2.45 @STOP@ @END@)
+rramp ramp_s ramp0 200
+
+.control
+save v(fd) v(ramp_col) v(comp)
+tran 50n @STOP@
+meas tran fd_before_v find v(fd) at=@BEFORE@
+meas tran t_trip when v(comp)={@VDDD@ / 2} fall=1 td=@T@
+meas tran ramp_trip_v find v(ramp_col) when v(comp)={@VDDD@ / 2} fall=1 td=@T@
+rusage everything
+.endc
+.end
+}]"
+}
+
+# Runs a deck with ngspice in a folder; any error or missing figure voids it.
+# Returns the run's text, CPU seconds and timepoints.
+proc blocks::run_deck {folder name deck} {
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $log} message options]
+    cd $here
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        error "blocks: ngspice failed on $name, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|could not find|failed} $line]} {
+            error "blocks: $name: $line"
+        }
+    }
+    set run [dict create text $text]
+    foreach {key pattern} {cpu {Total analysis time \(seconds\) = (\S+)} timepoints {Transient timepoints = (\S+)}} {
+        if {![regexp $pattern $text -> value]} {
+            error "blocks: no CPU figures in $log"
+        }
+        dict set run $key $value
+    }
+    return $run
+}
+
+# All block runs of one corner into a folder. Writes dac.txt (trim and current),
+# trip.txt (one line a run: level, slope, FD before the ramp, ramp at the trip)
+# and runs.txt (CPU seconds and timepoints of each deck), beside ramp.txt.
+proc blocks::run_all {folder vddd} {
+    variable tripRuns
+    variable dacTrims
+    file mkdir $folder
+    set runs {}
+
+    set run [run_deck $folder ramp [ramp_deck $vddd]]
+    lappend runs ramp [dict get $run cpu] [dict get $run timepoints]
+    set run [run_deck $folder dac [dac_deck $vddd]]
+    lappend runs dac [dict get $run cpu] [dict get $run timepoints]
+    set channel [open [file join $folder dac.txt] w]
+    foreach trim $dacTrims {
+        if {![regexp -line "^dac_$trim\\s*=\\s*(\\S+)" [dict get $run text] -> value] || ![string is double -strict $value]} {
+            error "blocks: no current at trim $trim in the DAC deck"
+        }
+        puts $channel "$trim $value"
+    }
+    close $channel
+
+    set trips {}
+    foreach pair $tripRuns {
+        lassign $pair level slope
+        set name trip_[string map {. p} $level]_[expr {int($slope / 1e3)}]
+        set run [run_deck $folder $name [trip_deck $level $slope $vddd]]
+        set text [dict get $run text]
+        foreach figure {fd_before_v ramp_trip_v} {
+            if {![regexp -line "^$figure\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                error "blocks: no $figure in $name"
+            }
+            set found($figure) $value
+        }
+        lappend trips [list $level $slope $found(fd_before_v) $found(ramp_trip_v)]
+        lappend runs $name [dict get $run cpu] [dict get $run timepoints]
+    }
+
+    set channel [open [file join $folder trip.txt] w]
+    foreach line $trips {
+        puts $channel [join $line]
+    }
+    close $channel
+    set channel [open [file join $folder runs.txt] w]
+    foreach {name cpu points} $runs {
+        puts $channel "$name $cpu $points"
+    }
+    close $channel
+    return $runs
+}

@@ -1,0 +1,452 @@
+# Fit of the model's parameters to the block runs of one corner (model/blocks.tcl)
+#
+#   tclsh model/fit.tcl FOLDER PARAMETER_FILE
+
+namespace eval fit {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+# Gaussian elimination with partial pivoting
+proc fit::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "fit: singular system"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / double([lindex $matrix $column $column])}]
+            set updated {}
+            foreach value [lindex $matrix $row] lead [lindex $matrix $column] {
+                lappend updated [expr {$value - $factor * $lead}]
+            }
+            lset matrix $row $updated
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row end] / double([lindex $matrix $row $row])}]
+    }
+    return $result
+}
+
+# Least squares of values on the columns of rows. Returns the coefficients,
+# each residual (value less fit), and the worst residual with its index.
+proc fit::least_squares {rows values} {
+    set count [llength $values]
+    if {$count != [llength $rows]} {
+        error "fit: [llength $rows] rows for $count values"
+    }
+    if {$count == 0} {
+        error "fit: nothing to fit"
+    }
+    set width [llength [lindex $rows 0]]
+    if {$count < $width} {
+        error "fit: $count values for $width unknowns"
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $width} {
+            error "fit: a row has [llength $row] terms, not $width"
+        }
+        foreach term [concat $row [list $value]] {
+            if {![string is double -strict $term]} {
+                error "fit: '$term' is not a number"
+            }
+        }
+    }
+
+    # normal equations, each column scaled to unit size first
+    set scales {}
+    for {set i 0} {$i < $width} {incr i} {
+        set largest 0.0
+        foreach row $rows {
+            set largest [expr {max($largest, abs([lindex $row $i]))}]
+        }
+        lappend scales [expr {$largest > 0 ? $largest : 1.0}]
+    }
+    set matrix {}
+    set vector {}
+    for {set i 0} {$i < $width} {incr i} {
+        set line {}
+        for {set j 0} {$j < $width} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] / [lindex $scales $i] * [lindex $row $j] / [lindex $scales $j]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set sum 0.0
+        foreach row $rows value $values {
+            set sum [expr {$sum + [lindex $row $i] / [lindex $scales $i] * $value}]
+        }
+        lappend vector $sum
+    }
+    set coefficients {}
+    foreach value [solve $matrix $vector] scale $scales {
+        lappend coefficients [expr {$value / $scale}]
+    }
+
+    set residuals {}
+    set worst 0
+    foreach row $rows value $values {
+        set model 0.0
+        foreach term $row coefficient $coefficients {
+            set model [expr {$model + $term * $coefficient}]
+        }
+        lappend residuals [expr {$value - $model}]
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {abs([lindex $residuals $i]) > abs([lindex $residuals $worst])} {
+            set worst $i
+        }
+    }
+    return [dict create coefficients $coefficients residuals $residuals \
+        worst [lindex $residuals $worst] worst_index $worst]
+}
+
+# Rows of numbers from a text file, each with exactly the given count of fields
+proc fit::read_table {path count {least 1}} {
+    if {![file readable $path]} {
+        error "fit: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "fit: $path: '$line' has [llength $fields] fields, not $count"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "fit: $path: unreadable number in '$line'"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < $least} {
+        error "fit: $path holds [llength $rows] rows, fewer than $least"
+    }
+    return $rows
+}
+
+# First time after a start at which a falling series crosses a level, interpolated
+proc fit::falling_crossing {times values level start} {
+    set lastTime ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$lastTime ne "" && $lastValue > $level && $value <= $level} {
+            return [expr {$lastTime + ($time - $lastTime) * ($lastValue - $level) / ($lastValue - $value)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    error "fit: no fall through $level after $start"
+}
+
+# Mean of a sampled series over a window (trapezoids between the samples inside)
+proc fit::mean {times values from to} {
+    set area 0.0
+    set span 0.0
+    set lastTime ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            set lastTime ""
+            continue
+        }
+        if {$lastTime ne ""} {
+            set area [expr {$area + 0.5 * ($value + $lastValue) * ($time - $lastTime)}]
+            set span [expr {$span + $time - $lastTime}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    if {$span <= 0} {
+        error "fit: no samples from $from to $to"
+    }
+    return [expr {$area / $span}]
+}
+
+# Normalised time of the ramp's fall: the integral of du / (1 + e1 u + e2 u^2)
+# from 0 to u (Simpson's rule), so that t = shape_time(u) / S
+proc fit::shape_time {u e1 e2} {
+    if {$u <= 0} {
+        return 0.0
+    }
+    set steps 32
+    set h [expr {$u / $steps}]
+    set sum 0.0
+    for {set i 0} {$i <= $steps} {incr i} {
+        set x [expr {$i * $h}]
+        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight / (1.0 + $e1 * $x + $e2 * $x * $x)}]
+    }
+    return [expr {$sum * $h / 3.0}]
+}
+
+# Slope in windows of a given height over one falling segment: a list of
+# {u slope}, u measured down from the start level at each window's middle
+proc fit::window_slopes {times values start v0 height} {
+    set slopes {}
+    set level [expr {$v0 - $height}]
+    set previous [falling_crossing $times $values $level $start]
+    while 1 {
+        set next [expr {$level - $height}]
+        if {[catch {falling_crossing $times $values $next $previous} time]} {
+            break
+        }
+        lappend slopes [list [expr {$v0 - $level + 0.5 * $height}] [expr {$height / ($time - $previous)}]]
+        set level $next
+        set previous $time
+    }
+    if {[llength $slopes] < 3} {
+        error "fit: fewer than 3 windows of [expr {$height * 1e3}] mV in the ramp"
+    }
+    return $slopes
+}
+
+# Ramp: the core's slope at each trim and its shape over the fall, the release
+# delay, and the buffer's offset against level and its lag against slope.
+# schedule holds {release reset trim} for each segment; the release edge of the
+# deck's PWL is 2 ns long, so the logic's edge is taken at its middle.
+proc fit::ramp {rows schedule} {
+    set times {}
+    set core {}
+    set far {}
+    foreach row $rows {
+        lassign $row time coreValue - farValue
+        lappend times $time
+        lappend core $coreValue
+        lappend far $farValue
+    }
+    set settle 0.5e-6
+    set levels {}
+    foreach segment $schedule {
+        lassign $segment release
+        lappend levels [mean $times $core [expr {$release - 0.3e-6}] [expr {$release - 1e-9}]]
+    }
+
+    # shape from the longest segment
+    set longest 0
+    foreach segment $schedule {
+        lassign $segment release reset
+        if {$reset - $release > $longest} {
+            set longest [expr {$reset - $release}]
+            set long $segment
+            set v0 [lindex $levels [lsearch -exact $schedule $segment]]
+        }
+    }
+    set windows [window_slopes $times $core [expr {[lindex $long 0] + $settle}] $v0 0.05]
+    set shapeRows {}
+    set shapeValues {}
+    foreach window $windows {
+        lassign $window u slope
+        lappend shapeRows [list 1.0 $u [expr {$u * $u}]]
+        lappend shapeValues $slope
+    }
+    set shapeFit [least_squares $shapeRows $shapeValues]
+    lassign [dict get $shapeFit coefficients] s0 s1 s2
+    set e1 [expr {$s1 / $s0}]
+    set e2 [expr {$s2 / $s0}]
+
+    # each segment: normalised fall time against time gives S and the release delay
+    set segments {}
+    set offsetRows {}
+    set offsetValues {}
+    set level0 [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+    foreach segment $schedule start $levels {
+        lassign $segment release reset trim
+        set rowsHere {}
+        set valuesHere {}
+        set samples {}
+        foreach time $times value $core farValue $far {
+            if {$time < $release + $settle || $time > $reset - 0.1e-6} {
+                continue
+            }
+            lappend rowsHere [list $time 1.0]
+            lappend valuesHere [shape_time [expr {$start - $value}] $e1 $e2]
+            lappend samples $value $farValue
+        }
+        set line [least_squares $rowsHere $valuesHere]
+        lassign [dict get $line coefficients] slope intercept
+        set delay [expr {-$intercept / $slope - ($release + 1e-9)}]
+        foreach {value farValue} $samples {
+            lappend offsetRows [list 1.0 [expr {$value - $level0}] $slope]
+            lappend offsetValues [expr {$farValue - $value}]
+        }
+        lappend segments [dict create trim $trim slope $slope delay $delay start $start \
+            worst_v [expr {[dict get $line worst] / $slope}]]
+    }
+    set offset [least_squares $offsetRows $offsetValues]
+    lassign [dict get $offset coefficients] o0 o1 lag
+
+    return [dict create v0 $level0 levels $levels e1 $e1 e2 $e2 segments $segments \
+        release_delay [dict get [lindex $segments 0] delay] \
+        shape_worst [expr {[dict get $shapeFit worst] / $s0}] \
+        offset $o0 offset_slope $o1 lag $lag offset_worst [dict get $offset worst]]
+}
+
+# DAC current at each trim of the DAC deck, as rows of {trim current}; a
+# bit's weight is the current at 255 less that with the bit off
+proc fit::dac {rows} {
+    set current [dict create]
+    foreach row $rows {
+        lassign $row trim value
+        dict set current [expr {int($trim)}] $value
+    }
+    if {![dict exists $current 255]} {
+        error "fit: the DAC deck has no state at trim 255"
+    }
+    set bits {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set trim [expr {255 ^ (1 << $bit)}]
+        if {![dict exists $current $trim]} {
+            error "fit: the DAC deck has no state at trim $trim"
+        }
+        set weight [expr {[dict get $current 255] - [dict get $current $trim]}]
+        if {$weight <= 0} {
+            error "fit: bit $bit adds no current"
+        }
+        lappend bits $weight
+    }
+    return [dict create bits $bits full [dict get $current 255] \
+        rest [expr {[dict get $current 255] - [tcl::mathop::+ {*}$bits]}]]
+}
+
+proc fit::dac_current {bits trim} {
+    set sum 0.0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {($trim >> $bit) & 1} {
+            set sum [expr {$sum + [lindex $bits $bit]}]
+        }
+    }
+    return $sum
+}
+
+# Slope per DAC current from the first (settled) segment, and each other
+# segment's slope against it in percent; the worst is the largest in size
+proc fit::slope_per_current {segments bits} {
+    set first [lindex $segments 0]
+    set perAmp [expr {[dict get $first slope] / [dac_current $bits [dict get $first trim]]}]
+    set relative {}
+    set worst 0.0
+    foreach segment [lrange $segments 1 end] {
+        set error [expr {100.0 * ([dict get $segment slope] / ($perAmp * [dac_current $bits [dict get $segment trim]]) - 1.0)}]
+        lappend relative $error
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    return [dict create per_amp $perAmp residuals_pct $relative worst_pct $worst]
+}
+
+# Trip: rows of {level slope fd_before ramp_trip}. The ramp at COMP's edge is
+# c0 + g FD + b (FD - 2)^2 less slope times the delay; the reset leaves FD at
+# the level plus k0 + k1 (level - 2).
+proc fit::trip {rows} {
+    set tripRows {}
+    set tripValues {}
+    set kickRows {}
+    set kickValues {}
+    foreach row $rows {
+        lassign $row level slope fd ramp
+        lappend tripRows [list 1.0 $fd [expr {($fd - 2.0) ** 2}] [expr {-$slope}]]
+        lappend tripValues $ramp
+        lappend kickRows [list 1.0 [expr {$level - 2.0}]]
+        lappend kickValues [expr {$fd - $level}]
+    }
+    set trip [least_squares $tripRows $tripValues]
+    set kick [least_squares $kickRows $kickValues]
+    lassign [dict get $trip coefficients] c0 gain bow delay
+    lassign [dict get $kick coefficients] k0 k1
+    return [dict create offset $c0 gain $gain bow $bow delay $delay \
+        worst_v [dict get $trip worst] kick $k0 kick_slope $k1 kick_worst_v [dict get $kick worst]]
+}
+
+# Every fit from a folder of block runs, as a dict of parameters and a dict of residuals
+proc fit::all {folder schedule} {
+    set ramp [ramp [read_table [file join $folder ramp.txt] 4 100] $schedule]
+    set dac [dac [read_table [file join $folder dac.txt] 2 9]]
+    set slope [slope_per_current [dict get $ramp segments] [dict get $dac bits]]
+    set trip [trip [read_table [file join $folder trip.txt] 4 5]]
+
+    set parameters [dict create \
+        ramp_v0 [dict get $ramp v0] \
+        slope_per_amp [dict get $slope per_amp]]
+    foreach weight [dict get $dac bits] bit {0 1 2 3 4 5 6 7} {
+        dict set parameters dac_bit$bit $weight
+    }
+    dict set parameters shape_e1 [dict get $ramp e1]
+    dict set parameters shape_e2 [dict get $ramp e2]
+    dict set parameters release_delay [dict get $ramp release_delay]
+    dict set parameters buffer_offset [dict get $ramp offset]
+    dict set parameters buffer_offset_slope [dict get $ramp offset_slope]
+    dict set parameters buffer_lag [dict get $ramp lag]
+    dict set parameters trip_offset [dict get $trip offset]
+    dict set parameters trip_gain [dict get $trip gain]
+    dict set parameters trip_bow [dict get $trip bow]
+    dict set parameters trip_delay [dict get $trip delay]
+    dict set parameters kick_offset [dict get $trip kick]
+    dict set parameters kick_slope [dict get $trip kick_slope]
+
+    set residuals [dict create \
+        slope_worst_pct [dict get $slope worst_pct] \
+        shape_worst_pct [expr {100.0 * [dict get $ramp shape_worst]}] \
+        buffer_offset_worst_mv [expr {1e3 * [dict get $ramp offset_worst]}] \
+        trip_worst_mv [expr {1e3 * [dict get $trip worst_v]}] \
+        kick_worst_mv [expr {1e3 * [dict get $trip kick_worst_v]}] \
+        dac_rest_na [expr {1e9 * [dict get $dac rest]}]]
+    set delays [lmap segment [dict get $ramp segments] {dict get $segment delay}]
+    dict set residuals release_delay_spread_ns [expr {1e9 * ([tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays])}]
+    set levels [dict get $ramp levels]
+    dict set residuals ramp_v0_spread_mv [expr {1e3 * ([tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels])}]
+    return [list $parameters $residuals]
+}
+
+proc fit::write_parameters {path parameters source} {
+    set channel [open $path w]
+    puts $channel "# atrip model parameters, written by model/fit.tcl from the block runs in $source"
+    dict for {name value} $parameters {
+        puts $channel [format "%s %.9g" $name $value]
+    }
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join $fit::here blocks.tcl]
+    lassign $argv folder path
+    if {$folder eq "" || $path eq ""} {
+        puts stderr "usage: tclsh model/fit.tcl FOLDER PARAMETER_FILE"
+        exit 2
+    }
+    if {[catch {fit::all $folder [blocks::ramp_schedule]} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result parameters residuals
+    fit::write_parameters $path $parameters $folder
+    dict for {name value} $residuals {
+        puts [format "%s = %.4g" $name $value]
+    }
+}

@@ -76,7 +76,7 @@ proc fit::least_squares {rows values} {
         foreach row $rows {
             set largest [expr {max($largest, abs([lindex $row $i]))}]
         }
-        lappend scales [expr {$largest > 0 ? $largest : 1.0}]
+        lappend scales [expr {$largest > 0 ? double($largest) : 1.0}]
     }
     set matrix {}
     set vector {}

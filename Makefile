@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings plots test clean
+.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings inl model plots test clean
 
 all: netlists
 
@@ -93,6 +93,27 @@ mc: netlists cosim pex
 
 crossings: netlists cosim pex
 	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
+
+# Best-fit INL on the model over 1024 levels at the three corners, with its plot.
+# The table is written even when a corner fails, and make then stops with the failure.
+INL_LEVELS ?= 1024
+
+inl: netlists pex
+	@rm -rf build/inl && mkdir -p build/inl
+	set -o pipefail; status=0; \
+	INL_LEVELS=$(INL_LEVELS) signoff sim signoff/atrip.toml inl $(CORNERS) -j $(JOBS) --out build/inl/first 2>&1 | tee build/inl/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl "Best-fit INL on the model, $(INL_LEVELS) levels" build/inl/sim.log \
+		"INL_LEVELS=$(INL_LEVELS) signoff sim signoff/atrip.toml inl $(CORNERS)" build/inl/first/spec/values.csv > doc/inl.rst || exit 1; \
+	tclsh scripts/inl_plot.tcl build/inl/first/spec/inl doc/inl.png || exit 1; \
+	exit $$status
+
+# The model's fit at the three corners: parameters, residuals against the block runs, trim
+model: netlists pex
+	@rm -rf build/model && mkdir -p build/model
+	set -o pipefail; status=0; \
+	signoff sim sweeps/model.toml model $(CORNERS) -j $(JOBS) --out build/model/first 2>&1 | tee build/model/sim.log || status=1; \
+	tclsh scripts/model_table.tcl build/model/first/spec/model "signoff sim sweeps/model.toml model $(CORNERS)" > doc/model.rst || exit 1; \
+	exit $$status
 
 # Datasheet plots from the last runs of the ramp, slice and trip benches, and
 # the drawn array through KLayout's Python module

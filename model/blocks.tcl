@@ -3,13 +3,13 @@
 namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # ramp deck: the long ramp, at a trim held since the operating point, sets
+    # ramp deck: the long ramp, at a trim held since power-up, sets
     # the slope, its shape and the buffer's offset. The short ones check the
     # slope at other trims, but their sink has had only a few microseconds to
     # settle (its mirror node takes several), so they are not fitted.
     variable longTrim 224
     variable shortTrims {192 160}
-    variable settle 6e-6
+    variable settle 24e-6
     variable longRamp 40e-6
     variable shortRamp 4.5e-6
     variable rampReset 3e-6
@@ -53,16 +53,33 @@ proc blocks::trim_sources {states vddd} {
     return [join $lines \n]
 }
 
-proc blocks::header {name} {
+# With ramped set, the supplies and bench levels come up from zero over 10 us,
+# so that the transient starts from a plain operating point
+proc blocks::header {name {ramped 0}} {
     variable root
     global env
-    return "* atrip model block: $name
+    set deck "* atrip model block: $name
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/ramp_gen.spice
 .include $root/benches/column_load.spice
 .param vddd=$env(SIGNOFF_VDDD)
-
+"
+    if {$ramped} {
+        append deck "
+* supplies and bias, from zero
+vdda vdda_s 0 pwl(0 0 1u 0 11u {vdd})
+rdda vdda_s vdda 0.5
+vrow vrow_s 0 pwl(0 0 1u 0 11u {vdd})
+rrow vrow_s vdda_row 0.5
+vddd vddd_s 0 pwl(0 0 1u 0 11u {vddd})
+rddd vddd_s vddd 0.5
+ibias vdda ibias pwl(0 0 1u 0 11u 10u)
+ribias vdda ibias 100meg
+vstart vstart_s 0 pwl(0 0 1u 0 11u 2.45)
+rstart vstart_s vstart 100"
+    } else {
+        append deck "
 * supplies and bias
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
@@ -72,6 +89,8 @@ rddd vddd_s vddd 0.5
 ibias vdda ibias 10u
 vstart vstart_s 0 2.45
 rstart vstart_s vstart 100"
+    }
+    return $deck
 }
 
 # Release and reset times of the ramp deck, as {release reset trim} triples
@@ -108,7 +127,7 @@ proc blocks::ramp_deck {vddd} {
         set previousOff $off
     }
     set stop [expr {[lindex $schedule end 1] + 0.5e-6}]
-    return "[header {buffered ramp at several trims}]
+    return "[header {buffered ramp at several trims} 1]
 
 [trim_sources $trims $vddd]
 
@@ -162,6 +181,11 @@ chand vhand 0 20f
 xdac b0 b1 b2 b3 b4 b5 b6 b7 iout idac 0 dac_array
 vhold iin iout 0
 xcore iin rampc 0 vstart icas vdda 0 ramp_core
+xcol vstart col line comp vbn vbnc vcas vbp vdda vddd 0 column
+
+* A shunt of 1e12 Ohm on every node (a few pA against the 67 nA unit) keeps the
+* first Newton steps of each operating point off a singular matrix at VBN.
+.option rshunt=1e12
 
 .control
 [join $control \n]

@@ -45,8 +45,9 @@ Every figure below is from ngspice with the DAC array as its extracted layout
 slice and block figures are from `make corners` (doc/corners.rst), the trip figures
 from `make mc` (doc/mismatch.rst), the overflow figures from
 `signoff run signoff/overflow.toml` and the DNL from `signoff run signoff/dac_array.toml`.
-The model is not built. The rows of the specification that are not met or not yet
-run are in `signoff/pending`, which `make test` prints.
+The INL figures are from the real-number model, fitted at each corner from block runs
+of the same netlists (`make inl`, doc/inl.rst). The rows of the specification that are
+not met or not yet run are in `signoff/pending`, which `make test` prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -84,14 +85,60 @@ CI reruns every row at every corner it names.
 | `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
+| `make inl` | fits the model at typ, slow and fast, calibrates it with the whole search and converts 1024 levels from the reset level to 0.6 V below it; writes doc/inl.rst and doc/inl.png |
+| `make model` | fits the model at the three corners and writes its parameters, its residuals against the block runs and its trim to doc/model.rst (sweeps/model.toml) |
 | `make plots` | redraws the datasheet's plots from the last runs, and the layout picture |
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs
 `make test`. The sweeps take long (make corners about 45 minutes on 8 cores, most of it
 the slow slice) and are
-not part of CI; their last results are committed in doc/. The targets `model`, `inl`
-and `fullcal` of the specification are not built yet; they are on the pending list.
+not part of CI; their last results are committed in doc/. The target `fullcal` of the
+specification is not built yet; it is on the pending list.
+
+## The model
+
+Records too long for transistors (linearity over many levels, and the coarse trim
+that the slice bench starts its fine search from) run on a real-number model in
+SystemVerilog, model/atrip_model.sv. `atrip_model` is rtl/atrip_ctrl.sv itself with
+`atrip_model_analog` in place of the transistors. The analog side has the ports of the
+logic testbench's stand-in (tests/logic/atrip_analog_model.sv) and the same knobs
+(gain, photo, reset_offset, rows_held, rows_float), so either can be used there. It is
+event-driven: when the ramp is released it computes the trip time and schedules comp.
+
+The model follows these equations, with u the ramp core's fall from its rest level V0:
+
+| Part | Equation | Parameters |
+|---|---|---|
+| DAC | I(k) = sum of the bit currents of trim k | dac_bit0 to dac_bit7 |
+| ramp core | du/dt = S (1 + e1 u + e2 u^2), S = slope_per_amp I(k) | ramp_v0, slope_per_amp, shape_e1, shape_e2 |
+| buffer and line | RAMPX = core + offset + offset_slope (core - V0) + lag S | buffer_offset, buffer_offset_slope, buffer_lag |
+| release | the core starts to fall release_delay after ramp_rstb rises | release_delay |
+| column | the ramp trips at trip_offset + trip_gain FD + trip_bow (FD - 2 V)^2, and comp falls trip_delay later | trip_offset, trip_gain, trip_bow, trip_delay |
+| reset | FD = level + kick_offset + kick_slope (level - 2 V) | kick_offset, kick_slope |
+
+trip_gain carries the droop of FD during the ramp and the coupling from COL and LINE,
+since the trip runs measure the ramp against the FD level set before the ramp. The
+parked rows act as the stand-in's do. A bench can set the image FD's reset and signal
+levels directly (fd_direct, fd_reset_set, fd_signal_set), to convert FD levels that a
+transistor run measured, and can hold the ramp at one trim (trim_override).
+
+Every parameter comes from block runs at the same corner, which model/blocks.tcl writes
+and runs through the corner's header and netlist, with the ramp line and row load of
+benches/column_load.spice:
+
+| Run | What it simulates | What it gives |
+|---|---|---|
+| ramp | the ramp generator from power-up, a 40 us ramp at trim 224, then 4.5 us ramps at 192 and 160 | V0, S per DAC current, the slope's shape, the release delay, the buffer's offset and lag |
+| dac | operating points of the DAC into the ramp core at 255 and with each bit off | the bit currents |
+| trip | the pixel reset through RD to 2.3, 2.0 and 1.7 V, then a PWL ramp of 20 and of 40 mV/us | the trip level against FD, the delay, the reset kick |
+
+The short ramps are not fitted. The DAC's output takes several microseconds to settle
+after a large step, so their slope is only compared with the fit (slope_worst_pct).
+model/fit.tcl fits the parameters by least squares and writes them as `name value`
+lines, which the model reads at run time. model/model.tcl runs the block decks, the fit,
+Icarus, the search and conversions of FD pairs for the benches `inl` (benches/inl.tcl)
+and `model` (benches/model.tcl, in sweeps/model.toml).
 
 ## Tools
 
@@ -110,8 +157,9 @@ items remain on the pending list the verdict is `SIGNOFF OPEN`.
 | layout/ | the Magic script that draws the DAC array |
 | spice/ | the levels above: ramp_gen.spice and atrip_slice.spice |
 | rtl/ | the logic (atrip_ctrl.sv) and its d_cosim wrapper |
+| model/ | the real-number model, its block runs, its fit and the procedures that benches call |
 | benches/ | ngspice decks and the Tcl command benches (slice, logic) |
 | signoff/ | the sign-off configurations (atrip, dac_array, overflow), the locked limits and the pending list |
-| sweeps/ | the crossings configuration, which CI does not run |
+| sweeps/ | the crossings and model configurations, which CI does not run |
 | tests/ | tests of the project's own measurement and script code, the logic testbenches, planted faults, test cases |
 | doc/ | datasheet, design review, CPU budget, design failures, the sweeps' tables |

@@ -32,7 +32,7 @@ module atrip_model_tb;
   end
 
   always @(negedge dut.ramp_rstb)
-    if (!cal_done) begin
+    if (!cal_done && !$isunknown(trim_at_release)) begin
       @(posedge clk);
       $display("conversion trim %0d fd %.6f code %0d", trim_at_release, fd_at_release, code);
     end

@@ -42,30 +42,31 @@ module atrip_model_analog (
   // The ramp runs at this trim instead of the logic's when it is 0 to 255
   int  trim_override = -1;
 
-  // Ramp: rest level (V), slope per DAC current (V/s per A), DAC bits (A),
-  // relative slope 1 + e1 u + e2 u^2 after a fall of u, release delay (s)
-  real ramp_v0       = 2.4476;
-  real slope_per_amp = 5.30e10;
-  real dac_bit [8]   = '{2.1e-9, 4.3e-9, 8.5e-9, 17.0e-9, 34.0e-9, 68.0e-9, 136.0e-9, 272.0e-9};
-  real shape_e1      = 0.0;
-  real shape_e2      = 0.0;
-  real release_delay = 15e-9;
+  // Defaults are the typical corner's fit. Ramp: rest level (V), slope per DAC
+  // current (V/s per A), DAC bits (A), relative slope 1 + e1 u + e2 u^2 after a
+  // fall of u, release delay (s)
+  real ramp_v0       = 2.4482;
+  real slope_per_amp = 1.557e9;
+  real dac_bit [8]   = '{6.683e-08, 1.337e-07, 2.673e-07, 5.347e-07, 1.069e-06, 2.139e-06, 4.277e-06, 8.554e-06};
+  real shape_e1      = -0.00089;
+  real shape_e2      = 0.00056;
+  real release_delay = 14.5e-9;
 
   // Buffer and ramp line: offset at the rest level, its change with level,
   // and the lag behind the core (s)
-  real buffer_offset       = 0.0;
-  real buffer_offset_slope = 0.0;
-  real buffer_lag          = 37e-9;
+  real buffer_offset       = 12e-6;
+  real buffer_offset_slope = -35e-6;
+  real buffer_lag          = 36.6e-9;
 
   // Column: the ramp trips at offset + gain FD + bow (FD - 2)^2, comp a delay later
-  real trip_offset = -0.053;
-  real trip_gain   = 1.021;
-  real trip_bow    = 0.0;
-  real trip_delay  = 40e-9;
+  real trip_offset = -0.0180;
+  real trip_gain   = 1.00656;
+  real trip_bow    = 0.0162;
+  real trip_delay  = 152e-9;
 
   // Reset: FD lands at the level passed plus kick_offset + kick_slope (level - 2)
-  real kick_offset = 9e-3;
-  real kick_slope  = 0.0;
+  real kick_offset = 8.6e-3;
+  real kick_slope  = 2.5e-3;
 
   real rd_level = 0.0;
   real fd_img   = FD_FLOOR;
@@ -204,7 +205,7 @@ module atrip_model_analog (
   // Parameters from a file of "name value" lines, # for comments
   task automatic load(input string path);
     int file, count;
-    string name, line;
+    string name, line, extra;
     real value;
     file = $fopen(path, "r");
     if (file == 0)
@@ -214,7 +215,7 @@ module atrip_model_analog (
         break;
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
         continue;
-      count = $sscanf(line, "%s %f", name, value);
+      count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count != 2)
         $fatal(1, "atrip_model: unreadable line in %s: %s", path, line);
       if (name == "ramp_v0")

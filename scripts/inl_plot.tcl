@@ -24,7 +24,7 @@ exec gnuplot << "set terminal pngcairo size 640,400 font 'DejaVu Sans,10'
 set grid
 set key top right
 set output '$output'
-set title 'Best-fit INL on the model (fitted from schematic block runs, extracted DAC array)'
+set title 'Best-fit INL on the model, make inl (fit from schematic block runs with the extracted DAC array)' font ',9'
 set xlabel 'signal FD level (V)'
 set ylabel 'INL (LSB)'
 plot [join $plots {, }]"

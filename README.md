@@ -53,6 +53,7 @@ not met or not yet run are in `signoff/pending`, which `make test` prints.
 |---|---|---|---|
 | span, whole slice on transistors | 256 +- 3 codes | 256.02 at typ, 256.51 at slow, 255.85 at fast | slice |
 | cds_code, 200 mV step | 200 +- 5 codes | 200.12 at typ (200.99 at slow, 200.93 at fast) | slice |
+| inl, best fit over 1024 levels from the reset level to 0.6 V below it (model) | +-4 LSB (stretch +-2) | 1.35 at typ, 0.75 at slow, 1.93 at fast | inl (make inl) |
 | power, ramp generator, buffer, column and pixel | <= 550 uW | 374.0 uW at typ | slice |
 | ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C | ramp |
 | ramp_slope at trim 255 | <= 2 % | 0.048 % at slow, 85 C | ramp |
@@ -132,6 +133,12 @@ benches/column_load.spice:
 | ramp | the ramp generator from power-up, a 40 us ramp at trim 224, then 4.5 us ramps at 192 and 160 | V0, S per DAC current, the slope's shape, the release delay, the buffer's offset and lag |
 | dac | operating points of the DAC into the ramp core at 255 and with each bit off | the bit currents |
 | trip | the pixel reset through RD to 2.3, 2.0 and 1.7 V, then a PWL ramp of 20 and of 40 mV/us | the trip level against FD, the delay, the reset kick |
+
+At typ, slow and fast the model's whole search ends at trim 195, 212 and 176, the
+transistors' own trims, and every reference code of the search lies within two codes
+of the transistors'. For the FD levels of the transistors' image conversion the
+model's CDS differs from theirs by 0 at typ and by one code at slow and fast (under
+0.6 %). The block runs of one corner take 82 to 105 s of CPU.
 
 The short ramps are not fitted. The DAC's output takes several microseconds to settle
 after a large step, so their slope is only compared with the fit (slope_worst_pct).

@@ -136,9 +136,10 @@ benches/column_load.spice:
 
 At typ, slow and fast the model's whole search ends at trim 195, 212 and 176, the
 transistors' own trims, and every reference code of the search lies within two codes
-of the transistors'. For the FD levels of the transistors' image conversion the
-model's CDS differs from theirs by 0 at typ and by one code at slow and fast (under
-0.6 %). The block runs of one corner take 82 to 105 s of CPU.
+of the transistors'. The FD levels of the transistors' image conversion (make corners),
+converted on the model that the inl bench fitted at the same corner, give the same CDS
+at typ (204 codes) and one code less at slow (196 against 197) and fast (212 against
+213), under 0.6 %. The block runs of one corner take 82 to 105 s of CPU.
 
 The short ramps are not fitted. The DAC's output takes several microseconds to settle
 after a large step, so their slope is only compared with the fit (slope_worst_pct).

@@ -3,7 +3,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set logs [lsort [concat \
     [glob -nocomplain -directory $root build/signoff/*/spec/*/*/run.log] \
-    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/slice.log]]]
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/slice.log] \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/ramp.log] \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/dac.log] \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/trip_*.log]]]
 if {[llength $logs] == 0} {
     puts stderr "cpu_report: no simulation logs under build/signoff"
     exit 1
@@ -17,6 +20,10 @@ foreach log $logs {
     set text [read $channel]
     close $channel
     set name [file join {*}[lrange [file split $log] end-4 end-1]]
+    # the model's block runs share a folder, so they go by their deck's name
+    if {[file tail $log] ni {run.log slice.log}} {
+        set name [file join $name [file rootname [file tail $log]]]
+    }
     if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
         puts [format "%-58s %10s" $name "no time"]
         incr unread

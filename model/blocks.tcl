@@ -145,6 +145,10 @@ xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 xcompload compx comp vddd 0 sg13g2_buf_1
 
+* A shunt of 1e15 Ohm on every node takes the solver through the buffer's
+* wake-up during power-up, as in the slice bench
+.option rshunt=1e15
+
 .control
 save v(xramp.rampc) v(rampx)
 tran 5n [format %.9g $stop] 0 50n

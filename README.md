@@ -141,6 +141,15 @@ converted on the model that the inl bench fitted at the same corner, give the sa
 at typ (204 codes) and one code less at slow (196 against 197) and fast (212 against
 213), under 0.6 %. The block runs of one corner take 82 to 105 s of CPU.
 
+Two slips were run through the inl bench on a patched copy at the three corners. The
+ramp sink that loses its cascode (tests/faults/ramp_sink_cascode.patch) bends the
+ramp's slope by only about 3.5 % per volt of fall, and at typ that bend offsets the
+trip's own bow, so the model's INL stays at 0.00 (typ), 0.79 (slow) and 0.61 LSB
+(fast). That fault stays on ramp_slope. The FD capacitor drawn 0.51 um wide in place
+of 5.1 um (tests/faults/fd_cap_width.patch) raises the coupling from COL and its bend
+with level, and the INL to 7.4 (typ), 4.4 (slow) and 10.5 LSB (fast), so it is the
+inl row's planted fault.
+
 The short ramps are not fitted. The DAC's output takes several microseconds to settle
 after a large step, so their slope is only compared with the fit (slope_worst_pct).
 model/fit.tcl fits the parameters by least squares and writes them as `name value`

@@ -207,3 +207,28 @@ The overflow bench (four conversions, 170 us) took 76 to 80 s a corner at 5,804 
 6,375 timepoints, and ``signoff run signoff/overflow.toml`` 314 s of CPU over its
 four corners. A step limit of 200 ns gave codes within 0.6 of those at 50 ns, with
 28% fewer timepoints (first deck, ss, 3.6 V, -20 C).
+
+The model's block runs
+----------------------
+
+The inl bench runs eight decks a corner before it fits the model (``make inl``, the
+DAC array extracted and every other block as its schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Timepoints
+     - CPU (s), typ / slow / fast
+   * - ramp, 84.5 us with a 50 ns step limit
+     - 2,959 to 2,989
+     - 19.5 / 23.9 / 17.5
+   * - DAC, nine operating points
+     - 0
+     - 4.9 / 5.3 / 4.5
+   * - trip, each of six
+     - 1,428 to 2,108
+     - 7.7 to 14.0
+
+All of them take 89.2 s of CPU at typ, 104.6 s at slow and 82.0 s at fast. The model's whole search and 1024
+image conversions then take under ten seconds in Icarus.

@@ -135,8 +135,11 @@ benches/column_load.spice:
 | trip | the pixel reset through RD to 2.3, 2.0 and 1.7 V, then a PWL ramp of 20 and of 40 mV/us | the trip level against FD, the delay, the reset kick |
 
 At typ, slow and fast the model's whole search ends at trim 195, 212 and 176, the
-transistors' own trims, and every reference code of the search lies within two codes
-of the transistors'. The FD levels of the transistors' image conversion (make corners),
+transistors' own trims (make model, doc/model.rst). Its reference codes lie within two
+codes of the transistors' at every trim that both searches visit, except the first
+conversion at trim 128 at fast (187 against 190). At fast the model's span at trim
+176 is 257 codes against the transistors' 256, so its search takes the other branch
+there and comes back to 176. The FD levels of the transistors' image conversion (make corners),
 converted on the model that the inl bench fitted at the same corner, give the same CDS
 at typ (204 codes) and one code less at slow (196 against 197) and fast (212 against
 213), under 0.6 %. The block runs of one corner take 82 to 105 s of CPU.

@@ -74,10 +74,8 @@ foreach level $levels code $codes error [dict get $line inl] {
 }
 close $channel
 
-if {$count <= 32} {
-    foreach level $levels code $codes error [dict get $line inl] {
-        puts [format "level %.4f V: code %d, INL %+.2f LSB" $level $code $error]
-    }
+foreach level $levels code $codes error [dict get $line inl] {
+    puts [format "level %.4f V: code %d, INL %+.2f LSB" $level $code $error]
 }
 set cpu 0.0
 set points 0

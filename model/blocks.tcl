@@ -3,10 +3,10 @@
 namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # ramp deck: the long ramp, at a trim held since power-up, sets
-    # the slope, its shape and the buffer's offset. The short ones check the
-    # slope at other trims, but their sink has had only a few microseconds to
-    # settle (its mirror node takes several), so they are not fitted.
+    # Ramp deck. The long ramp, at a trim held since power-up, sets the slope,
+    # its shape and the buffer's offset. The DAC's output takes several
+    # microseconds to settle after a trim step, so the short ramps at other
+    # trims are only compared with the fit.
     variable longTrim 224
     variable shortTrims {192 160}
     variable settle 24e-6

@@ -31,8 +31,8 @@ proc fit::solve {matrix vector} {
             }
             set factor [expr {[lindex $matrix $row $column] / double([lindex $matrix $column $column])}]
             set updated {}
-            foreach value [lindex $matrix $row] lead [lindex $matrix $column] {
-                lappend updated [expr {$value - $factor * $lead}]
+            foreach value [lindex $matrix $row] pivotValue [lindex $matrix $column] {
+                lappend updated [expr {$value - $factor * $pivotValue}]
             }
             lset matrix $row $updated
         }

@@ -158,7 +158,20 @@ after a large step, so their slope is only compared with the fit (slope_worst_pc
 model/fit.tcl fits the parameters by least squares and writes them as `name value`
 lines, which the model reads at run time. model/model.tcl runs the block decks, the fit,
 Icarus, the search and conversions of FD pairs for the benches `inl` (benches/inl.tcl)
-and `model` (benches/model.tcl, in sweeps/model.toml).
+and `model` (benches/model.tcl, in sweeps/model.toml). A command bench uses it like this:
+
+```tcl
+source model/model.tcl
+lassign [model::prepare $env(SIGNOFF_DIR) $env(SIGNOFF_VDDD)] runs parameters fitted residuals
+set image [model::compile $env(SIGNOFF_DIR)]
+lassign [model::search $image $parameters] trim conversions
+# reset and signal FD of each conversion; each result is {reset_code signal_code cds ovf}
+set results [model::convert $image $parameters $env(SIGNOFF_DIR) {{2.30912 2.10524}}]
+```
+
+The FD levels to convert are those at each ramp's release. FD droops by a few mV
+during the reset conversion, so the level just before the transfer is lower than the
+one that the reset conversion saw.
 
 ## Tools
 

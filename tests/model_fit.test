@@ -112,6 +112,31 @@ test ramp-flat "a ramp that never falls fails" -body {
     fit::ramp [synthetic_ramp {{5e-6 45e-6 224}} {0}] {{5e-6 45e-6 224}}
 } -returnCodes error -match glob -result {*no fall*}
 
+test ramp-bent "a slope that falls 5 % per volt of fall is read as such" -body {
+    set schedule {{5e-6 45e-6 224} {48e-6 55e-6 192}}
+    set rows {}
+    set rate -0.05
+    for {set i 0} {$i <= 2400} {incr i} {
+        set time [expr {$i * 25e-9}]
+        set core 2.448
+        if {$time > 5.021e-6 && $time < 45e-6} {
+            set u [expr {(exp($rate * 20e3 * ($time - 5.021e-6)) - 1.0) / $rate}]
+            set core [expr {2.448 - $u}]
+        }
+        if {$time > 48.021e-6 && $time < 55e-6} {
+            set core [expr {2.448 - 17e3 * ($time - 48.021e-6)}]
+        }
+        lappend rows [list $time $core $time $core]
+    }
+    set ramp [fit::ramp $rows $schedule]
+    list [format %.3f [dict get $ramp e1]] [format %.4f [expr {abs([dict get $ramp e2])}]] \
+        [format %.0f [dict get [lindex [dict get $ramp segments] 0] slope]]
+} -result {-0.050 0.0000 20000}
+
+test fit-missing "a folder without block results fails" -body {
+    fit::all [file join $scratch no_such_runs] {{5e-6 45e-6 224}}
+} -returnCodes error -match glob -result {*no file*}
+
 test slope-worst-order "the slope check keeps the worst segment in either order" -body {
     set bits {1e-9 2e-9 4e-9 8e-9 16e-9 32e-9 64e-9 128e-9}
     set first [dict create trim 128 slope 1000.0]

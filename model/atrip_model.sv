@@ -42,31 +42,32 @@ module atrip_model_analog (
   // The ramp runs at this trim instead of the logic's when it is 0 to 255
   int  trim_override = -1;
 
-  // Defaults are the typical corner's fit. Ramp: rest level (V), slope per DAC
-  // current (V/s per A), DAC bits (A), relative slope 1 + e1 u + e2 u^2 after a
-  // fall of u, release delay (s)
-  real ramp_v0       = 2.4482;
-  real slope_per_amp = 1.557e9;
-  real dac_bit [8]   = '{6.683e-08, 1.337e-07, 2.673e-07, 5.347e-07, 1.069e-06, 2.139e-06, 4.277e-06, 8.554e-06};
-  real shape_e1      = -0.00089;
-  real shape_e2      = 0.00056;
-  real release_delay = 14.5e-9;
+  // Defaults are the design's own values (VSTART, 20 pF behind a 1:32 mirror,
+  // 66.7 nA units, an ideal column); every bench loads a fit instead. Ramp: rest
+  // level (V), slope per DAC current (V/s per A), DAC bits (A), relative slope
+  // 1 + e1 u + e2 u^2 after a fall of u, release delay (s)
+  real ramp_v0       = 2.45;
+  real slope_per_amp = 1.5625e9;
+  real dac_bit [8]   = '{66.7e-9, 133.3e-9, 266.7e-9, 533.3e-9, 1.0667e-6, 2.1333e-6, 4.2667e-6, 8.5333e-6};
+  real shape_e1      = 0.0;
+  real shape_e2      = 0.0;
+  real release_delay = 0.0;
 
   // Buffer and ramp line: offset at the rest level, its change with level,
   // and the lag behind the core (s)
-  real buffer_offset       = 12e-6;
-  real buffer_offset_slope = -35e-6;
-  real buffer_lag          = 36.6e-9;
+  real buffer_offset       = 0.0;
+  real buffer_offset_slope = 0.0;
+  real buffer_lag          = 0.0;
 
   // Column: the ramp trips at offset + gain FD + bow (FD - 2)^2, comp a delay later
-  real trip_offset = -0.0180;
-  real trip_gain   = 1.00656;
-  real trip_bow    = 0.0162;
-  real trip_delay  = 152e-9;
+  real trip_offset = 0.0;
+  real trip_gain   = 1.0;
+  real trip_bow    = 0.0;
+  real trip_delay  = 0.0;
 
   // Reset: FD lands at the level passed plus kick_offset + kick_slope (level - 2)
-  real kick_offset = 8.6e-3;
-  real kick_slope  = 2.5e-3;
+  real kick_offset = 0.0;
+  real kick_slope  = 0.0;
 
   real rd_level = 0.0;
   real fd_img   = FD_FLOOR;

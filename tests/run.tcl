@@ -57,6 +57,7 @@ tcltests tests/measure.test
 tcltests tests/gate_length.test
 tcltests tests/corner_table.test
 tcltests tests/merge_units.test
+tcltests tests/flow.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic typical corners mc crossings plots test clean
+.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings plots test clean
 
 all: netlists
 
@@ -65,6 +65,11 @@ build/pex/dac_array.spice: build/extracted/dac_array.spice scripts/merge_units.t
 
 logic:
 	tclsh benches/logic.tcl
+
+# The logic through the stock OpenROAD flow, routed and timed at slow and fast.
+# The flow works in build/flow and the figures land in build/flow/figures.txt.
+flow:
+	tclsh flow/run.tcl
 
 # The whole slice at the typical corner
 typical: netlists cosim pex

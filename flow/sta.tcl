@@ -12,6 +12,12 @@ read_db $::env(FLOW_ODB)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# Unclocked registers, unconstrained endpoints and loops make the slack meaningless
+if {![check_setup -verbose]} {
+  puts stderr "sta: check_setup found untimed paths"
+  exit 1
+}
+
 # Parasitics from the routed wires
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RCX)

@@ -58,7 +58,7 @@ proc run {log minutes args} {
 # Stock flow to the routed design
 set make_log [file join $work make.log]
 set make_time [file join $work make.time]
-run $make_log 40 /usr/bin/time -f "%e %U %S" -o $make_time \
+run $make_log 20 /usr/bin/time -f "%e %U %S" -o $make_time \
   make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
   WORK_HOME=$orfs NUM_CORES=$threads route
 if {![regexp {^([\d.]+) ([\d.]+) ([\d.]+)\s*$} [read_text $make_time] -> wall user system]} {
@@ -77,7 +77,7 @@ set env(FLOW_RCX) [file join $env(FLOW_HOME) platforms ihp-sg13g2 rcx_patterns.r
 foreach {corner lib} $corners {
   set env(FLOW_LIB) $lib
   set log [file join $work sta_$corner.log]
-  run $log 10 openroad -exit -no_init -no_splash -threads $threads [file join $root flow sta.tcl]
+  run $log 4 openroad -exit -no_init -no_splash -threads $threads [file join $root flow sta.tcl]
   if {[catch {timing_figures $log} timing]} {
     fail $timing
   }

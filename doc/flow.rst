@@ -1,0 +1,152 @@
+Logic flow
+==========
+
+The logic of the column (atrip_ctrl, rtl/atrip_ctrl.sv) is placed and routed on
+sg13g2_stdcell by the stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2), and the routed design is then timed at the kit's slow and fast
+Liberty. One script does both, flow/run.tcl, and it is the bench ``flow`` of
+signoff/atrip.toml, which judges the rows logic_routed, logic_setup and
+logic_hold from its figures. ``make flow`` runs the same script with its work
+folder in build/flow.
+
+What the script does
+--------------------
+
+1. It runs ``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk route`` with
+   ``NUM_CORES=2`` and the flow's work folders under the bench's run folder (or
+   build/flow), so nothing of the flow is written into the sources. The old work
+   folder is removed first, so every run starts from the RTL. The flow reads the
+   SystemVerilog through Yosys's built-in slang frontend
+   (``SYNTH_HDL_FRONTEND = slang``).
+2. It reads the detailed router's violation report and checks its count against
+   the last iteration of the router's log.
+3. It starts openroad twice on the routed database (flow/sta.tcl), once with the
+   slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), both
+   from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib``. Each session reads
+   flow/constraint.sdc, propagates the clock, stops if ``check_setup`` finds an
+   untimed path, extracts the routed wires with the platform's OpenRCX rules,
+   sets a derate of 0.95 early and 1.05 late on cells and wires, and reports the
+   worst setup and hold slack and the cell count.
+4. It prints the figures below and writes them to figures.txt in its work folder.
+
+A missing report, an unread line, a failed step or a time-out (20 minutes for
+the flow and 4 for each timing session, inside the bench's 30) ends the script
+with a message on stderr and a non-zero exit. The parsing is in flow/report.tcl, and tests/flow.test
+checks it against the excerpts in tests/cases/flow_*.
+
+Constraints
+-----------
+
+The clock runs at 20 MHz, so the constraints are loose, and the flow's work is
+mostly the clock tree and hold repair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Why
+   * - clk period
+     - 50 ns
+     - the 20 MHz counter clock
+   * - clock uncertainty
+     - 0.25 ns setup, 0.05 ns hold
+     - jitter of the clock source, with a small hold margin so that the flow
+       does not pad every register path
+   * - input delay
+     - 10 ns max, 0 min, on every input but clk
+     - the chip's logic launches rst_n, trim_load, trim_in and early_stop on the
+       same clock, and we give its paths 20 % of the period
+   * - comp and conv
+     - hold check removed
+     - both are asynchronous and enter two-flop synchronisers, so only the setup
+       bound of the input delay is kept, which bounds the wire to the first flop
+   * - output delay
+     - 10 ns max, 0 min, on every output
+     - the level shifters and the chip's logic take the outputs on the next edge
+   * - drive and load
+     - sg13g2_buf_4 on every input, 10 fF on every output
+     - a modest driver and a level shifter's input with its wire
+
+Flow settings
+-------------
+
+The settings in flow/config.mk that differ from the platform's defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``CORNERS``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``
+     - slow fast, the kit's own Liberty
+     - the flow repairs setup and hold at both ends at once. The platform ships
+       an older revision of the same Liberty, so the kit's files are given to the
+       flow too, and the timing check afterwards sees the same cells.
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - covers the 5 % derate of the check, which the flow does not apply
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty's fanout limit of 8 binds the clock tree's leaves, and the
+       root needs buffers along its wire
+   * - ``MAKE_TRACKS`` (flow/make_tracks.tcl)
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - ``FASTROUTE_TCL`` (flow/fastroute.tcl)
+     - layer adjustment 0.3
+     - leaves room on each layer in global routing, so the detailed router has
+       less to repair
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1, sg13g2_fill_2
+     - decap cells inserted as fill after routing are not clean
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.6
+     - a small block with room for hold buffers
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/atrip.toml flow`` on this
+machine, with two threads for OpenROAD while other jobs shared the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Judged
+   * - setup slack (ns)
+     - 37.057
+     - 38.626
+     - 37.057 (logic_setup, at least 0)
+   * - hold slack (ns)
+     - 0.319
+     - 0.106
+     - 0.106 (logic_hold, at least 0)
+   * - router violations
+     -
+     -
+     - 0 (logic_routed, at most 0)
+
+Yosys maps the RTL to 1,444 cells with 149 flip-flops (sg13g2_dfrbpq_1). After
+the clock tree, the port buffers and hold repair, the routed design holds 1,674
+standard cells (fill and antenna diodes aside), which take 21,938 um² of a core
+of 48,408 um² (45 %).
+
+The flow took 448 s of wall time and 715 s of CPU time (user and system, both
+threads). The detailed router took 315 s of that, global routing with pin access
+49 s, and synthesis, floorplan, placement and the clock tree together about 50 s.
+The two timing sessions add a few seconds each.
+
+Limits of the check
+-------------------
+
+The kit's slow and fast Liberty are characterised at 125 C and -40 C, beyond the
+-20 to 85 C of the specification, so both corners are pessimistic. The platform
+has one set of OpenRCX rules, so both corners use the same nominal parasitics and
+not a worst and best RC. The flow stops at the routed database, and no GDS is
+streamed. The flow's own ``make lvs`` fails as installed, so it is not run. DRC
+and LVS of the logic's layout are therefore not checked by this bench.

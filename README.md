@@ -45,6 +45,7 @@ Every figure below is from ngspice with the DAC array as its extracted layout
 slice and block figures are from `make corners` (doc/corners.rst), the trip figures
 from `make mc` (doc/mismatch.rst), the overflow figures from
 `signoff run signoff/overflow.toml` and the DNL from `signoff run signoff/dac_array.toml`.
+The logic's routing and slack are from `signoff sim signoff/atrip.toml flow` (doc/flow.rst).
 The model is not built. The rows of the specification that are not met or not yet
 run are in `signoff/pending`, which `make test` prints.
 
@@ -64,6 +65,9 @@ run are in `signoff/pending`, which `make test` prints.
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
 | logic bench | 0 failures | 0 failures in 5,644 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
+| logic routed, router violations | 0 | 0 | flow |
+| logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 37.057 ns (slow) | flow |
+| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.106 ns (fast) | flow |
 
 Every block bench also ran once at the four crossings of sweeps/crossings.toml
 (`make crossings`, doc/crossings.rst), and every row held there. The datasheet
@@ -80,6 +84,7 @@ CI reruns every row at every corner it names.
 | `make lvs` | signoff's extraction and match of the drawn array (Magic and netgen), into build/extracted/ |
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
+| `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow and times it at the slow and fast Liberty (build/flow/figures.txt) |
 | `make typical` | runs the whole slice at the typical corner: the power-up search, the references at the found trim, then a reset and a signal conversion with digital CDS |
 | `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
@@ -96,7 +101,8 @@ and `fullcal` of the specification are not built yet; they are on the pending li
 ## Tools
 
 The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Magic, netgen, Verilator, Icarus
-Verilog, Tcl 8.6 with tcltest, GNU make and a C++ compiler, and the IHP SG13G2 kit
+Verilog, Tcl 8.6 with tcltest, GNU make and a C++ compiler, OpenROAD-flow-scripts
+under `$FLOW_HOME` (with its Yosys and OpenROAD), and the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. The sign-off command is `signoff`, installed on the
 machine. It judges every row of the specification over corners and mismatch and
 ends with one verdict line. Only a last line of `SIGNOFF PASS` is a sign-off. While
@@ -110,6 +116,7 @@ items remain on the pending list the verdict is `SIGNOFF OPEN`.
 | layout/ | the Magic script that draws the DAC array |
 | spice/ | the levels above: ramp_gen.spice and atrip_slice.spice |
 | rtl/ | the logic (atrip_ctrl.sv) and its d_cosim wrapper |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow, and the flow script |
 | benches/ | ngspice decks and the Tcl command benches (slice, logic) |
 | signoff/ | the sign-off configurations (atrip, dac_array, overflow), the locked limits and the pending list |
 | sweeps/ | the crossings configuration, which CI does not run |

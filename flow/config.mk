@@ -31,5 +31,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DESIGN_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)fastroute.tcl
 
-# Decap cells placed as fill break the detailed router's rules
+# Decap cells inserted as fill after routing are not clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -2,6 +2,8 @@
 
 current_design atrip_ctrl
 
+# The platform's config.mk reads clk_period by name for the period that ABC
+# maps against, so the name must stay
 set clk_period 50.0
 set io_delay [expr {0.2 * $clk_period}]
 

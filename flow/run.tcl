@@ -61,11 +61,11 @@ set make_time [file join $work make.time]
 run $make_log 20 /usr/bin/time -f "%e %U %S" -o $make_time \
   make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
   WORK_HOME=$orfs NUM_CORES=$threads route
-if {![regexp {^([\d.]+) ([\d.]+) ([\d.]+)\s*$} [read_text $make_time] -> wall user system]} {
+if {[catch {read_text $make_time} times] || ![regexp {^([\d.]+) ([\d.]+) ([\d.]+)\s*$} $times -> wall user system]} {
   fail "unread time in $make_time"
 }
 
-set figures {}
+# Router's violations
 if {[catch {router_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]} violations]} {
   fail $violations
 }
@@ -74,6 +74,7 @@ if {[catch {router_violations [file join $reports 5_route_drc.rpt] [file join $l
 set env(FLOW_ODB) [file join $results 5_route.odb]
 set env(FLOW_SDC) [file join $root flow constraint.sdc]
 set env(FLOW_RCX) [file join $env(FLOW_HOME) platforms ihp-sg13g2 rcx_patterns.rules]
+set figures {}
 foreach {corner lib} $corners {
   set env(FLOW_LIB) $lib
   set log [file join $work sta_$corner.log]

@@ -136,16 +136,15 @@ the clock tree, the port buffers and hold repair, the routed design holds 1,674
 standard cells (fill and antenna diodes aside), which take 21,938 um² of a core
 of 48,408 um² (45 %).
 
-The flow took 448 s of wall time and 715 s of CPU time (user and system, both
-threads) in the first of those runs. The detailed router took 315 s of that,
+The first run of the bench spent 448 s of wall time and 715 s of CPU time (user
+and system, both threads) in the flow. The detailed router took 315 s of that,
 global routing with pin access 49 s, and synthesis, floorplan, placement and the
 clock tree together about 50 s. The two timing sessions add a few seconds each.
 ``make flow`` gave the same figures in 453 s and 719 s of CPU time, and a second
 run of the bench gave them in 582 s and 877 s of CPU time while the cores were
-busier. Most of the router's time
-goes into its first three passes, which start from about 400 violations, most of
-them on Metal2. A core at 30 % utilisation left more after the first pass (527
-against 425), so the core stays at 40 %.
+busier. Most of the router's time goes into its first three passes, which start
+from about 400 violations, most of them on Metal2. A core at 30 % utilisation
+left more after the first pass (527 against 425), so the core stays at 40 %.
 
 Limits of the check
 -------------------

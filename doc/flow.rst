@@ -134,7 +134,9 @@ machine, with two threads for OpenROAD while other jobs shared the cores.
 Yosys maps the RTL to 1,444 cells with 149 flip-flops (sg13g2_dfrbpq_1). After
 the clock tree, the port buffers and hold repair, the routed design holds 1,674
 standard cells (fill and antenna diodes aside), which take 21,938 um² of a core
-of 48,408 um² (45 %).
+of 48,408 um² (45 %). The timing sessions list no slew, capacitance or fanout
+violation at either corner (``report_check_types`` in sta_slow.log and
+sta_fast.log of the run folder), but the script does not judge them.
 
 The first run of the bench spent 448 s of wall time and 715 s of CPU time (user
 and system, both threads) in the flow. The detailed router took 315 s of that,

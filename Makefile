@@ -69,7 +69,7 @@ logic:
 # The logic through the stock OpenROAD flow, routed and timed at slow and fast.
 # The flow works in build/flow and the figures land in build/flow/figures.txt.
 flow:
-	tclsh flow/run.tcl
+	signoff sim signoff/atrip.toml flow --out build/flow
 
 # The whole slice at the typical corner
 typical: netlists cosim pex
@@ -78,7 +78,7 @@ typical: netlists cosim pex
 # Recorded sweeps: each run's verdict lines and figures go to doc/, failures too.
 # A sweep that fails still writes its table, and make then stops with the failure.
 JOBS ?= 8
-CORNER_BENCHES := slice ramp buffer_ac powerup streak trip
+CORNER_BENCHES := slice inl ramp buffer_ac powerup streak trip
 CORNERS := --corner typ$(comma)slow$(comma)fast
 define record
 	@rm -rf build/$(1) && mkdir -p build/$(1)
@@ -185,6 +185,7 @@ RESULT_RECORDS ?= \
 	build/mismatch/first "make mc" \
 	build/corners/first "make corners" \
 	build/logic_record "signoff sim signoff/atrip.toml logic" \
+	build/flow "make flow" \
 	build/signoff/overflow "signoff run signoff/overflow.toml" \
 	build/signoff/dac_array "signoff run signoff/dac_array.toml"
 

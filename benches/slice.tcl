@@ -67,8 +67,9 @@ set showCds 1e-6
 # The model, fitted from block runs at this corner, makes the whole search
 if {$window eq ""} {
     if {[catch {
-        set params [model::fit_corner $dir]
-        set trimModel [model::search $dir $params]
+        lassign [model::prepare $dir $vddd] modelRuns params
+        set modelImage [model::compile $dir]
+        lassign [model::search $modelImage $params] trimModel
     } message]} {
         fail "model: $message"
     }
@@ -276,11 +277,13 @@ set cds [measure::codes_per_step [dict get $reset code] [dict get $signal code] 
 
 # The model converts the FD levels that the transistors held before each ramp,
 # at its own calibrated trim
-if {[catch {model::convert $dir $params $trimModel [list [list $fdReset $fdSignal]]} modelCodes]} {
+if {[catch {model::convert $modelImage $params $dir [list [list $fdReset $fdSignal]]} modelCodes]} {
     fail "model: $modelCodes"
 }
-lassign [lindex $modelCodes 0] modelReset modelSignal
-set cdsModel [expr {$modelSignal - $modelReset}]
+lassign [lindex $modelCodes 0] modelReset modelSignal cdsModel modelOverflow
+if {$modelOverflow} {
+    fail "the model's conversion of the measured FD levels overflowed"
+}
 set modelError [measure::model_error_pct $cdsModel $cdsRaw]
 
 # FD across the transfer pulse
@@ -322,11 +325,12 @@ foreach {name record} [list vrefh $high vrefl $low] {
 }
 
 puts "span_codes = [format %.2f $span]"
-puts "search = $search"
+puts "$search search on transistors"
 puts "trim_model = $trimModel"
 if {$search eq "fine"} {
     puts "trim_in = $trimModel"
-    puts "fine_window = [join $windowEnds { to }]"
+    puts "fine_window_low = [lindex $windowEnds 0]"
+    puts "fine_window_high = [lindex $windowEnds 1]"
 }
 puts "span_raw_codes = [expr {$codeLow - $codeHigh}]"
 puts "trim_final = $trim"
@@ -364,3 +368,9 @@ puts "conversions = [llength $records]"
 puts "timepoints = $run(timepoints)"
 puts "iterations = $run(iterations)"
 puts "cpu_s = $run(cpu)"
+set modelCpu 0.0
+foreach {name seconds timepoints} $modelRuns {
+    puts "model block run $name: $seconds s CPU, $timepoints timepoints"
+    set modelCpu [expr {$modelCpu + $seconds}]
+}
+puts "model_cpu_s = [format %.1f $modelCpu]"

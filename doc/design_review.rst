@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it by hand. A second
 reading of the plan added cases 12 to 15. Cases 16 and later came from runs of the
-landed design. Each row names the failing case, how much
+landed design, and cases 23 to 25 from the model that now stands in for the whole
+search. Each row names the failing case, how much
 it matters, what the design does about it, and the run that shows it. Where a run
 does not exist yet, the row says so and the item is on the pending list
 (``signoff/pending``).
@@ -230,6 +231,51 @@ does not exist yet, the row says so and the item is on the pending list
        bench includes. The figures at each corner are in the table below.
      - ``slice`` at every corner prints droop_vrefh_mv, droop_vrefl_mv and the
        floating pixel's droop beside the ramp's fall (make corners).
+   * - 23
+     - The whole search on transistors holds 10 reference pairs and took 1,443 s of
+       CPU at typical and 2,563 s at slow, which made the slice CI's longest run. If
+       the model's trim is handed to a fine search on transistors instead, a model
+       error beyond the fine window leaves the trim at the window's end, off by as
+       much as the error. The three-bit window covers trim_in - 4 to trim_in + 4,
+       so with its ends excluded it holds -1.4 % to +1.4 % at trim 212.
+     - wrong trim, span row missed
+     - The model's whole search gives trim_in and the slice runs the fine search
+       on transistors. A final trim at either end of the window fails the slice.
+       The model's search landed on the transistors' own whole-search trim at every
+       corner (195, 212 and 176), so the window was left at three bits. The RTL
+       has the width as a parameter (FINE_BITS), and the logic bench checks trim_in
+       off by the most the window holds either way, and beyond it.
+     - ``make model`` (doc/model.rst) against the whole search on transistors at
+       d5e745e (make corners) and at typical again in ``make fullcal``
+       (doc/fullcal.rst). The slice prints trim_in and trim_final at every corner.
+   * - 24
+     - model_agree compares the model's CDS with the transistors' for the same photo
+       step. The bench's step is 196 to 212 mV over corners, not 200 mV, and FD
+       droops about 6 mV during the reset conversion, so a model fed the nominal
+       step, or FD just before the transfer, disagrees by itself. At typical, FD
+       read before the transfer (2.30315 V) in place of FD at the reset ramp's
+       start (2.30912 V) made the model's CDS 198 against the transistors' 204.
+     - a false model error of about 3 %
+     - The slice reads FD at the start of each ramp and the model converts exactly
+       those two levels at its own calibrated trim. model_error_pct is the
+       difference of the two raw CDS codes over the transistors'.
+     - ``slice`` at every corner (model_agree), model_error_signed_pct beside it.
+   * - 25
+     - The INL row spans FD from the reset level to 0.6 V below it (about 2.31 to
+       1.71 V), while the model's trip law is fitted from trip runs at 2.3, 2.0 and
+       1.7 V. A level below the fitted range would be extrapolated, and a bow in
+       the trip level or in the ramp's slope over the fall would show up as INL
+       that no fitted point checks.
+     - INL row without meaning
+     - The trip runs bracket the whole INL range, and the ramp run at trim 224
+       falls 1.1 V past every level of it. The fit's residuals are printed by
+       make model. A planted slip that bends the trip level against FD (the FD
+       capacitor drawn a tenth as wide) moved the INL to 4.4 to 10.5 LSB and failed
+       the row. The sink-cascode slip bends the ramp's slope by about 3.5 % a volt
+       but left the INL at 0.0 to 0.8 LSB, so it is kept on ramp_slope only. Both
+       figures are from the inl bench on a patched copy at each corner.
+     - ``inl`` (16 levels) at every corner in CI with [[fault]] fd_cap_width;
+       ``make inl`` (1024 levels, doc/inl.rst, doc/inl.png).
 
 FD droop at each corner
 -----------------------

@@ -323,7 +323,11 @@ module atrip_ctrl #(
             // The start-up hold runs out before the first reference reset. A
             // reset made earlier would float for the rest of the hold while the
             // column's bias and the ramp come up, and FD would drift with them.
+            // The first trial's trim is set here, because the DAC's mirror takes
+            // several microseconds to follow a step from zero, and a trim set in
+            // CAL_TRIAL read the first pair 3 codes short.
             BOOT_WAIT: begin
+              trim <= base + bit_mask;
               if (hold_done)
                 step <= CAL_TRIAL;
             end

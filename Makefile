@@ -67,7 +67,7 @@ logic:
 	tclsh benches/logic.tcl
 
 # The logic through the stock OpenROAD flow, routed and timed at slow and fast.
-# The flow works in build/flow and the figures land in build/flow/figures.txt.
+# The flow runs as signoff's flow bench, with its record and figures in build/flow.
 flow:
 	signoff sim signoff/atrip.toml flow --out build/flow
 

@@ -182,7 +182,6 @@ logic_record:
 # made it. A row held by no folder is written as not yet run.
 RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml
 RESULT_RECORDS ?= \
-	build/mismatch/first "make mc" \
 	build/corners/first "make corners" \
 	build/logic_record "signoff sim signoff/atrip.toml logic" \
 	build/flow "make flow" \

@@ -43,10 +43,10 @@ set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
 
-# The fine search ends near 260 us at slow and the whole search near 410 us;
-# the image conversion then takes up to 35 us
+# The fine search ends near 213 us and the whole search near 410 us, and the
+# image conversion's signal ramp then ends by 246 us or 440 us (slow)
 set search fine
-set stopTime 330e-6
+set stopTime 275e-6
 if {[lindex $argv 0] eq "whole"} {
     set search whole
     set stopTime 460e-6

@@ -2,7 +2,7 @@ Figures at the three corners
 ============================
 
 Written by scripts/corner_table.tcl from the runs of
-``signoff sim signoff/atrip.toml slice ramp buffer_ac powerup streak trip --corner typ,slow,fast``.
+``signoff sim signoff/atrip.toml slice inl ramp buffer_ac powerup streak trip --corner typ,slow,fast``.
 The DAC array is simulated as its extracted layout (make pex) and every other
 block as its schematic, which signoff reports as a schematic run.
 
@@ -103,9 +103,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - -
      - 1
-     - 200.9
-     - 200.9
-     - 200.9
+     - 200.8
+     - 200.8
+     - 200.8
      - -
      - codes
      - schematic
@@ -439,6 +439,66 @@ block as its schematic, which signoff reports as a schematic run.
      - -
      - us
      - schematic
+   * - inl
+     - typ
+     - -
+     - 1
+     - 0.854
+     - 0.854
+     - 0.854
+     - -
+     - LSB
+     - schematic
+   * - inl
+     - slow
+     - -
+     - 1
+     - 0
+     - 0
+     - 0
+     - -
+     - LSB
+     - schematic
+   * - inl
+     - fast
+     - -
+     - 1
+     - 1.721
+     - 1.721
+     - 1.721
+     - -
+     - LSB
+     - schematic
+   * - inl_stretch
+     - typ
+     - -
+     - 1
+     - 0.854
+     - 0.854
+     - 0.854
+     - -
+     - LSB
+     - schematic
+   * - inl_stretch
+     - slow
+     - -
+     - 1
+     - 0
+     - 0
+     - 0
+     - -
+     - LSB
+     - schematic
+   * - inl_stretch
+     - fast
+     - -
+     - 1
+     - 1.721
+     - 1.721
+     - 1.721
+     - -
+     - LSB
+     - schematic
    * - power
      - typ
      - -
@@ -468,6 +528,36 @@ block as its schematic, which signoff reports as a schematic run.
      - 410.5
      - -
      - uW
+     - schematic
+   * - model_agree
+     - typ
+     - -
+     - 1
+     - 0
+     - 0
+     - 0
+     - -
+     - %
+     - schematic
+   * - model_agree
+     - slow
+     - -
+     - 1
+     - 0.508
+     - 0.508
+     - 0.508
+     - -
+     - %
+     - schematic
+   * - model_agree
+     - fast
+     - -
+     - 1
+     - 0.469
+     - 0.469
+     - 0.469
+     - -
+     - %
      - schematic
    * - streak
      - typ
@@ -536,12 +626,14 @@ Verdict lines of the run, failures included:
 
    row span, met on the schematic: 256.51 codes (at least 253, at most 259) at slow; 3 values from 255.85 to 256.51
    row span_stretch, met on the schematic: 256.51 codes (at least 254, at most 258) at slow; 3 values from 255.85 to 256.51
-   row cds_code, met on the schematic: 200.99 codes (at least 195, at most 205) at slow; 3 values from 200.12 to 200.99
+   row cds_code, met on the schematic: 201 codes (at least 195, at most 205) at slow; 3 values from 200.12 to 201
    row ramp_fall, met on the schematic: 1.435019 V (at least 1.1) at slow temp=-20; 6 values from 1.435 to 1.7605
    row ramp_slope, met on the schematic: 0.04837386 % (at most 2) at slow temp=85; 6 values from 0.021451 to 0.048374
    row trip_offset, met on the schematic: -31.4943 mV (at least -60, at most 60) at slow vfd=2.3 sample 25; 240 values from -31.494 to 11.559
    row buffer_pm, met on the schematic: 77.7944 deg (at least 55) at fast vcm=1.35; 9 values from 77.794 to 82.925
    row startup, met on the schematic: 1.18 us (at most 20) at typ vddd_lag_us=-5; 6 values from 0 to 1.18
+   row inl, met on the schematic: 1.721 LSB (at most 4) at fast; 3 values from 0 to 1.721
+   row inl_stretch, met on the schematic: 1.721 LSB (at most 2) at fast; 3 values from 0 to 1.721
    row power, met on the schematic: 410.5 uW (at most 550) at fast; 3 values from 299.5 to 410.5
-   row model_agree, not measured: 3 of 3 runs gave no value: at typ, no line 'model_error_pct = number' was printed (only: span_codes, span_raw_codes, trim_final, code_vrefh, code_vrefl, fd_vrefh_v, fd_vrefl_v, fd_gap_mv and 20 more); see build/corners/first/spec/slice/typ/command.log
+   row model_agree, met on the schematic: 0.508 % (at most 2) at slow; 3 values from 0 to 0.508
    row streak, met on the schematic: 0.5752 codes (at least -1, at most 1) at slow vfd=2.3; 6 values from 0.4942 to 0.5752

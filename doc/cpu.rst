@@ -94,8 +94,8 @@ whole search on transistors. At about 4.4 ms an iteration, 15 minutes holds some
 step limit alone asks for 100 timepoints a microsecond, so the remaining levers are
 fewer devices a timepoint (the nine level shifters hold 135 of the 330 devices) and
 fewer iterations a timepoint (4.3 now). The plan's fallback, a coarse trim from the
-model's search with only the three-bit trim_load search on transistors, waits for
-the model.
+model's search with only the three-bit trim_load search on transistors, is what the
+slice now runs (below).
 
 Slice at each corner
 --------------------
@@ -141,6 +141,45 @@ the netlists of that run) took 213.1 s with ngspice's default Sparse 1.3 solver,
 of it factoring, and 104.7 s with KLU (``.option klu``), 7.5 s of it factoring. Both
 took 6,593 timepoints and 27,504 iterations. The slice now uses KLU. The other
 benches keep Sparse 1.3, because KLU breaks .noise and their runs are short.
+
+Fine search around the model's trim
+-----------------------------------
+
+The slice in CI now takes trim_in from the model's whole search at its own corner and
+runs five reference pairs on transistors, and it stops at 330 us in place of 460 us.
+``make corners`` gave these figures for the transistor run, with KLU, side by side
+with the other benches (5 jobs), and the model's block runs before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints
+     - Iterations
+     - CPU (s)
+     - Model's block runs, CPU (s)
+   * - typ
+     - 51,182
+     - 222,551
+     - 1,004
+     - 108
+   * - slow
+     - 50,832
+     - 212,473
+     - 946
+     - 132
+   * - fast
+     - 51,033
+     - 223,957
+     - 998
+     - 111
+
+That is 18 to 19 core-minutes a corner with the block runs, against 22 to 43 for
+the whole search. Calibration ends near 207 us in place of 383 us. The whole search
+on transistors at typical (``make fullcal``, doc/fullcal.rst, run beside make
+corners) took 77,166 timepoints, 328,707 iterations and 1,404 s of CPU with KLU,
+against 1,443 s with Sparse 1.3 in the earlier make corners; at typical the solver
+was never the bulk of the cost (125 s of factoring).
 
 In CI
 -----

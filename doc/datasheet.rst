@@ -10,10 +10,13 @@ through a reference pixel in the same column, so that two FD levels 256 mV apart
 conversions use digital correlated double sampling (CDS). The analog side runs on
 sg13_hv devices from VDDA, the logic on sg13g2_stdcell from VDDD.
 
-Every figure here is from ngspice 45 on the IHP SG13G2 models, with the DAC array as
-its extracted layout (make pex) and every other block as its schematic with estimated
-wire loads. The ramp core and the ramp buffer are not drawn yet, and the real-number
-model and the logic's flow are not built. Each figure names the run that made it.
+Every transistor figure here is from ngspice 45 on the IHP SG13G2 models, with the
+DAC array as its extracted layout (make pex) and every other block as its schematic
+with estimated wire loads. The ramp core and the ramp buffer are not drawn yet. The
+INL and the coarse trim come from a real-number model in SystemVerilog
+(model/atrip_model.sv), fitted at each corner from block runs of the same netlists,
+and the logic's timing from the stock OpenROAD flow. Each figure names the run that
+made it and its view (model, schematic or extracted).
 
 How it works
 ------------
@@ -150,7 +153,7 @@ comes from COMPX.
    * - trim_load, trim_in
      - input
      - 1, 8
-     - taken on the last clock before rst_n rises, and with trim_load high the search runs three bits up from trim_in - 4
+     - taken on the last clock before rst_n rises; with trim_load high the search runs FINE_BITS (3) bits up from trim_in - 4 and can end from trim_in - 4 to trim_in + 4, with trim_load low it runs all 8 bits
    * - early_stop
      - input
      - 1
@@ -272,41 +275,47 @@ Where a row ran at several conditions or mismatch samples, a cell gives the leas
 greatest figure and the number of runs. The view is the netlist that signoff reports.
 A schematic run simulates the DAC array as its extracted layout, as signoff/atrip.toml
 and signoff/overflow.toml give it, and the dnl row simulates Magic's own extraction
-with one device a unit. The records read now are those of the last ``make corners``,
-``make mc``, ``signoff sim signoff/atrip.toml logic`` and ``signoff run`` of
-signoff/overflow.toml and signoff/dac_array.toml.
+with one device a unit. A model row names the netlist that its block runs
+simulated. The records read now are those of the last ``make corners`` (slice, inl,
+trip with its 40 samples and the block benches), ``make logic_record``,
+``make flow`` and ``signoff run`` of signoff/overflow.toml and
+signoff/dac_array.toml.
 
 .. include:: results.rst
 
-The rows inl and inl_stretch need the real-number model and the inl bench, and
-model_agree needs the model in the slice bench. The rows logic_routed, logic_setup
-and logic_hold need the logic's flow script. None of these is built, so the rows are
-not yet run and stand on the pending list (signoff/pending).
+The rows inl, inl_stretch and model_agree come from the real-number model (see
+Linearity and Calibration below), and logic_routed, logic_setup and logic_hold from
+the flow bench (doc/flow.rst).
 
 Whole slice
 -----------
 
-``make corners`` runs, on transistors, the supply ramp, the park, the whole power-up
-search, and one image conversion of a 200 mV photo step (slice bench). The span is
-the code difference of the two reference conversions at the found trim, scaled by
-256 mV over the FD step that was measured just before each ramp, so that it judges
-codes per real FD voltage. The CDS figure is scaled the same way to a 200 mV step.
+``make corners`` runs, on transistors, the supply ramp, the park, the fine search
+around the model's trim, and one image conversion of a 200 mV photo step (slice
+bench). The span is the code difference of the two reference conversions at the
+found trim, scaled by 256 mV over the FD step that was measured just before each
+ramp, so that it judges codes per real FD voltage. The CDS figure is scaled the same
+way to a 200 mV step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (slice bench, make corners)
+   * - Figure (slice bench, make corners, schematic)
      - typ
      - slow
      - fast
+   * - span, scaled to the FD gap
+     - 256.02
+     - 256.51
+     - 255.85
    * - codes between the references at the found trim
      - 256
      - 256
      - 256
-   * - final trim
-     - 195
-     - 212
-     - 176
+   * - model's trim (trim_in) and final trim
+     - 195, 195
+     - 212, 212
+     - 176, 176
    * - FD gap of the references before the ramps
      - 255.98 mV
      - 255.49 mV
@@ -314,15 +323,23 @@ codes per real FD voltage. The CDS figure is scaled the same way to a 200 mV ste
    * - CDS as the logic gives it, and the FD step
      - 204 codes, 203.9 mV
      - 197 codes, 196.0 mV
-     - 213 codes, 212.0 mV
+     - 213 codes, 212.2 mV
+   * - CDS scaled to 200 mV
+     - 200.12
+     - 201.00
+     - 200.78
+   * - the model's CDS of the same FD levels, and its error
+     - 204, 0.00 %
+     - 196, -0.51 %
+     - 212, -0.47 %
    * - analog power (VDDA with IBIAS)
      - 374.0 uW
      - 299.5 uW
      - 410.5 uW
    * - calibration done after
-     - 383.1 us
-     - 406.7 us
-     - 381.2 us
+     - 207.4 us
+     - 213.4 us
+     - 204.5 us
 
 The photo step is set by a charge on the photodiode, so the FD step that it gives
 follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
@@ -330,9 +347,23 @@ follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
 streaking (a source follower on the column load line and a reference of the ramp
 generator's own), which added 73 uW at typical.
 
+Calibration
+-----------
+
 The search converts a reference pair at each trial trim and keeps a bit when the pair
-lies more than 256 codes apart. It ends with the choice between k and k + 1. The plot
-shows every pair in order at the three corners (slice bench, make corners).
+lies more than 256 codes apart. It ends with the choice between k and k + 1. At
+power-up in CI the model, fitted at the same corner from block runs, makes the whole
+search, and its trim enters the logic as trim_in with trim_load high. The logic then
+searches three bits on transistors, from trim_in - 4 up, which takes five reference
+pairs in place of ten, and the slice bench fails if the final trim lies at either end
+of that window. In ``make corners`` the model's trim was the final trim at every
+corner. The whole search on transistors is ``make fullcal`` (doc/fullcal.rst), at
+typical, beside the model's search at the same corner.
+
+The model is also judged on the CDS code (row model_agree, at most 2 %). The slice
+bench reads FD at the start of the reset and signal ramps and has the model convert
+exactly those two levels at its own calibrated trim. The plot shows the pairs of the
+search in order at the three corners (slice bench, make corners).
 
 .. image:: search.png
 
@@ -366,7 +397,7 @@ Trip point
 ----------
 
 The trip offset is the ramp at the column's input when COMP switches, less FD as the
-reset left it. ``make mc`` runs the trip bench over 40 fixed-seed mismatch samples at
+reset left it. ``make mc`` and ``make corners`` run the trip bench over 40 fixed-seed mismatch samples at
 each corner and FD level. The sigma is 8.7 / 8.5 mV (FD 2.3 / 1.7 V) at typical,
 8.4 / 8.3 mV at slow and 8.8 / 8.7 mV at fast. The mean lies 4 to 13 mV below zero,
 so the ramp has passed FD by that much when COMP switches. Calibration converts
@@ -429,8 +460,34 @@ tripped, the figure is the ramp's end, a lower bound (marked >=).
 Linearity
 ---------
 
-The INL plot (inl.png) is drawn by ``make inl`` from the inl bench on the real-number
-model. Neither is built yet, so no INL figure exists.
+INL is a model figure. The inl bench fits the model at its corner from block runs
+(a ramp at trim 224, the DAC's bit currents, trip runs at FD 2.3, 2.0 and 1.7 V at two
+slopes), calibrates it with the whole search, and converts image pairs from the reset
+level down to 0.6 V below it. The INL is each signal code's distance from the
+least-squares line of code against FD. In CI the bench converts 16 levels (row inl,
+at most 4 LSB, stretch 2 LSB). ``make inl`` converts 1024 levels over the same range
+at each corner (doc/inl.rst) and draws the plot below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - typ
+     - slow
+     - fast
+   * - INL over 16 levels (make corners)
+     - 0.854 LSB
+     - 0.000 LSB
+     - 1.721 LSB
+   * - INL over 1024 levels (make inl)
+     - 1.350 LSB
+     - 0.749 LSB
+     - 1.931 LSB
+
+The model's trip level bows by about 16 mV/V² against FD (trip_bow at typical,
+doc/model.rst), and the ramp's slope changes by under 0.1 % over the fall, so most
+of the INL is the column's bow. The planted slip that draws the FD capacitor a tenth
+as wide bends the trip level further and fails the row.
 
 .. image:: inl.png
 
@@ -524,7 +581,10 @@ Known limitations
 * The whole slice (calibration and image conversion) has run at the three corners
   only. At the four crossings of sweeps/crossings.toml every block bench has run once
   (doc/crossings.rst), and every row held there.
-* The real-number model, the inl bench and the logic's flow are not built, so the rows
-  inl, model_agree, logic_routed, logic_setup and logic_hold are not yet run.
+* The model's INL is only as good as its fit: a step inside the range (such as the
+  buffer's input-pair handover near 1.2 V, below the range) would be smoothed by the
+  straight-line buffer offset and the quadratic slope shape.
+* The logic's flow stops at the routed database; no GDS of the logic is streamed or
+  checked, and its slow and fast Liberty are characterised at 125 and -40 C.
 * The ramp core and the ramp buffer are simulated as schematics with estimated wire
   loads. Only the DAC array is drawn.

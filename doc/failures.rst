@@ -212,3 +212,23 @@ Slice stopped at the ramp buffer's wake-up
    reltol at 5e-5 or with a shunt on every node, so the solver and not the circuit
    was stuck. The slice deck now sets rshunt to 1e15 Ohm, which droops FD by 22 uV
    over the whole run.
+
+First reference pair read short
+   With trim_in from the model, the slice's first reference pair at trim 195 read
+   253 codes (VREFH 147, VREFL 400), and the same trim read 256 codes (144, 400)
+   three pairs later. The trim register comes out of reset at zero and was set in
+   CAL_TRIAL, about 45 clocks before the first ramp, and the DAC's mirror still
+   lagged the step from zero when the ramp left. The fine search still ended on
+   trim 195, but a first trial 3 codes short can send it the wrong way. The logic
+   now sets the first trial's trim while it waits out the start-up hold, so the
+   DAC has 25 us to settle before the first reference reset. Later trials of the
+   fine search move the trim by at most 4 steps; scaling the first pair's 3 codes
+   by 4/195 puts their lag near 0.06 codes, an estimate that no run isolates.
+
+Sink-cascode slip kept off the INL row
+   The ramp sink's cascode slip bends the ramp's slope by about 3.5 % a volt, which
+   fails ramp_slope, but the inl bench on a patched copy read 0.0, 0.8 and 0.6 LSB
+   at typ, slow and fast, because at typical the bend nearly cancels the trip
+   level's own bow. The INL row's planted fault is the FD capacitor drawn a tenth
+   as wide, which bends the trip level against FD (4.4 to 10.5 LSB in the same
+   runs).

@@ -108,8 +108,9 @@ The settings in flow/config.mk that differ from the platform's defaults:
 Results
 -------
 
-The figures below are from ``signoff sim signoff/atrip.toml flow`` on this
-machine, with two threads for OpenROAD while other jobs shared the cores.
+The figures below are from ``make flow`` (``signoff sim signoff/atrip.toml flow``)
+on this machine, on the RTL that sets the first trial's trim during the start-up
+hold, with two threads for OpenROAD while other jobs shared the cores.
 
 .. list-table::
    :header-rows: 1
@@ -123,23 +124,25 @@ machine, with two threads for OpenROAD while other jobs shared the cores.
      - 38.626
      - 37.057 (logic_setup, at least 0)
    * - hold slack (ns)
-     - 0.319
-     - 0.106
-     - 0.106 (logic_hold, at least 0)
+     - 0.297
+     - 0.097
+     - 0.097 (logic_hold, at least 0)
    * - router violations
      -
      -
      - 0 (logic_routed, at most 0)
 
-Yosys maps the RTL to 1,444 cells with 149 flip-flops (sg13g2_dfrbpq_1). After
-the clock tree, the port buffers and hold repair, the routed design holds 1,674
-standard cells (fill and antenna diodes aside), which take 21,938 um² of a core
-of 48,408 um² (45 %). The timing sessions list no slew, capacitance or fanout
-violation at either corner (``report_check_types`` in sta_slow.log and
-sta_fast.log of the run folder), but the script does not judge them.
+After the clock tree, the port buffers and hold repair, the routed design holds
+1,650 standard cells (fill and antenna diodes aside). An earlier run on the RTL
+before that change mapped 1,444 cells with 149 flip-flops (sg13g2_dfrbpq_1) in
+Yosys and routed 1,674 cells in 21,938 um² of a core of 48,408 um² (45 %), with
+the same setup slack and 0.106 ns of hold slack. In both runs the timing sessions
+list no slew, capacitance or fanout violation at either corner
+(``report_check_types -violators`` in sta_slow.log and sta_fast.log of the run
+folder), but the script does not judge them.
 
-The first run of the bench spent 448 s of wall time and 715 s of CPU time (user
-and system, both threads) in the flow. The detailed router took 315 s of that,
+The run above spent 526 s of wall time and 805 s of CPU time (user and system,
+both threads) in the flow. The first run of the earlier RTL spent 448 s and 715 s. The detailed router took 315 s of that,
 global routing with pin access 49 s, and synthesis, floorplan, placement and the
 clock tree together about 50 s. The two timing sessions add a few seconds each.
 ``make flow`` gave the same figures in 453 s and 719 s of CPU time, and a second

@@ -34,8 +34,8 @@
    * - cds_code
      - 195 to 205 codes
      - 200.12
-     - 200.99
-     - 200.93
+     - 201
+     - 200.78
      - -
      - schematic
      - make corners
@@ -65,7 +65,7 @@
      - -29.268 to 11.559 (80 runs)
      - -
      - schematic
-     - make mc
+     - make corners
      - met on the schematic
    * - buffer_pm
      - >= 55 deg
@@ -87,22 +87,22 @@
      - met on the schematic
    * - inl
      - <= 4 LSB
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - model
+     - 0.854
+     - 0
+     - 1.721
      - -
-     - not yet run
+     - model, fitted on the schematic
+     - make corners
+     - met on the schematic
    * - inl_stretch (stretch)
      - <= 2 LSB
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - model
+     - 0.854
+     - 0
+     - 1.721
      - -
-     - not yet run
+     - model, fitted on the schematic
+     - make corners
+     - met on the schematic (stretch)
    * - power
      - <= 550 uW
      - 374
@@ -114,13 +114,13 @@
      - met on the schematic
    * - model_agree
      - <= 2 %
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - model and schematic
+     - 0
+     - 0.508
+     - 0.469
      - -
-     - not yet run
+     - model against the schematic
+     - make corners
+     - met on the schematic
    * - logic_bench
      - <= 0 count
      - 0
@@ -132,7 +132,7 @@
      - met
    * - logic_checks
      - >= 1 count
-     - 5644
+     - 6667
      - -
      - -
      - -
@@ -150,31 +150,31 @@
      - met
    * - logic_routed
      - <= 0 count
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - logic flow
+     - 0
      - -
-     - not yet run
+     - -
+     - -
+     - RTL
+     - make flow
+     - met
    * - logic_setup
      - >= 0 ns
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - logic flow
+     - 37.057
      - -
-     - not yet run
+     - -
+     - -
+     - RTL
+     - make flow
+     - met
    * - logic_hold
      - >= 0 ns
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - logic flow
+     - 0.097
      - -
-     - not yet run
+     - -
+     - -
+     - RTL
+     - make flow
+     - met
    * - streak
      - -1 to 1 codes
      - 0.5356 to 0.5388 (2 runs)

@@ -24,7 +24,7 @@ module atrip_model_analog (
   localparam real VREFH = 2.3;
   localparam real VREFL = 2.044;
 
-  // Parked rows, as in the logic testbench's stand-in
+  // Parked rows, held in reset or floating
   localparam real FD_FLOOR = 1.15;
   real rows_held  = 1.45;
   real rows_float = 1.45;

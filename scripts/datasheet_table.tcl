@@ -9,6 +9,8 @@ namespace eval datasheet {
     # Views of rows whose benches are not built, by figure
     variable planned {inl.* model slice.model_error_pct "model and schematic" flow.* "logic flow"}
     variable views {schematic schematic layout "extracted layout" configured RTL}
+    # Figures of the model name the netlist that its block runs simulated
+    variable modelled {inl.* "model, fitted on the" slice.model_error_pct "model against the"}
 }
 
 proc datasheet::limit {spec} {
@@ -108,14 +110,20 @@ proc datasheet::results {specs folders} {
 proc datasheet::view {entry} {
     variable planned
     variable views
+    variable modelled
+    set figure [dict get $entry spec figure]
     set names {}
     foreach netlist [dict get $entry views] {
         lappend names [expr {[dict exists $views $netlist] ? [dict get $views $netlist] : $netlist}]
     }
     if {[llength $names] > 0} {
+        foreach {pattern prefix} $modelled {
+            if {[string match $pattern $figure]} {
+                return "$prefix [join $names {, }]"
+            }
+        }
         return [join $names ", "]
     }
-    set figure [dict get $entry spec figure]
     foreach {pattern view} $planned {
         if {[string match $pattern $figure]} {
             return $view

@@ -137,7 +137,7 @@ unset multiplot"
     gnuplot "$style
 set key top right
 set output '[file join $out search.png]'
-set title 'Power-up search, each reference pair in order (schematic, extracted DAC; slice bench)'
+set title 'Fine search around the trim from the model, each reference pair in order (schematic, extracted DAC)'
 set xlabel 'trim'
 set ylabel 'VREFL code less VREFH code'
 plot [join $series ", "], 256 with lines dashtype 2 lc rgb 'gray' title '256'"

@@ -39,6 +39,12 @@ test rst-cells "the table shows the range at slow and not yet run for a missing 
         [regexp -all {not yet run} $text]
 } -result {1 1 4}
 
+test view-model "a model figure names the netlist that its fit simulated" -body {
+    list [datasheet::view {spec {figure inl.inl_lsb} views schematic}] \
+        [datasheet::view {spec {figure slice.model_error_pct} views schematic}] \
+        [datasheet::view {spec {figure slice.span_codes} views schematic}]
+} -result {{model, fitted on the schematic} {model against the schematic} schematic}
+
 test results-garbled "a garbled values file fails" -body {
     datasheet::results [specs] [list [file join $cases record_garbled] "make mc"]
 } -returnCodes error -match glob -result {*unreadable value*}

@@ -42,20 +42,22 @@ by under one code when every other column trips at its level.
 
 Every figure below is from ngspice with the DAC array as its extracted layout
 (make pex) and every other block as its schematic with estimated wire loads. The
-slice and block figures are from `make corners` (doc/corners.rst), the trip figures
+slice, inl (16 levels) and block figures are from `make corners` (doc/corners.rst), the trip figures
 from `make mc` (doc/mismatch.rst), the overflow figures from
 `signoff run signoff/overflow.toml`, the DNL from `signoff run signoff/dac_array.toml`
 and the buffer offset from `make buffer_offset` (doc/buffer_offset.rst).
 The INL figures are from the real-number model, fitted at each corner from block runs
-of the same netlists (`make inl`, doc/inl.rst). The logic's routing and slack are from
+of the same netlists (1024 levels in `make inl`, doc/inl.rst). The logic's routing and slack are from
 `signoff sim signoff/atrip.toml flow` (doc/flow.rst). The rows of the specification that are
 not met or not yet run are in `signoff/pending`, which `make test` prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| span, whole slice on transistors | 256 +- 3 codes | 256.02 at typ, 256.51 at slow, 255.85 at fast | slice |
-| cds_code, 200 mV step | 200 +- 5 codes | 200.12 at typ (200.99 at slow, 200.93 at fast) | slice |
-| inl, best fit over 1024 levels from the reset level to 0.6 V below it (model) | +-4 LSB (stretch +-2) | 1.35 at typ, 0.75 at slow, 1.93 at fast | inl (make inl) |
+| span, whole slice on transistors, fine search from the model's trim | 256 +- 3 codes | 256.02 at typ, 256.51 at slow, 255.85 at fast | slice |
+| cds_code, 200 mV step | 200 +- 5 codes | 200.12 at typ (201.00 at slow, 200.78 at fast) | slice |
+| model_agree, the model's CDS of the same FD levels against the transistors' | <= 2 % | 0.00 % at typ, 0.51 % at slow, 0.47 % at fast | slice |
+| inl, best fit over 16 levels from the reset level to 0.6 V below it (model) | +-4 LSB (stretch +-2) | 0.85 at typ, 0.00 at slow, 1.72 at fast | inl |
+| inl over 1024 levels on the same range (model) | none | 1.35 at typ, 0.75 at slow, 1.93 at fast | inl (make inl) |
 | power, ramp generator, buffer, column and pixel | <= 550 uW | 374.0 uW at typ | slice |
 | ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C | ramp |
 | ramp_slope at trim 255 | <= 2 % | 0.048 % at slow, 85 C | ramp |
@@ -67,11 +69,11 @@ not met or not yet run are in `signoff/pending`, which `make test` prints.
 | overflow, parked rows past the window's end (project row) | >= 20 codes | 67.5 at ss, 3.6 V, -20 C; 151.7 to 259.4 at the three corners | overflow |
 | overflow, lowest signal before the window's end (project row) | >= 20 codes | 85.1 at slow | overflow |
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
-| logic bench | 0 failures | 0 failures in 5,644 checks | logic |
+| logic bench, around the model | 0 failures | 0 failures in 6,667 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
 | logic routed, router violations | 0 | 0 | flow |
 | logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 37.057 ns (slow) | flow |
-| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.106 ns (fast) | flow |
+| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.097 ns (fast) | flow |
 
 Every block bench also ran once at the four crossings of sweeps/crossings.toml
 (`make crossings`, doc/crossings.rst), and every row held there. The datasheet
@@ -89,8 +91,9 @@ CI reruns every row at every corner it names.
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow and times it at the slow and fast Liberty (build/flow/figures.txt) |
-| `make typical` | runs the whole slice at the typical corner: the power-up search, the references at the found trim, then a reset and a signal conversion with digital CDS |
-| `make corners` | runs the slice and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
+| `make typical` | runs the whole slice at the typical corner: the model's search at its corner gives trim_in, the fine search runs on transistors, then a reset and a signal conversion with digital CDS, converted on the model as well (model_error_pct) |
+| `make corners` | runs the slice, the inl bench (16 levels) and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
+| `make fullcal` | runs the whole power-up search on transistors at typical, with the model's search at the same corner beside it (sweeps/fullcal.toml), and writes doc/fullcal.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
 | `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
@@ -102,20 +105,20 @@ CI reruns every row at every corner it names.
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs
-`make test`. The sweeps take long (make corners about 45 minutes on 8 cores, most of it
-the slow slice) and are
-not part of CI; their last results are committed in doc/. The target `fullcal` of the
-specification is not built yet; it is on the pending list.
+`make test`. The sweeps take long (make corners about 25 minutes with 5 jobs, most of it
+the slice and the 240 trip runs; make fullcal about 25 minutes) and are not part of CI;
+their last results are committed in doc/.
 
 ## The model
 
 Records too long for transistors (linearity over many levels, and the coarse trim
 that the slice bench starts its fine search from) run on a real-number model in
 SystemVerilog, model/atrip_model.sv. `atrip_model` is rtl/atrip_ctrl.sv itself with
-`atrip_model_analog` in place of the transistors. The analog side has the ports of the
-logic testbench's stand-in (tests/logic/atrip_analog_model.sv) and the same knobs
-(gain, photo, reset_offset, rows_held, rows_float), so either can be used there. It is
-event-driven: when the ramp is released it computes the trip time and schedules comp.
+`atrip_model_analog` in place of the transistors. The logic testbench
+(tests/logic/atrip_ctrl_tb.sv) runs around `atrip_model_analog` with the fit of the
+typical corner (tests/cases/model_typ.params), and its knobs (gain, photo,
+reset_offset, rows_held, rows_float) set up its cases. The model is event-driven: when
+the ramp is released it computes the trip time and schedules comp.
 
 The model follows these equations, with u the ramp core's fall from its rest level V0:
 
@@ -130,7 +133,7 @@ The model follows these equations, with u the ramp core's fall from its rest lev
 
 trip_gain carries the droop of FD during the ramp and the coupling from COL and LINE,
 since the trip runs measure the ramp against the FD level set before the ramp. The
-parked rows act as the stand-in's do. A bench can set the image FD's reset and signal
+parked rows are two fixed levels, one while they are held in reset and one while they float. A bench can set the image FD's reset and signal
 levels directly (fd_direct, fd_reset_set, fd_signal_set), to convert FD levels that a
 transistor run measured, and can hold the ramp at one trim (trim_override).
 
@@ -149,10 +152,10 @@ transistors' own trims (make model, doc/model.rst). Its reference codes lie with
 codes of the transistors' at every trim that both searches visit, except the first
 conversion at trim 128 at fast (187 against 190). At fast the model's span at trim
 176 is 257 codes against the transistors' 256, so its search takes the other branch
-there and comes back to 176. The FD levels of the transistors' image conversion (make corners),
-converted on the model that the inl bench fitted at the same corner, give the same CDS
-at typ (204 codes) and one code less at slow (196 against 197) and fast (212 against
-213), under 0.6 %. The block runs of one corner take 82 to 105 s of CPU.
+there and comes back to 176. The slice bench has the model convert the FD levels that the transistors held at the
+start of each image ramp, at the model's own calibrated trim. In make corners it gave
+the same CDS at typ (204 codes) and one code less at slow (196 against 197) and fast
+(212 against 213), so model_error_pct is 0.00, 0.51 and 0.47 %. The block runs of one corner take 108 to 132 s of CPU (make corners).
 
 Two slips were run through the inl bench on a patched copy at the three corners. The
 ramp sink that loses its cascode (tests/faults/ramp_sink_cascode.patch) bends the

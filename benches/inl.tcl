@@ -77,13 +77,7 @@ close $channel
 foreach level $levels code $codes error [dict get $line inl] {
     puts [format "level %.4f V: code %d, INL %+.2f LSB" $level $code $error]
 }
-set cpu 0.0
-set points 0
-foreach {name seconds timepoints} $runs {
-    puts "block run $name: $seconds s CPU, $timepoints timepoints"
-    set cpu [expr {$cpu + $seconds}]
-    incr points $timepoints
-}
+lassign [model::print_runs $runs] cpu points
 dict for {name value} $residuals {
     puts [format "fit %s: %.4g" $name $value]
 }

@@ -32,13 +32,7 @@ foreach conversion $conversions {
     lassign $conversion trimHere fd code
     puts [format "conversion at trim %3d: FD %.5f V, code %d" $trimHere $fd $code]
 }
-set cpu 0.0
-set points 0
-foreach {name seconds timepoints} $runs {
-    puts "block run $name: $seconds s CPU, $timepoints timepoints"
-    set cpu [expr {$cpu + $seconds}]
-    incr points $timepoints
-}
+lassign [model::print_runs $runs] cpu points
 dict for {name value} $residuals {
     puts [format "%s = %.4g" $name $value]
 }

@@ -368,9 +368,5 @@ puts "conversions = [llength $records]"
 puts "timepoints = $run(timepoints)"
 puts "iterations = $run(iterations)"
 puts "cpu_s = $run(cpu)"
-set modelCpu 0.0
-foreach {name seconds timepoints} $modelRuns {
-    puts "model block run $name: $seconds s CPU, $timepoints timepoints"
-    set modelCpu [expr {$modelCpu + $seconds}]
-}
+lassign [model::print_runs $modelRuns "model block run"] modelCpu
 puts "model_cpu_s = [format %.1f $modelCpu]"

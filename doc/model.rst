@@ -24,7 +24,7 @@ slope_mv_us_at_trim      20.2962          19.9888          20.4069
 trip_gain                1.00656          0.99979          1.01049         
 trip_delay_ns            152.1            157.3            147.3           
 trim_model               195              212              176             
-cpu_s                    97.8             116.9            98.2            
+cpu_s                    84.7             110.7            88.7            
 timepoints               13110            12872            13220           
 ======================== ================ ================ ================
 
@@ -64,13 +64,13 @@ Block runs (CPU seconds, timepoints)
 ======================== ================ ================ ================
 name                     typ              slow             fast            
 ======================== ================ ================ ================
-ramp                     23.0982 s, 2989  30.2421 s, 2978  23.9763 s, 2959 
-dac                      5.4077 s, 0      7.88246 s, 0     5.76801 s, 0    
-trip_2p3_20              12.0392 s, 1561  13.457 s, 1540   11.8564 s, 1597 
-trip_2p0_20              11.0028 s, 1793  11.4081 s, 1756  10.1175 s, 1797 
-trip_1p7_20              12.8473 s, 2092  15.2719 s, 2048  12.7084 s, 2108 
-trip_2p3_40              11.1482 s, 1462  13.9212 s, 1428  11.7852 s, 1504 
-trip_2p0_40              12.5925 s, 1532  12.2119 s, 1491  11.0921 s, 1561 
-trip_1p7_40              9.63896 s, 1681  12.5284 s, 1631  10.8577 s, 1694 
+ramp                     18.6577 s, 2989  27.8926 s, 2978  24.0932 s, 2959 
+dac                      4.59242 s, 0     6.52271 s, 0     4.18743 s, 0    
+trip_2p3_20              7.75296 s, 1561  13.0085 s, 1540  11.2759 s, 1597 
+trip_2p0_20              12.1883 s, 1793  11.8261 s, 1756  10.3898 s, 1797 
+trip_1p7_20              10.6514 s, 2092  12.3519 s, 2048  10.8891 s, 2108 
+trip_2p3_40              8.7537 s, 1462   13.8508 s, 1428  9.55407 s, 1504 
+trip_2p0_40              12.1143 s, 1532  12.3365 s, 1491  8.50228 s, 1561 
+trip_1p7_40              9.99717 s, 1681  12.8815 s, 1631  9.76884 s, 1694 
 ======================== ================ ================ ================
 

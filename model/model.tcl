@@ -82,3 +82,15 @@ proc model::convert {image parameters folder pairs {trim ""}} {
     }
     return $results
 }
+
+# Prints each block run's CPU time and timepoints; returns their totals
+proc model::print_runs {runs {prefix "block run"}} {
+    set cpu 0.0
+    set points 0
+    foreach {name seconds timepoints} $runs {
+        puts "$prefix $name: $seconds s CPU, $timepoints timepoints"
+        set cpu [expr {$cpu + $seconds}]
+        incr points $timepoints
+    }
+    return [list $cpu $points]
+}

@@ -146,9 +146,9 @@ Fine search around the model's trim
 -----------------------------------
 
 The slice in CI now takes trim_in from the model's whole search at its own corner and
-runs five reference pairs on transistors, and it stops at 330 us in place of 460 us.
-``make corners`` gave these figures for the transistor run, with KLU, side by side
-with the other benches (5 jobs), and the model's block runs before it:
+runs five reference pairs on transistors. ``make corners`` ran it to 330 us, with
+KLU, side by side with the other benches (5 jobs), with the model's block runs before
+it:
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,13 @@ with the other benches (5 jobs), and the model's block runs before it:
      - 998
      - 111
 
-That is 18 to 19 core-minutes a corner with the block runs, against 22 to 43 for
-the whole search. Calibration ends near 207 us in place of 383 us. The whole search
+That is 18 to 19 core-minutes a corner with the block runs, against 24 to 43 for
+the whole search. Calibration ends near 207 us in place of 383 us, and the image
+conversion's signal ramp ended at 238.9, 245.7 and 235.9 us (typ, slow, fast), so
+the run now stops at 275 us. ``signoff sim signoff/atrip.toml slice --corner slow``
+then took 45,332 timepoints, 189,373 iterations and 752 s, with 112 s of block
+runs. That is 66 % of the first landing's 288,354 iterations a corner; the plan's
+aim of under half is not met, and the item stays on the pending list. The whole search
 on transistors at typical (``make fullcal``, doc/fullcal.rst, run beside make
 corners) took 77,166 timepoints, 328,707 iterations and 1,404 s of CPU with KLU,
 against 1,443 s with Sparse 1.3 in the earlier make corners; at typical the solver

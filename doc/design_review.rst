@@ -73,8 +73,8 @@ does not exist yet, the row says so and the item is on the pending list
      - blocks span
      - Transistors finish with a three-bit search around the model's trim and the
        final k or k + 1 choice (trim_load).
-     - Not run yet: the model is not built, and the slice runs the whole search on
-       transistors.
+     - ``slice`` at every corner in CI (trim_in from the model, fine search on
+       transistors, the run fails at a window end); row 23 below.
    * - 8
      - The CPU budget had no run counts, and the whole search with an extracted array
        was near 56 core-minutes a corner.

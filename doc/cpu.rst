@@ -189,8 +189,44 @@ was never the bulk of the cost (125 s of factoring).
 In CI
 -----
 
-The run of ``.ci/run`` on a clean clone of the commit that added the DNL bench's CPU
-print (d8a0c5b), with an empty HOME, took 45.5 minutes on 8 cores and ended
+The run of ``.ci/run`` on a clean clone of 85f9094 (the slice with the model's trim
+and the fine search, the inl and flow benches), with an empty HOME, took 28 minutes on
+8 cores and ended "201 passed, 0 failed", with SIGNOFF PASS for all three
+configurations. signoff/atrip.toml took 1,406 s for its rows and 234 s for its five
+planted faults. Its ngspice runs added up to 193.7 core-minutes
+(tests/cpu_report.tcl). The slice took these figures, with the model's block runs
+before it on the same core while every core was busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints
+     - Iterations
+     - CPU (s)
+     - Model's block runs, CPU (s)
+   * - typ
+     - 45,682
+     - 196,151
+     - 831
+     - 243
+   * - slow
+     - 45,332
+     - 189,373
+     - 791
+     - 300
+   * - fast
+     - 45,533
+     - 196,457
+     - 879
+     - 248
+
+The block runs took twice their cost in make corners (108 to 132 s), where fewer jobs
+shared the machine; their timepoints were the same.
+
+
+The earlier run of ``.ci/run`` on a clean clone of the commit that added the DNL bench's CPU
+print (d8a0c5b), with the whole search on transistors, with an empty HOME, took 45.5 minutes on 8 cores and ended
 "54 passed, 0 failed". The three sign-off configurations ran side by side. Its
 ngspice runs added up to 220.2 core-minutes (tests/cpu_report.tcl), of which the
 slice took 1,364 s (typ, 77,157 timepoints), 2,576 s (slow, 76,493) and 1,360 s

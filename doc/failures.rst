@@ -220,8 +220,10 @@ First reference pair read short
    CAL_TRIAL, about 45 clocks before the first ramp, and the DAC's mirror still
    lagged the step from zero when the ramp left. The fine search still ended on
    trim 195, but a first trial 3 codes short can send it the wrong way. The logic
-   now sets the first trial's trim while it waits out the start-up hold, so the
-   DAC has 25 us to settle before the first reference reset. Later trials of the
+   now sets the first trial's trim while it waits out the start-up hold. In the
+   CI run of the slice at typical the trim rose at 17.6 us and the first ramp left
+   at 40.7 us, so the DAC has about 23 us to settle, and the first pair read 256
+   codes (144, 400). Later trials of the
    fine search move the trim by at most 4 steps; scaling the first pair's 3 codes
    by 4/195 puts their lag near 0.06 codes, an estimate that no run isolates.
 

@@ -10,6 +10,7 @@
 
 module atrip_model_analog (
   input  logic       ramp_rstb,
+  input  logic       ramp_hold,
   input  logic       rstb_img,
   input  logic       txb_img,
   input  logic       rstb_ref,
@@ -276,29 +277,35 @@ module atrip_model (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              conv,
+  input  logic              hdr,
+  input  logic        [1:0] hdr_tint,
+  input  logic              g_req,
+  input  logic              g_auto,
   input  logic              trim_load,
   input  logic        [7:0] trim_in,
   input  logic              early_stop,
   output logic        [7:0] trim,
   output logic        [9:0] code,
   output logic signed [10:0] cds,
+  output logic       [11:0] hdr_count,
+  output logic       [11:0] status,
   output logic              cal_done,
   output logic              busy,
   output logic              ovf
 );
 
   logic       comp;
-  logic       ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows;
+  logic       ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows;
   logic [3:0] rd_sel;
 
   atrip_ctrl logic_core (
-    .clk, .rst_n, .comp, .conv, .trim_load, .trim_in, .early_stop,
-    .trim, .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .cal_done, .busy, .ovf
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto, .trim_load, .trim_in, .early_stop,
+    .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
+    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
-    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
+    .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 
 endmodule

@@ -15,8 +15,9 @@ module atrip_model_tb;
   logic              cal_done, busy, ovf;
 
   atrip_model dut (
-    .clk, .rst_n, .conv, .trim_load(1'b0), .trim_in(8'd0), .early_stop(1'b1),
-    .trim, .code, .cds, .cal_done, .busy, .ovf
+    .clk, .rst_n, .conv, .hdr(1'b0), .hdr_tint(2'd0), .g_req(1'b0), .g_auto(1'b0),
+    .trim_load(1'b0), .trim_in(8'd0), .early_stop(1'b1),
+    .trim, .code, .cds, .hdr_count(), .status(), .cal_done, .busy, .ovf
   );
 
   // 20 MHz

@@ -25,11 +25,16 @@ module atrip_ctrl #(
   input  logic              rst_n,
   input  logic              comp,
   input  logic              conv,
+  input  logic              hdr,
+  input  logic        [1:0] hdr_tint,
+  input  logic              g_req,
+  input  logic              g_auto,
   input  logic              trim_load,
   input  logic        [7:0] trim_in,
   input  logic              early_stop,
   output logic        [7:0] trim,
   output logic              ramp_rstb,
+  output logic              ramp_hold,
   output logic              rstb_img,
   output logic              txb_img,
   output logic              rstb_ref,
@@ -37,6 +42,8 @@ module atrip_ctrl #(
   output logic        [3:0] rd_sel,
   output logic        [9:0] code,
   output logic signed [10:0] cds,
+  output logic       [11:0] hdr_count,
+  output logic       [11:0] status,
   output logic              cal_done,
   output logic              busy,
   output logic              ovf
@@ -142,6 +149,11 @@ module atrip_ctrl #(
   assign pair_diff   = $signed({1'b0, last_count}) - $signed({1'b0, first_count});
   assign span_offset = 12'(pair_diff) - 12'(SPAN_TARGET);
   assign span_error  = span_offset[11] ? -span_offset : span_offset;
+
+  // HDR mode: not built yet
+  assign ramp_hold = 1'b0;
+  assign hdr_count = 12'd0;
+  assign status    = {cal_done, busy, ovf, 9'd0};
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

@@ -45,7 +45,7 @@ module atrip_ctrl_tb;
   logic       comp;
 
   logic [7:0]         trim;
-  logic               ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows;
+  logic               ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows;
   logic [3:0]         rd_sel;
   logic [9:0]         code;
   logic signed [10:0] cds;
@@ -54,13 +54,14 @@ module atrip_ctrl_tb;
   always #(CLK_NS / 2) clk = ~clk;
 
   atrip_ctrl dut (
-    .clk, .rst_n, .comp, .conv, .trim_load, .trim_in, .early_stop,
-    .trim, .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .cal_done, .busy, .ovf
+    .clk, .rst_n, .comp, .conv, .hdr(1'b0), .hdr_tint(2'd0), .g_req(1'b0), .g_auto(1'b0),
+    .trim_load, .trim_in, .early_stop,
+    .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
+    .code, .cds, .hdr_count(), .status(), .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
-    .ramp_rstb, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
+    .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 
   string params;

@@ -207,13 +207,14 @@ does not exist yet, the row says so and the item is on the pending list
        bits keep every count and pass, and a slip in the placement table can go
        unseen.
      - planted fault not caught
-     - The layout script checks that each label of its table has the count and the
-       centroid that the legend gives it, and that the legend's counts, taken
-       together, are the eight binary weights. It does not pair a count with its
-       bit, so a legend entry that names the wrong bit passes both checks and moves
-       a unit from one bit to another, which lvs sees as two bits' widths changed.
-     - [[fault]] array_unit_to_wrong_bit in signoff/dac_array.toml (fails lvs). A
-       wrong letter in the table is stopped by the script's own count check.
+     - The layout script checks that each label of its table has 2 to the power
+       of its legend bit sites and its centroid at the array's centre, so a wrong
+       letter in the table or a legend entry that names the wrong bit stops the
+       script. A slip in the drawing itself, such as one unit's drain stub on the
+       neighbouring bit's track, leaves the table as it was, and lvs must find it.
+     - [[fault]] array_drain_on_neighbour_track in signoff/dac_array.toml (fails
+       lvs). The legend slip that the fault used to plant (bits 0 and 1 swapped)
+       now stops the script: "label g (bit 0) has 2 sites, not 1".
    * - 22
      - FD droops during every ramp, by about 6 mV at VREFH and 11 mV at VREFL on the
        reference pixel and by 2 to 5 mV on a floating parked pixel (slice, typical).

@@ -28,14 +28,14 @@ set table {
     babababaabababab
 }
 set legend {
-    a {bit 7 units 128}
-    b {bit 6 units 64}
-    c {bit 5 units 32}
-    d {bit 4 units 16}
-    e {bit 3 units 8}
-    f {bit 2 units 4}
-    g {bit 1 units 2}
-    h {bit 0 units 1}
+    a {bit 7}
+    b {bit 6}
+    c {bit 5}
+    d {bit 4}
+    e {bit 3}
+    f {bit 2}
+    g {bit 1}
+    h {bit 0}
 }
 set spare -
 
@@ -59,19 +59,15 @@ for {set row 0} {$row < 16} {incr row} {
     }
 }
 
-# Table check: the legend's weights, each bit's unit count, and each centroid
-# at the centre. The lone LSB unit and the spare site are a pair about the centre.
+# Table check: each label's unit count against its bit's binary weight, and
+# each centroid at the centre. The lone LSB unit and the spare site are a pair
+# about the centre.
 set bits {}
-set weights {}
 dict for {label entry} $legend {
     lappend bits [dict get $entry bit]
-    lappend weights [dict get $entry units]
 }
 if {[lsort -integer $bits] ne {0 1 2 3 4 5 6 7}} {
     fail "the legend names bits [lsort -integer $bits], not 0 to 7 once each"
-}
-if {[lsort -integer $weights] ne {1 2 4 8 16 32 64 128}} {
-    fail "the legend's unit counts are [lsort -integer $weights], not the binary weights"
 }
 if {![dict exists $sites $spare] || [llength [dict get $sites $spare]] != 1} {
     fail "the table needs exactly one spare site"
@@ -79,8 +75,9 @@ if {![dict exists $sites $spare] || [llength [dict get $sites $spare]] != 1} {
 dict for {label entry} $legend {
     set places [expr {[dict exists $sites $label] ? [dict get $sites $label] : {}}]
     set count [llength $places]
-    if {$count != [dict get $entry units]} {
-        fail "label $label (bit [dict get $entry bit]) has $count sites, not [dict get $entry units]"
+    set weight [expr {1 << [dict get $entry bit]}]
+    if {$count != $weight} {
+        fail "label $label (bit [dict get $entry bit]) has $count sites, not $weight"
     }
     if {$count == 1} {
         lappend places {*}[dict get $sites $spare]

@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal inl model noise plots results logic_record test clean
+.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal dark hdr_slice inl model noise plots results logic_record test clean
 
 all: netlists
 
@@ -97,7 +97,7 @@ mc: netlists cosim pex
 	$(call record,mismatch,signoff/atrip.toml trip $(CORNERS) --samples 40,,Trip offset over mismatch)
 
 crossings: netlists cosim pex
-	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow,,Figures at the crossings)
+	$(call record,crossings,sweeps/crossings.toml trip ramp buffer_ac powerup streak overflow slice,,Figures at the crossings)
 
 # Ramp buffer offset against its input level at 2.7 V on the slow process and at
 # typical, nominal and with mismatch. The level table follows the corner table.
@@ -124,6 +124,29 @@ fullcal: netlists cosim pex
 		"signoff sim sweeps/fullcal.toml slice --corner typ" build/fullcal/first/spec/values.csv > doc/fullcal.rst || exit 1; \
 	{ printf '\nThe slice bench printed these lines (benches/slice.tcl whole)::\n\n'; \
 	  grep -hE '^(pair at trim|[a-z_]+ = )' build/fullcal/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/fullcal.rst; \
+	exit $$status
+
+# The image conversion with no photo charge at typical (sweeps/dark.toml)
+dark: netlists cosim pex
+	@rm -rf build/dark && mkdir -p build/dark
+	set -o pipefail; status=0; \
+	signoff sim sweeps/dark.toml slice --corner typ --out build/dark/first 2>&1 | tee build/dark/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl "Dark image conversion at typical" build/dark/sim.log \
+		"signoff sim sweeps/dark.toml slice --corner typ" build/dark/first/spec/values.csv > doc/dark.rst || exit 1; \
+	{ printf '\nThe slice bench printed these lines (benches/slice.tcl dark)::\n\n'; \
+	  grep -hE '^[a-z_0-9]+ = ' build/dark/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/dark.rst; \
+	exit $$status
+
+# The whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the G search on
+# transistors, a dim row and a bright row
+hdr_slice: netlists cosim pex
+	@rm -rf build/hdr_slice && mkdir -p build/hdr_slice
+	set -o pipefail; status=0; \
+	signoff sim sweeps/hdr_slice.toml slice --corner typ --out build/hdr_slice/first 2>&1 | tee build/hdr_slice/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl "Whole slice in HDR mode at typical" build/hdr_slice/sim.log \
+		"signoff sim sweeps/hdr_slice.toml slice --corner typ" build/hdr_slice/first/spec/values.csv > doc/hdr_slice.rst || exit 1; \
+	{ printf '\nThe slice bench printed these lines (benches/slice.tcl hdr)::\n\n'; \
+	  grep -hE '^(pair at trim|[a-z_0-9]+ = )' build/hdr_slice/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/hdr_slice.rst; \
 	exit $$status
 
 # Noise estimate from .noise at typical, one ngspice run after another. The kit's

@@ -268,16 +268,25 @@ proc measure::codes_per_step {codeHigh codeLow fdHigh fdLow nominalMv} {
     return [expr {($codeLow - $codeHigh) * $nominalMv / $stepMv}]
 }
 
-# Width of the logic's fine search, read from the RTL's parameter
-proc measure::fine_bits {path} {
+# An integer parameter of the RTL, as the module declares it
+proc measure::rtl_parameter {path name} {
     if {![file readable $path]} {
         error "measure: no RTL at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp {parameter\s+int\s+FINE_BITS\s*=\s*(\d+)} $text -> bits] || $bits < 1 || $bits > 7} {
-        error "measure: no FINE_BITS parameter in $path"
+    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $text -> value]} {
+        error "measure: no $name parameter in $path"
+    }
+    return $value
+}
+
+# Width of the logic's fine search, read from the RTL's parameter
+proc measure::fine_bits {path} {
+    set bits [rtl_parameter $path FINE_BITS]
+    if {$bits < 1 || $bits > 7} {
+        error "measure: FINE_BITS of $bits in $path"
     }
     return $bits
 }
@@ -302,4 +311,15 @@ proc measure::model_error_pct {modelCds transistorCds} {
         error "measure: transistor CDS code $transistorCds"
     }
     return [expr {100.0 * ($modelCds - $transistorCds) / $transistorCds}]
+}
+
+# A field of the logic's result bus read as a two's complement number
+proc measure::signed_field {value width} {
+    if {![string is wide -strict $value] || $value < 0 || $value >= (1 << $width)} {
+        error "measure: $value is not a $width-bit field"
+    }
+    if {$value >= (1 << ($width - 1))} {
+        return [expr {$value - (1 << $width)}]
+    }
+    return $value
 }

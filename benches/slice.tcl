@@ -1,7 +1,9 @@
 # Whole slice on transistors: the model's search gives trim_in, the fine search
 # runs on transistors, then an image conversion of a 200 mV photo step with
-# digital CDS. `tclsh benches/slice.tcl whole` runs the whole search on
-# transistors instead (make fullcal).
+# digital CDS and one bright HDR row at T_INT = 512. `tclsh benches/slice.tcl whole`
+# runs the whole search on transistors instead (make fullcal), `hdr` runs the
+# slice in HDR mode with the G search on transistors, a dim and a bright row
+# (make hdr), and `dark` converts with no photo charge (make dark).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -29,6 +31,9 @@ if {![file exists $cosim]} {
 file delete -force [file join $dir atrip_cosim.so]
 file link -symbolic [file join $dir atrip_cosim.so] $cosim
 
+set rtl [file join $root rtl atrip_ctrl.sv]
+set clock 50e-9
+
 # Bench timing. The supplies ramp up from zero, so that the circuit starts from
 # a plain operating point, and rst_n is held until 2 us after they are valid.
 # The photo charge is placed after the logic's first park (which resets the
@@ -43,31 +48,69 @@ set fdCapacitance 45e-15
 set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
 
-# The fine search ends near 213 us and the whole search near 410 us, and the
-# image conversion's signal ramp then ends by 246 us or 440 us (slow)
+# Requests wait while the logic is busy, so the image conversion is asked for
+# during the search and each HDR row during the job before it. The fine search
+# ends near 213 us, the image conversion by 248 us, and a bright HDR row at
+# T_INT = 512 takes about 80 us. Each HDR row has its own photocurrent, which
+# starts once the exposure before it has ended; the merged reset holds the node
+# until its own exposure starts.
+set mode [lindex $argv 0]
 set search fine
-set stopTime 275e-6
-if {[lindex $argv 0] eq "whole"} {
-    set search whole
-    set stopTime 460e-6
+set window ""
+set gAuto low
+set tint 512
+set tintCode {low low}
+set lnRequest 100e-6
+# {request time, photocurrent from, photocurrent (A)} for each HDR row
+set bright 6e-9
+set dim 0.7e-9
+set hdrRows [list [list 230e-6 250e-6 $bright]]
+set stopTime 340e-6
+switch -- $mode {
+    "" {}
+    whole {
+        set search whole
+        set hdrRows [list [list 430e-6 450e-6 $bright]]
+        set stopTime 540e-6
+    }
+    hdr {
+        # The G search (seven ramps, about 155 us) follows the fine search, then
+        # a dim row from near 368 us and a bright row from near 465 us
+        set gAuto high
+        set lnRequest ""
+        set hdrRows [list [list 100e-6 380e-6 $dim] [list 420e-6 478e-6 $bright]]
+        set stopTime 560e-6
+    }
+    dark {
+        # the image conversion with no photo charge, and no HDR row
+        set photoCurrent 0.0
+        set hdrRows {}
+        set stopTime 280e-6
+    }
+    window {
+        # A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
+        set window [lindex $argv 1]
+        if {![string is double -strict $window] || $window <= 0} {
+            fail "window needs a time in seconds"
+        }
+        set stopTime $window
+        set lnRequest ""
+        set hdrRows {}
+    }
+    default {
+        fail "unknown mode '$mode'"
+    }
 }
 
-# A window of the slice alone, for timing: tclsh benches/slice.tcl window SECONDS
-set window ""
-if {[lindex $argv 0] eq "window"} {
-    set window [lindex $argv 1]
-    if {![string is double -strict $window] || $window <= 0} {
-        fail "window needs a time in seconds"
-    }
-    set stopTime $window
-}
-# the logic's own CDS is shown for the last microsecond
-set showCds 1e-6
+# The result field shows each code through the run, then CDS, the time count
+# and the status for 300 ns each at the end
+set showStart [expr {$stopTime - 1e-6}]
+set showTimes [list $showStart [expr {$showStart + 300e-9}] [expr {$showStart + 600e-9}]]
 
 # The model, fitted from block runs at this corner, makes the whole search
 if {$window eq ""} {
     if {[catch {
-        lassign [model::prepare $dir $vddd] modelRuns params
+        lassign [model::prepare $dir $vddd hdr] modelRuns params
         set modelImage [model::compile $dir]
         lassign [model::search $modelImage $params] trimModel
     } message]} {
@@ -78,26 +121,57 @@ if {$window eq ""} {
 }
 
 # Fine-search window around trim_in, as the logic computes it
-set windowEnds [measure::fine_window $trimModel [measure::fine_bits [file join $root rtl atrip_ctrl.sv]]]
+set windowEnds [measure::fine_window $trimModel [measure::fine_bits $rtl]]
 set trimLoad [expr {$search eq "fine" && $window eq "" ? "high" : "low"}]
 set trimBits [lmap bit {7 6 5 4 3 2 1 0} {expr {($trimModel >> $bit) & 1 ? "high" : "low"}}]
 
+# Requests: a 1 us pulse on conv, with hdr high around the HDR ones
+proc pulses {times width level} {
+    set points {0 0}
+    foreach time $times {
+        lappend points $time 0 [expr {$time + 2e-9}] $level [expr {$time + $width}] $level [expr {$time + $width + 2e-9}] 0
+    }
+    return $points
+}
+set hdrTimes [lmap row $hdrRows {lindex $row 0}]
+set requestTimes [lsort -real [concat $lnRequest $hdrTimes]]
+set convPoints [pulses $requestTimes 1e-6 $vddd]
+set hdrPoints [pulses [lmap time $hdrTimes {expr {$time - 1e-6}}] 3e-6 $vddd]
+if {$requestTimes eq ""} {
+    set convPoints {0 0 1 0}
+    set hdrPoints {0 0 1 0}
+}
+
+# Photocurrent: the image conversion's 200 mV step, then each HDR row's own
+set photoPoints [list 0 0 $photoStart 0 [expr {$photoStart + 10e-9}] $photoCurrent \
+    [expr {$photoStart + $photoWidth}] $photoCurrent [expr {$photoStart + $photoWidth + 10e-9}] 0]
+foreach row $hdrRows {
+    lassign $row - from current
+    lappend photoPoints $from [lindex $photoPoints end] [expr {$from + 10e-9}] $current
+}
+
+# Result select, two bits: code, then cds, hdr_count and status
+set selectHigh [list 0 0 [lindex $showTimes 1] 0 [expr {[lindex $showTimes 1] + 2e-9}] $vddd]
+set selectLow [list 0 0 [lindex $showTimes 0] 0 [expr {[lindex $showTimes 0] + 2e-9}] $vddd \
+    [lindex $showTimes 1] $vddd [expr {[lindex $showTimes 1] + 2e-9}] 0 \
+    [lindex $showTimes 2] 0 [expr {[lindex $showTimes 2] + 2e-9}] $vddd]
+
 # d_cosim vectors, most significant bit first (rtl/atrip_cosim.sv)
-set logicIn {d_clk d_rst_n d_comp d_conv d_trim_load d_early_stop d_show_code
-    d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0}
+set logicIn {d_clk d_rst_n d_comp d_conv d_hdr d_tint1 d_tint0 d_g_req d_g_auto d_trim_load d_early_stop
+    d_select1 d_select0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0}
 set logicOut [concat [lreverse [measure::bus_names trim 8]] \
-    {ramp_rstb rstb_img txb_img rstb_ref rstb_rows} [lreverse [measure::bus_names rd_sel 4]] \
-    {cal_done busy ovf} [lreverse [measure::bus_names code 11]]]
+    {ramp_rstb ramp_hold rstb_img txb_img rstb_ref rstb_rows} [lreverse [measure::bus_names rd_sel 4]] \
+    [lreverse [measure::bus_names code 12]]]
 set recorded $logicOut
 
 set deck [string map [list \
     @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
     @VDD@ $vdd @VDDD@ $vddd @RELEASE@ $resetRelease @STOP@ $stopTime \
     @UP0@ $supplyStart @UP1@ [expr {$supplyStart + $supplyRamp}] \
-    @PHOTO_START@ $photoStart @PHOTO_END@ [expr {$photoStart + $photoWidth}] @PHOTO@ $photoCurrent \
+    @PHOTO_POINTS@ $photoPoints @CONV_POINTS@ $convPoints @HDR_POINTS@ $hdrPoints \
+    @SELECT1@ $selectHigh @SELECT0@ $selectLow \
     @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
-    @LOGIC_IN_BUT_CONV@ [join [lsearch -all -inline -not $logicIn d_conv]] \
-    @RECORDED@ [join $recorded] @SHOW_END@ [expr {$stopTime - $showCds}] \
+    @RECORDED@ [join $recorded] @TINT@ [join $tintCode] @G_AUTO@ $gAuto \
     @TRIM_LOAD@ $trimLoad @TRIM_IN@ [join $trimBits]] {* atrip slice at one corner
 .include @HEADER@
 .include @NETLIST@
@@ -125,47 +199,45 @@ vrefl vrefl_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.044)
 rrefl vrefl_s vrefl 100
 
 xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
-+ t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
++ t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_ramp_hold a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
 + ramp rampx col line rd pd pd_ref fd fd_ref rows_rstba vbn vbnc vcas vbp atrip_slice
 
 * ramp line, the other 127 columns and the column's other 126 rows
 xload ramp rampx col line rd rows_rstba colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 
-* photodiodes: 50 fF each, the image pixel's with a photo charge
+* photodiodes: 50 fF each, the image pixel's with its photocurrent
 cpd pd 0 @PDC@
-iph pd 0 pwl(0 0 @PHOTO_START@ 0 {@PHOTO_START@ + 10n} @PHOTO@ @PHOTO_END@ @PHOTO@ {@PHOTO_END@ + 10n} 0)
+iph pd 0 pwl(@PHOTO_POINTS@)
 cpdref pd_ref 0 @PDC@
 
-* logic inputs with real edges; the result field shows each code, then the CDS at the end.
-* The clock is a sine: unlike a pulse it sets no breakpoints, so the step limit of
-* the transient, not the clock's edges, sets the number of timepoints.
+* logic inputs with real edges. The clock is a sine: unlike a pulse it sets no
+* breakpoints, so the step limit of the transient, not the clock's edges, sets
+* the number of timepoints.
 vclk clk_s 0 sin({@VDDD@ / 2} {@VDDD@ / 2} 20meg 0 0 -90)
 rclk clk_s clk 1k
 vrstn rstn_s 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@ + 2n} @VDDD@)
 rrstn rstn_s rst_n 1k
-vshow show_s 0 pwl(0 @VDDD@ @SHOW_END@ @VDDD@ {@SHOW_END@ + 2n} 0)
-rshow show_s show_code 1k
+vconv conv_s 0 pwl(@CONV_POINTS@)
+rconv conv_s conv 1k
+vhdr hdr_s 0 pwl(@HDR_POINTS@)
+rhdr hdr_s hdr 1k
+vselect1 select1_s 0 pwl(@SELECT1@)
+rselect1 select1_s select1 1k
+vselect0 select0_s 0 pwl(@SELECT0@)
+rselect0 select0_s select0 1k
 vlow low 0 0
 vhigh high 0 @VDDD@
 
-aadc [clk rst_n compx @TRIM_LOAD@ high show_code @TRIM_IN@]
-+ [@LOGIC_IN_BUT_CONV@] bridge_in
-
-* the system asks for one image conversion when calibration ends: a 1 us pulse
-adone cal_done cal_done_late request_delay
-.model request_delay d_buffer(rise_delay=1u fall_delay=1u)
-alate cal_done_late cal_done_early request_invert
-.model request_invert d_inverter(rise_delay=1n fall_delay=1n)
-arequest [cal_done cal_done_early] d_conv request_and
-.model request_and d_and(rise_delay=1n fall_delay=1n)
+aadc [clk rst_n compx conv hdr @TINT@ low @G_AUTO@ @TRIM_LOAD@ high select1 select0 @TRIM_IN@]
++ [@LOGIC_IN@] bridge_in
 .model bridge_in adc_bridge(in_low={@VDDD@ / 2} in_high={@VDDD@ / 2} rise_delay=10p fall_delay=10p)
 
 alogic [@LOGIC_IN@]
 + [@LOGIC_OUT@] logic
 .model logic d_cosim(simulation="./atrip_cosim.so" delay=200p)
 
-adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb rstb_img txb_img rstb_ref rstb_rows rd_sel0 rd_sel1 rd_sel2 rd_sel3]
-+ [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
+adac [trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 ramp_rstb ramp_hold rstb_img txb_img rstb_ref rstb_rows rd_sel0 rd_sel1 rd_sel2 rd_sel3]
++ [t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_ramp_hold a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=@VDDD@ out_undef={@VDDD@ / 2} t_rise=100p t_fall=100p)
 
 * XSPICE sets trtol to 1 by default; the step limit of 10 ns bounds the error in
@@ -226,16 +298,29 @@ if {$window ne ""} {
 
 set events [measure::read_vcd events.vcd]
 set analog [measure::read_wrdata analog.txt {fd fd_ref pd ramp rampx line idda iddd}]
-
-# The search must have ended
-set calDone [dict get $events cal_done]
-set doneTimes [lmap time [measure::changes_to $calDone 1] {expr {$time > $resetRelease ? $time : [continue]}}]
-if {[llength $doneTimes] != 1} {
-    fail "cal_done rose [llength $doneTimes] times after rst_n"
-}
-set doneTime [lindex $doneTimes 0]
-set trim [measure::bus_at $events [measure::bus_names trim 8] $doneTime]
 set records [measure::conversions $events $resetRelease]
+
+# The result field at the end: CDS, time count and status
+set field [measure::bus_names code 12]
+set cdsLogic [measure::signed_field [measure::bus_at $events $field [expr {[lindex $showTimes 1] - 50e-9}]] 12]
+set countLogic [measure::bus_at $events $field [expr {[lindex $showTimes 2] - 50e-9}]]
+set status [hdr::status [measure::bus_at $events $field [expr {$stopTime - 50e-9}]]]
+if {![dict get $status cal_done] || [dict get $status busy]} {
+    fail "the logic ends with cal_done [dict get $status cal_done] and busy [dict get $status busy]"
+}
+
+# Calibration ends with the first conversion from VRST; the trim stays from then on
+set doneTime ""
+foreach record $records {
+    if {[dict get $record rd_sel] == 1} {
+        set doneTime [dict get $record start]
+        break
+    }
+}
+if {$doneTime eq ""} {
+    fail "no conversion from VRST after the search"
+}
+set trim [measure::bus_at $events [measure::bus_names trim 8] $doneTime]
 
 # A fine search that ends at either end of its window may have missed the best trim
 if {$search eq "fine" && $trim in $windowEnds} {
@@ -250,57 +335,6 @@ set fdHigh [measure::value_at [dict get $analog fd_ref] [dict get $high start]]
 set fdLow [measure::value_at [dict get $analog fd_ref] [dict get $low start]]
 set span [measure::codes_per_step $codeHigh $codeLow $fdHigh $fdLow 256]
 
-# Image conversion: the two conversions after calibration
-set image {}
-foreach record $records {
-    if {[dict get $record start] > $doneTime} {
-        lappend image $record
-    }
-}
-if {[llength $image] != 2} {
-    fail "[llength $image] conversions after calibration, not the 2 of one image conversion"
-}
-lassign $image reset signal
-
-# The result field turns to the CDS for the last microsecond, so the signal code
-# must have been latched before then
-if {[dict get $signal end] + 200e-9 > $stopTime - $showCds} {
-    fail "the signal conversion ended at [format %.2f [expr {[dict get $signal end] * 1e6}]] us, too close to the CDS display at [format %.2f [expr {($stopTime - $showCds) * 1e6}]] us"
-}
-if {[measure::level_at [dict get $events ovf] [expr {$stopTime - 100e-9}]] ne "0"} {
-    fail "the image conversion overflowed"
-}
-set fdReset [measure::value_at [dict get $analog fd] [dict get $reset start]]
-set fdSignal [measure::value_at [dict get $analog fd] [dict get $signal start]]
-set cdsRaw [expr {[dict get $signal code] - [dict get $reset code]}]
-set cds [measure::codes_per_step [dict get $reset code] [dict get $signal code] $fdReset $fdSignal 200]
-
-# The model converts the FD levels that the transistors held before each ramp,
-# at its own calibrated trim
-if {[catch {model::convert $modelImage $params $dir [list [list $fdReset $fdSignal]]} modelCodes]} {
-    fail "model: $modelCodes"
-}
-lassign [lindex $modelCodes 0] modelReset modelSignal cdsModel modelOverflow
-if {$modelOverflow} {
-    fail "the model's conversion of the measured FD levels overflowed"
-}
-set modelError [measure::model_error_pct $cdsModel $cdsRaw]
-
-# FD across the transfer pulse
-set transfer [measure::changes_to [dict get $events txb_img] 0]
-set transfer [lindex [lmap time $transfer {expr {$time > [dict get $reset end] ? $time : [continue]}}] 0]
-if {$transfer eq ""} {
-    fail "no transfer pulse after the reset conversion"
-}
-set transferEnd [lindex [lmap time [measure::changes_to [dict get $events txb_img] 1] {expr {$time > $transfer ? $time : [continue]}}] 0]
-set fdBeforeTransfer [measure::value_at [dict get $analog fd] [expr {$transfer - 20e-9}]]
-set fdAfterTransfer [measure::value_at [dict get $analog fd] [expr {$transferEnd + 500e-9}]]
-
-# Analog power: VDDA with the bias current, over the image conversion
-set window [list [expr {[dict get $reset start] - 2e-6}] [dict get $signal end]]
-set supply [measure::average [dict get $analog idda] {*}$window]
-set power [expr {-$supply * $vdd * 1e6}]
-
 # Every reference pair of the search, with FD before each ramp
 foreach first [lrange $records 0 end-1] second [lrange $records 1 end] {
     if {[dict get $first rd_sel] == 2 && [dict get $second rd_sel] == 4} {
@@ -310,18 +344,6 @@ foreach first [lrange $records 0 end-1] second [lrange $records 1 end] {
             [dict get $first trim] [dict get $first code] [dict get $second code] \
             [expr {[dict get $second code] - [dict get $first code]}] $gap]
     }
-}
-
-# FD droop over each reference ramp at the found trim, against the ramp's own fall.
-# The image pixel is parked during calibration, so it shows a parked row's droop.
-set droop {}
-foreach {name record} [list vrefh $high vrefl $low] {
-    set start [dict get $record start]
-    set end [dict get $record end]
-    dict set droop $name [list \
-        [expr {1000 * ([measure::value_at [dict get $analog fd_ref] $start] - [measure::value_at [dict get $analog fd_ref] $end])}] \
-        [expr {1000 * ([measure::value_at [dict get $analog fd] $start] - [measure::value_at [dict get $analog fd] $end])}] \
-        [expr {1000 * ([measure::value_at [dict get $analog rampx] $start] - [measure::value_at [dict get $analog rampx] $end])}]]
 }
 
 puts "span_codes = [format %.2f $span]"
@@ -339,32 +361,199 @@ puts "code_vrefl = $codeLow"
 puts "fd_vrefh_v = [format %.5f $fdHigh]"
 puts "fd_vrefl_v = [format %.5f $fdLow]"
 puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
-puts "cds_code = [format %.2f $cds]"
-puts "cds_raw_codes = $cdsRaw"
-set cdsLogic [measure::bus_at $events [measure::bus_names code 11] [expr {$stopTime - 100e-9}]]
-if {$cdsLogic >= 1024} {
-    incr cdsLogic -2048
+
+# Image conversion: the two conversions from VRST before the first hold
+set firstHold [expr {[llength $holdTimes] ? [lindex $holdTimes 0] : $stopTime}]
+set image [lmap record $records {expr {[dict get $record start] >= $doneTime && [dict get $record end] < $firstHold ? $record : [continue]}}]
+if {$lnRequest ne ""} {
+    if {[llength $image] != 2} {
+        fail "[llength $image] conversions after calibration, not the 2 of one image conversion"
+    }
+    lassign $image reset signal
+    if {[dict get $signal code] >= 880 || [dict get $reset code] >= 880} {
+        fail "the image conversion overflowed"
+    }
+    set fdReset [measure::value_at [dict get $analog fd] [dict get $reset start]]
+    set fdSignal [measure::value_at [dict get $analog fd] [dict get $signal start]]
+    set cdsRaw [expr {[dict get $signal code] - [dict get $reset code]}]
+
+    # The model converts the FD levels that the transistors held before each ramp,
+    # at its own calibrated trim
+    if {[catch {model::convert $modelImage $params $dir [list [list $fdReset $fdSignal]]} modelCodes]} {
+        fail "model: $modelCodes"
+    }
+    lassign [lindex $modelCodes 0] modelReset modelSignal cdsModel modelOverflow
+    if {$modelOverflow} {
+        fail "the model's conversion of the measured FD levels overflowed"
+    }
+
+    # FD across the transfer pulse
+    set transfer [lindex [lmap time [measure::changes_to [dict get $events txb_img] 0] {expr {$time > [dict get $reset end] ? $time : [continue]}}] 0]
+    if {$transfer eq ""} {
+        fail "no transfer pulse after the reset conversion"
+    }
+    set transferEnd [lindex [lmap time [measure::changes_to [dict get $events txb_img] 1] {expr {$time > $transfer ? $time : [continue]}}] 0]
+    set fdBeforeTransfer [measure::value_at [dict get $analog fd] [expr {$transfer - 20e-9}]]
+    set fdAfterTransfer [measure::value_at [dict get $analog fd] [expr {$transferEnd + 500e-9}]]
+
+    # Analog power: VDDA with the bias current, over the image conversion
+    set supply [measure::average [dict get $analog idda] [expr {[dict get $reset start] - 2e-6}] [dict get $signal end]]
+    set power [expr {-$supply * $vdd * 1e6}]
+
+    # A dark conversion has no step to scale by, so it gives the raw codes alone
+    if {$mode ne "dark"} {
+        set cds [measure::codes_per_step [dict get $reset code] [dict get $signal code] $fdReset $fdSignal 200]
+        set modelError [measure::model_error_pct $cdsModel $cdsRaw]
+        puts "cds_code = [format %.2f $cds]"
+        puts "model_error_pct = [format %.3f [expr {abs($modelError)}]]"
+        puts "model_error_signed_pct = [format %.3f $modelError]"
+    }
+    puts "cds_raw_codes = $cdsRaw"
+    puts "cds_model_codes = $cdsModel"
+    puts "code_reset_model = $modelReset"
+    puts "code_signal_model = $modelSignal"
+    puts "fd_step_mv = [format %.2f [expr {1000 * ($fdReset - $fdSignal)}]]"
+    puts "fd_before_transfer_v = [format %.5f $fdBeforeTransfer]"
+    puts "fd_after_transfer_v = [format %.5f $fdAfterTransfer]"
+    puts "code_reset = [dict get $reset code]"
+    puts "code_signal = [dict get $signal code]"
+    puts "power_uw = [format %.1f $power]"
+}
+
+# FD droop over each reference ramp at the found trim, against the ramp's own fall.
+# The image pixel is parked during calibration, so it shows a parked row's droop.
+foreach name {vrefh vrefl} record [list $high $low] {
+    set start [dict get $record start]
+    set end [dict get $record end]
+    puts "droop_${name}_mv = [format %.2f [expr {1000 * ([measure::value_at [dict get $analog fd_ref] $start] - [measure::value_at [dict get $analog fd_ref] $end])}]]"
+    puts "droop_parked_${name}_mv = [format %.2f [expr {1000 * ([measure::value_at [dict get $analog fd] $start] - [measure::value_at [dict get $analog fd] $end])}]]"
+    puts "ramp_fall_${name}_mv = [format %.1f [expr {1000 * ([measure::value_at [dict get $analog rampx] $start] - [measure::value_at [dict get $analog rampx] $end])}]]"
+}
+puts "cal_end_us = [format %.1f [expr {$doneTime * 1e6}]]"
+puts "conversions = [llength $records]"
+
+# HDR rows: each hold of the ramp, the exposure from t0 (rstb_img rising) to
+# txb_img rising, and the conversions after it (S and R, or R alone once released)
+set holdTimes [measure::changes_to [dict get $events ramp_hold] 1]
+if {[llength $holdTimes] != [llength $hdrRows] + ($mode eq "hdr" ? 6 : 0)} {
+    fail "[llength $holdTimes] holds of the ramp for [llength $hdrRows] HDR rows"
+}
+# the G search holds the ramp six times after its VREFL conversion, before the first row
+set holdTimes [lrange $holdTimes end-[expr {[llength $hdrRows] - 1}] end]
+if {[llength $hdrRows] > 0} {
+    if {[catch {model::hdr_constants $modelImage $params $dir} constants]} {
+        fail "model: $constants"
+    }
+    puts "hdr_g_model = [dict get $constants g]"
+    puts "hdr_latency_model = [dict get $constants latency]"
+    puts "hdr_d20_model = [format %.3f [dict get $constants d_20]]"
+}
+set lastEnd 0
+set index 0
+foreach holdTime $holdTimes row $hdrRows {
+    incr index
+    set prefix [expr {[llength $hdrRows] > 1 ? "hdr${index}_" : "hdr_"}]
+    lassign $row requestTime currentFrom current
+    set t0 [lindex [lmap time [measure::changes_to [dict get $events rstb_img] 1] {expr {$time > $holdTime ? $time : [continue]}}] 0]
+    if {$t0 eq ""} {
+        fail "no exposure after the hold at [format %.2f [expr {$holdTime * 1e6}]] us"
+    }
+    set exposureEnd [lindex [lmap time [measure::changes_to [dict get $events txb_img] 1] {expr {$time > $t0 ? $time : [continue]}}] 0]
+    if {$exposureEnd eq ""} {
+        fail "no end of the exposure that started at [format %.2f [expr {$t0 * 1e6}]] us"
+    }
+    if {$currentFrom >= $t0 || $currentFrom <= $lastEnd} {
+        fail "the photocurrent of HDR row $index starts at [format %.1f [expr {$currentFrom * 1e6}]] us, outside\
+            [format %.1f [expr {$lastEnd * 1e6}]] to [format %.1f [expr {$t0 * 1e6}]] us"
+    }
+    set exposure [expr {round(($exposureEnd - $t0) / $clock)}]
+    if {$exposure != $tint} {
+        fail "HDR row $index exposed for $exposure clocks, not $tint"
+    }
+
+    # The held ramp's record, and the conversions before the next row's hold
+    set nextHold [lindex [lmap time $holdTimes {expr {$time > $holdTime ? $time : [continue]}}] 0]
+    if {$nextHold eq ""} {
+        set nextHold $stopTime
+    }
+    set heldRecord ""
+    set after {}
+    foreach record $records {
+        if {[dict get $record start] < $holdTime && [dict get $record end] > $holdTime} {
+            set heldRecord $record
+        } elseif {[dict get $record start] > $exposureEnd && [dict get $record start] < $nextHold} {
+            lappend after $record
+        }
+    }
+    if {$heldRecord eq "" || [llength $after] ni {1 2}} {
+        fail "HDR row $index has [llength $after] conversions after its exposure"
+    }
+    set flag [expr {[llength $after] == 1 ? "released" : "dim"}]
+    set codeReset [dict get [lindex $after end] code]
+    set codeSignal [expr {$flag eq "dim" ? [dict get [lindex $after 0] code] : ""}]
+    set count ""
+    if {$flag eq "released"} {
+        if {$index != [llength $hdrRows]} {
+            fail "HDR row $index released, but only the last row's time count is read"
+        }
+        if {![dict get $status released] || [dict get $status early]} {
+            fail "the logic's status ([dict get $status released] released, [dict get $status early] early) disagrees with one conversion after the exposure"
+        }
+        set count $countLogic
+    }
+    set lastEnd [dict get [lindex $after end] end]
+
+    # G: the transistors' own search in HDR mode, else the model's
+    set g [expr {$gAuto eq "high" ? [dict get $status g] : [dict get $constants g]}]
+    set delay [expr {$flag eq "released" ? [hdr::delay_clocks [dict get $constants latency] \
+        [dict get $constants base] [dict get $constants root] $count] : ""}]
+    set light [hdr::light $flag $count $codeReset $codeSignal $g $delay $tint]
+
+    # The model's row at the same photocurrent, from the levels that the
+    # transistors held: the merged node at t0 and FD before the reset conversion
+    set fdMerged [measure::value_at [dict get $analog fd] $t0]
+    set fdReset [measure::value_at [dict get $analog fd] [dict get [lindex $after end] start]]
+    if {[catch {model::hdr_row $modelImage $params $dir $current $tint $fdMerged $fdReset} modelRow]} {
+        fail "model: $modelRow"
+    }
+    set error [measure::model_error_pct [dict get $modelRow E] $light]
+
+    # Held ramp and analog power over the row
+    set rampHeld [measure::value_at [dict get $analog rampx] [expr {$t0 + 100e-9}]]
+    set rampMove [expr {1000 * ([measure::value_at [dict get $analog rampx] [expr {$exposureEnd - 100e-9}]] - $rampHeld)}]
+    set power [expr {-[measure::average [dict get $analog idda] [expr {[dict get $heldRecord start] - 2e-6}] $lastEnd] * $vdd * 1e6}]
+
+    puts "${prefix}flag = $flag"
+    puts "${prefix}released = [expr {$flag eq "released"}]"
+    if {$flag eq "released"} {
+        puts "${prefix}n = $count"
+        puts "${prefix}d = [format %.3f $delay]"
+    } else {
+        puts "${prefix}code_signal = $codeSignal"
+    }
+    puts "${prefix}code_reset = $codeReset"
+    puts "${prefix}g = $g"
+    puts "${prefix}light_codes = [format %.2f $light]"
+    puts "${prefix}light_model_codes = [format %.2f [dict get $modelRow E]]"
+    puts "${prefix}model_flag = [dict get $modelRow flag]"
+    puts "${prefix}model_n = [dict get $modelRow n]"
+    puts "${prefix}model_code_reset = [dict get $modelRow R]"
+    puts "${prefix}expected_codes = [format %.2f [dict get $modelRow expected]]"
+    puts "${prefix}error_pct = [format %.3f [expr {abs($error)}]]"
+    puts "${prefix}error_signed_pct = [format %.3f $error]"
+    puts "${prefix}photocurrent_na = [format %.3f [expr {$current * 1e9}]]"
+    puts "${prefix}fd_merged_v = [format %.5f $fdMerged]"
+    puts "${prefix}fd_reset_v = [format %.5f $fdReset]"
+    puts "${prefix}ramp_held_v = [format %.5f $rampHeld]"
+    puts "${prefix}ramp_move_mv = [format %.3f $rampMove]"
+    puts "${prefix}power_uw = [format %.1f $power]"
+    puts "${prefix}t0_us = [format %.2f [expr {$t0 * 1e6}]]"
+}
+if {$gAuto eq "high"} {
+    puts "g_logic = [dict get $status g]"
+    puts "g_edge = [dict get $status g_edge]"
 }
 puts "cds_logic = $cdsLogic"
-puts "cds_model_codes = $cdsModel"
-puts "code_reset_model = $modelReset"
-puts "code_signal_model = $modelSignal"
-puts "model_error_pct = [format %.3f [expr {abs($modelError)}]]"
-puts "model_error_signed_pct = [format %.3f $modelError]"
-puts "fd_step_mv = [format %.2f [expr {1000 * ($fdReset - $fdSignal)}]]"
-puts "fd_before_transfer_v = [format %.5f $fdBeforeTransfer]"
-puts "fd_after_transfer_v = [format %.5f $fdAfterTransfer]"
-puts "code_reset = [dict get $reset code]"
-puts "code_signal = [dict get $signal code]"
-puts "power_uw = [format %.1f $power]"
-foreach name {vrefh vrefl} {
-    lassign [dict get $droop $name] referenceMv parkedMv fallMv
-    puts "droop_${name}_mv = [format %.2f $referenceMv]"
-    puts "droop_parked_${name}_mv = [format %.2f $parkedMv]"
-    puts "ramp_fall_${name}_mv = [format %.1f $fallMv]"
-}
-puts "cal_done_us = [format %.1f [expr {$doneTime * 1e6}]]"
-puts "conversions = [llength $records]"
 puts "timepoints = $run(timepoints)"
 puts "iterations = $run(iterations)"
 puts "cpu_s = $run(cpu)"

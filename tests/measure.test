@@ -202,4 +202,22 @@ test model-error-garbled "a code that is no number fails" -body {
     measure::model_error_pct 202 {}
 } -returnCodes error -match glob -result {*not numbers*}
 
+# RTL parameters and result fields
+
+test rtl-parameter-known "an integer parameter is read by name" -body {
+    measure::rtl_parameter [file join $rtlCases fine_bits_4.sv] FINE_BITS
+} -result 4
+
+test rtl-parameter-missing "a parameter the module lacks fails" -body {
+    measure::rtl_parameter [file join $rtlCases fine_bits_4.sv] N_TH
+} -returnCodes error -match glob -result {*no N_TH parameter*}
+
+test signed-field-negative "a 12-bit field with its top bit set reads negative" -body {
+    list [measure::signed_field 4095 12] [measure::signed_field 2048 12] [measure::signed_field 2047 12] [measure::signed_field 200 12]
+} -result {-1 -2048 2047 200}
+
+test signed-field-garbled "a value wider than its field fails" -body {
+    measure::signed_field 4096 12
+} -returnCodes error -match glob -result {*not a 12-bit field*}
+
 cleanupTests

@@ -362,6 +362,15 @@ puts "fd_vrefh_v = [format %.5f $fdHigh]"
 puts "fd_vrefl_v = [format %.5f $fdLow]"
 puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
 
+# HDR rows: each hold of the ramp, the exposure from t0 (rstb_img rising) to
+# txb_img rising, and the conversions after it (S and R, or R alone once released)
+set holdTimes [lmap time [measure::changes_to [dict get $events ramp_hold] 1] {expr {$time > $resetRelease ? $time : [continue]}}]
+if {[llength $holdTimes] != [llength $hdrRows] + ($mode eq "hdr" ? 6 : 0)} {
+    fail "[llength $holdTimes] holds of the ramp for [llength $hdrRows] HDR rows"
+}
+# the G search holds the ramp six times after its VREFL conversion, before the first row
+set holdTimes [lrange $holdTimes [expr {[llength $holdTimes] - [llength $hdrRows]}] end]
+
 # Image conversion: the two conversions from VRST before the first hold
 set firstHold [expr {[llength $holdTimes] ? [lindex $holdTimes 0] : $stopTime}]
 set image [lmap record $records {expr {[dict get $record start] >= $doneTime && [dict get $record end] < $firstHold ? $record : [continue]}}]
@@ -432,14 +441,7 @@ foreach name {vrefh vrefl} record [list $high $low] {
 puts "cal_end_us = [format %.1f [expr {$doneTime * 1e6}]]"
 puts "conversions = [llength $records]"
 
-# HDR rows: each hold of the ramp, the exposure from t0 (rstb_img rising) to
-# txb_img rising, and the conversions after it (S and R, or R alone once released)
-set holdTimes [measure::changes_to [dict get $events ramp_hold] 1]
-if {[llength $holdTimes] != [llength $hdrRows] + ($mode eq "hdr" ? 6 : 0)} {
-    fail "[llength $holdTimes] holds of the ramp for [llength $hdrRows] HDR rows"
-}
-# the G search holds the ramp six times after its VREFL conversion, before the first row
-set holdTimes [lrange $holdTimes end-[expr {[llength $hdrRows] - 1}] end]
+# HDR rows
 if {[llength $hdrRows] > 0} {
     if {[catch {model::hdr_constants $modelImage $params $dir} constants]} {
         fail "model: $constants"

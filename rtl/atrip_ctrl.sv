@@ -7,6 +7,13 @@
 // so that the other rows stay held in reset. After rst_n the pixels are parked and
 // the ramp trim is searched until VREFH and VREFL land SPAN_TARGET codes apart,
 // and then each conv gives one image conversion with digital CDS.
+//
+// With hdr high a conv asks for an HDR row instead. The merged photodiode and FD
+// are held in reset while the ramp falls N_TH counts and holds there as a
+// threshold, and the exposure then starts at t0: a pixel that falls below the
+// threshold before t0 + T_INT gives its time count, and any other pixel gets a
+// signal conversion. A reset conversion ends every row, and before an HDR row we
+// may measure G, the offset between a hold count and a conversion code.
 
 module atrip_ctrl #(
   parameter int RAMP_RESET_CLKS   = 40,   // ramp in reset before every release
@@ -19,7 +26,11 @@ module atrip_ctrl #(
   parameter int STOP_DELAY_CLKS   = 8,    // ramp reset after the latch
   parameter int COUNT_MAX         = 880,  // end of the conversion window
   parameter int SPAN_TARGET       = 256,  // codes between VREFH and VREFL
-  parameter int FINE_BITS         = 3     // bits searched around trim_in
+  parameter int FINE_BITS         = 3,    // bits searched around trim_in
+  parameter int N_TH              = 650,  // HDR threshold as a hold count
+  parameter int HOLD_SETTLE_CLKS  = 8,    // held ramp settling before t0 or a G read
+  parameter int TINT_BASE_CLKS    = 512,  // exposure at hdr_tint 0
+  parameter int G_BITS            = 6     // bits of the G search
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -53,7 +64,9 @@ module atrip_ctrl #(
   localparam logic [7:0] FINE_HALF = 8'(1 << (FINE_BITS - 1));
   localparam logic [7:0] FINE_TOP  = 8'(256 - (1 << FINE_BITS));
   localparam int TIMER_BITS = $clog2(BREAK_CLKS + RD_SETTLE_CLKS + PULSE_CLKS
-                                     + RELEASE_GAP_CLKS + FD_SETTLE_CLKS + 1);
+                                     + RELEASE_GAP_CLKS + FD_SETTLE_CLKS + HOLD_SETTLE_CLKS + 1);
+  localparam int EXPOSURE_BITS = $clog2((TINT_BASE_CLKS << 3) + 2);
+  localparam logic [G_BITS-1:0] G_TOP = '1;
 
   // Reset-drain selections
   localparam logic [3:0] RD_OFF   = 4'b0000;
@@ -69,6 +82,7 @@ module atrip_ctrl #(
   localparam logic [2:0] OP_GAP    = 3'd3;
   localparam logic [2:0] OP_ARM    = 3'd4;
   localparam logic [2:0] OP_COUNT  = 3'd5;
+  localparam logic [2:0] OP_HOLD   = 3'd6;
 
   localparam logic [5:0] BOOT_PD_SELECT     = 6'd0;
   localparam logic [5:0] BOOT_PD_RESET      = 6'd1;
@@ -103,6 +117,26 @@ module atrip_ctrl #(
   localparam logic [5:0] CAL_HIGH_PARK      = 6'd30;
   localparam logic [5:0] CAL_LOW_PARK       = 6'd31;
   localparam logic [5:0] IMG_FD_PARK        = 6'd32;
+  localparam logic [5:0] G_LOW_SELECT       = 6'd33;
+  localparam logic [5:0] G_LOW_RESET        = 6'd34;
+  localparam logic [5:0] G_LOW_PARK         = 6'd35;
+  localparam logic [5:0] G_LOW_CONVERT      = 6'd36;
+  localparam logic [5:0] G_TRIAL_SELECT     = 6'd37;
+  localparam logic [5:0] G_TRIAL_RESET      = 6'd38;
+  localparam logic [5:0] G_TRIAL_PARK       = 6'd39;
+  localparam logic [5:0] G_TRIAL_HOLD       = 6'd40;
+  localparam logic [5:0] G_TRIAL_READ       = 6'd41;
+  localparam logic [5:0] G_TRIAL_DECIDE     = 6'd42;
+  localparam logic [5:0] HDR_MERGE_SELECT   = 6'd43;
+  localparam logic [5:0] HDR_MERGE_RESET    = 6'd44;
+  localparam logic [5:0] HDR_OPEN           = 6'd45;
+  localparam logic [5:0] HDR_EXPOSE         = 6'd46;
+  localparam logic [5:0] HDR_SIGNAL_DONE    = 6'd47;
+  localparam logic [5:0] HDR_RESET_SELECT   = 6'd48;
+  localparam logic [5:0] HDR_RESET          = 6'd49;
+  localparam logic [5:0] HDR_RESET_PARK     = 6'd50;
+  localparam logic [5:0] HDR_RESET_CONVERT  = 6'd51;
+  localparam logic [5:0] HDR_RESULT         = 6'd52;
 
   localparam logic [1:0] SEARCH   = 2'd0;
   localparam logic [1:0] FINAL_K  = 2'd1;
@@ -118,7 +152,35 @@ module atrip_ctrl #(
   logic [3:0]            rd_target;
 
   logic       comp_meta, comp_sync;
-  logic       conv_meta, conv_sync;
+  logic       conv_meta, conv_sync, conv_last;
+
+  // Request waiting for the running job, with its mode
+  logic       request;
+  logic       request_hdr;
+  logic [1:0] request_tint;
+  logic       request_g;
+  logic       conv_edge;
+  logic       take_hdr;
+  logic [1:0] take_tint;
+  logic       take_g;
+
+  // HDR row and G search
+  logic                     row_hdr;
+  logic [1:0]               row_tint;
+  logic                     hold_ramp;
+  logic [9:0]               hold_count;
+  logic                     exposing;
+  logic [EXPOSURE_BITS-1:0] exposure;
+  logic [EXPOSURE_BITS-1:0] exposure_clks;
+  logic                     released;
+  logic                     early;
+  logic [G_BITS-1:0]        g_value;
+  logic [G_BITS-1:0]        g_bit;
+  logic [G_BITS-1:0]        g_next;
+  logic [G_BITS-1:0]        g_result;
+  logic                     g_edge;
+  logic                     g_valid;
+  logic [9:0]               g_hold;
 
   logic [9:0] count;
   logic       latched;
@@ -150,10 +212,18 @@ module atrip_ctrl #(
   assign span_offset = 12'(pair_diff) - 12'(SPAN_TARGET);
   assign span_error  = span_offset[11] ? -span_offset : span_offset;
 
-  // HDR mode: not built yet
-  assign ramp_hold = 1'b0;
-  assign hdr_count = 12'd0;
-  assign status    = {cal_done, busy, ovf, 9'd0};
+  // Requests and modes
+  assign conv_edge = conv_sync && !conv_last;
+  assign take_hdr  = request ? request_hdr : hdr;
+  assign take_tint = request ? request_tint : hdr_tint;
+  assign take_g    = request ? request_g : g_req;
+
+  // A hold count N stands for code k_L - G, so a trial of G holds the ramp at k_L - G
+  assign exposure_clks = EXPOSURE_BITS'(TINT_BASE_CLKS) << row_tint;
+  assign g_next        = g_value | g_bit;
+  assign g_hold        = last_count > 10'(g_next) ? last_count - 10'(g_next) : 10'd1;
+
+  assign status = {cal_done, busy, ovf, released, early, g_edge, 6'(g_result)};
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -169,6 +239,8 @@ module atrip_ctrl #(
       cal_done   <= 1'b0;
       busy       <= 1'b1;
       ovf        <= 1'b0;
+      ramp_hold  <= 1'b0;
+      hdr_count  <= 12'd0;
 
       step        <= BOOT_PD_SELECT;
       op          <= OP_NONE;
@@ -180,6 +252,24 @@ module atrip_ctrl #(
       comp_sync   <= 1'b1;
       conv_meta   <= 1'b0;
       conv_sync   <= 1'b0;
+      conv_last   <= 1'b0;
+      request      <= 1'b0;
+      request_hdr  <= 1'b0;
+      request_tint <= 2'd0;
+      request_g    <= 1'b0;
+      row_hdr      <= 1'b0;
+      row_tint     <= 2'd0;
+      hold_ramp    <= 1'b0;
+      hold_count   <= 10'd0;
+      exposing     <= 1'b0;
+      exposure     <= '0;
+      released     <= 1'b0;
+      early        <= 1'b0;
+      g_value      <= '0;
+      g_bit        <= '0;
+      g_result     <= '0;
+      g_edge       <= 1'b0;
+      g_valid      <= 1'b0;
       count       <= 10'd0;
       latched     <= 1'b0;
       stop_early  <= 1'b1;
@@ -206,10 +296,42 @@ module atrip_ctrl #(
       comp_sync <= comp_meta;
       conv_meta <= conv;
       conv_sync <= conv_meta;
+      conv_last <= conv_sync;
+
+      // A request that comes while a job runs waits for it, and later ones are dropped
+      if (conv_edge && !request && step != IDLE) begin
+        request      <= 1'b1;
+        request_hdr  <= hdr;
+        request_tint <= hdr_tint;
+        request_g    <= g_req;
+      end
 
       // Time spent with the ramp in reset
       if (!ramp_rstb && ramp_held != '1)
         ramp_held <= ramp_held + 1'b1;
+
+      // HDR exposure, t0 to t0 + T_INT. exposure is k after the k-th edge from
+      // t0, and the synchroniser hands us at that edge the comp sampled two edges
+      // earlier. We take n = 0 for a comp first sampled high at t0 + 1, so n is
+      // the clock (t0 + n to t0 + n + 1) in which comp rose, and the synchroniser's
+      // latency stays out of n. A comp high at t0 itself is early and gives no count.
+      if (exposing) begin
+        exposure <= exposure + 1'b1;
+        if (exposure == EXPOSURE_BITS'(1)) begin
+          early <= comp_sync;
+        end else if (exposure >= EXPOSURE_BITS'(2) && comp_sync && !early && !released) begin
+          released  <= 1'b1;
+          hdr_count <= 12'(exposure - EXPOSURE_BITS'(2));
+        end
+        if (exposure == exposure_clks - 1'b1) begin
+          txb_img   <= 1'b1;
+          ramp_hold <= 1'b0;
+          ramp_rstb <= 1'b0;
+          ramp_held <= '0;
+        end
+        if (exposure == exposure_clks + 1'b1)
+          exposing <= 1'b0;
+      end
 
       case (op)
 
@@ -270,7 +392,17 @@ module atrip_ctrl #(
             boot_hold <= 1'b0;
             count     <= 10'd0;
             latched   <= 1'b0;
-            op        <= OP_COUNT;
+            op        <= hold_ramp ? OP_HOLD : OP_COUNT;
+          end
+        end
+
+        // Ramp held at count hold_count: the sink's current goes to the dump node
+        OP_HOLD: begin
+          count <= count + 1'b1;
+          if (count == hold_count - 10'd1) begin
+            ramp_hold <= 1'b1;
+            timer     <= TIMER_BITS'(HOLD_SETTLE_CLKS - 1);
+            op        <= OP_NONE;
           end
         end
 
@@ -447,9 +579,104 @@ module atrip_ctrl #(
             end
 
             IDLE: begin
-              if (conv_sync) begin
-                busy <= 1'b1;
-                step <= IMG_REF_SELECT;
+              if (request || conv_edge) begin
+                busy     <= 1'b1;
+                row_hdr  <= take_hdr;
+                row_tint <= take_tint;
+                request  <= request && conv_edge;
+                if (request) begin
+                  request_hdr  <= hdr;
+                  request_tint <= hdr_tint;
+                  request_g    <= g_req;
+                end
+                if (take_hdr && (take_g || g_auto && !g_valid)) begin
+                  g_value <= '0;
+                  g_bit   <= 1'b1 << (G_BITS - 1);
+                  step    <= G_LOW_SELECT;
+                end else begin
+                  step <= IMG_REF_SELECT;
+                end
+              end
+            end
+
+            // G search: convert VREFL, then hold the ramp at k_L - G for each
+            // trial G from the MSB and read comp. A low comp means the held ramp
+            // lies below FD, so the trial is within G and its bit is kept.
+            G_LOW_SELECT: begin
+              rd_target <= RD_VREFL;
+              op        <= OP_SELECT;
+              step      <= G_LOW_RESET;
+            end
+            G_LOW_RESET: begin
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= G_LOW_PARK;
+            end
+            G_LOW_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= G_LOW_CONVERT;
+            end
+            G_LOW_CONVERT: begin
+              stop_early <= 1'b1;
+              hold_ramp  <= 1'b0;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= G_TRIAL_SELECT;
+            end
+            G_TRIAL_SELECT: begin
+              rd_target <= RD_VREFL;
+              op        <= OP_SELECT;
+              step      <= G_TRIAL_RESET;
+            end
+            G_TRIAL_RESET: begin
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= G_TRIAL_PARK;
+            end
+            G_TRIAL_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= G_TRIAL_HOLD;
+            end
+            G_TRIAL_HOLD: begin
+              hold_ramp  <= 1'b1;
+              hold_count <= g_hold;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= G_TRIAL_READ;
+            end
+
+            // comp is read as sampled HOLD_SETTLE_CLKS after the hold, as at t0
+            G_TRIAL_READ: begin
+              if (timer != 0) begin
+                timer <= timer - 1'b1;
+              end else begin
+                timer <= TIMER_BITS'(1);
+                step  <= G_TRIAL_DECIDE;
+              end
+            end
+            G_TRIAL_DECIDE: begin
+              if (timer != 0) begin
+                timer <= timer - 1'b1;
+              end else begin
+                hold_ramp <= 1'b0;
+                ramp_hold <= 1'b0;
+                ramp_rstb <= 1'b0;
+                ramp_held <= '0;
+                if (!comp_sync)
+                  g_value <= g_next;
+                g_bit <= g_bit >> 1;
+                if (g_bit == G_BITS'(1)) begin
+                  g_result <= comp_sync ? g_value : g_next;
+                  g_edge   <= comp_sync ? g_value == '0 : g_next == G_TOP;
+                  g_valid  <= 1'b1;
+                  step     <= IMG_REF_SELECT;
+                end else begin
+                  step <= G_TRIAL_SELECT;
+                end
               end
             end
 
@@ -464,7 +691,7 @@ module atrip_ctrl #(
               rstb_ref <= 1'b0;
               timer    <= TIMER_BITS'(PULSE_CLKS - 1);
               op       <= OP_PULSE;
-              step     <= IMG_FD_SELECT;
+              step     <= row_hdr ? HDR_MERGE_SELECT : IMG_FD_SELECT;
             end
 
             // Reset level, transfer, signal level
@@ -511,6 +738,101 @@ module atrip_ctrl #(
               rd_target <= RD_VRST;
               op        <= OP_SELECT;
               step      <= IMG_PD_RESET;
+            end
+
+            // HDR row. The photodiode and FD are reset as one node while the ramp
+            // falls to the threshold, and the exposure starts from that reset.
+            HDR_MERGE_SELECT: begin
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= HDR_MERGE_RESET;
+            end
+            HDR_MERGE_RESET: begin
+              rstb_img   <= 1'b0;
+              txb_img    <= 1'b0;
+              hold_ramp  <= 1'b1;
+              hold_count <= 10'(N_TH);
+              timer      <= '0;
+              op         <= OP_ARM;
+              step       <= HDR_OPEN;
+            end
+
+            // t0. The transfer gate stays on through the exposure, and RD goes
+            // back to VSS so that the other rows are held again.
+            HDR_OPEN: begin
+              if (timer != 0) begin
+                timer <= timer - 1'b1;
+              end else begin
+                rstb_img  <= 1'b1;
+                exposing  <= 1'b1;
+                exposure  <= '0;
+                released  <= 1'b0;
+                early     <= 1'b0;
+                hdr_count <= 12'd0;
+                rd_target <= RD_VSS;
+                op        <= OP_SELECT;
+                step      <= HDR_EXPOSE;
+              end
+            end
+
+            // A pixel that has not released is converted as a signal level
+            HDR_EXPOSE: begin
+              if (!exposing) begin
+                if (released) begin
+                  step <= HDR_RESET_SELECT;
+                end else begin
+                  stop_early <= early_stop;
+                  hold_ramp  <= 1'b0;
+                  timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+                  op         <= OP_ARM;
+                  step       <= HDR_SIGNAL_DONE;
+                end
+              end
+            end
+            HDR_SIGNAL_DONE: begin
+              first_count <= last_count;
+              first_ovf   <= last_ovf;
+              step        <= HDR_RESET_SELECT;
+            end
+
+            // Merged reset again, transfer gate released first, and its level
+            HDR_RESET_SELECT: begin
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= HDR_RESET;
+            end
+            HDR_RESET: begin
+              rstb_img <= 1'b0;
+              txb_img  <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= HDR_RESET_PARK;
+            end
+            HDR_RESET_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= HDR_RESET_CONVERT;
+            end
+            HDR_RESET_CONVERT: begin
+              stop_early <= early_stop;
+              hold_ramp  <= 1'b0;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= HDR_RESULT;
+            end
+
+            // A released pixel has no signal code, so its cds stays zero and
+            // only the reset conversion can set ovf
+            HDR_RESULT: begin
+              code <= last_count;
+              if (released) begin
+                cds <= 11'sd0;
+                ovf <= last_ovf;
+              end else begin
+                cds <= $signed({1'b0, first_count}) - $signed({1'b0, last_count});
+                ovf <= last_ovf || first_ovf;
+              end
+              step <= IMG_PARK_SELECT;
             end
 
             // Park: photodiode reset starts the next exposure, then the FD

@@ -17,6 +17,11 @@ module atrip_ctrl_tb;
   localparam real VRST             = 2.3;
   localparam real VREFH            = 2.3;
   localparam real VREFL            = 2.044;
+  localparam int N_TH              = 650;
+  localparam int HOLD_SETTLE_CLKS  = 8;
+  localparam int TINT_BASE_CLKS    = 512;
+  localparam int G_TOP             = 63;
+  localparam real FORCE_RELEASE_NS = 200.0;  // past the model's comp delay after a ramp reset
 
   localparam logic [3:0] RD_OFF   = 4'b0000;
   localparam logic [3:0] RD_VRST  = 4'b0001;
@@ -30,11 +35,32 @@ module atrip_ctrl_tb;
   localparam int EV_REF  = 3 << 4;   // reference FD reset
   localparam int EV_TX   = 4 << 4;   // transfer
   localparam int EV_RAMP = 5 << 4;   // ramp release
+  localparam int EV_HOLD = 6 << 4;   // ramp held
+  localparam int EV_T0   = 7 << 4;   // exposure start with the transfer gate on
 
   // Image cases
   localparam int IN_WINDOW    = 0;
   localparam int SIGNAL_BELOW = 1;
   localparam int RESET_BELOW  = 2;
+
+  // HDR pixels
+  localparam int RELEASE = 0;
+  localparam int DIM     = 1;
+  localparam int EARLY   = 2;
+
+  // Requests made while a job runs
+  localparam int NO_REQUEST  = 0;
+  localparam int LN_REQUEST  = 1;
+  localparam int HDR_REQUEST = 2;
+
+  // Conversions, by the event before their release
+  localparam int CONV_CAL        = 0;
+  localparam int CONV_LN_RESET   = 1;
+  localparam int CONV_LN_SIGNAL  = 2;
+  localparam int CONV_G_LOW      = 3;
+  localparam int CONV_HDR_SIGNAL = 4;
+  localparam int CONV_HDR_RESET  = 5;
+  localparam int CONV_OTHER      = 6;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -42,7 +68,11 @@ module atrip_ctrl_tb;
   logic       trim_load = 1'b0;
   logic [7:0] trim_in = 8'd0;
   logic       early_stop = 1'b0;
-  logic       comp;
+  logic       hdr = 1'b0;
+  logic [1:0] hdr_tint = 2'd0;
+  logic       g_req = 1'b0;
+  logic       g_auto = 1'b0;
+  wire        comp;
 
   logic [7:0]         trim;
   logic               ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows;
@@ -50,14 +80,21 @@ module atrip_ctrl_tb;
   logic [9:0]         code;
   logic signed [10:0] cds;
   logic               cal_done, busy, ovf;
+  logic        [11:0] hdr_count, status;
+
+  // status fields
+  wire       released = status[8];
+  wire       early    = status[7];
+  wire       g_edge   = status[6];
+  wire [5:0] g_found  = status[5:0];
 
   always #(CLK_NS / 2) clk = ~clk;
 
   atrip_ctrl dut (
-    .clk, .rst_n, .comp, .conv, .hdr(1'b0), .hdr_tint(2'd0), .g_req(1'b0), .g_auto(1'b0),
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto,
     .trim_load, .trim_in, .early_stop,
     .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .hdr_count(), .status(), .cal_done, .busy, .ovf
+    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
@@ -108,22 +145,28 @@ module atrip_ctrl_tb;
   int  cycle = 0;
   bit  monitoring = 1'b0;
   bit  calibrating = 1'b0;
+  bit  hdr_allowed = 1'b0;
   real reset_rise_ns;
   bit  first_release;
 
   logic [3:0] rd_prev = RD_OFF;
   int  rd_since = 0;
-  bit  ramp_prev = 1'b0, img_prev = 1'b1, tx_prev = 1'b1, ref_prev = 1'b1, rows_prev = 1'b1, busy_prev = 1'b1;
+  bit  ramp_prev = 1'b0, hold_prev = 1'b0, img_prev = 1'b1, tx_prev = 1'b1, ref_prev = 1'b1, rows_prev = 1'b1,
+       busy_prev = 1'b1;
   int  ramp_low_at = 0, img_low_at = 0, tx_low_at = 0, ref_low_at = 0, tx_high_at = 0, ref_high_at = 0;
   bit  pd_pulse = 1'b0;
 
   int  events[$];
+  int  event_cycles[$];
 
   // One entry per conversion
   int  release_cycle;
   real release_ns;
   real fall_ns;
   bit  fell;
+  int  conversion;
+  bit  holding;
+  bit  threshold;
   int  expected_code;
   int  pair_first_code;
   bit  pair_first_ovf;
@@ -136,8 +179,22 @@ module atrip_ctrl_tb;
   int  code_expected = 0;
   int  pair_trims[$];
   int  pair_spans[$];
-  int  image_conversions = 0;
+  int  served = 0;
   int  output_glitches = 0;
+
+  // Last HDR row and G search, for the tasks that check them
+  int  threshold_release_at, hold_rise_at, hold_count_seen, t0_at, exposure_end_at, hold_fall_at;
+  bit  rows_held_at_end;
+  int  hdr_signal_code, hdr_reset_code;
+  bit  hdr_signal_ovf, hdr_reset_ovf;
+  int  g_low_code;
+  bit  g_low_ovf;
+  int  g_holds[$];
+
+  function automatic void log_event(input int entry);
+    events.push_back(entry);
+    event_cycles.push_back(cycle);
+  endfunction
 
   always @(negedge comp)
     if (ramp_rstb === 1'b1 && !fell) begin
@@ -146,7 +203,8 @@ module atrip_ctrl_tb;
     end
 
   // Outputs may change only at a rising clock edge
-  always @(trim, ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel, code, cds, cal_done, busy, ovf)
+  always @(trim, ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel, code, cds, hdr_count, status,
+           cal_done, busy, ovf)
     if (monitoring && $realtime > 0.0) begin
       real phase_ns;
       phase_ns = $realtime - CLK_NS / 2.0;
@@ -172,13 +230,13 @@ module atrip_ctrl_tb;
             "RD not settled when rstb_img fell");
       img_low_at = cycle;
       pd_pulse   = !txb_img;
-      events.push_back((pd_pulse ? EV_PD : EV_FD) | rd_sel);
+      log_event((pd_pulse ? EV_PD : EV_FD) | rd_sel);
     end
     if (ref_prev && !rstb_ref) begin
       check(rd_sel != RD_OFF && cycle - rd_since >= RD_SETTLE_CLKS,
             "RD not settled when rstb_ref fell");
       ref_low_at = cycle;
-      events.push_back(EV_REF | rd_sel);
+      log_event(EV_REF | rd_sel);
     end
     // The other rows are held in reset only with RD settled at VSS
     if (rows_prev && !rstb_rows)
@@ -190,14 +248,20 @@ module atrip_ctrl_tb;
       check(!rstb_rows, "reference parked without refreshing the other rows");
     if (tx_prev && !txb_img) begin
       tx_low_at = cycle;
-      if (rstb_img) events.push_back(EV_TX | rd_sel);
+      if (rstb_img) log_event(EV_TX | rd_sel);
     end
 
-    // Pulse ends
+    // Pulse ends. rstb_img rising with the transfer gate still on is an HDR
+    // exposure's start, which only an HDR row may have, on the held ramp.
     if (!img_prev && rstb_img) begin
       check(cycle - img_low_at >= PULSE_CLKS, "rstb_img pulse too short");
-      if (pd_pulse)
+      if (pd_pulse && !txb_img) begin
+        check(hdr_allowed && ramp_rstb && ramp_hold, "exposure started outside an HDR row or off the held ramp");
+        t0_at = cycle;
+        log_event(EV_T0 | rd_sel);
+      end else if (pd_pulse) begin
         check(txb_img && tx_high_at < cycle, "txb_img not released ahead of rstb_img");
+      end
     end
     if (!ref_prev && rstb_ref) begin
       check(cycle - ref_low_at >= PULSE_CLKS, "rstb_ref pulse too short");
@@ -206,11 +270,33 @@ module atrip_ctrl_tb;
     if (!tx_prev && txb_img) begin
       check(cycle - tx_low_at >= PULSE_CLKS, "txb_img pulse too short");
       tx_high_at = cycle;
+      if (rstb_img && hold_prev) begin
+        exposure_end_at  = cycle;
+        rows_held_at_end = rd_sel == RD_VSS && !rstb_rows;
+      end
     end
     if (!rstb_ref)
       check(rd_sel == rd_prev, "rd_sel moved during a reference reset");
 
-    // Ramp release
+    // The hold only in an HDR row or a G search, only on a released ramp, and
+    // dropped with the ramp's reset
+    if (!hold_prev && ramp_hold) begin
+      check(hdr_allowed && !calibrating, "ramp_hold rose outside an HDR row or a G search");
+      check(ramp_prev && ramp_rstb, "ramp_hold rose on a ramp in reset");
+      holding         = 1'b1;
+      hold_rise_at    = cycle;
+      hold_count_seen = cycle - release_cycle;
+      log_event(EV_HOLD | rd_sel);
+    end
+    if (hold_prev && !ramp_hold) begin
+      check(ramp_prev && !ramp_rstb, "ramp_hold fell without the ramp's reset");
+      hold_fall_at = cycle;
+    end
+    if (ramp_hold && !ramp_rstb)
+      check(1'b0, "ramp_hold high with the ramp in reset");
+
+    // Ramp release. A threshold ramp runs with the merged pixel in reset
+    // through RD at VRST, every other ramp with the rows held at VSS.
     if (!ramp_prev && ramp_rstb) begin
       check(cycle - ramp_low_at >= RAMP_RESET_CLKS, "ramp held in reset too briefly");
       if (first_release) begin
@@ -224,46 +310,89 @@ module atrip_ctrl_tb;
         check(cycle - ref_high_at <= 2 * RAMP_RESET_CLKS,
               $sformatf("reference reset ended %0d clocks before the release", cycle - ref_high_at));
       end
-      // the rows are held at their floor through every ramp
-      check(rd_sel == RD_VSS && !rstb_rows, "rows not held in reset at the ramp release");
-      events.push_back(EV_RAMP | rd_sel);
+      if (rd_sel == RD_VRST && !rstb_img && !txb_img) begin
+        check(hdr_allowed && !calibrating, "threshold ramp outside an HDR row");
+        threshold_release_at = cycle;
+        threshold = 1'b1;
+      end else begin
+        threshold = 1'b0;
+        // the rows are held at their floor through every ramp
+        check(rd_sel == RD_VSS && !rstb_rows, "rows not held in reset at the ramp release");
+      end
+      case (events[events.size() - 1])
+        EV_REF | RD_VREFH:  conversion = CONV_CAL;
+        EV_REF | RD_VREFL:  conversion = calibrating ? CONV_CAL : CONV_G_LOW;
+        EV_FD | RD_VRST:    conversion = CONV_LN_RESET;
+        EV_TX | RD_VSS:     conversion = CONV_LN_SIGNAL;
+        EV_T0 | RD_VRST:    conversion = CONV_HDR_SIGNAL;
+        EV_PD | RD_VRST:    conversion = CONV_HDR_RESET;
+        default:            conversion = CONV_OTHER;
+      endcase
+      log_event(EV_RAMP | rd_sel);
       release_cycle = cycle;
       release_ns    = $realtime - CLK_NS / 2.0;
       fell          = 1'b0;
+      holding       = 1'b0;
     end
 
-    // Ramp stop, against the trip that the model saw
+    // Ramp stop. A held ramp has its own checks in the HDR tasks, and every
+    // other is judged against the trip that the model saw.
     if (ramp_prev && !ramp_rstb) begin
-      int  duration;
-      bit  stops_early;
-      bit  overflow;
-      duration = cycle - release_cycle;
       ramp_low_at = cycle;
-      expected_code = fell ? $rtoi($ceil((fall_ns - release_ns) / CLK_NS)) + 1 : COUNT_MAX;
-      overflow = expected_code >= COUNT_MAX;
-      if (overflow) expected_code = COUNT_MAX;
-      stops_early = calibrating || early_stop;
-      if (stops_early && !overflow)
-        check(duration == (expected_code + STOP_DELAY_CLKS + 1 < COUNT_MAX ?
-                           expected_code + STOP_DELAY_CLKS + 1 : COUNT_MAX),
-              $sformatf("ramp ran %0d clocks for code %0d with the early stop", duration, expected_code));
-      else
-        check(duration == COUNT_MAX,
-              $sformatf("ramp ran %0d clocks, expected the whole window", duration));
-
-      code_check_at = cycle + 2;
-      code_expected = expected_code;
-
-      if (pair_index == 0) begin
-        pair_first_code = expected_code;
-        pair_first_ovf  = overflow;
-        pair_index      = 1;
+      if (holding) begin
+        if (!threshold)
+          g_holds.push_back(hold_count_seen);
       end else begin
-        pair_index       = 0;
-        pair_second_code = expected_code;
-        pair_ovf         = overflow || pair_first_ovf;
-        pair_trim        = trim;
-        pair_check_at    = cycle + 5;
+        int  duration;
+        bit  stops_early;
+        bit  overflow;
+        duration = cycle - release_cycle;
+        expected_code = fell ? $rtoi($ceil((fall_ns - release_ns) / CLK_NS)) + 1 : COUNT_MAX;
+        overflow = expected_code >= COUNT_MAX;
+        if (overflow) expected_code = COUNT_MAX;
+        check(conversion != CONV_OTHER, "a conversion after no reset or transfer");
+        stops_early = calibrating || early_stop || conversion == CONV_G_LOW;
+        if (stops_early && !overflow)
+          check(duration == (expected_code + STOP_DELAY_CLKS + 1 < COUNT_MAX ?
+                             expected_code + STOP_DELAY_CLKS + 1 : COUNT_MAX),
+                $sformatf("ramp ran %0d clocks for code %0d with the early stop", duration, expected_code));
+        else
+          check(duration == COUNT_MAX,
+                $sformatf("ramp ran %0d clocks, expected the whole window", duration));
+
+        code_check_at = cycle + 2;
+        code_expected = expected_code;
+
+        case (conversion)
+          CONV_CAL, CONV_LN_RESET, CONV_LN_SIGNAL: begin
+            if (conversion != CONV_CAL)
+              check(pair_index == (conversion == CONV_LN_SIGNAL), "image conversion out of order");
+            if (pair_index == 0) begin
+              pair_first_code = expected_code;
+              pair_first_ovf  = overflow;
+              pair_index      = 1;
+            end else begin
+              pair_index       = 0;
+              pair_second_code = expected_code;
+              pair_ovf         = overflow || pair_first_ovf;
+              pair_trim        = trim;
+              pair_check_at    = cycle + 5;
+            end
+          end
+          CONV_G_LOW: begin
+            g_low_code = expected_code;
+            g_low_ovf  = overflow;
+          end
+          CONV_HDR_SIGNAL: begin
+            hdr_signal_code = expected_code;
+            hdr_signal_ovf  = overflow;
+          end
+          CONV_HDR_RESET: begin
+            hdr_reset_code = expected_code;
+            hdr_reset_ovf  = overflow;
+          end
+          default: ;
+        endcase
       end
     end
     if (cycle == pair_check_at)
@@ -272,9 +401,10 @@ module atrip_ctrl_tb;
       check(code == code_expected, $sformatf("code %0d after a conversion of %0d", code, code_expected));
 
     if (!busy_prev && busy && cal_done)
-      image_conversions++;
+      served++;
 
     ramp_prev = ramp_rstb;
+    hold_prev = ramp_hold;
     busy_prev = busy;
     img_prev  = rstb_img;
     tx_prev   = txb_img;
@@ -312,10 +442,323 @@ module atrip_ctrl_tb;
     end
   endtask
 
-  // Reset and the whole power-up search. busy_conv asks for a conversion
-  // while the search runs, which must be ignored.
+  // A request: hdr, hdr_tint and g_req change a clock after conv falls, so
+  // that only the values taken with the request can count
+  int conv_at;
+
+  task automatic request(input bit row_hdr, input int tint, input bit g);
+    @(negedge clk);
+    hdr      = row_hdr;
+    hdr_tint = tint;
+    g_req    = g;
+    conv     = 1'b1;
+    conv_at  = cycle;
+    repeat (3) @(negedge clk);
+    conv = 1'b0;
+    @(negedge clk);
+    hdr      = !row_hdr;
+    hdr_tint = ~hdr_tint;
+    g_req    = !g;
+  endtask
+
+  // Events from first to last against the expected list
+  int expected[$];
+
+  function automatic bit sequence_is(input int first, input int last);
+    if (last - first != expected.size())
+      return 1'b0;
+    for (int i = 0; i < expected.size(); i++)
+      if (events[first + i] != expected[i])
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic expect_image();
+    expected = '{EV_REF | RD_VSS, EV_FD | RD_VRST, EV_RAMP | RD_VSS, EV_TX | RD_VSS, EV_RAMP | RD_VSS,
+                 EV_PD | RD_VRST, EV_FD | RD_VSS};
+  endtask
+
+  function automatic string event_name(input int entry);
+    string rd;
+    case (entry & 4'hf)
+      RD_VRST:  rd = "VRST";
+      RD_VREFH: rd = "VREFH";
+      RD_VREFL: rd = "VREFL";
+      RD_VSS:   rd = "VSS";
+      default:  rd = "off";
+    endcase
+    case (entry & ~4'hf)
+      EV_PD:   return {"pd/", rd};
+      EV_FD:   return {"fd/", rd};
+      EV_REF:  return {"ref/", rd};
+      EV_TX:   return {"tx/", rd};
+      EV_RAMP: return {"ramp/", rd};
+      EV_HOLD: return {"hold/", rd};
+      EV_T0:   return {"t0/", rd};
+      default: return "?";
+    endcase
+  endfunction
+
+  // Events of one job in clocks from conv's rise
+  task automatic print_timeline(input int first, input int last);
+    string line = "  clocks from conv:";
+    for (int i = first; i < last; i++)
+      line = {line, $sformatf(" %s@%0d", event_name(events[i]), event_cycles[i] - conv_at)};
+    $display("%s", line);
+  endtask
+
+  // Where the last job ended, for a request that waited for it
+  int  job_end_events;
+  int  job_end_served;
+
+  task automatic job_ended();
+    job_end_events = events.size();
+    job_end_served = served;
+  endtask
+
+  // A conversion served from a waiting request, with the image sequence
+  task automatic served_image(input string what);
+    int  start_events;
+    int  start_count;
+    int  end_events;
+    bit  seen;
+    start_events = job_end_events;
+    start_count  = job_end_served;
+    wait_busy(1'b1, 10, seen);
+    check(seen, $sformatf("the request made during %s was not served when it ended", what));
+    if (seen) begin
+      wait_busy(1'b0, 5000, seen);
+      end_events = events.size();
+      check(seen, "served conversion did not finish");
+      job_ended();
+      check(served == start_count + 1, $sformatf("%0d jobs served, expected %0d", served, start_count + 1));
+      expect_image();
+      check(sequence_is(start_events, end_events), $sformatf("image sequence of the request made during %s", what));
+      repeat (6) @(negedge clk);
+    end
+  endtask
+
+  // HDR row: the expected pixel and G, the comp that the testbench drives,
+  // and the checks once the row has ended
+  int  pixel_kind;
+  int  release_n;
+  int  signal_code;
+  int  g_shown;
+  bit  with_g;
+  bit  g_measured;
+  int  row_tint;
+  int  row_start_events;
+  int  row_start_served;
+  int  g_before;
+  bit  g_edge_before;
+
+  // A driver left waiting by a row that went wrong stops at its next step
+  int  driver_id = 0;
+
+  task automatic drive_g(input int id);
+    real released_ns;
+    int  held;
+    @(posedge ramp_rstb);
+    @(negedge ramp_rstb);
+    for (int trial = 0; trial < 6; trial++) begin
+      @(posedge ramp_rstb);
+      if (id != driver_id) return;
+      released_ns = $realtime;
+      force comp = 1'b1;
+      @(posedge ramp_hold);
+      if (id != driver_id) return;
+      held = $rtoi(($realtime - released_ns) / CLK_NS + 0.5);
+      #(CLK_NS / 2);
+      if (held >= g_low_code - g_shown)
+        force comp = 1'b0;
+      @(negedge ramp_rstb);
+      #(FORCE_RELEASE_NS);
+      if (id != driver_id) return;
+      release comp;
+    end
+  endtask
+
+  // comp low on the held threshold until the release, forced high for an early
+  // pixel, and the signal conversion's trip forced at signal_code
+  task automatic drive_row(input int id);
+    while (calibrating)
+      @(negedge clk);
+    if (with_g)
+      drive_g(id);
+    @(posedge ramp_hold);
+    if (id != driver_id) return;
+    #(CLK_NS / 2);
+    if (pixel_kind == EARLY)
+      force comp = 1'b1;
+    else
+      force comp = 1'b0;
+    @(posedge rstb_img);
+    if (id != driver_id) return;
+    if (pixel_kind == RELEASE) begin
+      #(release_n * CLK_NS + 10.0);
+      force comp = 1'b1;
+    end
+    @(posedge txb_img);
+    #(FORCE_RELEASE_NS);
+    if (id != driver_id) return;
+    release comp;
+    if (pixel_kind != RELEASE) begin
+      @(posedge ramp_rstb);
+      if (id != driver_id) return;
+      force comp = 1'b1;
+      if (signal_code > 0) begin
+        #((signal_code - 1.5) * CLK_NS);
+        force comp = 1'b0;
+      end
+      @(negedge ramp_rstb);
+      #(FORCE_RELEASE_NS);
+      if (id != driver_id) return;
+      release comp;
+    end
+  endtask
+
+  task automatic hdr_start(input int tint, input int kind, input int n, input int s_code, input bit g_request,
+                           input int g_value);
+    pixel_kind       = kind;
+    release_n        = n;
+    signal_code      = s_code;
+    g_shown          = g_value;
+    with_g           = g_request || g_auto && !g_measured;
+    row_tint         = tint;
+    row_start_events = events.size();
+    row_start_served = served;
+    g_before         = g_found;
+    g_edge_before    = g_edge;
+    g_low_code       = -1;
+    g_holds.delete();
+    threshold_release_at = -1;
+    hold_rise_at         = -1;
+    t0_at                = -1;
+    exposure_end_at      = -1;
+    hold_fall_at         = -1;
+    hdr_signal_code      = -1;
+    hdr_reset_code       = -1;
+    hdr_allowed          = 1'b1;
+    driver_id++;
+    fork
+      drive_row(driver_id);
+    join_none
+  endtask
+
+  task automatic hdr_finish(input string name);
+    int  end_events;
+    int  exposure;
+    int  g_value;
+    int  g_trial;
+    bit  seen;
+
+    wait_busy(1'b1, 20, seen);
+    check(seen, $sformatf("%s: the HDR request did not start", name));
+    if (seen) begin
+      wait_busy(1'b0, 20000, seen);
+      end_events = events.size();
+      check(seen, $sformatf("%s: HDR row did not finish", name));
+    end
+    hdr_allowed = 1'b0;
+    driver_id++;
+    release comp;
+    if (!seen)
+      return;
+    job_ended();
+    exposure = TINT_BASE_CLKS << row_tint;
+    check(served == row_start_served + 1, $sformatf("%s: %0d jobs served", name, served - row_start_served));
+    check(rd_sel == RD_VSS && !rstb_rows && rstb_img && txb_img && rstb_ref && !ramp_rstb && !ramp_hold,
+          $sformatf("%s: pixels and rows not parked after the row", name));
+    repeat (6) @(negedge clk);
+
+    // Sequence: G search, reference park, merged reset and threshold ramp,
+    // t0, the signal conversion of a pixel that has not released, the merged
+    // reset again and its conversion, and the park
+    expected.delete();
+    if (with_g) begin
+      expected = '{EV_REF | RD_VREFL, EV_RAMP | RD_VSS};
+      repeat (6) begin
+        expected.push_back(EV_REF | RD_VREFL);
+        expected.push_back(EV_RAMP | RD_VSS);
+        expected.push_back(EV_HOLD | RD_VSS);
+      end
+    end
+    expected.push_back(EV_REF | RD_VSS);
+    expected.push_back(EV_PD | RD_VRST);
+    expected.push_back(EV_RAMP | RD_VRST);
+    expected.push_back(EV_HOLD | RD_VRST);
+    expected.push_back(EV_T0 | RD_VRST);
+    if (pixel_kind != RELEASE)
+      expected.push_back(EV_RAMP | RD_VSS);
+    expected.push_back(EV_PD | RD_VRST);
+    expected.push_back(EV_RAMP | RD_VSS);
+    expected.push_back(EV_FD | RD_VSS);
+    check(sequence_is(row_start_events, end_events), $sformatf("%s: HDR row sequence", name));
+
+    // Timing of the threshold and the exposure
+    check(hold_rise_at - threshold_release_at == N_TH,
+          $sformatf("%s: ramp held %0d clocks after its release", name, hold_rise_at - threshold_release_at));
+    check(t0_at - hold_rise_at == HOLD_SETTLE_CLKS,
+          $sformatf("%s: t0 %0d clocks after the hold", name, t0_at - hold_rise_at));
+    check(exposure_end_at - t0_at == exposure,
+          $sformatf("%s: exposure of %0d clocks at hdr_tint %0d", name, exposure_end_at - t0_at, row_tint));
+    check(hold_fall_at == exposure_end_at, $sformatf("%s: hold dropped away from the exposure's end", name));
+    check(rows_held_at_end, $sformatf("%s: rows not held at VSS through the exposure", name));
+
+    // Results
+    check(released == (pixel_kind == RELEASE) && early == (pixel_kind == EARLY),
+          $sformatf("%s: released %b, early %b", name, released, early));
+    check(hdr_count == (pixel_kind == RELEASE ? release_n : 0),
+          $sformatf("%s: hdr_count %0d, expected %0d", name, hdr_count, pixel_kind == RELEASE ? release_n : 0));
+    check(hdr_reset_code >= 0 && code == hdr_reset_code,
+          $sformatf("%s: code %0d after the reset conversion of %0d", name, code, hdr_reset_code));
+    if (pixel_kind == RELEASE) begin
+      check(cds == 0 && ovf == hdr_reset_ovf, $sformatf("%s: cds %0d, ovf %b on a released pixel", name, cds, ovf));
+    end else begin
+      check(hdr_signal_code >= 0 && cds == hdr_signal_code - hdr_reset_code,
+            $sformatf("%s: cds %0d, expected S - R = %0d - %0d", name, cds, hdr_signal_code, hdr_reset_code));
+      check(ovf == (hdr_signal_ovf || hdr_reset_ovf), $sformatf("%s: ovf %b", name, ovf));
+      if (signal_code > 0)
+        check(hdr_signal_code == signal_code, $sformatf("%s: signal code %0d, forced %0d", name, hdr_signal_code,
+                                                        signal_code));
+    end
+
+    // G: six trials from the MSB, each held at k_L less the trial
+    if (with_g) begin
+      g_value = 0;
+      check(g_holds.size() == 6, $sformatf("%s: %0d G trials", name, g_holds.size()));
+      for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+        g_trial = g_value | (1 << bit_index);
+        if (g_holds.size() > 5 - bit_index)
+          check(g_holds[5 - bit_index] == g_low_code - g_trial,
+                $sformatf("%s: G trial %0d held at %0d, k_L %0d", name, g_trial, g_holds[5 - bit_index], g_low_code));
+        if (g_trial <= g_shown)
+          g_value = g_trial;
+      end
+      check(g_found == g_value && g_edge == (g_value == 0 || g_value == G_TOP),
+            $sformatf("%s: G %0d, g_edge %b, expected %0d", name, g_found, g_edge, g_value));
+      g_measured = 1'b1;
+    end else begin
+      check(g_found == g_before && g_edge == g_edge_before, $sformatf("%s: G changed without a search", name));
+    end
+
+    $display("  hdr %s: T_INT %0d, hdr_count %0d, released %b, early %b, code %0d, cds %0d, ovf %b, G %0d, g_edge %b",
+             name, exposure, hdr_count, released, early, code, cds, ovf, g_found, g_edge);
+    print_timeline(row_start_events, end_events);
+  endtask
+
+  task automatic hdr_row(input string name, input int tint, input int kind, input int n, input int s_code,
+                         input bit g_request, input int g_value, input bit stop_early);
+    early_stop = stop_early;
+    hdr_start(tint, kind, n, s_code, g_request, g_value);
+    request(1'b1, tint, g_request);
+    hdr_finish(name);
+  endtask
+
+  // Reset and the whole power-up search. A request made while the search
+  // runs must wait for it and be served when it ends.
   task automatic calibrate(input string name, input real gain, input bit load, input logic [7:0] load_value,
-                           input bit busy_conv);
+                           input int busy_conv);
     int  bits;
     int  pairs;
     int  final_trim;
@@ -328,6 +771,7 @@ module atrip_ctrl_tb;
     int  half;
     int  window_low;
     int  window_high;
+    int  cal_events;
     bit  seen;
 
     $display("case %s: gain %0.3f, trim_load %b, trim_in %0d", name, gain, load, load_value);
@@ -341,27 +785,36 @@ module atrip_ctrl_tb;
     @(negedge clk);
     rst_n = 1'b0;
     repeat (4) @(negedge clk);
-    check(trim == 8'd0 && ramp_rstb == 1'b0 && rstb_img && txb_img && rstb_ref && rd_sel == RD_OFF &&
-          !cal_done && busy && !ovf && code == 10'd0 && cds == 11'sd0, "outputs in reset");
+    check(trim == 8'd0 && ramp_rstb == 1'b0 && ramp_hold == 1'b0 && rstb_img && txb_img && rstb_ref &&
+          rd_sel == RD_OFF && !cal_done && busy && !ovf && code == 10'd0 && cds == 11'sd0 && hdr_count == 12'd0 &&
+          status == 12'b0100_0000_0000, "outputs in reset");
 
     events.delete();
+    event_cycles.delete();
     pair_trims.delete();
     pair_spans.delete();
     pair_index    = 0;
+    served        = 0;
+    g_measured    = 1'b0;
     calibrating   = 1'b1;
     first_release = 1'b1;
     ramp_low_at   = cycle;
     rst_n         = 1'b1;
     reset_rise_ns = $realtime;
 
-    if (busy_conv) begin
+    if (busy_conv != NO_REQUEST) begin
       repeat (3000) @(negedge clk);
-      conv = 1'b1;
-      repeat (3) @(negedge clk);
-      conv = 1'b0;
+      if (busy_conv == HDR_REQUEST) begin
+        hdr_start(1, RELEASE, 200, 0, 1'b0, 23);
+        request(1'b1, 1, 1'b0);
+      end else begin
+        request(1'b0, 0, 1'b0);
+      end
     end
 
     wait_cal_done(20000, seen);
+    cal_events = events.size();
+    job_ended();
     check(seen, "calibration did not finish");
     if (seen) begin
       search_end_ns = $realtime;
@@ -370,7 +823,7 @@ module atrip_ctrl_tb;
       calibrating = 1'b0;
 
       // Start-up parking, then the first reference reset at VREFH
-      check(events.size() > 4 && events[0] == (EV_PD | RD_VRST) && events[1] == (EV_FD | RD_VSS) &&
+      check(cal_events > 4 && events[0] == (EV_PD | RD_VRST) && events[1] == (EV_FD | RD_VSS) &&
             events[2] == (EV_REF | RD_VSS) && events[3] == (EV_REF | RD_VREFH),
             "start-up sequence");
 
@@ -381,9 +834,9 @@ module atrip_ctrl_tb;
         check(events[3 + 4 * i] == (EV_REF | RD_VREFH) && events[4 + 4 * i] == (EV_RAMP | RD_VSS) &&
               events[5 + 4 * i] == (EV_REF | RD_VREFL) && events[6 + 4 * i] == (EV_RAMP | RD_VSS),
               $sformatf("reference pair %0d sequence", i));
-      check(events.size() == 4 + 4 * pairs && events[3 + 4 * pairs] == (EV_REF | RD_VSS),
+      check(cal_events == 4 + 4 * pairs && events[3 + 4 * pairs] == (EV_REF | RD_VSS),
             "reference parked after the search");
-      check(rd_sel == RD_VSS && !rstb_rows, "rows not held after the search");
+      check(busy_conv != NO_REQUEST || rd_sel == RD_VSS && !rstb_rows, "rows not held after the search");
 
       // Final choice between k and k + 1
       final_trim = trim;
@@ -428,55 +881,58 @@ module atrip_ctrl_tb;
       $display("  trim %0d after %0d pairs in %0.0f clocks, span %0.2f codes (model), %0d measured",
                final_trim, pairs, (search_end_ns - reset_rise_ns) / CLK_NS, span, measured);
 
-      if (busy_conv) begin
-        repeat (300) @(negedge clk);
-        check(!busy && image_conversions == 0, "conv during the search was not ignored");
+      if (busy_conv == LN_REQUEST) begin
+        served_image("the search");
+      end else if (busy_conv == HDR_REQUEST) begin
+        row_start_events = cal_events;
+        row_start_served = served - 1;
+        hdr_finish("requested during the search, G by g_auto");
       end
     end
   endtask
 
-  // One image conversion. busy_conv asks again half-way, which must be ignored.
+  // One image conversion. busy_conv asks again half-way, and that request
+  // must be served once this conversion ends.
+  int  image_code;
+  int  image_cds;
+  bit  image_g_req = 1'b0;
+
   task automatic image(input real photo, input bit stop_early, input int levels, input bit busy_conv);
     int  start_events;
+    int  end_events;
     int  start_count;
     real expected_cds;
     bit  seen;
 
     analog.photo = photo;
     early_stop   = stop_early;
-    start_count  = image_conversions;
+    start_count  = served;
     start_events = events.size();
-    @(negedge clk);
-    conv = 1'b1;
-    repeat (3) @(negedge clk);
-    conv = 1'b0;
+    request(1'b0, 0, image_g_req);
 
     wait_busy(1'b1, 10, seen);
     check(seen, "conv did not start a conversion");
 
     if (seen && busy_conv) begin
       repeat (600) @(negedge clk);
-      conv = 1'b1;
-      repeat (3) @(negedge clk);
-      conv = 1'b0;
+      request(1'b0, 0, 1'b0);
     end
 
     if (seen) begin
       wait_busy(1'b0, 5000, seen);
+      end_events = events.size();
       check(seen, "image conversion did not finish");
+      job_ended();
     end
     if (seen) begin
-      repeat (6) @(negedge clk);
-
       // Reference parked first, then reset, transfer and the park of both FDs
-      check(events.size() > start_events && events[start_events] == (EV_REF | RD_VSS),
+      check(end_events > start_events && events[start_events] == (EV_REF | RD_VSS),
             "reference not parked before the image conversion");
-      check(events.size() == start_events + 7 &&
-            events[start_events + 1] == (EV_FD | RD_VRST) && events[start_events + 2] == (EV_RAMP | RD_VSS) &&
-            events[start_events + 3] == (EV_TX | RD_VSS) && events[start_events + 4] == (EV_RAMP | RD_VSS) &&
-            events[start_events + 5] == (EV_PD | RD_VRST) && events[start_events + 6] == (EV_FD | RD_VSS),
-            "image conversion sequence");
-      check(rd_sel == RD_VSS && !rstb_rows, "rows not held after the image conversion");
+      expect_image();
+      check(sequence_is(start_events, end_events), "image conversion sequence");
+      check(busy_conv || rd_sel == RD_VSS && !rstb_rows, "rows not held after the image conversion");
+      image_code = code;
+      image_cds  = cds;
 
       expected_cds = codes_between(analog.reset_level(VRST) + analog.reset_offset,
                                    analog.reset_level(VRST) + analog.reset_offset - photo, trim);
@@ -492,16 +948,26 @@ module atrip_ctrl_tb;
       $display("  image %0.0f mV, early_stop %b: code %0d, cds %0d, ovf %b",
                photo * 1000.0, stop_early, code, cds, ovf);
 
-      if (busy_conv) begin
-        repeat (300) @(negedge clk);
-        check(!busy && image_conversions == start_count + 1, "conv during a conversion was not ignored");
-      end
+      if (busy_conv)
+        served_image("a conversion");
+      else
+        repeat (6) @(negedge clk);
     end
   endtask
 
   int nominal;
   int fine_half;
   real saturating_gain;
+  int ln_code;
+  int ln_cds;
+
+  // The same image row before and after HDR rows
+  task automatic image_unchanged(input string after);
+    image(0.200, 1'b0, IN_WINDOW, 1'b0);
+    check(image_code == ln_code && image_cds == ln_cds,
+          $sformatf("image row after %s: code %0d, cds %0d, before %0d, %0d", after, image_code, image_cds,
+                    ln_code, ln_cds));
+  endtask
 
   initial begin
     if (!$value$plusargs("params=%s", params))
@@ -514,7 +980,7 @@ module atrip_ctrl_tb;
     $display("model: best trim %0d at unit gain", nominal);
     monitoring = 1'b1;
 
-    calibrate("nominal", 1.00, 1'b0, 8'd0, 1'b1);
+    calibrate("nominal", 1.00, 1'b0, 8'd0, LN_REQUEST);
     image(0.200, 1'b0, IN_WINDOW, 1'b1);
     image(0.200, 1'b1, IN_WINDOW, 1'b0);
     image(0.500, 1'b0, IN_WINDOW, 1'b0);
@@ -534,23 +1000,72 @@ module atrip_ctrl_tb;
     analog.rows_float = 1.45;
     analog.rows_held  = 1.45;
 
-    calibrate("fast ramp", 1.10, 1'b0, 8'd0, 1'b0);
+    // HDR rows between image rows, which must keep their codes. comp is driven
+    // here in every HDR row, so the cases need nothing of the model's HDR side.
+    $display("case HDR rows");
+    image(0.200, 1'b0, IN_WINDOW, 1'b0);
+    ln_code = image_code;
+    ln_cds  = image_cds;
+    g_auto  = 1'b1;
+    hdr_row("release at the first clock, G by g_auto", 2, RELEASE, 0, 0, 1'b0, 23, 1'b0);
+    hdr_row("release at T_INT - 1", 0, RELEASE, 511, 0, 1'b0, 0, 1'b0);
+    image_unchanged("two HDR rows");
+    hdr_row("dim", 1, DIM, 0, 420, 1'b0, 0, 1'b0);
+    image_g_req = 1'b1;
+    image_unchanged("a dim HDR row, g_req high");
+    image_g_req = 1'b0;
+    hdr_row("n = 4095", 3, RELEASE, 4095, 0, 1'b0, 0, 1'b0);
+    hdr_row("dim at 4096", 3, DIM, 0, 300, 1'b0, 0, 1'b0);
+    hdr_row("dim at 2048, early stop", 2, DIM, 0, 250, 1'b0, 0, 1'b1);
+    hdr_row("release at 300", 1, RELEASE, 300, 0, 1'b0, 0, 1'b1);
+    hdr_row("release at 1000 of 2048", 2, RELEASE, 1000, 0, 1'b0, 0, 1'b0);
+    hdr_row("early", 0, EARLY, 0, 0, 1'b0, 0, 1'b0);
+    hdr_row("dim, signal below the window", 0, DIM, 0, 0, 1'b0, 0, 1'b0);
+    image_unchanged("the HDR rows");
+
+    // G search on request, inside its window and at either end
+    hdr_row("G 40 by g_req", 0, RELEASE, 100, 0, 1'b1, 40, 1'b0);
+    hdr_row("G 62", 0, DIM, 0, 350, 1'b1, 62, 1'b0);
+    hdr_row("G 1", 0, RELEASE, 50, 0, 1'b1, 1, 1'b1);
+    hdr_row("G below the window", 0, RELEASE, 100, 0, 1'b1, -5, 1'b0);
+    hdr_row("G 0", 0, RELEASE, 100, 0, 1'b1, 0, 1'b0);
+    hdr_row("G above the window", 0, RELEASE, 100, 0, 1'b1, 70, 1'b0);
+    hdr_row("G 63", 0, RELEASE, 100, 0, 1'b1, 63, 1'b0);
+    hdr_row("no G after the search", 0, RELEASE, 100, 0, 1'b0, 0, 1'b0);
+
+    // An image request during an HDR row waits for it
+    early_stop = 1'b0;
+    hdr_start(1, RELEASE, 700, 0, 1'b0, 0);
+    request(1'b1, 1, 1'b0);
+    repeat (1200) @(negedge clk);
+    analog.photo = 0.200;
+    request(1'b0, 0, 1'b0);
+    hdr_finish("with an image request waiting");
+    served_image("an HDR row");
+    check(code == ln_code && cds == ln_cds, "image row served after an HDR row changed its codes");
+    g_auto = 1'b0;
+
+    calibrate("fast ramp", 1.10, 1'b0, 8'd0, NO_REQUEST);
     image(0.200, 1'b1, IN_WINDOW, 1'b0);
 
-    calibrate("slow ramp", 0.87, 1'b0, 8'd0, 1'b0);
+    // An HDR request during the search waits, and g_auto measures G first
+    g_auto = 1'b1;
+    calibrate("slow ramp", 0.87, 1'b0, 8'd0, HDR_REQUEST);
     image(0.200, 1'b0, IN_WINDOW, 1'b0);
+    g_auto = 1'b0;
 
     // A ramp this slow needs a trim just above 255, so the search stops there
-    calibrate("trim at 255", saturating_gain, 1'b0, 8'd0, 1'b0);
+    calibrate("trim at 255", saturating_gain, 1'b0, 8'd0, NO_REQUEST);
     image(0.200, 1'b0, IN_WINDOW, 1'b0);
+    hdr_row("without g_auto after calibration", 0, DIM, 0, 400, 1'b0, 0, 1'b0);
 
     // Fine search: trim_in off by the most the window holds, either way, and a
     // trim_in so far off that the search ends on the window's edge
-    calibrate("trim_load below", 1.00, 1'b1, 8'(nominal - fine_half + 1), 1'b0);
+    calibrate("trim_load below", 1.00, 1'b1, 8'(nominal - fine_half + 1), NO_REQUEST);
     image(0.200, 1'b1, IN_WINDOW, 1'b0);
-    calibrate("trim_load above", 1.00, 1'b1, 8'(nominal + fine_half - 1), 1'b0);
-    calibrate("trim_load beyond", 1.00, 1'b1, 8'(nominal + fine_half + 3), 1'b0);
-    calibrate("trim_load at 255", saturating_gain, 1'b1, 8'd253, 1'b0);
+    calibrate("trim_load above", 1.00, 1'b1, 8'(nominal + fine_half - 1), NO_REQUEST);
+    calibrate("trim_load beyond", 1.00, 1'b1, 8'(nominal + fine_half + 3), NO_REQUEST);
+    calibrate("trim_load at 255", saturating_gain, 1'b1, 8'd253, NO_REQUEST);
 
     check(output_glitches == 0, $sformatf("%0d output changes away from a clock edge", output_glitches));
 

@@ -5,8 +5,8 @@
 module atrip_reset_tb;
 
   localparam real CLK_NS = 50.0;
-  localparam int  OUTPUT_BITS = 41;
-  localparam int  RUN_CLKS = 12000;
+  localparam int  OUTPUT_BITS = 66;
+  localparam int  RUN_CLKS = 20000;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -14,6 +14,8 @@ module atrip_reset_tb;
   logic       trim_load = 1'b1;
   logic [7:0] trim_in = 8'd190;
   logic       early_stop = 1'b1;
+  logic       hdr = 1'b0;
+  logic       g_auto = 1'b1;
   logic       comp;
 
   logic [7:0]         trim;
@@ -22,22 +24,23 @@ module atrip_reset_tb;
   logic [9:0]         code;
   logic signed [10:0] cds;
   logic               cal_done, busy, ovf;
+  logic        [11:0] hdr_count, status;
 
   always #(CLK_NS / 2) clk = ~clk;
 
   atrip_ctrl dut (
-    .clk, .rst_n, .comp, .conv, .hdr(1'b0), .hdr_tint(2'd0), .g_req(1'b0), .g_auto(1'b0),
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint(2'd0), .g_req(1'b0), .g_auto,
     .trim_load, .trim_in, .early_stop,
     .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .hdr_count(), .status(), .cal_done, .busy, .ovf
+    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
     .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel, .trim, .comp
   );
 
-  wire [OUTPUT_BITS-1:0] outputs = {trim, ramp_rstb, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel,
-                                    code, cds, cal_done, busy, ovf};
+  wire [OUTPUT_BITS-1:0] outputs = {trim, ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel,
+                                    code, cds, hdr_count, status, cal_done, busy, ovf};
 
   logic [OUTPUT_BITS-1:0] unknown;
   int unknown_outputs = 0;
@@ -80,13 +83,36 @@ module atrip_reset_tb;
     dut.found = $random(seed);
     dut.bit_mask = $random(seed);
     dut.best_error = $random(seed);
+    dut.ramp_hold = $random(seed);
+    dut.hdr_count = $random(seed);
+    dut.conv_last = $random(seed);
+    dut.request = $random(seed);
+    dut.request_hdr = $random(seed);
+    dut.request_tint = $random(seed);
+    dut.request_g = $random(seed);
+    dut.row_hdr = $random(seed);
+    dut.row_tint = $random(seed);
+    dut.hold_ramp = $random(seed);
+    dut.hold_count = $random(seed);
+    dut.exposing = $random(seed);
+    dut.exposure = $random(seed);
+    dut.released = $random(seed);
+    dut.early = $random(seed);
+    dut.g_value = $random(seed);
+    dut.g_bit = $random(seed);
+    dut.g_result = $random(seed);
+    dut.g_edge = $random(seed);
+    dut.g_valid = $random(seed);
   endtask
 
-  // Reset for three clocks, then a trim_load search and one image conversion,
-  // sampling every output bit on each falling edge from the first reset edge on
+  // Reset for three clocks, then a trim_load search, one image conversion and
+  // one HDR row with its G search, sampling every output bit on each falling
+  // edge from the first reset edge on
   task automatic run_from_reset(input string start);
     int cycles;
+    int requests;
     unknown  = '0;
+    requests = 0;
     finished = 1'b0;
     rst_n    = 1'b0;
     @(posedge clk);
@@ -95,19 +121,24 @@ module atrip_reset_tb;
       for (int i = 0; i < OUTPUT_BITS; i++)
         if ($isunknown(outputs[i])) unknown[i] = 1'b1;
       if (cycles == 3) rst_n = 1'b1;
-      if (cal_done === 1'b1 && !finished) begin
-        conv     = 1'b1;
-        finished = 1'b1;
+      if (cal_done === 1'b1 && busy === 1'b0 && !conv && requests < 2) begin
+        conv = 1'b1;
+        hdr  = requests == 1;
+        requests++;
+      end else if (busy === 1'b1 && conv) begin
+        conv = 1'b0;
       end
-      if (busy === 1'b1 && finished) conv = 1'b0;
+      if (requests == 2 && busy === 1'b1)
+        finished = 1'b1;
     end
     if (!(cal_done === 1'b1 && busy === 1'b0 && finished)) begin
-      $display("ERROR: the %s start did not finish its search and conversion", start);
+      $display("ERROR: the %s start did not finish its search, conversion and HDR row", start);
       $finish;
     end
     for (int i = 0; i < OUTPUT_BITS; i++)
       unknown_outputs += unknown[i];
-    $display("%s start: %0d unknown output bits, trim %0d, code %0d", start, $countones(unknown), trim, code);
+    $display("%s start: %0d unknown output bits, trim %0d, code %0d, status %b", start, $countones(unknown), trim,
+             code, status);
   endtask
 
   initial begin

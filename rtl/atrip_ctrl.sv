@@ -218,10 +218,12 @@ module atrip_ctrl #(
   assign take_tint = request ? request_tint : hdr_tint;
   assign take_g    = request ? request_g : g_req;
 
-  // A hold count N stands for code k_L - G, so a trial of G holds the ramp at k_L - G
+  // T_INT
   assign exposure_clks = EXPOSURE_BITS'(TINT_BASE_CLKS) << row_tint;
-  assign g_next        = g_value | g_bit;
-  assign g_hold        = last_count > 10'(g_next) ? last_count - 10'(g_next) : 10'd1;
+
+  // A hold count N stands for code N + G, so a trial of G holds the ramp at k_L - G
+  assign g_next = g_value | g_bit;
+  assign g_hold = last_count > 10'(g_next) ? last_count - 10'(g_next) : 10'd1;
 
   assign status = {cal_done, busy, ovf, released, early, g_edge, 6'(g_result)};
 
@@ -253,6 +255,7 @@ module atrip_ctrl #(
       conv_meta   <= 1'b0;
       conv_sync   <= 1'b0;
       conv_last   <= 1'b0;
+
       request      <= 1'b0;
       request_hdr  <= 1'b0;
       request_tint <= 2'd0;
@@ -270,6 +273,7 @@ module atrip_ctrl #(
       g_result     <= '0;
       g_edge       <= 1'b0;
       g_valid      <= 1'b0;
+
       count       <= 10'd0;
       latched     <= 1'b0;
       stop_early  <= 1'b1;

@@ -196,6 +196,15 @@ module atrip_ctrl_tb;
     event_cycles.push_back(cycle);
   endfunction
 
+  // Other edges of the last job, for its printed timeline only
+  string marks[$];
+  int    mark_cycles[$];
+
+  function automatic void mark(input string name);
+    marks.push_back(name);
+    mark_cycles.push_back(cycle);
+  endfunction
+
   always @(negedge comp)
     if (ramp_rstb === 1'b1 && !fell) begin
       fell    = 1'b1;
@@ -239,9 +248,13 @@ module atrip_ctrl_tb;
       log_event(EV_REF | rd_sel);
     end
     // The other rows are held in reset only with RD settled at VSS
-    if (rows_prev && !rstb_rows)
+    if (rows_prev && !rstb_rows) begin
       check(rd_sel == RD_VSS && cycle - rd_since >= RD_SETTLE_CLKS,
             "rstb_rows fell without RD settled at VSS");
+      mark("rows-held");
+    end
+    if (!rows_prev && rstb_rows)
+      mark("rows-free");
     if (!rows_prev && rstb_rows)
       check(!ramp_rstb, "rows let go during a ramp");
     if (ref_prev && !rstb_ref && rd_sel == RD_VSS)
@@ -254,6 +267,7 @@ module atrip_ctrl_tb;
     // Pulse ends. rstb_img rising with the transfer gate still on is an HDR
     // exposure's start, which only an HDR row may have, on the held ramp.
     if (!img_prev && rstb_img) begin
+      mark("img-open");
       check(cycle - img_low_at >= PULSE_CLKS, "rstb_img pulse too short");
       if (pd_pulse && !txb_img) begin
         check(hdr_allowed && ramp_rstb && ramp_hold, "exposure started outside an HDR row or off the held ramp");
@@ -268,6 +282,7 @@ module atrip_ctrl_tb;
       ref_high_at = cycle;
     end
     if (!tx_prev && txb_img) begin
+      mark("tx-open");
       check(cycle - tx_low_at >= PULSE_CLKS, "txb_img pulse too short");
       tx_high_at = cycle;
       if (rstb_img && hold_prev) begin
@@ -338,6 +353,7 @@ module atrip_ctrl_tb;
     // Ramp stop. A held ramp has its own checks in the HDR tasks, and every
     // other is judged against the trip that the model saw.
     if (ramp_prev && !ramp_rstb) begin
+      mark("ramp-reset");
       ramp_low_at = cycle;
       if (holding) begin
         if (!threshold)
@@ -400,8 +416,12 @@ module atrip_ctrl_tb;
     if (cycle == code_check_at)
       check(code == code_expected, $sformatf("code %0d after a conversion of %0d", code, code_expected));
 
-    if (!busy_prev && busy && cal_done)
+    if (!busy_prev && busy && cal_done) begin
       served++;
+      mark("busy");
+    end
+    if (busy_prev && !busy)
+      mark("idle");
 
     ramp_prev = ramp_rstb;
     hold_prev = ramp_hold;
@@ -444,7 +464,6 @@ module atrip_ctrl_tb;
 
   // A request: hdr, hdr_tint and g_req change a clock after conv falls, so
   // that only the values taken with the request can count
-  int conv_at;
 
   task automatic request(input bit row_hdr, input int tint, input bit g);
     @(negedge clk);
@@ -452,7 +471,8 @@ module atrip_ctrl_tb;
     hdr_tint = tint;
     g_req    = g;
     conv     = 1'b1;
-    conv_at  = cycle;
+    marks.delete();
+    mark_cycles.delete();
     repeat (3) @(negedge clk);
     conv = 1'b0;
     @(negedge clk);
@@ -499,11 +519,21 @@ module atrip_ctrl_tb;
     endcase
   endfunction
 
-  // Events of one job in clocks from conv's rise
+  // Events and other edges of one job in clocks from the edge that took its
+  // request (busy rising)
   task automatic print_timeline(input int first, input int last);
-    string line = "  clocks from conv:";
+    string line = "  clocks from busy:";
+    int    start = -1;
+    for (int i = 0; i < marks.size(); i++)
+      if (start < 0 && marks[i] == "busy")
+        start = mark_cycles[i];
     for (int i = first; i < last; i++)
-      line = {line, $sformatf(" %s@%0d", event_name(events[i]), event_cycles[i] - conv_at)};
+      line = {line, $sformatf(" %s@%0d", event_name(events[i]), event_cycles[i] - start)};
+    $display("%s", line);
+    line = "  and:";
+    for (int i = 0; i < marks.size(); i++)
+      if (mark_cycles[i] <= event_cycles[last - 1] + 60)
+        line = {line, $sformatf(" %s@%0d", marks[i], mark_cycles[i] - start)};
     $display("%s", line);
   endtask
 

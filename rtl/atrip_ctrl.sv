@@ -302,7 +302,9 @@ module atrip_ctrl #(
       conv_sync <= conv_meta;
       conv_last <= conv_sync;
 
-      // A request that comes while a job runs waits for it, and later ones are dropped
+      // A request that comes while a job runs waits for it, and later ones are
+      // dropped. hdr, hdr_tint and g_req are read at the edge that sees conv's
+      // synchronised rise, so they must stay steady for three clocks after conv rises.
       if (conv_edge && !request && step != IDLE) begin
         request      <= 1'b1;
         request_hdr  <= hdr;

@@ -1051,6 +1051,7 @@ module atrip_ctrl_tb;
     hdr_row("release at 1000 of 2048", 2, RELEASE, 1000, 0, 1'b0, 0, 1'b0);
     hdr_row("early", 0, EARLY, 0, 0, 1'b0, 0, 1'b0);
     hdr_row("dim, signal below the window", 0, DIM, 0, 0, 1'b0, 0, 1'b0);
+    hdr_row("release after a signal below the window", 0, RELEASE, 20, 0, 1'b0, 0, 1'b0);
     image_unchanged("the HDR rows");
 
     // G search on request, inside its window and at either end

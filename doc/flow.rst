@@ -55,8 +55,9 @@ mostly the clock tree and hold repair.
        does not pad every register path
    * - input delay
      - 10 ns max, 0 min, on every input but clk
-     - the chip's logic launches rst_n, trim_load, trim_in and early_stop on the
-       same clock, and we give its paths 20 % of the period
+     - the chip's logic launches rst_n, trim_load, trim_in, early_stop, hdr,
+       hdr_tint, g_req and g_auto on the same clock, and we give its paths
+       20 % of the period
    * - comp and conv
      - hold check removed
      - both are asynchronous and enter two-flop synchronisers, so only the setup
@@ -108,9 +109,9 @@ The settings in flow/config.mk that differ from the platform's defaults:
 Results
 -------
 
-The figures below are from ``make flow`` (``signoff sim signoff/atrip.toml flow``)
-on this machine, on the RTL that sets the first trial's trim during the start-up
-hold, with two threads for OpenROAD while other jobs shared the cores.
+The figures below are from ``make flow`` (``signoff sim signoff/atrip.toml flow
+--out build/flow``) on this machine, on the RTL with the HDR row and the G search,
+with two threads for OpenROAD while other jobs shared the cores.
 
 .. list-table::
    :header-rows: 1
@@ -120,36 +121,36 @@ hold, with two threads for OpenROAD while other jobs shared the cores.
      - Fast
      - Judged
    * - setup slack (ns)
-     - 37.057
-     - 38.626
-     - 37.057 (logic_setup, at least 0)
+     - 36.640
+     - 38.451
+     - 36.640 (logic_setup, at least 0)
    * - hold slack (ns)
-     - 0.297
-     - 0.097
-     - 0.097 (logic_hold, at least 0)
+     - 0.205
+     - 0.050
+     - 0.050 (logic_hold, at least 0)
    * - router violations
      -
      -
      - 0 (logic_routed, at most 0)
 
-After the clock tree, the port buffers and hold repair, the routed design holds
-1,650 standard cells (fill and antenna diodes aside). An earlier run on the RTL
-before that change mapped 1,444 cells with 149 flip-flops (sg13g2_dfrbpq_1) in
-Yosys and routed 1,674 cells in 21,938 um² of a core of 48,408 um² (45 %), with
-the same setup slack and 0.106 ns of hold slack. In both runs the timing sessions
-list no slew, capacitance or fanout violation at either corner
+Yosys mapped 2,272 cells with 219 flip-flops (sg13g2_dfrbpq_1), and after the
+clock tree, the port buffers and hold repair the routed design holds 2,550
+standard cells (fill and antenna diodes aside) in 33,969 um² of a core of
+73,300 um² (46 %). The worst hold path at the fast corner runs from the input
+g_auto to the sequencer's step register, and it has no delay cell on it. The
+timing sessions list no slew, capacitance or fanout violation at either corner
 (``report_check_types -violators`` in sta_slow.log and sta_fast.log of the run
 folder), but the script does not judge them.
 
-The run above spent 526 s of wall time and 805 s of CPU time (user and system,
-both threads) in the flow. The first run of the earlier RTL spent 448 s and 715 s. The detailed router took 315 s of that,
-global routing with pin access 49 s, and synthesis, floorplan, placement and the
-clock tree together about 50 s. The two timing sessions add a few seconds each.
-``make flow`` gave the same figures in 453 s and 719 s of CPU time, and a second
-run of the bench gave them in 582 s and 877 s of CPU time while the cores were
-busier. Most of the router's time goes into its first three passes, which start
-from about 400 violations, most of them on Metal2. A core at 30 % utilisation
-left more after the first pass (527 against 425), so the core stays at 40 %.
+The run spent 482 s of wall time and 790 s of CPU time (user and system, both
+threads) in the flow. The detailed router took 360 s of that, global routing
+with pin access 42 s, and synthesis, floorplan, placement and the clock tree
+together about 45 s. The router's first pass left 910 violations, and its
+later passes 332, 385, 23 and 0. The two timing sessions add a few seconds each.
+
+The logic before the HDR row (1,444 cells and 149 flip-flops in Yosys) gave
+37.057 ns of setup slack and 0.097 ns of hold slack in the same flow, with 0
+router violations, in 448 to 582 s of wall time.
 
 Limits of the check
 -------------------

@@ -316,11 +316,13 @@ module atrip_ctrl #(
       if (!ramp_rstb && ramp_held != '1)
         ramp_held <= ramp_held + 1'b1;
 
-      // HDR exposure, t0 to t0 + T_INT. exposure is k after the k-th edge from
-      // t0, and the synchroniser hands us at that edge the comp sampled two edges
-      // earlier. We take n = 0 for a comp first sampled high at t0 + 1, so n is
-      // the clock (t0 + n to t0 + n + 1) in which comp rose, and the synchroniser's
-      // latency stays out of n. A comp high at t0 itself is early and gives no count.
+      // HDR exposure from t0, the edge that opens rstb_img. At the edge t0 + k,
+      // exposure holds k - 1 and comp_sync the comp sampled at t0 + k - 2. We take
+      // n = 0 for a comp first sampled high at t0 + 1, so n is the clock from
+      // t0 + n to t0 + n + 1 in which comp rose, and the synchroniser's latency
+      // stays out of n (the release is latched at t0 + n + 3). A comp already high
+      // at t0 is early and gives no count. The last sample that counts is taken at
+      // t0 + T_INT, the edge that opens txb_img.
       if (exposing) begin
         exposure <= exposure + 1'b1;
         if (exposure == EXPOSURE_BITS'(1)) begin

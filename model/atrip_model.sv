@@ -3,6 +3,8 @@
 // We compute each conversion once, when the ramp is released: the buffered ramp
 // falls from its rest level at a slope set by the trim's DAC current, the column
 // trips where it crosses the diffusion's trip level, and comp falls a delay later.
+// In an HDR row the ramp is held, and the release of a pixel whose merged node
+// integrates a constant photocurrent is computed when its exposure starts.
 // Every parameter is fitted from block runs at one corner (model/fit.tcl) and can
 // be read at run time from the file that the fit writes.
 
@@ -40,6 +42,13 @@ module atrip_model_analog (
   real fd_reset_set  = 2.3;
   real fd_signal_set = 2.1;
 
+  // HDR: photocurrent into the image pixel (A), which the merged node integrates
+  // while txb_img is on and rstb_img off, and its level when its reset opens
+  // (merged_direct, a level measured on transistors)
+  real photo_current    = 0.0;
+  bit  merged_direct    = 1'b0;
+  real merged_reset_set = 2.3;
+
   // The ramp runs at this trim instead of the logic's when it is 0 to 255
   int  trim_override = -1;
 
@@ -70,14 +79,38 @@ module atrip_model_analog (
   real kick_offset = 0.0;
   real kick_slope  = 0.0;
 
+  // HDR: FD and photodiode merged (F), the merged node's kick when its reset
+  // opens (V), the held ramp's step at the hold and its drift (V, V/s), the
+  // static trip less the moving one at the same FD (V), and the release delay
+  // base + root sqrt(time since the exposure started) (s, s per root second)
+  real merged_capacitance = 95e-15;
+  real merged_kick        = 0.0;
+  real hold_step          = 0.0;
+  real hold_drift         = 0.0;
+  real static_trip_shift  = 0.0;
+  real hold_release_base  = 0.0;
+  real hold_release_root  = 0.0;
+
   real rd_level = 0.0;
   real fd_img   = FD_FLOOR;
   real fd_ref   = FD_FLOOR;
   int  ramp_run = 0;
 
-  // Last conversion, for benches
+  // Ramp and merged node state
+  real     release_time  = 0.0;
+  int      release_code  = 0;
+  bit      holding       = 1'b0;
+  real     held_level    = 0.0;
+  real     held_since    = 0.0;
+  bit      integrating   = 1'b0;
+  real     merged_start  = 0.0;
+  real     exposure_start = 0.0;
+
+  // Last conversion and last HDR release, for benches (ns after the exposure started)
   real last_level;
   real last_trip_ns;
+  real last_cross_ns   = -1.0;
+  real last_release_ns = -1.0;
 
   initial comp = 1'b1;
 
@@ -134,9 +167,59 @@ module atrip_model_analog (
     return release_delay + fall_time(u, s) + trip_delay;
   endfunction
 
-  function automatic real column_level();
+  function automatic real image_level_at(input real at);
+    if (!integrating)
+      return fd_img;
+    return max2(merged_start - photo_current * (at - exposure_start) * 1e-9 / merged_capacitance, 0.0);
+  endfunction
+
+  function automatic real column_level_at(input real at);
     real rows = rstb_rows === 1'b0 && rd_level == 0.0 ? rows_held : rows_float;
-    return max2(max2(fd_img, fd_ref), rows);
+    return max2(max2(image_level_at(at), fd_ref), rows);
+  endfunction
+
+  function automatic real column_level();
+    return column_level_at($realtime);
+  endfunction
+
+  // Buffered ramp at a time after its release, the inverse of trip_time
+  // without the column's delay: the core's fall is found by bisection
+  function automatic real ramp_level(input real elapsed, input int code);
+    real s, low, high, u, core;
+    s = slope_per_amp * dac_current(code) * gain;
+    u = 0.0;
+    if (s > 0.0 && elapsed > release_delay) begin
+      low = 0.0;
+      high = ramp_v0;
+      repeat (48) begin
+        u = 0.5 * (low + high);
+        if (fall_time(u, s) > elapsed - release_delay)
+          high = u;
+        else
+          low = u;
+      end
+      u = 0.5 * (low + high);
+    end
+    core = ramp_v0 - u;
+    return core + buffer_offset + buffer_offset_slope * (core - ramp_v0)
+           + (u > 0.0 ? buffer_lag * s * relative_slope(u) : 0.0);
+  endfunction
+
+  function automatic real held_at(input real at);
+    return held_level + hold_drift * (at - held_since) * 1e-9;
+  endfunction
+
+  // The held ramp against a still FD trips at its own level, not the moving one's
+  function automatic real static_trip_level(input real fd);
+    return trip_level(fd) + static_trip_shift;
+  endfunction
+
+  function automatic bit released_at(input real at);
+    return held_at(at) >= static_trip_level(column_level_at(at));
+  endfunction
+
+  function automatic real hold_release_delay(input real held_seconds);
+    return hold_release_base + hold_release_root * $sqrt(max2(held_seconds, 0.0));
   endfunction
 
   // RD keeps its last level while the mux is off
@@ -165,14 +248,51 @@ module atrip_model_analog (
 
   // Transfer moves the exposure's signal onto the image FD
   always @(negedge txb_img)
-    if (rstb_img === 1'b1)
+    if (rstb_img === 1'b1) begin
       fd_img = fd_direct ? fd_signal_set : fd_img - photo;
+      start_exposure(fd_img);
+    end
+
+  // HDR exposure: the merged node leaves its reset with the transfer gate on
+  always @(posedge rstb_img)
+    if (txb_img === 1'b0)
+      start_exposure(merged_direct ? merged_reset_set
+                     : max2(rd_level + merged_kick, FD_FLOOR) + reset_offset);
+
+  always @(posedge txb_img)
+    stop_exposure();
+
+  always @(negedge rstb_img)
+    stop_exposure();
+
+  task automatic start_exposure(input real level);
+    if (photo_current <= 0.0)
+      return;
+    integrating    = 1'b1;
+    merged_start   = level;
+    exposure_start = $realtime;
+    last_cross_ns   = -1.0;
+    last_release_ns = -1.0;
+    if (holding)
+      update_hold();
+  endtask
+
+  task automatic stop_exposure();
+    if (!integrating)
+      return;
+    fd_img = image_level_at($realtime);
+    integrating = 1'b0;
+    if (holding)
+      update_hold();
+  endtask
 
   // Each release schedules its own trip; a reset cancels it
   always @(posedge ramp_rstb) begin
     int code;
     ramp_run++;
     code = trim_override >= 0 ? trim_override : trim;
+    release_time = $realtime;
+    release_code = code;
     last_level = trip_level(column_level());
     last_trip_ns = 1e9 * trip_time(last_level, code);
     schedule_fall(ramp_run, last_trip_ns);
@@ -180,8 +300,53 @@ module atrip_model_analog (
 
   always @(negedge ramp_rstb) begin
     ramp_run++;
+    holding = 1'b0;
     schedule_rise(ramp_run);
   end
+
+  // Hold: the ramp stays where it was, plus the hold step
+  always @(posedge ramp_hold)
+    if (ramp_rstb === 1'b1) begin
+      held_level = ramp_level(($realtime - release_time) * 1e-9, release_code) + hold_step;
+      held_since = $realtime;
+      holding = 1'b1;
+      update_hold();
+    end
+
+  always @(negedge ramp_hold)
+    holding = 1'b0;
+
+  // Comp against the held ramp: the column's present state a comparator delay
+  // from now, and a pending release where the merged node will cross the
+  // static trip level. The crossing is found by bisection in time.
+  task automatic update_hold();
+    real early_end, late_end, middle, crossing;
+    real node;
+    ramp_run++;
+    if (released_at($realtime)) begin
+      schedule_level(ramp_run, trip_delay * 1e9, 1'b1);
+      return;
+    end
+    schedule_level(ramp_run, trip_delay * 1e9, 1'b0);
+    if (!integrating)
+      return;
+    node = image_level_at($realtime);
+    early_end = $realtime;
+    late_end = $realtime + 1e9 * node * merged_capacitance / photo_current;
+    if (!released_at(late_end))
+      return;
+    repeat (64) begin
+      middle = 0.5 * (early_end + late_end);
+      if (released_at(middle))
+        late_end = middle;
+      else
+        early_end = middle;
+    end
+    crossing = late_end;
+    last_cross_ns = crossing - exposure_start;
+    last_release_ns = last_cross_ns + 1e9 * hold_release_delay((crossing - exposure_start) * 1e-9);
+    schedule_level(ramp_run, exposure_start + last_release_ns - $realtime, 1'b1);
+  endtask
 
   task automatic schedule_fall(input int run, input real delay_ns);
     fork
@@ -189,6 +354,16 @@ module atrip_model_analog (
         #(delay_ns);
         if (run == ramp_run)
           comp = 1'b0;
+      end
+    join_none
+  endtask
+
+  task automatic schedule_level(input int run, input real delay_ns, input bit level);
+    fork
+      begin
+        #(delay_ns);
+        if (run == ramp_run)
+          comp = level;
       end
     join_none
   endtask
@@ -264,6 +439,20 @@ module atrip_model_analog (
         kick_offset = value;
       else if (name == "kick_slope")
         kick_slope = value;
+      else if (name == "merged_capacitance")
+        merged_capacitance = value;
+      else if (name == "merged_kick")
+        merged_kick = value;
+      else if (name == "hold_step")
+        hold_step = value;
+      else if (name == "hold_drift")
+        hold_drift = value;
+      else if (name == "static_trip_shift")
+        static_trip_shift = value;
+      else if (name == "hold_release_base")
+        hold_release_base = value;
+      else if (name == "hold_release_root")
+        hold_release_root = value;
       else
         $fatal(1, "atrip_model: unknown parameter %s in %s", name, path);
     end

@@ -1,6 +1,7 @@
 // Runs the model: the power-up search, then image conversions of FD pairs from a file
+// and HDR rows from another
 //
-//   vvp atrip_model.vvp +parameters=FILE [+pairs=FILE] [+trim=N]
+//   vvp atrip_model.vvp +parameters=FILE [+pairs=FILE] [+rows=FILE] [+trim=N]
 
 `timescale 1ns/1ps
 
@@ -9,15 +10,19 @@ module atrip_model_tb;
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
   logic              conv = 1'b0;
+  logic              hdr = 1'b0;
+  logic        [1:0] hdr_tint = 2'd0;
+  logic              g_req = 1'b0;
   logic        [7:0] trim;
+  logic       [11:0] hdr_count, status;
   logic        [9:0] code;
   logic signed [10:0] cds;
   logic              cal_done, busy, ovf;
 
   atrip_model dut (
-    .clk, .rst_n, .conv, .hdr(1'b0), .hdr_tint(2'd0), .g_req(1'b0), .g_auto(1'b0),
+    .clk, .rst_n, .conv, .hdr, .hdr_tint, .g_req, .g_auto(1'b0),
     .trim_load(1'b0), .trim_in(8'd0), .early_stop(1'b1),
-    .trim, .code, .cds, .hdr_count(), .status(), .cal_done, .busy, .ovf
+    .trim, .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
   );
 
   // 20 MHz
@@ -38,10 +43,20 @@ module atrip_model_tb;
       $display("conversion trim %0d fd %.6f code %0d", trim_at_release, fd_at_release, code);
     end
 
-  string parameters, pairs, line;
-  int    file, forced, count;
-  real   fd_reset, fd_signal;
+  string parameters, pairs, rows, line, merged_text, reset_text;
+  int    file, forced, count, tint_code, measure_g;
+  real   fd_reset, fd_signal, current;
   int    reset_code;
+
+  // The request is held until the logic takes it
+  task automatic request();
+    @(posedge clk);
+    conv <= 1'b1;
+    wait (busy === 1'b1);
+    @(posedge clk);
+    conv <= 1'b0;
+    wait (busy === 1'b0);
+  endtask
 
   initial begin
     if (!$value$plusargs("parameters=%s", parameters))
@@ -72,15 +87,43 @@ module atrip_model_tb;
           $fatal(1, "atrip_model_tb: unreadable pair: %s", line);
         dut.analog.fd_reset_set = fd_reset;
         dut.analog.fd_signal_set = fd_signal;
-        @(posedge clk);
-        conv <= 1'b1;
-        wait (busy === 1'b1);
-        @(posedge clk);
-        conv <= 1'b0;
-        wait (busy === 1'b0);
+        request();
         reset_code = code - cds;
         $display("pair %.6f %.6f reset %0d signal %0d cds %0d ovf %0d", fd_reset, fd_signal,
                  reset_code, code, cds, ovf);
+      end
+      $fclose(file);
+      dut.analog.fd_direct = 1'b0;
+    end
+
+    // HDR rows: photocurrent (A), hdr_tint, G search first (0 or 1), and the
+    // merged node's and FD's reset levels (V), or - for the model's own
+    if ($value$plusargs("rows=%s", rows)) begin
+      file = $fopen(rows, "r");
+      if (file == 0)
+        $fatal(1, "atrip_model_tb: no row file %s", rows);
+      while ($fgets(line, file) != 0) begin
+        if (line.len() <= 1 || line[0] == "#")
+          continue;
+        count = $sscanf(line, "%f %d %d %s %s", current, tint_code, measure_g, merged_text, reset_text);
+        if (count != 5 || tint_code < 0 || tint_code > 3)
+          $fatal(1, "atrip_model_tb: unreadable row: %s", line);
+        dut.analog.photo_current = current;
+        dut.analog.merged_direct = merged_text != "-";
+        if (merged_text != "-")
+          dut.analog.merged_reset_set = merged_text.atoreal();
+        dut.analog.fd_direct = reset_text != "-";
+        if (reset_text != "-")
+          dut.analog.fd_reset_set = reset_text.atoreal();
+        hdr <= 1'b1;
+        hdr_tint <= 2'(tint_code);
+        g_req <= measure_g != 0;
+        request();
+        hdr <= 1'b0;
+        g_req <= 1'b0;
+        $display("row current %g tint %0d code %0d cds %0d ovf %0d count %0d status %0d cross_ns %.3f release_ns %.3f",
+                 current, tint_code, code, cds, ovf, hdr_count, status,
+                 dut.analog.last_cross_ns, dut.analog.last_release_ns);
       end
       $fclose(file);
     end
@@ -90,7 +133,7 @@ module atrip_model_tb;
 
   // Stop on a hung search
   initial begin
-    #200ms;
+    #2s;
     $fatal(1, "atrip_model_tb: time-out");
   end
 

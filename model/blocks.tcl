@@ -357,3 +357,191 @@ proc blocks::run_all {folder vddd} {
     close $channel
     return $runs
 }
+
+# HDR runs, only for benches that ask for them (blocks::run_hdr)
+namespace eval blocks {
+    variable clock 50e-9
+    variable thresholdCount 650
+
+    # hdr deck: columns side by side, each with its own pixel and a photocurrent
+    # that releases it near 20, 80, 320, 1280 and 3200 clocks into the exposure
+    # (95 fF over 0.5 V); the ramp falls at the calibrated 20 mV/us and holds
+    variable hdrCurrents {47.5e-9 11.9e-9 2.97e-9 0.742e-9 0.297e-9}
+    variable hdrRelease 3.5e-6
+    variable hdrSlope 20e3
+    variable hdrExposure 175e-6
+
+    # hold deck: the ramp generator released at trim 192 from a settled DAC,
+    # held at the threshold count and left held
+    variable holdTrim 192
+    variable holdRelease 24e-6
+    variable holdAfter 12e-6
+}
+
+# Exposure start of the hdr deck: a few clocks after the hold, as in the logic's row
+proc blocks::hdr_times {} {
+    variable hdrRelease
+    variable clock
+    variable thresholdCount
+    variable hdrExposure
+    set hold [expr {$hdrRelease + $thresholdCount * $clock}]
+    set start [expr {$hold + 4 * $clock}]
+    return [dict create release $hdrRelease hold $hold start $start stop [expr {$start + $hdrExposure}]]
+}
+
+# Every read pixel and the parked rows are reset through RD, the merged nodes
+# (FD with the photodiode, txb_img on) to VRST while the ramp falls to the
+# threshold and holds, then the exposure starts with RD back at VSS and the
+# other rows held. The columns share RD, the bias and the held ramp line.
+proc blocks::hdr_deck {vddd} {
+    variable hdrCurrents
+    variable hdrSlope
+    variable vstart
+    set times [hdr_times]
+    set start [dict get $times start]
+    set held [expr {$vstart - $hdrSlope * ([dict get $times hold] - [dict get $times release])}]
+    set map [list @REL@ [dict get $times release] @HOLD@ [format %.9g [dict get $times hold]] \
+        @HELD@ [format %.6g $held] @VDDD@ $vddd @STOP@ [format %.9g [dict get $times stop]] \
+        @T0@ [format %.9g $start] @T0B@ [format %.9g [expr {$start + 2e-9}]] \
+        @SELOFF@ [format %.9g [expr {$start + 50e-9}]] @SELOFFB@ [format %.9g [expr {$start + 52e-9}]] \
+        @SELON@ [format %.9g [expr {$start + 100e-9}]] @SELONB@ [format %.9g [expr {$start + 102e-9}]] \
+        @ROWS@ [format %.9g [expr {$start + 600e-9}]] @ROWSB@ [format %.9g [expr {$start + 602e-9}]]]
+    set columns {}
+    set saved {v(ramp_col)}
+    set index 0
+    foreach current $hdrCurrents {
+        incr index
+        lappend saved v(fd$index) v(comp$index)
+        append columns "
+xpix$index rd rstb_img txb pd$index fd$index col$index line$index vdda 0 pixel
+cpd$index pd$index 0 50f
+iph$index pd$index 0 [format %.6g $current]
+xcol$index ramp_col col$index line$index comp$index vbn vbnc vcas vbp vdda vddd 0 column
+xcompload$index comp${index}_x comp$index vddd 0 sg13g2_buf_1"
+        if {$index > 1} {
+            append columns "
+xpark$index rd rstb_park vdda pdp$index fdp$index col$index line$index vdda 0 pixel m=126
+cpdp$index pdp$index 0 {126 * 50f}
+ccol$index col$index 0 250f
+cline$index line$index 0 250f"
+        }
+    }
+    return "[header "HDR release of [llength $hdrCurrents] columns against a held ramp"]
+
+[string map $map {* reset levels
+vrst vrst_s 0 2.3
+rrst vrst_s vrst 1k
+vrefh vrefh_s 0 2.3
+rrefh vrefh_s vrefh 1k
+vrefl vrefl_s 0 2.044
+rrefl vrefl_s vrefl 1k
+rdac idac 0 300k
+rcas icas 0 600k
+rbuf ibuf 0 120k
+chand vhand 0 20f
+xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
+
+* park every row at VSS, reset the merged nodes to VRST through the ramp's
+* fall, then start the exposure and hold the other rows with RD at VSS
+vsel0 sel0_s 0 pwl(0 @VDDD@ 0.1u @VDDD@ 0.102u 0 1.65u 0 1.652u @VDDD@ @SELOFF@ @VDDD@ @SELOFFB@ 0)
+vsel3 sel3_s 0 pwl(0 0 0.15u 0 0.152u @VDDD@ 1.6u @VDDD@ 1.602u 0 @SELON@ 0 @SELONB@ @VDDD@)
+vrsti rsti_s 0 pwl(0 0 @T0@ 0 @T0B@ @VDDD@)
+vrstp rstp_s 0 pwl(0 0 1.5u 0 1.502u @VDDD@ @ROWS@ @VDDD@ @ROWSB@ 0)
+rsel0 sel0_s sel0_in 1k
+rsel3 sel3_s sel3_in 1k
+rrsti rsti_s rsti_in 1k
+rrstp rstp_s rstp_in 1k
+xbsel0 sel0_d sel0_in vddd 0 sg13g2_buf_1
+xbsel3 sel3_d sel3_in vddd 0 sg13g2_buf_1
+xbrsti rsti_d rsti_in vddd 0 sg13g2_buf_1
+xbrstp rstp_d rstp_in vddd 0 sg13g2_buf_1
+xbtx tx_d 0 vddd 0 sg13g2_buf_1
+xlsel0 sel0_d sel0 sel0b 0 vdda vddd 0 level_shifter
+xlsel3 sel3_d sel3 sel3b 0 vdda vddd 0 level_shifter
+xlrsti rsti_d rstb_img rstb_imgb vdda vdda vddd 0 level_shifter
+xlrstp rstp_d rstb_park rstb_parkb vdda vdda vddd 0 level_shifter
+xltx tx_d txb txbb vdda vdda vddd 0 level_shifter
+xmux sel0 0 0 sel3 rd vrst vrefh vrefl vdda 0 rd_mux
+
+* ramp line, the other 127 columns and the first column's parked rows
+xload ramp0 ramp_col col1 line1 rd rstb_park colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+vramp ramp_s 0 pwl(0 2.45 @REL@ 2.45 @HOLD@ @HELD@)
+rramp ramp_s ramp0 200
+}]
+* read columns, each with its pixel and photocurrent$columns
+
+.control
+save [join $saved]
+tran 50n [dict get $map @STOP@]
+rusage everything
+wrdata hdr.txt [join $saved]
+.endc
+.end
+"
+}
+
+# The ramp generator at a settled trim, released, held at the threshold count
+# through the hold switch's level shifter, and left held
+proc blocks::hold_times {} {
+    variable holdRelease
+    variable holdAfter
+    variable clock
+    variable thresholdCount
+    set hold [expr {$holdRelease + $thresholdCount * $clock}]
+    return [dict create release $holdRelease hold $hold stop [expr {$hold + $holdAfter}]]
+}
+
+proc blocks::hold_deck {vddd} {
+    variable holdTrim
+    set times [hold_times]
+    set stop [dict get $times stop]
+    return "[header {ramp generator held at the threshold count} 1]
+
+[trim_sources [list 0 $holdTrim] $vddd]
+
+* ramp reset and hold, each through a kit buffer and the slice's level shifter
+vrr rr_s 0 [pwl [list 0 0 [dict get $times release] $vddd]]
+rrr rr_s rr_in 1k
+xbrr rr_d rr_in vddd 0 sg13g2_buf_1
+xlrr rr_d rstb rstbb 0 vdda vddd 0 level_shifter
+vhd hd_s 0 [pwl [list 0 0 [dict get $times hold] $vddd]]
+rhd hd_s hd_in 1k
+xbhd hd_d hd_in vddd 0 sg13g2_buf_1
+xlhd hd_d hold holdb 0 vdda vddd 0 level_shifter
+
+xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
+xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb hold holdb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
+
+* ramp line, the other 127 columns, the read column and its parked rows
+xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
+xcompload compx comp vddd 0 sg13g2_buf_1
+
+.option rshunt=1e15
+
+.control
+save v(rampx)
+tran 5n [format %.9g $stop] 0 50n
+rusage everything
+wrdata hold.txt v(rampx)
+.endc
+.end
+"
+}
+
+# The HDR runs of one corner into a folder beside the others: hdr.txt and
+# hold.txt. Returns the runs as run_all does.
+proc blocks::run_hdr {folder vddd} {
+    file mkdir $folder
+    set runs {}
+    foreach name {hold hdr} {
+        set run [run_deck $folder $name [${name}_deck $vddd]]
+        lappend runs $name [dict get $run cpu] [dict get $run timepoints]
+    }
+    set channel [open [file join $folder runs_hdr.txt] w]
+    foreach {name cpu points} $runs {
+        puts $channel "$name $cpu $points"
+    }
+    close $channel
+    return $runs
+}

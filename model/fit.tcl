@@ -424,6 +424,192 @@ proc fit::all {folder schedule} {
     return [list $parameters $residuals]
 }
 
+# First time after a start at which a rising series crosses a level, interpolated
+proc fit::rising_crossing {times values level start} {
+    set lastTime ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$lastTime ne "" && $lastValue < $level && $value >= $level} {
+            return [expr {$lastTime + ($time - $lastTime) * ($level - $lastValue) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    error "fit: no rise through $level after $start"
+}
+
+# A sampled series at one time, interpolated between its neighbours
+proc fit::value_at {times values at} {
+    set lastTime ""
+    foreach time $times value $values {
+        if {$time >= $at && $lastTime ne ""} {
+            if {$time == $lastTime} {
+                return $value
+            }
+            return [expr {$lastValue + ($value - $lastValue) * ($at - $lastTime) / ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    error "fit: no sample around $at"
+}
+
+# Columns of wrdata's output, which writes a time before every vector: a list
+# of the time series and, for each vector, its values
+proc fit::wrdata_columns {rows count} {
+    set times {}
+    for {set i 0} {$i < $count} {incr i} {
+        set column($i) {}
+    }
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend column($i) [lindex $row [expr {2 * $i + 1}]]
+        }
+    }
+    set series {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend series $column($i)
+    }
+    return [list $times $series]
+}
+
+# Hold: rows of {time ramp} at the far end of the ramp line, and the deck's
+# release, hold and stop times. The hold edge of the deck's PWL is 2 ns long,
+# so the logic's edge is taken at its middle. The held level is taken 2 us
+# after the hold, and its drift from there to the end.
+proc fit::hold {rows times} {
+    lassign [wrdata_columns $rows 1] clock series
+    set ramp [lindex $series 0]
+    set hold [expr {[dict get $times hold] + 1e-9}]
+    set stop [dict get $times stop]
+    set before [mean $clock $ramp [expr {$hold - 2.1e-6}] [expr {$hold - 2e-6}]]
+    set atHold [value_at $clock $ramp $hold]
+    set falling [expr {($before - $atHold) / 2e-6}]
+    if {$falling < 5e3} {
+        error "fit: the ramp fell [format %.2f [expr {$falling * 1e-3}]] mV/us before the hold, not a ramp"
+    }
+    set held [mean $clock $ramp [expr {$hold + 2e-6}] [expr {$hold + 2.5e-6}]]
+    set late [mean $clock $ramp [expr {$stop - 0.6e-6}] [expr {$stop - 0.1e-6}]]
+    set drift [expr {($late - $held) / ($stop - 0.35e-6 - $hold - 2.25e-6)}]
+    if {abs($drift) > 1e3} {
+        error "fit: the held ramp moved [format %.2f [expr {$drift * 1e-3}]] mV/us, so it did not hold"
+    }
+    return [dict create at_hold $atHold held $held step [expr {$held - $atHold}] drift $drift \
+        slope_before $falling]
+}
+
+# HDR release: wrdata rows of the held ramp and each column's merged node and
+# comp, the deck's times, each column's photocurrent, VDDD and the reset level.
+# Each node's fall before its release gives the merged capacitance and, at the
+# exposure's start, its kick. The node's level when comp rises is the static
+# trip level less the fall during the release delay, base + root sqrt(t):
+#   fd(release) = V_s - s (base + root sqrt(t)),  s = I / C
+# which the columns fit together by least squares.
+proc fit::hdr {rows times currents vddd vrst} {
+    set count [llength $currents]
+    lassign [wrdata_columns $rows [expr {1 + 2 * $count}]] clock series
+    set start [expr {[dict get $times start] + 1e-9}]
+    set stop [dict get $times stop]
+    set held [mean $clock [lindex $series 0] $start $stop]
+
+    set columns {}
+    set index -1
+    foreach current $currents {
+        incr index
+        if {![string is double -strict $current] || $current <= 0} {
+            error "fit: photocurrent '$current' is not a positive number"
+        }
+        set fd [lindex $series [expr {1 + 2 * $index}]]
+        set comp [lindex $series [expr {2 + 2 * $index}]]
+        if {[value_at $clock $comp $start] > 0.5 * $vddd} {
+            error "fit: column [expr {$index + 1}] was released before the exposure started"
+        }
+        set release [rising_crossing $clock $comp [expr {0.5 * $vddd}] $start]
+        set column [dict create current $current held_s [expr {$release - $start}] \
+            fd_release [value_at $clock $fd $release]]
+
+        # the fall before the release, where it holds enough samples
+        set lineRows {}
+        set lineValues {}
+        set to [expr {$start + 0.7 * ($release - $start)}]
+        foreach time $clock value $fd {
+            if {$time >= $start + 0.2e-6 && $time <= $to} {
+                lappend lineRows [list 1.0 [expr {$time - $start}]]
+                lappend lineValues $value
+            }
+        }
+        if {[llength $lineValues] >= 5} {
+            lassign [dict get [least_squares $lineRows $lineValues] coefficients] level slope
+            if {$slope >= 0} {
+                error "fit: the merged node of column [expr {$index + 1}] does not fall"
+            }
+            dict set column capacitance [expr {-$current / $slope}]
+            dict set column kick [expr {$level - $vrst}]
+        }
+        lappend columns $column
+    }
+
+    set capacitances {}
+    set kicks {}
+    foreach column $columns {
+        if {[dict exists $column capacitance]} {
+            lappend capacitances [dict get $column capacitance]
+            lappend kicks [dict get $column kick]
+        }
+    }
+    if {[llength $capacitances] < 2} {
+        error "fit: [llength $capacitances] columns fall long enough to give the capacitance, fewer than 2"
+    }
+    set capacitance [expr {[tcl::mathop::+ {*}$capacitances] / [llength $capacitances]}]
+    set kick [expr {[tcl::mathop::+ {*}$kicks] / [llength $kicks]}]
+
+    set releaseRows {}
+    set releaseValues {}
+    foreach column $columns {
+        set speed [expr {[dict get $column current] / $capacitance}]
+        lappend releaseRows [list 1.0 [expr {-$speed}] [expr {-$speed * sqrt([dict get $column held_s])}]]
+        lappend releaseValues [dict get $column fd_release]
+    }
+    set release [least_squares $releaseRows $releaseValues]
+    lassign [dict get $release coefficients] static base root
+    return [dict create held $held static $static base $base root $root capacitance $capacitance kick $kick \
+        columns $columns release_worst_v [dict get $release worst] \
+        capacitance_spread [expr {([tcl::mathfunc::max {*}$capacitances] - [tcl::mathfunc::min {*}$capacitances]) / $capacitance}]]
+}
+
+# The HDR parameters from the hold and hdr runs in a folder, beside the other
+# parameters of the same corner (the static trip is taken against their trip)
+proc fit::hdr_all {folder parameters vddd} {
+    set hold [hold [read_table [file join $folder hold.txt] 2 100] [blocks::hold_times]]
+    set currents $blocks::hdrCurrents
+    set hdr [hdr [read_table [file join $folder hdr.txt] [expr {2 + 4 * [llength $currents]}] 100] \
+        [blocks::hdr_times] $currents $vddd 2.3]
+    foreach name {trip_offset trip_gain trip_bow} {
+        if {![dict exists $parameters $name]} {
+            error "fit: no $name to take the static trip against"
+        }
+    }
+    set static [dict get $hdr static]
+    set moving [expr {[dict get $parameters trip_offset] + [dict get $parameters trip_gain] * $static
+        + [dict get $parameters trip_bow] * ($static - 2.0) ** 2}]
+    dict set parameters merged_capacitance [dict get $hdr capacitance]
+    dict set parameters merged_kick [dict get $hdr kick]
+    dict set parameters hold_step [dict get $hold step]
+    dict set parameters hold_drift [dict get $hold drift]
+    dict set parameters static_trip_shift [expr {[dict get $hdr held] - $moving}]
+    dict set parameters hold_release_base [dict get $hdr base]
+    dict set parameters hold_release_root [dict get $hdr root]
+    set residuals [dict create \
+        release_worst_mv [expr {1e3 * [dict get $hdr release_worst_v]}] \
+        capacitance_spread_pct [expr {100.0 * [dict get $hdr capacitance_spread]}] \
+        static_level_v [dict get $hdr static] \
+        held_level_v [dict get $hdr held]]
+    return [list $parameters $residuals $hdr $hold]
+}
+
 proc fit::write_parameters {path parameters source} {
     set channel [open $path w]
     puts $channel "# atrip model parameters, written by model/fit.tcl from the block runs in $source"

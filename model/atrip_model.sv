@@ -348,35 +348,29 @@ module atrip_model_analog (
     schedule_level(ramp_run, exposure_start + last_release_ns - $realtime, 1'b1);
   endtask
 
-  task automatic schedule_fall(input int run, input real delay_ns);
-    fork
-      begin
-        #(delay_ns);
-        if (run == ramp_run)
-          comp = 1'b0;
-      end
-    join_none
-  endtask
+  // Each change of comp is a delayed nonblocking update that carries its own
+  // run, and a run that has ended drops it. Icarus shares the arguments of an
+  // automatic task among the processes that fork_none leaves pending, so a
+  // pending fork would read the arguments of the latest call.
+  int          scheduled = 0;
+  logic [63:0] due = '0;
 
   task automatic schedule_level(input int run, input real delay_ns, input bit level);
-    fork
-      begin
-        #(delay_ns);
-        if (run == ramp_run)
-          comp = level;
-      end
-    join_none
+    scheduled++;
+    due <= #(delay_ns) {32'(scheduled), 31'(run), level};
+  endtask
+
+  always @(due)
+    if (due[31:1] == 31'(ramp_run))
+      comp = due[0];
+
+  task automatic schedule_fall(input int run, input real delay_ns);
+    schedule_level(run, delay_ns, 1'b0);
   endtask
 
   // The ramp returns above every level within a few tens of nanoseconds
   task automatic schedule_rise(input int run);
-    fork
-      begin
-        #(trip_delay * 1e9);
-        if (run == ramp_run)
-          comp = 1'b1;
-      end
-    join_none
+    schedule_level(run, trip_delay * 1e9, 1'b1);
   endtask
 
   // Parameters from a file of "name value" lines, # for comments

@@ -121,6 +121,7 @@ module atrip_model_tb;
         request();
         hdr <= 1'b0;
         g_req <= 1'b0;
+        #1;
         $display("row current %g tint %0d code %0d cds %0d ovf %0d count %0d status %0d cross_ns %.3f release_ns %.3f",
                  current, tint_code, code, cds, ovf, hdr_count, status,
                  dut.analog.last_cross_ns, dut.analog.last_release_ns);

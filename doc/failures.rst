@@ -234,3 +234,15 @@ Sink-cascode slip kept off the INL row
    level's own bow. The INL row's planted fault is the FD capacitor drawn a tenth
    as wide, which bends the trip level against FD (4.4 to 10.5 LSB in the same
    runs).
+
+Model releases taken from an earlier HDR row
+   In a sweep of HDR rows on the model, a row of 0.13 nA was released 97 us into
+   its exposure, although a node at that current crosses the threshold after
+   395 us. The time was the release scheduled in the row before, at a lower
+   current, which was still pending in the event queue. Each change of comp was a
+   process that fork with join_none left waiting in an automatic task, and Icarus
+   let every pending process read the arguments of the task's latest call, so the
+   stale process carried the present run number and was not dropped. The model now
+   schedules each change as a delayed nonblocking update that carries its own run.
+   The same hazard stood in the image conversions for a trip scheduled past the
+   window's end, which no bench had met.

@@ -478,22 +478,32 @@ proc fit::wrdata_columns {rows count} {
 
 # Hold: rows of {time ramp} at the far end of the ramp line, and the deck's
 # release, hold and stop times. The hold edge of the deck's PWL is 2 ns long,
-# so the logic's edge is taken at its middle. The held level is taken 2 us
-# after the hold, and its drift from there to the end.
+# so the logic's edge is taken at its middle. From 2 us after the hold to the
+# end a straight line gives the drift, and its value at the hold less the ramp
+# there is the hold step.
 proc fit::hold {rows times} {
     lassign [wrdata_columns $rows 1] clock series
     set ramp [lindex $series 0]
     set hold [expr {[dict get $times hold] + 1e-9}]
     set stop [dict get $times stop]
-    set before [mean $clock $ramp [expr {$hold - 2.1e-6}] [expr {$hold - 2e-6}]]
+    set before [value_at $clock $ramp [expr {$hold - 2e-6}]]
     set atHold [value_at $clock $ramp $hold]
     set falling [expr {($before - $atHold) / 2e-6}]
     if {$falling < 5e3} {
         error "fit: the ramp fell [format %.2f [expr {$falling * 1e-3}]] mV/us before the hold, not a ramp"
     }
-    set held [mean $clock $ramp [expr {$hold + 2e-6}] [expr {$hold + 2.5e-6}]]
-    set late [mean $clock $ramp [expr {$stop - 0.6e-6}] [expr {$stop - 0.1e-6}]]
-    set drift [expr {($late - $held) / ($stop - 0.35e-6 - $hold - 2.25e-6)}]
+    set lineRows {}
+    set lineValues {}
+    foreach time $clock value $ramp {
+        if {$time >= $hold + 2e-6 && $time <= $stop} {
+            lappend lineRows [list 1.0 [expr {$time - $hold}]]
+            lappend lineValues $value
+        }
+    }
+    if {[llength $lineValues] < 5} {
+        error "fit: [llength $lineValues] samples of the held ramp, fewer than 5"
+    }
+    lassign [dict get [least_squares $lineRows $lineValues] coefficients] held drift
     if {abs($drift) > 1e3} {
         error "fit: the held ramp moved [format %.2f [expr {$drift * 1e-3}]] mV/us, so it did not hold"
     }

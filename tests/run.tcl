@@ -63,6 +63,7 @@ tcltests tests/plots.test
 tcltests tests/noise.test
 tcltests tests/datasheet_table.test
 tcltests tests/model_fit.test
+tcltests tests/hdr_model.test
 tcltests tests/flow.test
 
 # Gate lengths on VDDA-driven gates in the netlists

@@ -1,0 +1,3 @@
+* slow
+.temp -20
+.temp 85

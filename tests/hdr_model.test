@@ -1,0 +1,306 @@
+# Known answers for model/hdr.tcl and the HDR fits of model/fit.tcl
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model blocks.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model hdr.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file mkdir $scratch
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# status and flags
+
+test status-fields "each field of the status word" -body {
+    # cal_done, busy low, ovf low, released, early low, g_edge, G = 23
+    set fields [hdr::status [expr {(1 << 11) | (1 << 8) | (1 << 6) | 23}]]
+    list [dict get $fields cal_done] [dict get $fields busy] [dict get $fields released] \
+        [dict get $fields early] [dict get $fields g_edge] [dict get $fields g]
+} -result {1 0 1 0 1 23}
+
+test status-wide "a status beyond 12 bits fails" -body {
+    hdr::status 4096
+} -returnCodes error -match glob -result {*not a count*}
+
+test status-garbled "a garbled status fails" -body {
+    hdr::status 0x1z
+} -returnCodes error -match glob -result {*not a count*}
+
+test flag-each "released, early and dim" -body {
+    list [hdr::flag [expr {1 << 8}]] [hdr::flag [expr {1 << 7}]] [hdr::flag 0]
+} -result {released early dim}
+
+test flag-both "released and early at once fails" -body {
+    hdr::flag [expr {(1 << 8) | (1 << 7)}]
+} -returnCodes error -match glob -result {*both released and early*}
+
+test exposure-codes "hdr_tint gives 512 to 4096 clocks and back" -body {
+    list [hdr::exposure 0] [hdr::exposure 3] [hdr::tint 2048] [hdr::tint 512]
+} -result {512 4096 2 0}
+
+test exposure-odd "a T_INT that the logic cannot run fails" -body {
+    hdr::tint 3000
+} -returnCodes error -match glob -result {*not 512*}
+
+# light
+
+test light-dim "a dim pixel gives S - R" -body {
+    hdr::light dim 0 150 420 23 1.5 2048
+} -result 270
+
+test light-released "a released pixel gives (N_TH + G - R) T_INT / (n + 1/2 - d)" -body {
+    # (650 + 23 - 150) 2048 / (99 + 0.5 - 1.5)
+    format %.3f [hdr::light released 99 150 "" 23 1.5 2048]
+} -result 10929.633
+
+test light-g-sign "G adds to the threshold's distance" -body {
+    expr {[hdr::light released 99 150 "" 23 1.5 2048] > [hdr::light released 99 150 "" 0 1.5 2048]}
+} -result 1
+
+test light-early "an early pixel gives no light" -body {
+    hdr::light early 0 150 "" 23 1.5 2048
+} -returnCodes error -match glob -result {*early pixel*}
+
+test light-delay-beyond "a delay that reaches the count fails" -body {
+    hdr::light released 3 150 "" 23 4.0 2048
+} -returnCodes error -match glob -result {*n + 1/2 - d*}
+
+test light-garbled "a garbled count fails" -body {
+    hdr::light released 9x 150 "" 23 1.5 2048
+} -returnCodes error -match glob -result {*not a count*}
+
+# release delay and latency
+
+test delay-known "latency plus base + root sqrt(t), t from the count" -body {
+    # t = (100 + 0.5 - 2) 50 ns = 4.925 us; (50 ns + 1e-4 sqrt(t)) / 50 ns = 5.4384
+    format %.4f [hdr::delay_clocks 2 50e-9 1e-4 100]
+} -result 7.4385
+
+test delay-grows "the delay grows with the count" -body {
+    expr {[hdr::delay_clocks 1 20e-9 3e-4 4000] > [hdr::delay_clocks 1 20e-9 3e-4 20]}
+} -result 1
+
+test delay-garbled "a garbled root fails" -body {
+    hdr::delay_clocks 1 20e-9 abc 20
+} -returnCodes error -match glob -result {*not a number*}
+
+test latency-known "count less the clocks begun before comp rose" -body {
+    # comp at 503 ns lies in the 11th clock
+    list [hdr::latency 12 503.0] [hdr::latency 13 503.0] [hdr::latency 12 548.0]
+} -result {1 2 1}
+
+test latency-outside "a release at or before the start fails" -body {
+    hdr::latency 12 0.0
+} -returnCodes error -match glob -result {*not inside the exposure*}
+
+# accurate range
+
+test range-known "the range runs from the knee to n = 20" -body {
+    set points {
+        {1e-10 dim 0 {}} {2e-10 released 4000 1.0} {1e-9 released 800 -2.0}
+        {1e-8 released 80 3.0} {4e-8 released 20 4.5} {1e-7 released 8 30.0}
+    }
+    set range [hdr::accurate_range $points 4096]
+    list [dict get $range least] [dict get $range greatest] [format %.2f [dict get $range db]] \
+        [dict get $range worst_pct] [dict get $range misses]
+} -result {2e-10 4e-8 46.02 4.5 0}
+
+test range-worst-first "the worst error is kept when it comes first" -body {
+    set range [hdr::accurate_range {{1e-9 released 800 -4.0} {2e-9 released 400 1.0} {3e-9 released 300 0.5}} 4096]
+    dict get $range worst_pct
+} -result -4.0
+
+test range-worst-last "the worst error is kept when it comes last, given in another order" -body {
+    set range [hdr::accurate_range {{3e-9 released 300 -4.0} {1e-9 released 800 1.0} {2e-9 released 400 0.5}} 4096]
+    dict get $range worst_pct
+} -result -4.0
+
+test range-miss "a point beyond 5 % ends the run, and the longer run is kept" -body {
+    set points {
+        {1e-10 released 4000 1.0} {2e-10 released 2000 1.0} {3e-10 released 1400 8.0}
+        {1e-9 released 400 1.0} {2e-9 released 200 1.0} {3e-9 released 130 1.0} {4e-9 released 100 2.0}
+    }
+    set range [hdr::accurate_range $points 4096]
+    list [dict get $range least] [dict get $range greatest] [dict get $range misses]
+} -result {1e-9 4e-9 1}
+
+test range-short "fewer than two points inside fails" -body {
+    hdr::accurate_range {{1e-9 released 800 1.0} {1e-7 released 5 1.0}} 4096
+} -returnCodes error -match glob -result {*fewer than 2*}
+
+test range-garbled "a garbled flag fails" -body {
+    hdr::accurate_range {{1e-9 lit 800 1.0} {2e-9 released 400 1.0}} 4096
+} -returnCodes error -match glob -result {*unknown flag*}
+
+# noise
+
+test ktc-known "kTC of 95 fF at 27 C" -body {
+    format %.4f [expr {1e3 * [hdr::ktc 95e-15 27]}]
+} -result 0.2089
+
+test ktc-cold "kTC falls with temperature" -body {
+    expr {[hdr::ktc 95e-15 -20] < [hdr::ktc 95e-15 85]}
+} -result 1
+
+test electrons-known "0.39 mV on 46 fF" -body {
+    format %.1f [hdr::electrons 0.39e-3 46e-15]
+} -result 112.0
+
+test noise-figure "the CDS pair's figure is read from its row" -body {
+    list [hdr::noise_figure [file join $cases hdr_noise.rst] "CDS pair (two conversions)"] \
+        [hdr::noise_figure [file join $cases hdr_noise.rst] "one conversion, root sum of squares"]
+} -result {0.390 0.276}
+
+test noise-figure-garbled "a row that ends in no figure fails" -body {
+    hdr::noise_figure [file join $cases hdr_noise_garbled.rst] "CDS pair (two conversions)"
+} -returnCodes error -match glob -result {*not a figure*}
+
+test noise-figure-missing-row "a missing row fails" -body {
+    hdr::noise_figure [file join $cases hdr_noise.rst] "CDS pair (three conversions)"
+} -returnCodes error -match glob -result {*has no row*}
+
+test noise-figure-missing-file "a missing report fails" -body {
+    hdr::noise_figure [file join $cases no_such_noise.rst] "CDS pair (two conversions)"
+} -returnCodes error -match glob -result {*no noise report*}
+
+test temperature-known "the header's .temp" -body {
+    hdr::header_temperature [file join $cases hdr_header.spice]
+} -result 27
+
+test temperature-two "a header with two .temp lines fails" -body {
+    hdr::header_temperature [file join $cases hdr_header_two.spice]
+} -returnCodes error -match glob -result {*no single .temp*}
+
+# crossings
+
+test rising-known "a rising crossing is interpolated" -body {
+    format %.3f [fit::rising_crossing {0 1 2 3} {0 0 1 1} 0.25 0]
+} -result 1.250
+
+test rising-falling "a falling series has no rising crossing" -body {
+    fit::rising_crossing {0 1 2 3} {1 1 0 0} 0.5 0
+} -returnCodes error -match glob -result {*no rise*}
+
+test value-at "a value between two samples" -body {
+    format %.3f [fit::value_at {0 1 2} {0 10 30} 1.5]
+} -result 20.000
+
+# hold fit, from a ramp drawn at the deck's times
+
+proc hold_rows {step drift hold_works} {
+    set times [blocks::hold_times]
+    set release [expr {[dict get $times release] + 1e-9}]
+    set hold [expr {[dict get $times hold] + 1e-9}]
+    set stop [dict get $times stop]
+    set sample [list $hold [expr {$hold + 1e-12}]]
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + 25e-9}]} {
+        lappend sample $time
+    }
+    set rows {}
+    foreach time [lsort -real $sample] {
+        if {$time < $release} {
+            set level 2.45
+        } elseif {$time <= $hold || !$hold_works} {
+            set level [expr {2.45 - 20e3 * ($time - $release)}]
+        } else {
+            set level [expr {2.45 - 20e3 * ($hold - $release) + $step + $drift * ($time - $hold)}]
+        }
+        lappend rows [list $time $level]
+    }
+    return $rows
+}
+
+test hold-known "the step and drift of a held ramp" -body {
+    set hold [fit::hold [hold_rows 1e-3 2.0 1] [blocks::hold_times]]
+    list [near [dict get $hold step] 1e-3 1e-5] [near [dict get $hold drift] 2.0 1e-3] \
+        [near [dict get $hold at_hold] 1.80 1e-4]
+} -result {1 1 1}
+
+test hold-negative "a step down reads negative" -body {
+    set hold [fit::hold [hold_rows -2e-3 0.0 1] [blocks::hold_times]]
+    near [dict get $hold step] -2e-3 1e-5
+} -result 1
+
+test hold-not-held "a ramp that goes on falling fails" -body {
+    fit::hold [hold_rows 0.0 0.0 0] [blocks::hold_times]
+} -returnCodes error -match glob -result {*did not hold*}
+
+test hold-flat "a ramp that never fell fails" -body {
+    set rows {}
+    foreach row [hold_rows 0.0 0.0 1] {
+        lappend rows [list [lindex $row 0] 2.45]
+    }
+    fit::hold $rows [blocks::hold_times]
+} -returnCodes error -match glob -result {*not a ramp*}
+
+# hdr fit, from merged nodes drawn at the deck's times with a known capacitance,
+# kick, static trip level and release delay
+
+proc hdr_rows {capacitance kick static base root held_times vddd {early 0}} {
+    set times [blocks::hdr_times]
+    set start [expr {[dict get $times start] + 1e-9}]
+    set stop [dict get $times stop]
+    set level [expr {2.3 + $kick}]
+    set currents {}
+    set releases {}
+    foreach held $held_times {
+        set speed [expr {($level - $static) / ($held - $base - $root * sqrt($held))}]
+        lappend currents [expr {$speed * $capacitance}]
+        lappend releases [expr {$start + $held}]
+    }
+    set sample {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + 0.25e-6}]} {
+        lappend sample $time
+    }
+    foreach release $releases {
+        lappend sample [expr {$release - 1e-12}] [expr {$release + 1e-12}]
+    }
+    set rows {}
+    foreach time [lsort -real -unique $sample] {
+        set row [list $time 1.8]
+        foreach current $currents release $releases {
+            set fd [expr {$time < $start ? $level : $level - $current / $capacitance * ($time - $start)}]
+            set comp [expr {$time > $release || ($early && $time > 1e-6) ? $vddd : 0.0}]
+            lappend row $time $fd $time $comp
+        }
+        lappend rows $row
+    }
+    return [list $rows $currents]
+}
+
+test hdr-known "capacitance, kick, static level and delay are recovered" -body {
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 {1e-6 5e-6 20e-6 80e-6 160e-6} 1.2] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    list [near [dict get $fit capacitance] 95e-15 1e-19] [near [dict get $fit kick] 6e-3 1e-6] \
+        [near [dict get $fit static] 1.79 1e-6] [near [dict get $fit base] 20e-9 1e-11] \
+        [near [dict get $fit root] 3e-4 1e-8] [near [dict get $fit held] 1.8 1e-9]
+} -result {1 1 1 1 1 1}
+
+test hdr-double "twice the capacitance is read as such" -body {
+    lassign [hdr_rows 190e-15 -3e-3 1.80 10e-9 1e-4 {1e-6 5e-6 20e-6 80e-6} 1.2] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    list [near [dict get $fit capacitance] 190e-15 1e-19] [near [dict get $fit kick] -3e-3 1e-6] \
+        [near [dict get $fit root] 1e-4 1e-8]
+} -result {1 1 1}
+
+test hdr-early "a column released before the exposure fails" -body {
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 {1e-6 5e-6 20e-6} 1.2 1] rows currents
+    fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3
+} -returnCodes error -match glob -result {*released before the exposure*}
+
+test hdr-current "a photocurrent that is no number fails" -body {
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 {1e-6 5e-6 20e-6} 1.2] rows currents
+    fit::hdr $rows [blocks::hdr_times] [lreplace $currents 1 1 abc] 1.2 2.3
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test hdr-missing "a folder without HDR results fails" -body {
+    fit::hdr_all [file join $scratch no_such_runs] {trip_offset 0 trip_gain 1 trip_bow 0} 1.2
+} -returnCodes error -match glob -result {*no file*}
+
+cleanupTests

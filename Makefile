@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal inl model noise plots results logic_record test clean
+.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal inl model hdr_model hdr noise plots results logic_record test clean
 
 all: netlists
 
@@ -161,6 +161,21 @@ model: netlists pex
 	signoff sim sweeps/model.toml model $(CORNERS) -j $(JOBS) --out build/model/first 2>&1 | tee build/model/sim.log || status=1; \
 	tclsh scripts/model_table.tcl build/model/first/spec/model "signoff sim sweeps/model.toml model $(CORNERS)" > doc/model.rst || exit 1; \
 	exit $$status
+
+# HDR on the model at the three corners: the fit with the HDR block runs, G and d,
+# eight decades of photocurrent at T_INT = 4096 and 2048, the transfer curve and
+# the dynamic range. The table is written even when a corner fails.
+hdr_model: netlists pex
+	@rm -rf build/hdr_model && mkdir -p build/hdr_model
+	set -o pipefail; status=0; \
+	signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS) -j $(JOBS) --out build/hdr_model/first 2>&1 | tee build/hdr_model/sim.log || status=1; \
+	tclsh scripts/hdr_report.tcl build/hdr_model/first/spec/hdr_model "signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS)" > build/hdr_model/hdr_model.rst || exit 1; \
+	mv build/hdr_model/hdr_model.rst doc/hdr_model.rst; \
+	tclsh scripts/hdr_plot.tcl build/hdr_model/first/spec/hdr_model doc/hdr_transfer.png || exit 1; \
+	exit $$status
+
+# HDR records: the model's half
+hdr: hdr_model
 
 # Datasheet plots from the record folders of make corners and make mc, and the
 # drawn array through KLayout's Python module

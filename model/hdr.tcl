@@ -180,3 +180,44 @@ proc hdr::electrons {volts capacitance} {
     number $capacitance capacitance
     return [expr {$volts * $capacitance / 1.602176634e-19}]
 }
+
+# A figure of doc/noise.rst by its row's label: the last cell of that row
+proc hdr::noise_figure {path label} {
+    if {![file readable $path]} {
+        error "hdr: no noise report $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set index [lsearch -glob $lines "*\\* - $label"]
+    if {$index < 0} {
+        error "hdr: $path has no row '$label'"
+    }
+    set cells {}
+    foreach line [lrange $lines [expr {$index + 1}] end] {
+        if {![regexp {^\s+- ?(.*)$} $line -> cell] || [regexp {^\s+\* -} $line]} {
+            break
+        }
+        lappend cells [string trim $cell]
+    }
+    set value [lindex $cells end]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "hdr: row '$label' of $path ends in '$value', not a figure"
+    }
+    return $value
+}
+
+# The corner's temperature from its SPICE header (.temp)
+proc hdr::header_temperature {path} {
+    if {![file readable $path]} {
+        error "hdr: no header $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -line -inline {^\.temp\s+(\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "hdr: $path holds no single .temp"
+    }
+    return [lindex $found 1]
+}

@@ -82,7 +82,7 @@ module atrip_model_analog (
   // HDR: FD and photodiode merged (F), the merged node's kick when its reset
   // opens (V), the held ramp's step at the hold and its drift (V, V/s), the
   // static trip less the moving one at the same FD (V), and the release delay
-  // base + root sqrt(time since the exposure started) (s, s per root second)
+  // base + root sqrt(time from the exposure's start to the release) (s, s per root second)
   real merged_capacitance = 95e-15;
   real merged_kick        = 0.0;
   real hold_step          = 0.0;
@@ -218,8 +218,14 @@ module atrip_model_analog (
     return held_at(at) >= static_trip_level(column_level_at(at));
   endfunction
 
-  function automatic real hold_release_delay(input real held_seconds);
-    return hold_release_base + hold_release_root * $sqrt(max2(held_seconds, 0.0));
+  // The delay is base + root sqrt(t), t from the exposure's start to the
+  // release itself, as the fit takes it: t = crossing + delay is solved for
+  // sqrt(t) as the root of a quadratic
+  function automatic real hold_release_delay(input real crossing_seconds);
+    real root_t;
+    root_t = 0.5 * (hold_release_root + $sqrt(hold_release_root * hold_release_root
+                    + 4.0 * max2(crossing_seconds + hold_release_base, 0.0)));
+    return hold_release_base + hold_release_root * root_t;
   endfunction
 
   // RD keeps its last level while the mux is off
@@ -327,14 +333,17 @@ module atrip_model_analog (
       schedule_level(ramp_run, trip_delay * 1e9, 1'b1);
       return;
     end
-    schedule_level(ramp_run, trip_delay * 1e9, 1'b0);
-    if (!integrating)
+    if (!integrating) begin
+      schedule_level(ramp_run, trip_delay * 1e9, 1'b0);
       return;
+    end
     node = image_level_at($realtime);
     early_end = $realtime;
     late_end = $realtime + 1e9 * node * merged_capacitance / photo_current;
-    if (!released_at(late_end))
+    if (!released_at(late_end)) begin
+      schedule_level(ramp_run, trip_delay * 1e9, 1'b0);
       return;
+    end
     repeat (64) begin
       middle = 0.5 * (early_end + late_end);
       if (released_at(middle))
@@ -345,6 +354,11 @@ module atrip_model_analog (
     crossing = late_end;
     last_cross_ns = crossing - exposure_start;
     last_release_ns = last_cross_ns + 1e9 * hold_release_delay((crossing - exposure_start) * 1e-9);
+
+    // A release sooner than the comparator's delay wins over the trip, so the
+    // trip is scheduled no later than the release, and ahead of it
+    schedule_level(ramp_run, trip_delay * 1e9 < exposure_start + last_release_ns - $realtime
+                   ? trip_delay * 1e9 : exposure_start + last_release_ns - $realtime, 1'b0);
     schedule_level(ramp_run, exposure_start + last_release_ns - $realtime, 1'b1);
   endtask
 

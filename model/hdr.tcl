@@ -65,8 +65,9 @@ proc hdr::delay_clocks {latency base root n {period ""}} {
     return [expr {$latency + ($base + $root * sqrt($held)) / $period}]
 }
 
-# The logic's latency from one release: the count less the clocks begun
-# before comp rose (ns after the exposure's start)
+# The logic's latency from one release: the count less the whole clocks
+# before comp rose (ns after the exposure's start). For a release at a random
+# phase this is the mean of n + 1/2 - t / T, the part of d that the logic adds.
 proc hdr::latency {n release_ns {period ""}} {
     if {$period eq ""} {
         set period $hdr::clock
@@ -76,7 +77,7 @@ proc hdr::latency {n release_ns {period ""}} {
     if {$release_ns <= 0} {
         error "hdr: a release at $release_ns ns is not inside the exposure"
     }
-    return [expr {$n - int(ceil($release_ns * 1e-9 / $period - 1e-9))}]
+    return [expr {$n - int(floor($release_ns * 1e-9 / $period))}]
 }
 
 # The light in codes at the calibrated gain: S - R of a dim pixel, or

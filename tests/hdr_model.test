@@ -90,10 +90,10 @@ test delay-garbled "a garbled root fails" -body {
     hdr::delay_clocks 1 20e-9 abc 20
 } -returnCodes error -match glob -result {*not a number*}
 
-test latency-known "count less the clocks begun before comp rose" -body {
-    # comp at 503 ns lies in the 11th clock
-    list [hdr::latency 12 503.0] [hdr::latency 13 503.0] [hdr::latency 12 548.0]
-} -result {1 2 1}
+test latency-known "count less the whole clocks before comp rose" -body {
+    # comp at 503 ns follows 10 whole clocks, at 548 ns also 10
+    list [hdr::latency 12 503.0] [hdr::latency 13 503.0] [hdr::latency 12 548.0] [hdr::latency 12 553.0]
+} -result {2 3 2 1}
 
 test latency-outside "a release at or before the start fails" -body {
     hdr::latency 12 0.0

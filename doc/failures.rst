@@ -246,3 +246,17 @@ Model releases taken from an earlier HDR row
    schedules each change as a delayed nonblocking update that carries its own run.
    The same hazard stood in the image conversions for a trip scheduled past the
    window's end, which no bench had met.
+
+HDR reconstruction on the model read 3 to 10 % off near n = 20
+   The first sweeps of the model at fast read E 5 to 10 % high near n = 20 and
+   then, with one cause mended, 3 % low. The fit takes the release delay as
+   base + root sqrt(t) with t the time of the release, while the model applied
+   it at the time of the crossing, which at n = 20 is 8 clocks earlier, so d was
+   2 clocks too large. And d's share from the logic was read as the count less
+   the clocks begun before comp rose, which is one clock short of the mean of
+   n + 1/2 - t/T over the release's phase. The model now solves for the delay at
+   the release, and the logic's share is the count less the whole clocks before
+   comp rose (2 clocks with this logic). Both must hold for the transistors' E too.
+   A release that came sooner than the comparator's delay was also overwritten
+   by the trip scheduled for that delay, so pixels near 1.2 uA read as dim with
+   an overflowed signal. The trip is now scheduled no later than the release.

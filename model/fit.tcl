@@ -1,6 +1,8 @@
 # Fit of the model's parameters to the block runs of one corner (model/blocks.tcl)
 #
-#   tclsh model/fit.tcl FOLDER PARAMETER_FILE
+#   tclsh model/fit.tcl FOLDER PARAMETER_FILE [VDDD]
+#
+# With VDDD the hold and hdr runs in the folder are fitted too.
 
 namespace eval fit {
     variable here [file dirname [file normalize [info script]]]
@@ -631,16 +633,21 @@ proc fit::write_parameters {path parameters source} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     source [file join $fit::here blocks.tcl]
-    lassign $argv folder path
+    lassign $argv folder path vddd
     if {$folder eq "" || $path eq ""} {
-        puts stderr "usage: tclsh model/fit.tcl FOLDER PARAMETER_FILE"
+        puts stderr "usage: tclsh model/fit.tcl FOLDER PARAMETER_FILE \[VDDD\]"
         exit 2
     }
-    if {[catch {fit::all $folder [blocks::ramp_schedule]} result]} {
-        puts stderr $result
+    if {[catch {
+        lassign [fit::all $folder [blocks::ramp_schedule]] parameters residuals
+        if {$vddd ne ""} {
+            lassign [fit::hdr_all $folder $parameters $vddd] parameters hdrResiduals
+            set residuals [dict merge $residuals $hdrResiduals]
+        }
+    } message]} {
+        puts stderr $message
         exit 1
     }
-    lassign $result parameters residuals
     fit::write_parameters $path $parameters $folder
     dict for {name value} $residuals {
         puts [format "%s = %.4g" $name $value]

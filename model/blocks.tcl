@@ -470,9 +470,12 @@ rramp ramp_s ramp0 200
 }]
 * read columns, each with its pixel and photocurrent$columns
 
+* Steps up to 250 ns: the nodes fall in straight lines between the edges, and
+* the step control resolves comp's edges. Against a 50 ns limit the releases
+* moved by under 3 ns at slow, for 40 % of the CPU.
 .control
 save [join $saved]
-tran 50n [dict get $map @STOP@]
+tran 50n [dict get $map @STOP@] 0 250n
 rusage everything
 wrdata hdr.txt [join $saved]
 .endc

@@ -303,4 +303,27 @@ test hdr-missing "a folder without HDR results fails" -body {
     fit::hdr_all [file join $scratch no_such_runs] {trip_offset 0 trip_gain 1 trip_bow 0} 1.2
 } -returnCodes error -match glob -result {*no file*}
 
+# report
+
+proc report {folder} {
+    global root
+    exec tclsh [file join $root scripts hdr_report.tcl] $folder "signoff sim sweeps/hdr_model.toml hdr_model"
+}
+
+test report-rows "each corner's figure lands in its own column" -body {
+    set text [report [file join $cases hdr_record]]
+    list [regexp -line {^dynamic range at 4096, estimated \(dB\)\s+111\.0\s+109\.1\s+110\.8\s*$} $text] \
+        [regexp -line {^held ramp step at the hold \(mV\)\s+-0\.800\s+-0\.700\s+1\.200\s*$} $text] \
+        [regexp -line {^merged node, FD with photodiode \(fF\)\s+96\.00\s+100\.00\s+92\.00\s*$} $text] \
+        [regexp -line {^hold run, CPU \(s\)\s+10\.2\s+15\.1\s+8\.0\s*$} $text]
+} -result {1 1 1 1}
+
+test report-missing-run "a corner without its hdr block run fails" -body {
+    report [file join $cases hdr_record_short]
+} -returnCodes error -match glob -result {*no hdr block run*}
+
+test report-missing-folder "a missing record fails" -body {
+    report [file join $cases no_such_record]
+} -returnCodes error -match glob -result {*no *command.log*}
+
 cleanupTests

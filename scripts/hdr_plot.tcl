@@ -2,6 +2,7 @@
 #
 #   tclsh scripts/hdr_plot.tcl RUNS_FOLDER OUTPUT.png
 
+# Released points with n under 8 are left out, where n + 1/2 - d nears zero
 lassign $argv folder output
 if {$folder eq "" || $output eq ""} {
     puts stderr "usage: tclsh scripts/hdr_plot.tcl RUNS_FOLDER OUTPUT.png"
@@ -18,9 +19,9 @@ foreach corner {typ slow fast} {
         puts stderr "hdr_plot: no $data"
         exit 1
     }
-    lappend plots "'$data' using 1:(\$2 == 4096 && strcol(7) ne \"-\" ? \$7 : 1/0) with linespoints pointsize 0.4 title '$corner, 4096'"
+    lappend plots "'$data' using 1:(\$2 == 4096 && strcol(7) ne \"-\" && (strcol(3) eq \"dim\" || \$4 >= 8) ? \$7 : 1/0) with linespoints pointsize 0.4 title '$corner, 4096'"
     if {$corner eq "typ"} {
-        lappend plots "'$data' using 1:(\$2 == 2048 && strcol(7) ne \"-\" ? \$7 : 1/0) with linespoints pointsize 0.4 title 'typ, 2048'"
+        lappend plots "'$data' using 1:(\$2 == 2048 && strcol(7) ne \"-\" && (strcol(3) eq \"dim\" || \$4 >= 8) ? \$7 : 1/0) with linespoints pointsize 0.4 title 'typ, 2048'"
         lappend plots "'$data' using 1:(\$2 == 4096 ? \$8 : 1/0) with lines dashtype 2 lc rgb 'gray40' title 'I T_{INT} / C, typ, 4096'"
     }
 }

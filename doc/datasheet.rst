@@ -86,6 +86,10 @@ kit buffer. Active-low controls are named with a B.
      - input
      - VDDD
      - low holds the ramp at VSTART, high releases it
+   * - RAMP_HOLD
+     - input
+     - VDDD
+     - high stops the ramp where it is (HDR threshold): the sink's current goes to a dump node while the DAC and mirror keep running
    * - RSTB_IMG, TXB_IMG
      - input
      - VDDD
@@ -149,7 +153,19 @@ comes from COMPX.
    * - conv
      - input
      - 1
-     - starts one image conversion (synchronised)
+     - asks for one row on its synchronised rising edge. A request that comes while the logic is busy (calibration included) waits, one deep, and is served when the running job ends
+   * - hdr
+     - input
+     - 1
+     - taken with conv: low for an image conversion, high for an HDR row
+   * - hdr_tint
+     - input
+     - 2
+     - taken with conv: T_INT of an HDR row, 512, 1024, 2048 or 4096 clocks
+   * - g_req, g_auto
+     - input
+     - 1 each
+     - g_req taken with an HDR request measures G before that row; with g_auto high the first HDR row after calibration measures G
    * - trim_load, trim_in
      - input
      - 1, 8
@@ -166,6 +182,10 @@ comes from COMPX.
      - output
      - 1 each
      - ramp reset and pixel controls, active low
+   * - ramp_hold
+     - output
+     - 1
+     - holds the ramp at the hold count of an HDR row or a G trial
    * - rd_sel
      - output
      - 4
@@ -177,7 +197,15 @@ comes from COMPX.
    * - cds
      - output
      - 11, signed
-     - signal less reset code of an image conversion, or the span of a reference pair
+     - signal less reset code of an image conversion or of a dim HDR row (0 for a released row), or the span of a reference pair
+   * - hdr_count
+     - output
+     - 12
+     - time count n of the last HDR row, 0 unless it released
+   * - status
+     - output
+     - 12
+     - {cal_done, busy, ovf, released, early, g_edge, G[5:0]} of the last row and G search
    * - cal_done
      - output
      - 1
@@ -190,6 +218,12 @@ comes from COMPX.
      - output
      - 1
      - a conversion reached code 880 without a trip
+
+In the transistor benches the logic runs inside ngspice through d_cosim
+(rtl/atrip_cosim.sv), whose vectors hold at most 32 bits. Its output vector carries
+the results as one 12-bit field chosen by a 2-bit select: code (0), cds (1), hdr_count
+(2) or status (3). The slice bench shows code through the run and the other three
+fields for 300 ns each at its end.
 
 Operating conditions
 --------------------

@@ -30,7 +30,7 @@ xdac vddd vddd 0 0 0 0 vddd vddd iin idac 0 dac_array
 * and the noise is taken in two parts: the buffer and the line with the capacitor
 * node quiet, and the current that the core pushes into that source, which the
 * capacitor integrates while the ramp runs. HSENSE gives that current as a voltage.
-xcore iin rampc vdda vstart icas vdda 0 ramp_core
+xcore iin rampc vdda 0 vdda vstart icas vdda 0 ramp_core
 xbuf rampc ramp ramp ibuf vhand vdda 0 ramp_buffer
 vhold rampc 0 dc {vlevel} ac 1
 hsense isense 0 vhold 1

@@ -138,7 +138,7 @@ xmux sel0 sel1 sel2 sel3 rd vrst vrefh vrefl vdda 0 rd_mux
 
 * bias and ramp generator
 xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
-xramp b0 b1 b2 b3 b4 b5 b6 b7 ramp_rstb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
+xramp b0 b1 b2 b3 b4 b5 b6 b7 ramp_rstb 0 vdda ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
 * column at the far end of the ramp line, image and reference pixels, the load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column

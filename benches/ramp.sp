@@ -30,7 +30,7 @@ vrst rstb_s 0 pwl(0 0 5u 0 5.005u {vdd} 65u {vdd} 65.005u 0)
 rrst rstb_s rstb 1k
 
 xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
-xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
+xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb 0 vdda ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
 * ramp line, the other 127 columns and the read column at the far end, its other rows parked
 xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
@@ -42,7 +42,7 @@ xbias2 ibias2 idac2 icas2 ibuf2 vbn2 vbnc2 vcas2 vbp2 vhand2 vdda 0 bias
 rbuf2 ibuf2 0 100k
 xdac2 b0 b1 b2 b3 b4 b5 b6 b7 iin2 idac2 0 dac_array
 rrstb2 vdda rstb2 1k
-xcore2 iin2 hold rstb2 vstart icas2 vdda 0 ramp_core
+xcore2 iin2 hold rstb2 0 vdda vstart icas2 vdda 0 ramp_core
 vhold hold 0 pwl(0 2.45 30u 2.45 32u 1.35)
 
 .control

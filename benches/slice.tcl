@@ -125,7 +125,7 @@ vrefl vrefl_s 0 pwl(0 0 @UP0@ 0 @UP1@ 2.044)
 rrefl vrefl_s vrefl 100
 
 xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
-+ t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
++ t0 t1 t2 t3 t4 t5 t6 t7 a_ramp_rstb a_ramp_hold a_rstb_img a_txb_img a_rstb_ref a_rstb_rows a_sel0 a_sel1 a_sel2 a_sel3 compx
 + ramp rampx col line rd pd pd_ref fd fd_ref rows_rstba vbn vbnc vcas vbp atrip_slice
 
 * ramp line, the other 127 columns and the column's other 126 rows

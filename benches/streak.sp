@@ -12,7 +12,7 @@
 .subckt streak_group RAMP RAMPX COMP FD VBP VBN VBNC CROWD_RD RD RSTB RAMP_RSTB ROWS_RSTB VDDA VDDA_ROW VDDD VSS
 ibias VDDA ibias pwl(0 0 1u 10u)
 xbias ibias idac icas ibuf VBN VBNC vcas VBP vhand VDDA VSS bias
-xramp VSS VSS VSS VSS VSS VSS VDDD VDDD RAMP_RSTB RAMP vstart idac icas ibuf vhand VDDA VSS ramp_gen
+xramp VSS VSS VSS VSS VSS VSS VDDD VDDD RAMP_RSTB VSS VDDA RAMP vstart idac icas ibuf vhand VDDA VSS ramp_gen
 vstart vstart_s VSS pwl(0 0 1u 2.45)
 rstart vstart_s vstart 100
 

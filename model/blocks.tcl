@@ -138,7 +138,7 @@ xbrr rr_d rr_in vddd 0 sg13g2_buf_1
 xlrr rr_d rstb rstbb 0 vdda vddd 0 level_shifter
 
 xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
-xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
+xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb 0 vdda ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
 * ramp line, the other 127 columns, the read column and its parked rows
 xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
@@ -184,7 +184,7 @@ rbuf ibuf 0 100k
 chand vhand 0 20f
 xdac b0 b1 b2 b3 b4 b5 b6 b7 iout idac 0 dac_array
 vhold iin iout 0
-xcore iin rampc 0 vstart icas vdda 0 ramp_core
+xcore iin rampc 0 0 vdda vstart icas vdda 0 ramp_core
 xcol vstart col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 * A shunt of 1e12 Ohm on every node (a few pA against the 67 nA unit) keeps the

@@ -7,10 +7,12 @@ E {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=IIN}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=RAMPC}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=RSTB}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VSTART}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=ICAS}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VDDA}
-C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=HOLD}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=HOLDB}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VSTART}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=ICAS}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=VDDA}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
 T {Ramp core: DAC current divided by 32 discharges 20 pF} -300 -200 0 0 0.4 0.4 {}
 T {PMOS mirror, 32 to 1} -40 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPD l=2u w=2u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
@@ -55,11 +57,11 @@ C {devices/lab_pin.sym} 480 140 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {4/8: long L, so with the cascode the sink} 550 110 0 0 0.18 0.18 {}
 T {stays over 3 GOhm at slow} 550 124 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 280 0 0 {name=MNSC l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 250 0 0 {name=l27 sig_type=std_logic lab=RAMPC}
+C {devices/lab_pin.sym} 480 250 0 0 {name=l27 sig_type=std_logic lab=NSD}
 C {devices/lab_pin.sym} 440 280 0 0 {name=l28 sig_type=std_logic lab=ICAS}
 C {devices/lab_pin.sym} 480 310 0 0 {name=l29 sig_type=std_logic lab=NSM}
 C {devices/lab_pin.sym} 480 280 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {2/2 cascode, its drain sees VSTART} 550 250 0 0 0.18 0.18 {}
+T {2/2 cascode, its drain at the ramp or the dump} 550 250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 420 0 0 {name=MNS l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 390 0 0 {name=l31 sig_type=std_logic lab=NSM}
 C {devices/lab_pin.sym} 440 420 0 0 {name=l32 sig_type=std_logic lab=NIN}
@@ -121,3 +123,24 @@ C {devices/lab_pin.sym} 1360 700 0 0 {name=l64 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1400 730 0 0 {name=l65 sig_type=std_logic lab=BPM}
 C {devices/lab_pin.sym} 1400 700 0 0 {name=l66 sig_type=std_logic lab=VDDA}
 T {0.5/3 puts 0.35 V across the mirror} 1470 670 0 0 0.18 0.18 {}
+T {hold: steers the sink to a dump} 420 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 680 0 0 {name=MHP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 650 0 0 {name=l67 sig_type=std_logic lab=NSD}
+C {devices/lab_pin.sym} 440 680 0 0 {name=l68 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 480 710 0 0 {name=l69 sig_type=std_logic lab=RAMPC}
+C {devices/lab_pin.sym} 480 680 0 0 {name=l70 sig_type=std_logic lab=VDDA}
+T {passes the top of the ramp at 2.7 V} 550 650 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 820 0 0 {name=MHN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 790 0 0 {name=l71 sig_type=std_logic lab=RAMPC}
+C {devices/lab_pin.sym} 440 820 0 0 {name=l72 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 480 850 0 0 {name=l73 sig_type=std_logic lab=NSD}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {passes the bottom; the two kicks cancel on 20 pF} 550 790 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 960 0 0 {name=MHD l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 930 0 0 {name=l75 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 440 960 0 0 {name=l76 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 480 990 0 0 {name=l77 sig_type=std_logic lab=NSD}
+C {devices/lab_pin.sym} 480 960 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {Dump from VDDA through a follower: NSD sits one VGS below HOLD, 1.5 V at 2.7 V,} 550 930 0 0 0.18 0.18 {}
+T {so the cascode stays saturated. It turns on only once HOLD is a VGS above the ramp,} 550 944 0 0 0.18 0.18 {}
+T {after the pair above has opened, so the ramp never sees VDDA.} 550 958 0 0 0.18 0.18 {}

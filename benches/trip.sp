@@ -58,6 +58,13 @@ Rramp ramp_src ramp0 200
 
 Vhalf half 0 {vddd/2}
 
+* A copy of the line clamp at the clamp's own gate and line levels gives its current,
+* which must stay small at the trip. It is a probe beside the column, not in its path.
+Bclg clg_copy 0 v=v(xcol.clg)
+Bline line_copy 0 v=v(line)
+Vclamp vdda clamp_copy 0
+xclamp clamp_copy clg_copy line_copy 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+
 .tran 50n {tstop}
 .meas tran fd_before_v find v(fd) at={tramp - 10n}
 .meas tran fd_park_v find v(xload.fdp) at={tramp - 10n}
@@ -70,4 +77,5 @@ Vhalf half 0 {vddd/2}
 .meas tran line_start find v(line) at={tramp}
 .meas tran line_trip find v(line) when v(comp)=v(half) fall=1 td={tramp}
 .meas tran line_swing_mv param='1000*abs(line_start - line_trip)'
+.meas tran clamp_trip_na find par('1e9*i(Vclamp)') when v(comp)=v(half) fall=1 td={tramp}
 .end

@@ -98,3 +98,25 @@ C {devices/lab_pin.sym} 1480 150 0 0 {name=l48 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {VDDA gate length} 1560 190 0 0 0.2 0.2 {}
+T {line clamp} 1900 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 0 0 0 {name=MCL l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l51 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l52 sig_type=std_logic lab=CLG}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l53 sig_type=std_logic lab=LINE}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {copy of the line cascode, gate about 0.2 V below VCAS} 1960 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 150 0 0 {name=MCR l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 120 0 0 {name=l55 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1880 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 180 0 0 {name=l57 sig_type=std_logic lab=CLG}
+C {devices/lab_pin.sym} 1920 150 0 0 {name=l58 sig_type=std_logic lab=VDDA}
+T {long PMOS held on, a few hundred kOhm} 1960 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 300 0 0 {name=MCS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 270 0 0 {name=l59 sig_type=std_logic lab=CLG}
+C {devices/lab_pin.sym} 1880 300 0 0 {name=l60 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1920 330 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 300 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {bleed copy through MCR sets the gate's drop} 1960 340 0 0 0.2 0.2 {}
+T {The clamp holds a line whose pixel keeps the whole tail (the HDR hold) about 0.15 V under its trip level,} 1900 400 0 0 0.2 0.2 {}
+T {where it would otherwise fall to COL. At a normal trip it carries under 10 nA, so the trip does not move.} 1900 420 0 0 0.2 0.2 {}
+T {A smaller drop makes the clamp conduct at the trip: 25 nA and 2 mV of trip at 100 um, 85 nA at 80 um.} 1900 440 0 0 0.2 0.2 {}

@@ -64,6 +64,7 @@ tcltests tests/noise.test
 tcltests tests/datasheet_table.test
 tcltests tests/model_fit.test
 tcltests tests/flow.test
+tcltests tests/hdr.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

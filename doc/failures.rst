@@ -123,6 +123,21 @@ Parked rows inside the window
    through the ramp. Held rows keep sinking below the floor (1.25 V at the end of
    the dark ramp), and their trip moved to code 947 with the window left at 880.
 
+Line clamp on the sense node
+   A PMOS diode from VDDA to SENSE was tried first as the clamp, to keep the line
+   cascode on while the pixel holds the tail. Sized 2/0.5 to 10/0.5 um, it held SENSE
+   at 2.59 to 2.69 V, above the skewed inverter's threshold near 2.51 V, and COMP never
+   fell (trip bench, typical). Sized 0.5/5 um it let the trip through but held the line
+   only at 1.84 V, 0.31 V under its trip level, and carried 40 nA at the trip. The
+   clamp now sits on LINE as a copy of the line cascode with its gate below VCAS.
+
+Line clamp gate too near VDDA
+   With the clamp's gate dropped by the bleed copy across a 0.5/40 um PMOS, the clamp
+   carried 631 nA at the trip and moved the trip offset from -8.5 to -67.4 mV
+   (trip bench, typical, FD 1.7 V). The drop grows with the PMOS's length, and the
+   clamp's current at the trip falls about tenfold for every 20 um: 85 nA at 80 um,
+   25 nA at 100 um, 7 nA at 120 um. 120 um is in, and the trip moves by about 0.6 mV.
+
 DAC array layout
 ----------------
 

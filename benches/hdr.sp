@@ -109,15 +109,16 @@ xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
 xramp b0 b1 b2 b3 b4 b5 b6 b7 ramp_rstb hold holdb ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
 * A column with its own pixel, merged through its transfer gate, its other 126 rows
-* parked and its line wires. The photodiode is 50 fF with a photocurrent, and a small
-* junction of its own stops a bright one at the substrate once it is empty.
+* parked and its line wires. The photodiode is 50 fF with a photocurrent that dies
+* away as the diode empties near 0 V, so a bright one stops there. The kit's
+* junction diode would do that too, but its model leaks 0.2 to 0.9 nA at 2.3 V,
+* more than the dim pixels' light.
 .subckt hdr_column RAMPX RD RSTB TXB ROWS_RSTB COMPX VBN VBNC VCAS VBP VDDA VDDD VSS iph=1n
 xcol RAMPX col line comp VBN VBNC VCAS VBP VDDA VDDD VSS column
 xcompload COMPX comp VDDD VSS sg13g2_buf_1
 xpix RD RSTB TXB pd fd col line VDDA VSS pixel
 cpd pd VSS 50f
-xdpd VSS pd dantenna l=2u w=2u
-iph pd VSS pwl(0 0 10u 0 10.01u {iph})
+bph pd VSS i={iph} * (1 - exp(-max(v(pd), 0) / 50m))
 xpark RD ROWS_RSTB VDDA pdp fdp col line VDDA VSS pixel m=126
 cpdp pdp VSS {126 * 50f}
 ccol col VSS 250f
@@ -143,8 +144,7 @@ xcol6 rampx col6 line6 comp6 vbn vbnc vcas vbp vdda vddd 0 column
 xcompload6 compx6 comp6 vddd 0 sg13g2_buf_1
 xpix6 rd rstb_img txb pd6 fd6 col6 line6 vdda 0 pixel
 cpd6 pd6 0 50f
-xdpd6 0 pd6 dantenna l=2u w=2u
-iph6 pd6 0 pwl(0 0 10u 0 10.01u {i6})
+bph6 pd6 0 i={i6} * (1 - exp(-max(v(pd6), 0) / 50m))
 
 * The row's pixels on the other 127 columns, each column with its own reset drain
 vrdr rdr_s 0 pwl(0 0
@@ -153,8 +153,7 @@ vrdr rdr_s 0 pwl(0 0
 rrdr rdr_s rdr 10
 xcrowd rdr rstb_row txb_row pdr fdr colr liner vdda 0 pixel m=127
 cpdr pdr 0 {127 * 50f}
-xdpdr 0 pdr dantenna l=2u w={127 * 2u}
-iphr pdr 0 pwl(0 0 10u 0 10.01u {i_crowd})
+bphr pdr 0 i={i_crowd} * (1 - exp(-max(v(pdr), 0) / 50m))
 
 .csparam clk={clk}
 .csparam n_th={n_th}
@@ -239,12 +238,12 @@ foreach tint 2048 4096
 
     * release during the exposure: the first rise of COMP, and whether it stays high
     meas tran comp_top max v(compx$k) from=$&t0 to=$&t_end
-    if comp_top > half
+    if comp_top gt half
       meas tran t_rise when v(compx$k)=$&half rise=1 td=$&t0
       meas tran fd_rise find $fd at=$&t_rise
       let t_after = t_rise + clk
       meas tran comp_after min v(compx$k) from=$&t_after to=$&t_end
-      let stays = comp_after > half
+      let stays = comp_after gt half
       echo "rise $k $&t_rise $&fd_rise $&stays" >> $out
     else
       echo "rise $k none" >> $out
@@ -253,7 +252,7 @@ foreach tint 2048 4096
     * signal conversion
     meas tran fd_signal find $fd at=$&t_s
     meas tran comp_low min v(compx$k) from=$&t_s to=$&t_s2
-    if comp_low < half
+    if comp_low lt half
       meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_s
       echo "signal $k $&fd_signal $&t_fall" >> $out
     else
@@ -263,14 +262,14 @@ foreach tint 2048 4096
     * reset conversion
     meas tran fd_reset find $fd at=$&t_r
     meas tran comp_low min v(compx$k) from=$&t_r to=$&tstop
-    if comp_low < half
+    if comp_low lt half
       meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r
       echo "reset $k $&fd_reset $&t_fall" >> $out
     else
       echo "reset $k $&fd_reset none" >> $out
     end
   end
-  rusage time tranpoints
+  rusage time tranpoints traniter
 end
 .endc
 .end

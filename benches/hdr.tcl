@@ -91,37 +91,53 @@ proc hdr::count {tEvent tStart clk} {
     return [expr {int(floor(($tEvent - $tStart) / $clk)) + 2}]
 }
 
-# Least-squares line through x, y pairs, as slope and intercept
-proc hdr::fit_line {points} {
-    set count [expr {[llength $points] / 2}]
+# Weighted least-squares line through x, y, weight triples, as slope and intercept
+proc hdr::fit_weighted {points} {
+    set count [expr {[llength $points] / 3}]
     if {$count < 2} {
         error "hdr: a line needs two points, got $count"
     }
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach {x y} $points {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
+    set sw 0.0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach {x y w} $points {
+        if {$w <= 0} {
+            error "hdr: weight $w"
+        }
+        set sw [expr {$sw + $w}]
+        set sx [expr {$sx + $w * $x}]
+        set sy [expr {$sy + $w * $y}]
+        set sxx [expr {$sxx + $w * $x * $x}]
+        set sxy [expr {$sxy + $w * $x * $y}]
     }
-    set det [expr {$count * $sxx - $sx * $sx}]
-    if {abs($det) < 1e-12 * max(1.0, $count * $sxx)} {
+    set det [expr {$sw * $sxx - $sx * $sx}]
+    if {abs($det) < 1e-12 * $sw * $sxx} {
         error "hdr: the points of a line all share one x"
     }
-    set slope [expr {($count * $sxy - $sx * $sy) / $det}]
-    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+    set slope [expr {($sw * $sxy - $sx * $sy) / $det}]
+    return [list $slope [expr {($sy - $slope * $sx) / $sw}]]
 }
 
-# Release delay d = a + b sqrt(n), fitted on n, d pairs
+# Least-squares line through x, y pairs
+proc hdr::fit_line {points} {
+    set weighted {}
+    foreach {x y} $points {
+        lappend weighted $x $y 1.0
+    }
+    return [fit_weighted $weighted]
+}
+
+# Release delay d = a + b sqrt(n), fitted on n, d pairs. A delay error of e clocks
+# moves E by e / n, so each point is weighted by 1 / n^2 and the fit holds the
+# reconstruction's relative error, not the delay, to least squares. The long counts
+# would otherwise pull the fit with proportional errors that no delay can mend.
 proc hdr::fit_delay {points} {
     set roots {}
     foreach {n d} $points {
-        if {$n < 0} {
-            error "hdr: negative count $n"
+        if {$n <= 0} {
+            error "hdr: count $n"
         }
-        lappend roots [expr {sqrt($n)}] $d
+        lappend roots [expr {sqrt($n)}] $d [expr {1.0 / ($n * $n)}]
     }
-    lassign [fit_line $roots] b a
+    lassign [fit_weighted $roots] b a
     return [list $a $b]
 }
 

@@ -56,7 +56,8 @@ xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 xcompload compx comp vddd 0 sg13g2_buf_1
 
 * The row's pixels on the other 127 columns, merged with their photodiodes and reset
-* to 2.3 V through their own reset switches until 2 clocks before t0
+* to 2.3 V through their own reset switches until 2 clocks before t0. The photodiode
+* stops near 0 V as it empties.
 vrdr rdr_s 0 pwl(0 0 1u 2.3)
 rrdr rdr_s rdr 1k
 crdr rdr 0 1p
@@ -64,7 +65,7 @@ vrstr rstr_s 0 pwl(0 0 1u 0 {t0 - 2 * clk} 0 {t0 - 2 * clk + 2n} {vdd})
 rrstr rstr_s rstr 1k
 xcrowd rdr rstr 0 pdr fdr colr liner vdda 0 pixel m=127
 cpdr pdr 0 {127 * 50f}
-iphr pdr 0 pwl(0 0 {t0} 0 {t0 + 10n} {i_crowd})
+bphr pdr 0 i={i_crowd} * (1 - exp(-max(v(pdr), 0) / 50m))
 
 .csparam t_hold={t_hold}
 .csparam t0={t0}
@@ -72,7 +73,7 @@ iphr pdr 0 pwl(0 0 {t0} 0 {t0 + 10n} {i_crowd})
 .csparam tstop={tstop}
 
 .control
-save v(rampx) v(xramp.rampc) v(comp) v(compr) v(xload.compr) v(fdr) v(xramp.xcore.nsd)
+save v(rampx) v(xramp.rampc) v(comp) v(xload.compr) v(fdr) v(xramp.xcore.nsd)
 tran 10n $&tstop 0 200n
 
 * the held ramp at the far end of the line against its level at t0
@@ -93,11 +94,17 @@ let hold_step_mv = 1000 * (core_t0 - core_hold)
 print core_drift_mv hold_step_mv
 
 * the other columns release together
-meas tran t_crowd when v(xload.compr)=0.6 rise=1 td=$&t0
-let crowd_release_clk = (t_crowd - t0) / 50n
+meas tran crowd_top max v(xload.compr) from=$&t0 to=$&t_end
+if crowd_top gt 0.6
+  meas tran t_crowd when v(xload.compr)=0.6 rise=1 td=$&t0
+  let crowd_release_clk = (t_crowd - t0) / 50n
+  print crowd_release_clk
+else
+  echo "the other columns did not release"
+end
 meas tran nsd_held find v(xramp.xcore.nsd) at=$&t_end
-print crowd_release_clk nsd_held
+print nsd_held
 
-rusage time tranpoints
+rusage time tranpoints traniter
 .endc
 .end

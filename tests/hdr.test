@@ -64,6 +64,16 @@ test fit-delay-doubled "doubling every delay doubles a and b" -body {
     lmap value [hdr::fit_delay {25 4.0 100 5.0 400 7.0}] {fixed $value}
 } -result {3.0000 0.2000}
 
+test fit-delay-weighted "a long count off the curve moves the fit far less than a short one" -body {
+    set long [hdr::fit_delay {25 2.0 100 2.5 400 3.5 3600 -10.0}]
+    set short [hdr::fit_delay {25 2.0 100 2.5 400 3.5 36 -10.0}]
+    list [fixed [lindex $long 0] 2] [expr {abs([lindex $short 0] - 1.5) > 10 * abs([lindex $long 0] - 1.5)}]
+} -result {1.60 1}
+
+test fit-delay-zero "a zero count fails" -body {
+    hdr::fit_delay {0 2.0 100 2.5 400 3.5}
+} -returnCodes error -match glob -result {*count 0*}
+
 # reconstruction
 
 test light-known "N_TH + G - R over the time in clocks, times T_INT" -body {

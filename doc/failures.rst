@@ -168,6 +168,33 @@ DNL bench time
    two end codes for the LSB and then the 65 codes of the trim range, which takes
    about 20 s.
 
+HDR
+---
+
+Merged node read as 23 fF
+   The hdr deck's first run gave every dim pixel a swing four times its photocurrent's
+   and a merged node of 23 fF (typical). A kit junction diode (dantenna, 2 by 2 um)
+   on each photodiode was to stop a bright one at the substrate once empty, but its
+   model's soft reverse breakdown leaks 0.2 to 0.9 nA at 2.3 V, more than the dim
+   photocurrents. The photocurrent now dies away as the photodiode nears 0 V, and the
+   merged node reads 93 fF.
+
+Delay fit pulled by the long counts
+   Fitted by plain least squares, d = a + b sqrt(n) came out as 10.3 - 0.58 sqrt(n)
+   and read the shortest columns 8 to 18 % high (hdr deck, typical). The long counts
+   carry a proportional error of about 1.4 % (R is taken from FD alone, 5 mV above
+   the merged node's start), which shows up as tens of clocks of delay. Weighting
+   each point by 1/n^2 fits the reconstruction's relative error instead, and the
+   judged columns now lie within 1.4 %.
+
+Dim pixels read about 20 codes short
+   In the hdr deck every pixel that has not released reads S - R about 20 codes
+   under I T_INT / C at typical and fast, so the linear-range row and the knee step
+   miss. The transfer gate's turn-off at the end of the exposure lifts FD alone by
+   about 26 mV, and R, taken with the transfer gate opened ahead of the reset, sits
+   5 mV above the merged node's start. This is open: it needs a smaller turn-off kick
+   in the pixel or a kick constant in the logic's dim path.
+
 Logic and benches
 -----------------
 

@@ -23,8 +23,8 @@
 * Photocurrents, spread over the time range (about 912 nA / n for a release at
 * count n) and the linear range. Column 6 is the read column of the row load; in
 * the 4096 run the row's 127 other pixels carry its photocurrent and release with it.
-.param i1=45.6n i2=32.6n i3=20.3n i4=10.1n i5=4.56n i6=1.82n i7=0.760n
-.param i8=0.456n i9=0.304n i10=0.234n i11=0.204n i12=0.116n i13=0.058n
+.param i1=45.6n i2=32.6n i3=20.3n i5=4.56n i6=1.82n i7=0.760n
+.param i8=0.456n i9=0.304n i10=0.234n i11=0.204n i13=0.058n
 .param i_crowd={t_int > 3000 ? 127 * i6 : 0}
 
 * supplies and bench levels from zero in 1 us
@@ -128,14 +128,12 @@ cline line VSS 250f
 xc1 rampx rd rstb_img txb rows_rstb compx1 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i1}
 xc2 rampx rd rstb_img txb rows_rstb compx2 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i2}
 xc3 rampx rd rstb_img txb rows_rstb compx3 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i3}
-xc4 rampx rd rstb_img txb rows_rstb compx4 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i4}
 xc5 rampx rd rstb_img txb rows_rstb compx5 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i5}
 xc7 rampx rd rstb_img txb rows_rstb compx7 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i7}
 xc8 rampx rd rstb_img txb rows_rstb compx8 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i8}
 xc9 rampx rd rstb_img txb rows_rstb compx9 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i9}
 xc10 rampx rd rstb_img txb rows_rstb compx10 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i10}
 xc11 rampx rd rstb_img txb rows_rstb compx11 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i11}
-xc12 rampx rd rstb_img txb rows_rstb compx12 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i12}
 xc13 rampx rd rstb_img txb rows_rstb compx13 vbn vbnc vcas vbp vdda vddd 0 hdr_column iph={i13}
 
 * Column 6 is the row load's read column, with the other 127 columns beside it
@@ -161,7 +159,6 @@ bphr pdr 0 i={i_crowd} * (1 - exp(-max(v(pdr), 0) / 50m))
 .csparam i1={i1}
 .csparam i2={i2}
 .csparam i3={i3}
-.csparam i4={i4}
 .csparam i5={i5}
 .csparam i6={i6}
 .csparam i7={i7}
@@ -169,15 +166,14 @@ bphr pdr 0 i={i_crowd} * (1 - exp(-max(v(pdr), 0) / 50m))
 .csparam i9={i9}
 .csparam i10={i10}
 .csparam i11={i11}
-.csparam i12={i12}
 .csparam i13={i13}
 
 .control
 save v(rampx) v(xramp.rampc) v(vddd)
-+ v(compx1) v(compx2) v(compx3) v(compx4) v(compx5) v(compx6) v(compx7)
-+ v(compx8) v(compx9) v(compx10) v(compx11) v(compx12) v(compx13)
-+ v(xc1.fd) v(xc2.fd) v(xc3.fd) v(xc4.fd) v(xc5.fd) v(fd6) v(xc7.fd)
-+ v(xc8.fd) v(xc9.fd) v(xc10.fd) v(xc11.fd) v(xc12.fd) v(xc13.fd)
++ v(compx1) v(compx2) v(compx3) v(compx5) v(compx6) v(compx7)
++ v(compx8) v(compx9) v(compx10) v(compx11) v(compx13)
++ v(xc1.fd) v(xc2.fd) v(xc3.fd) v(xc5.fd) v(fd6) v(xc7.fd)
++ v(xc8.fd) v(xc9.fd) v(xc10.fd) v(xc11.fd) v(xc13.fd)
 + v(xc1.line) v(line6) v(liner) v(fdr)
 
 foreach tint 2048 4096
@@ -195,7 +191,7 @@ foreach tint 2048 4096
   let t_s2 = c_s2 * clk
   let t_r = c_r * clk
   let tstop = (c_r + 250) * clk
-  tran 10n $&tstop 0 50n
+  tran 10n $&tstop 0 100n
 
   set out = hdr_{$tint}.txt
   let t_rel = c_rel * clk
@@ -219,7 +215,7 @@ foreach tint 2048 4096
   echo "ramp_end $&ramp_last" >> $out
 
   let half = 0.5 * v(vddd)[length(v(vddd)) - 1]
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
+  foreach k 1 2 3 5 6 7 8 9 10 11 13
     if $k = 6
       set fd = v(fd6)
     else

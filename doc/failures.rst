@@ -123,6 +123,21 @@ Parked rows inside the window
    through the ramp. Held rows keep sinking below the floor (1.25 V at the end of
    the dark ramp), and their trip moved to code 947 with the window left at 880.
 
+Line clamp on the sense node
+   A PMOS diode from VDDA to SENSE was tried first as the clamp, to keep the line
+   cascode on while the pixel holds the tail. Sized 2/0.5 to 10/0.5 um, it held SENSE
+   at 2.59 to 2.69 V, above the skewed inverter's threshold near 2.51 V, and COMP never
+   fell (trip bench, typical). Sized 0.5/5 um it let the trip through but held the line
+   only at 1.84 V, 0.31 V under its trip level, and carried 40 nA at the trip. The
+   clamp now sits on LINE as a copy of the line cascode with its gate below VCAS.
+
+Line clamp gate too near VDDA
+   With the clamp's gate dropped by the bleed copy across a 0.5/40 um PMOS, the clamp
+   carried 631 nA at the trip and moved the trip offset from -8.5 to -67.4 mV
+   (trip bench, typical, FD 1.7 V). The drop grows with the PMOS's length, and the
+   clamp's current at the trip falls about tenfold for every 20 um: 85 nA at 80 um,
+   25 nA at 100 um, 7 nA at 120 um. 120 um is in, and the trip moves by about 0.6 mV.
+
 DAC array layout
 ----------------
 
@@ -152,6 +167,33 @@ DNL bench time
    Sweeping all 256 codes took about 50 s of CPU a sample. The bench now solves the
    two end codes for the LSB and then the 65 codes of the trim range, which takes
    about 20 s.
+
+HDR
+---
+
+Merged node read as 23 fF
+   The hdr deck's first run gave every dim pixel a swing four times its photocurrent's
+   and a merged node of 23 fF (typical). A kit junction diode (dantenna, 2 by 2 um)
+   on each photodiode was to stop a bright one at the substrate once empty, but its
+   model's soft reverse breakdown leaks 0.2 to 0.9 nA at 2.3 V, more than the dim
+   photocurrents. The photocurrent now dies away as the photodiode nears 0 V, and the
+   merged node reads 93 fF.
+
+Delay fit pulled by the long counts
+   Fitted by plain least squares, d = a + b sqrt(n) came out as 10.3 - 0.58 sqrt(n)
+   and read the shortest columns 8 to 18 % high (hdr deck, typical). The long counts
+   carry a proportional error of about 1.4 % (R is taken from FD alone, 5 mV above
+   the merged node's start), which shows up as tens of clocks of delay. Weighting
+   each point by 1/n^2 fits the reconstruction's relative error instead, and the
+   judged columns now lie within 1.4 %.
+
+Dim pixels read about 20 codes short
+   In the hdr deck every pixel that has not released reads S - R about 20 codes
+   under I T_INT / C at typical and fast, so the linear-range row and the knee step
+   miss. The transfer gate's turn-off at the end of the exposure lifts FD alone by
+   about 26 mV, and R, taken with the transfer gate opened ahead of the reset, sits
+   5 mV above the merged node's start. This is open: it needs a smaller turn-off kick
+   in the pixel or a kick constant in the logic's dim path.
 
 Logic and benches
 -----------------

@@ -65,6 +65,7 @@ tcltests tests/datasheet_table.test
 tcltests tests/model_fit.test
 tcltests tests/hdr_model.test
 tcltests tests/flow.test
+tcltests tests/hdr.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

@@ -6,20 +6,23 @@ with the floating diffusion (FD) of the selected pixel, and a 10-bit counter at
 20 MHz counts until the column trips. At power-up the logic calibrates the ramp's
 slope through a reference pixel in the same column, so that two FD levels 256 mV
 apart land 256 codes apart at every corner. Image conversions use digital
-correlated double sampling (CDS). The analog side runs on sg13_hv devices from
-VDDA (2.7 to 3.6 V), the logic on sg13g2_stdcell from VDDD (1.08 to 1.32 V), from
--20 to 85 C.
+correlated double sampling (CDS). An HDR row instead holds the ramp at a threshold
+through the exposure and counts the time until a bright pixel falls through it,
+while a dim pixel is converted as usual when the exposure ends. The analog side runs
+on sg13_hv devices from VDDA (2.7 to 3.6 V), the logic on sg13g2_stdcell from VDDD
+(1.08 to 1.32 V), from -20 to 85 C.
 
 ## Block diagram
 
 ```
-VSTART 2.45 V ──[reset switch]──┐
-trim[7:0] ─▶ DAC 8 b ─▶ PMOS 32:1 ─▶ NMOS sink ──┴── CRAMP 20 pF ─▶ BUFFER ─▶ RAMP line ─▶ 128 columns
-                                                                   (class AB, unity gain)     │
- pixel       FD ─▶ Mpix ──┐ COL ┌── Mfol ◀─ RAMP                                                │
- reference   FD ─▶ Mpix ──┤     └── cascoded sink 4 uA                         column ◀────────┘
+VSTART 2.45 V ──[reset switch]──────────────────────────────────┐
+trim[7:0] ─▶ DAC 8 b ─▶ PMOS 32:1 ─▶ NMOS sink ─[hold: to dump]─┴── CRAMP 20 pF ─▶ BUFFER ─▶ RAMP line ─▶ 128 columns
+                                                                                  (class AB, unity gain)     │
+ pixel       FD ─▶ Mpix ──┐ COL ┌── Mfol ◀─ RAMP                                                               │
+ reference   FD ─▶ Mpix ──┤     └── cascoded sink 4 uA                         column ◀───────────────────────┘
                           LINE ─▶ cascode ─▶ SENSE ── PMOS load 2 uA
-                                              └─▶ skewed inverter (VDDA) ─▶ hv inverter (VDDD) ─▶ COMP
+                           │                  └─▶ skewed inverter (VDDA) ─▶ hv inverter (VDDD) ─▶ COMP
+                           └── line clamp from VDDA, off at a normal trip (HDR)
  RD line ◀── mux (VRST 2.3, VREFH 2.3, VREFL 2.044, VSS) ◀── level shifters ◀── logic ◀── COMP, CLK
 ```
 
@@ -91,11 +94,15 @@ CI reruns every row at every corner it names.
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow and times it at the slow and fast Liberty (build/flow/figures.txt) |
-| `make typical` | runs the whole slice at the typical corner: the model's search at its corner gives trim_in, the fine search runs on transistors, then a reset and a signal conversion with digital CDS, converted on the model as well (model_error_pct) |
+| `make typical` | runs the whole slice at the typical corner: the model's search at its corner gives trim_in, the fine search runs on transistors, then a reset and a signal conversion with digital CDS, converted on the model as well (model_error_pct), and one bright HDR row at T_INT = 512 judged against the model's row (hdr_error_pct) |
 | `make corners` | runs the slice, the inl bench (16 levels) and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make fullcal` | runs the whole power-up search on transistors at typical, with the model's search at the same corner beside it (sweeps/fullcal.toml), and writes doc/fullcal.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
-| `make crossings` | runs the block benches once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
+| `make crossings` | runs the block benches and the whole slice once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
+| `make dark` | runs the slice's image conversion at typical with no photo charge (sweeps/dark.toml), and writes doc/dark.rst |
+| `make hdr` | runs `make hdr_slice` and `make hdr_model` |
+| `make hdr_slice` | runs the whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the fine search, the G search on transistors, a dim and a bright row at T_INT = 512, each against the model's row; writes doc/hdr_slice.rst |
+| `make hdr_model` | fits the model with its HDR block runs at the three corners, sweeps eight decades of photocurrent at T_INT = 4096 and 2048, and writes the transfer curve (doc/hdr_transfer.png) and the dynamic range (doc/hdr_model.rst) |
 | `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
 | `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |
 | `make inl` | fits the model at typ, slow and fast, calibrates it with the whole search and converts 1024 levels from the reset level to 0.6 V below it; writes doc/inl.rst and doc/inl.png |
@@ -130,6 +137,9 @@ The model follows these equations, with u the ramp core's fall from its rest lev
 | release | the core starts to fall release_delay after ramp_rstb rises | release_delay |
 | column | the ramp trips at trip_offset + trip_gain FD + trip_bow (FD - 2 V)^2, and comp falls trip_delay later | trip_offset, trip_gain, trip_bow, trip_delay |
 | reset | FD = level + kick_offset + kick_slope (level - 2 V) | kick_offset, kick_slope |
+| merged node (HDR) | V = VRST + merged_kick - I t / C while txb_img is on and rstb_img off | merged_capacitance, merged_kick |
+| held ramp (HDR) | the ramp at the hold, plus a step, then a drift | hold_step, hold_drift |
+| release (HDR) | the column lets go when the held ramp lies static_trip_shift above the trip level of the node, and comp rises base + root sqrt(t) later, t from the exposure's start | static_trip_shift, hold_release_base, hold_release_root |
 
 trip_gain carries the droop of FD during the ramp and the coupling from COL and LINE,
 since the trip runs measure the ramp against the FD level set before the ramp. The
@@ -146,6 +156,8 @@ benches/column_load.spice:
 | ramp | the ramp generator from power-up, a 40 us ramp at trim 224, then 4.5 us ramps at 192 and 160 | V0, S per DAC current, the slope's shape, the release delay, the buffer's offset and lag |
 | dac | operating points of the DAC into the ramp core at 255 and with each bit off | the bit currents |
 | trip | the pixel reset through RD to 2.3, 2.0 and 1.7 V, then a PWL ramp of 20 and of 40 mV/us | the trip level against FD, the delay, the reset kick |
+| hold (HDR) | the ramp generator from a settled DAC at trim 192, held at count 650 through the hold switch's level shifter | the held level's step and drift |
+| hdr (HDR) | five columns on one held ramp, each pixel's merged node reset to VRST and released near 20, 80, 320, 1280 and 3200 clocks by its photocurrent | the merged node's capacitance and kick, the static trip, the release delay |
 
 At typ, slow and fast the model's whole search ends at trim 195, 212 and 176, the
 transistors' own trims (make model, doc/model.rst). Its reference codes lie within two
@@ -186,10 +198,19 @@ The FD levels to convert are those at each ramp's release. FD droops by a few mV
 during the reset conversion, so the level just before the transfer is lower than the
 one that the reset conversion saw.
 
+The HDR runs are made only where a bench asks for them, with `model::prepare $folder
+$vddd hdr` (the slice and make hdr_model do, inl does not). `model::hdr_constants`
+then gives the model's G, from the logic's own G search on the model, and the parts of
+the release delay d, and `model::hdr_row` runs one HDR row at a photocurrent and T_INT,
+from the merged node's and FD's reset levels that a transistor run measured, and gives
+the flag, n, R, S, G, d and E. doc/hdr_model.rst shows the calls and the fitted
+parameters at each corner.
+
 ## Tools
 
 The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Magic, netgen, Verilator, Icarus
-Verilog, Tcl 8.6 with tcltest, GNU make and a C++ compiler, OpenROAD-flow-scripts
+Verilog, Tcl 8.6 with tcltest, GNU make and a C++ compiler, gnuplot for the plots
+(make plots, inl and hdr_model, not CI), OpenROAD-flow-scripts
 under `$FLOW_HOME` (with its Yosys and OpenROAD), and the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. The sign-off command is `signoff`, installed on the
 machine. It judges every row of the specification over corners and mismatch and
@@ -207,7 +228,7 @@ items remain on the pending list the verdict is `SIGNOFF OPEN`.
 | model/ | the real-number model, its block runs, its fit and the procedures that benches call |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow, and the flow script |
 | benches/ | ngspice decks and the Tcl command benches (slice, logic) |
-| signoff/ | the sign-off configurations (atrip, dac_array, overflow), the locked limits and the pending list |
-| sweeps/ | the crossings, whole-search, model and buffer offset configurations, which CI does not run |
+| signoff/ | the sign-off configurations (atrip, dac_array, overflow, hdr), the locked limits and the pending list |
+| sweeps/ | the crossings, whole-search, dark, HDR-slice, HDR-model, model and buffer offset configurations, which CI does not run |
 | tests/ | tests of the project's own measurement and script code, the logic testbenches, planted faults, test cases |
 | doc/ | datasheet, design review, CPU budget, design failures, the sweeps' tables |

@@ -88,7 +88,8 @@ module atrip_model_tb;
         dut.analog.fd_reset_set = fd_reset;
         dut.analog.fd_signal_set = fd_signal;
         request();
-        reset_code = code - cds;
+        // code is unsigned, so it is widened as a positive number before the signed cds comes off
+        reset_code = int'({1'b0, code}) - int'(cds);
         $display("pair %.6f %.6f reset %0d signal %0d cds %0d ovf %0d", fd_reset, fd_signal,
                  reset_code, code, cds, ovf);
       end

@@ -173,6 +173,7 @@ module atrip_ctrl #(
   logic [EXPOSURE_BITS-1:0] exposure;
   logic [EXPOSURE_BITS-1:0] exposure_clks;
   logic                     released;
+  logic                     reset_first;
   logic                     early;
   logic [G_BITS-1:0]        g_value;
   logic [G_BITS-1:0]        g_bit;
@@ -267,6 +268,7 @@ module atrip_ctrl #(
       exposing     <= 1'b0;
       exposure     <= '0;
       released     <= 1'b0;
+      reset_first  <= 1'b0;
       early        <= 1'b0;
       g_value      <= '0;
       g_bit        <= '0;
@@ -370,12 +372,16 @@ module atrip_ctrl #(
           if (timer != 0) begin
             timer <= timer - 1'b1;
           end else begin
-            txb_img  <= 1'b1;
             rstb_ref <= 1'b1;
             if (!txb_img && !rstb_img) begin
+              if (reset_first)
+                rstb_img <= 1'b1;
+              else
+                txb_img <= 1'b1;
               timer <= TIMER_BITS'(RELEASE_GAP_CLKS - 1);
               op    <= OP_GAP;
             end else begin
+              txb_img  <= 1'b1;
               rstb_img <= 1'b1;
               op       <= OP_NONE;
             end
@@ -386,8 +392,10 @@ module atrip_ctrl #(
           if (timer != 0) begin
             timer <= timer - 1'b1;
           end else begin
-            rstb_img <= 1'b1;
-            op       <= OP_NONE;
+            txb_img     <= 1'b1;
+            rstb_img    <= 1'b1;
+            reset_first <= 1'b0;
+            op          <= OP_NONE;
           end
         end
 
@@ -803,18 +811,23 @@ module atrip_ctrl #(
               step        <= HDR_RESET_SELECT;
             end
 
-            // Merged reset again, transfer gate released first, and its level
+            // Merged reset again, and its level. A dim pixel's S carries the
+            // transfer gate's turn-off kick on FD (about 26 mV at typical), so
+            // its reset opens the reset switch first and the transfer gate
+            // after, and R carries the same kick. A released pixel's R stands
+            // for the merged node at t0, so there the transfer gate opens first.
             HDR_RESET_SELECT: begin
               rd_target <= RD_VRST;
               op        <= OP_SELECT;
               step      <= HDR_RESET;
             end
             HDR_RESET: begin
-              rstb_img <= 1'b0;
-              txb_img  <= 1'b0;
-              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
-              op       <= OP_PULSE;
-              step     <= HDR_RESET_PARK;
+              rstb_img    <= 1'b0;
+              txb_img     <= 1'b0;
+              reset_first <= !released;
+              timer       <= TIMER_BITS'(PULSE_CLKS - 1);
+              op          <= OP_PULSE;
+              step        <= HDR_RESET_PARK;
             end
             HDR_RESET_PARK: begin
               rd_target <= RD_VSS;

@@ -11,6 +11,7 @@ module atrip_ctrl_tb;
   localparam int PULSE_CLKS        = 20;
   localparam int RD_SETTLE_CLKS    = 10;
   localparam int RAMP_RESET_CLKS   = 40;
+  localparam int RELEASE_GAP_CLKS  = 4;
   localparam real STARTUP_HOLD_NS  = 25000.0;
   localparam int SPAN_TARGET       = 256;
   localparam real SPAN_TOLERANCE   = 1.7;
@@ -184,6 +185,7 @@ module atrip_ctrl_tb;
 
   // Last HDR row and G search, for the tasks that check them
   int  threshold_release_at, hold_rise_at, hold_count_seen, t0_at, exposure_end_at, hold_fall_at;
+  int  img_first_at = -1;
   bit  rows_held_at_end;
   int  hdr_signal_code, hdr_reset_code;
   bit  hdr_signal_ovf, hdr_reset_ovf;
@@ -265,16 +267,24 @@ module atrip_ctrl_tb;
     end
 
     // Pulse ends. rstb_img rising with the transfer gate still on is an HDR
-    // exposure's start, which only an HDR row may have, on the held ramp.
+    // exposure's start, which only an HDR row may have, on the held ramp, or
+    // the reset of a dim HDR row after its exposure, which opens the reset
+    // switch ahead of the transfer gate.
     if (!img_prev && rstb_img) begin
       mark("img-open");
       check(cycle - img_low_at >= PULSE_CLKS, "rstb_img pulse too short");
-      if (pd_pulse && !txb_img) begin
-        check(hdr_allowed && ramp_rstb && ramp_hold, "exposure started outside an HDR row or off the held ramp");
+      if (pd_pulse && !txb_img && ramp_hold) begin
+        check(hdr_allowed && ramp_rstb, "exposure started outside an HDR row or off the held ramp");
         t0_at = cycle;
         log_event(EV_T0 | rd_sel);
+      end else if (pd_pulse && !txb_img) begin
+        check(hdr_allowed && dut.row_hdr && exposure_end_at > t0_at && t0_at >= 0 && !dut.released,
+              "rstb_img released ahead of txb_img outside a dim HDR row's reset");
+        img_first_at = cycle;
       end else if (pd_pulse) begin
         check(txb_img && tx_high_at < cycle, "txb_img not released ahead of rstb_img");
+        check(!(dut.row_hdr && exposure_end_at > t0_at && t0_at >= 0 && !dut.released),
+              "a dim HDR row's reset released txb_img first");
       end
     end
     if (!ref_prev && rstb_ref) begin
@@ -284,6 +294,10 @@ module atrip_ctrl_tb;
     if (!tx_prev && txb_img) begin
       mark("tx-open");
       check(cycle - tx_low_at >= PULSE_CLKS, "txb_img pulse too short");
+      if (img_first_at >= 0) begin
+        check(cycle - img_first_at == RELEASE_GAP_CLKS, "dim HDR row's transfer gate not released 4 clocks after its reset");
+        img_first_at = -1;
+      end
       tx_high_at = cycle;
       if (rstb_img && hold_prev) begin
         exposure_end_at  = cycle;

@@ -9,7 +9,9 @@
 * (t0) the pixel resets open and the exposure runs for T_INT. Then the ramp is
 * reset and released for the signal conversion of the pixels that have not
 * released, and the merged nodes are reset again for the reset conversion. Each
-* conversion window is cut once every column has tripped.
+* conversion window is cut once every column has tripped. A released pixel's reset
+* opens the transfer gate first and a dim pixel's the reset switch first, as the
+* logic of each column chooses, so the row is reset and converted once each way.
 .param clk=50n n_th=650 t_int=2048
 .param c_rel=400
 .param c_hold={c_rel + n_th}
@@ -19,6 +21,7 @@
 .param c_s2={c_s + 720}
 .param c_r={c_s2 + 49}
 .param c_stop={c_r + 250}
+.param c_r2={c_stop + 49}
 
 * Photocurrents, spread over the time range (about 912 nA / n for a release at
 * count n) and the linear range. Column 6 is the read column of the row load; in
@@ -56,23 +59,29 @@ xbt7 b7 trim_hi vddd 0 sg13g2_buf_1
 vramp ramp_s 0 pwl(0 0
 + {c_rel * clk} 0 {c_rel * clk + 2n} {vddd} {c_end * clk} {vddd} {c_end * clk + 2n} 0
 + {c_s * clk} 0 {c_s * clk + 2n} {vddd} {c_s2 * clk} {vddd} {c_s2 * clk + 2n} 0
-+ {c_r * clk} 0 {c_r * clk + 2n} {vddd})
++ {c_r * clk} 0 {c_r * clk + 2n} {vddd} {c_stop * clk} {vddd} {c_stop * clk + 2n} 0
++ {c_r2 * clk} 0 {c_r2 * clk + 2n} {vddd})
 vhold hold_s 0 pwl(0 0 {c_hold * clk} 0 {c_hold * clk + 2n} {vddd} {c_end * clk} {vddd} {c_end * clk + 2n} 0)
 vimg img_s 0 pwl(0 {vddd}
 + {(c_rel - 36) * clk} {vddd} {(c_rel - 36) * clk + 2n} 0 {c_t0 * clk} 0 {c_t0 * clk + 2n} {vddd}
-+ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 30) * clk} 0 {(c_s2 + 30) * clk + 2n} {vddd})
++ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 30) * clk} 0 {(c_s2 + 30) * clk + 2n} {vddd}
++ {(c_stop + 5) * clk} {vddd} {(c_stop + 5) * clk + 2n} 0 {(c_stop + 25) * clk} 0 {(c_stop + 25) * clk + 2n} {vddd})
 vtx tx_s 0 pwl(0 {vddd}
 + {(c_rel - 36) * clk} {vddd} {(c_rel - 36) * clk + 2n} 0 {c_end * clk} 0 {c_end * clk + 2n} {vddd}
-+ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 25) * clk} 0 {(c_s2 + 25) * clk + 2n} {vddd})
++ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 25) * clk} 0 {(c_s2 + 25) * clk + 2n} {vddd}
++ {(c_stop + 5) * clk} {vddd} {(c_stop + 5) * clk + 2n} 0 {(c_stop + 30) * clk} 0 {(c_stop + 30) * clk + 2n} {vddd})
 vsel0 sel0_s 0 pwl(0 0
 + {(c_rel - 38) * clk} 0 {(c_rel - 38) * clk + 2n} {vddd} {(c_t0 + 1) * clk} {vddd} {(c_t0 + 1) * clk + 2n} 0
-+ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} {vddd} {(c_s2 + 31) * clk} {vddd} {(c_s2 + 31) * clk + 2n} 0)
++ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} {vddd} {(c_s2 + 31) * clk} {vddd} {(c_s2 + 31) * clk + 2n} 0
++ {(c_stop + 3) * clk} 0 {(c_stop + 3) * clk + 2n} {vddd} {(c_stop + 31) * clk} {vddd} {(c_stop + 31) * clk + 2n} 0)
 vsel3 sel3_s 0 pwl(0 0 {2 * clk} 0 {2 * clk + 2n} {vddd}
 + {(c_rel - 39) * clk} {vddd} {(c_rel - 39) * clk + 2n} 0 {(c_t0 + 2) * clk} 0 {(c_t0 + 2) * clk + 2n} {vddd}
-+ {(c_s2 + 2) * clk} {vddd} {(c_s2 + 2) * clk + 2n} 0 {(c_s2 + 32) * clk} 0 {(c_s2 + 32) * clk + 2n} {vddd})
++ {(c_s2 + 2) * clk} {vddd} {(c_s2 + 2) * clk + 2n} 0 {(c_s2 + 32) * clk} 0 {(c_s2 + 32) * clk + 2n} {vddd}
++ {(c_stop + 2) * clk} {vddd} {(c_stop + 2) * clk + 2n} 0 {(c_stop + 32) * clk} 0 {(c_stop + 32) * clk + 2n} {vddd})
 vrows rows_s 0 pwl(0 0
 + {(c_rel - 40) * clk} 0 {(c_rel - 40) * clk + 2n} {vddd} {(c_t0 + 3) * clk} {vddd} {(c_t0 + 3) * clk + 2n} 0
-+ {(c_s2 + 1) * clk} 0 {(c_s2 + 1) * clk + 2n} {vddd} {(c_s2 + 33) * clk} {vddd} {(c_s2 + 33) * clk + 2n} 0)
++ {(c_s2 + 1) * clk} 0 {(c_s2 + 1) * clk + 2n} {vddd} {(c_s2 + 33) * clk} {vddd} {(c_s2 + 33) * clk + 2n} 0
++ {(c_stop + 1) * clk} 0 {(c_stop + 1) * clk + 2n} {vddd} {(c_stop + 33) * clk} {vddd} {(c_stop + 33) * clk + 2n} 0)
 
 * kit buffers, then the slice's level shifters with their power-on levels. The row's
 * pixel lines on the other 127 columns have their own shifters, as a row driver would.
@@ -147,7 +156,8 @@ bph6 pd6 0 i={i6} * (1 - exp(-max(v(pd6), 0) / 50m))
 * The row's pixels on the other 127 columns, each column with its own reset drain
 vrdr rdr_s 0 pwl(0 0
 + {(c_rel - 38) * clk} 0 {(c_rel - 38) * clk + 2n} 2.3 {(c_t0 + 1) * clk} 2.3 {(c_t0 + 1) * clk + 2n} 0
-+ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} 2.3 {(c_s2 + 31) * clk} 2.3 {(c_s2 + 31) * clk + 2n} 0)
++ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} 2.3 {(c_s2 + 31) * clk} 2.3 {(c_s2 + 31) * clk + 2n} 0
++ {(c_stop + 3) * clk} 0 {(c_stop + 3) * clk + 2n} 2.3 {(c_stop + 31) * clk} 2.3 {(c_stop + 31) * clk + 2n} 0)
 rrdr rdr_s rdr 10
 xcrowd rdr rstb_row txb_row pdr fdr colr liner vdda 0 pixel m=127
 cpdr pdr 0 {127 * 50f}
@@ -190,7 +200,9 @@ foreach tint 2048 4096
   let t_s = c_s * clk
   let t_s2 = c_s2 * clk
   let t_r = c_r * clk
-  let tstop = (c_r + 250) * clk
+  let c_r2 = c_r + 250 + 49
+  let t_r2 = c_r2 * clk
+  let tstop = (c_r2 + 250) * clk
   tran 10n $&tstop 0 100n
 
   set out = hdr_{$tint}.txt
@@ -203,6 +215,7 @@ foreach tint 2048 4096
   echo "t_end $&t_end" >> $out
   echo "t_signal $&t_s" >> $out
   echo "t_reset $&t_r" >> $out
+  echo "t_reset2 $&t_r2" >> $out
 
   * the held ramp at the far end of the line over the exposure
   meas tran ramp_t0 find v(rampx) at=$&t0
@@ -255,14 +268,23 @@ foreach tint 2048 4096
       echo "signal $k $&fd_signal none" >> $out
     end
 
-    * reset conversion
+    * reset conversions, transfer gate opened first and then reset switch first
+    let t_r_end = t_r2 - 49 * clk
     meas tran fd_reset find $fd at=$&t_r
-    meas tran comp_low min v(compx$k) from=$&t_r to=$&tstop
+    meas tran comp_low min v(compx$k) from=$&t_r to=$&t_r_end
     if comp_low lt half
       meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r
       echo "reset $k $&fd_reset $&t_fall" >> $out
     else
       echo "reset $k $&fd_reset none" >> $out
+    end
+    meas tran fd_reset find $fd at=$&t_r2
+    meas tran comp_low min v(compx$k) from=$&t_r2 to=$&tstop
+    if comp_low lt half
+      meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r2
+      echo "reset2 $k $&fd_reset $&t_fall" >> $out
+    else
+      echo "reset2 $k $&fd_reset none" >> $out
     end
   end
   rusage time tranpoints traniter

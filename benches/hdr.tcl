@@ -12,7 +12,7 @@ namespace eval hdr {
     # conversions used for the code against FD line
     variable fitLow 1.7
     variable fitHigh 2.4
-    variable scalars {t_rel t_int clk n_th t0 t_end t_signal t_reset ramp_t0 ramp_top ramp_bottom ramp_end}
+    variable scalars {t_rel t_int clk n_th t0 t_end t_signal t_reset t_reset2 ramp_t0 ramp_top ramp_bottom ramp_end}
 }
 
 # One run's file, as a dict of its scalars and a dict of columns
@@ -45,7 +45,7 @@ proc hdr::read_run {path} {
             dict set run $key [lindex $words 1]
             continue
         }
-        set shapes {iph 1 fd_start 2 fd_end 2 rise {1 3} signal 2 reset 2}
+        set shapes {iph 1 fd_start 2 fd_end 2 rise {1 3} signal 2 reset 2 reset2 2}
         if {![dict exists $shapes $key]} {
             error "hdr: $path: unknown line '$line'"
         }
@@ -68,7 +68,7 @@ proc hdr::read_run {path} {
         error "hdr: $path: no columns"
     }
     dict for {column fields} [dict get $run columns] {
-        foreach key {iph fd_start fd_end rise signal reset} {
+        foreach key {iph fd_start fd_end rise signal reset reset2} {
             if {![dict exists $fields $key]} {
                 error "hdr: $path: column $column has no $key"
             }
@@ -182,13 +182,16 @@ proc hdr::figures {files} {
     set longest [lindex [lsort -integer [dict keys $runs]] end]
     set figures [dict create]
 
-    # codes of every conversion, and the code against FD line
+    # codes of every conversion, and the code against FD line. A released pixel's
+    # R is the reset with the transfer gate opened first (reset), a dim pixel's the
+    # one with the reset switch opened first (reset2), as each column's logic chooses.
     set points {}
     set codes [dict create]
     dict for {tInt run} $runs {
         set clk [dict get $run clk]
         dict for {column fields} [dict get $run columns] {
-            foreach {key start} [list signal [dict get $run t_signal] reset [dict get $run t_reset]] {
+            foreach {key start} [list signal [dict get $run t_signal] reset [dict get $run t_reset] \
+                    reset2 [dict get $run t_reset2]] {
                 lassign [dict get $fields $key] fd time
                 if {$time eq "none"} {
                     continue
@@ -318,14 +321,14 @@ proc hdr::figures {files} {
             if {[dict get $fields rise] ne "none"} {
                 continue
             }
-            foreach key {signal reset} {
+            foreach key {signal reset2} {
                 if {![dict exists $codes $tInt $column $key]} {
                     error "hdr: dim column $column of the $tInt run has no $key code"
                 }
             }
             set iph [lindex [dict get $fields iph] 0]
             set truth [expr {$gain * $iph * $tInt * $clk / $capacitance}]
-            set light [expr {[dict get $codes $tInt $column signal] - [dict get $codes $tInt $column reset]}]
+            set light [expr {[dict get $codes $tInt $column signal] - [dict get $codes $tInt $column reset2]}]
             set error [expr {100.0 * ($light / $truth - 1)}]
             dict set figures e_${tInt}_c$column $light
             dict set figures err_${tInt}_c$column $error

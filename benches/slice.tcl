@@ -309,7 +309,8 @@ if {![dict get $status cal_done] || [dict get $status busy]} {
     fail "the logic ends with cal_done [dict get $status cal_done] and busy [dict get $status busy]"
 }
 
-# Calibration ends with the first conversion from VRST; the trim stays from then on
+# The first row after calibration starts with a conversion from VRST, and the
+# trim stays from then on
 set doneTime ""
 foreach record $records {
     if {[dict get $record rd_sel] == 1} {
@@ -438,7 +439,7 @@ foreach name {vrefh vrefl} record [list $high $low] {
     puts "droop_parked_${name}_mv = [format %.2f [expr {1000 * ([measure::value_at [dict get $analog fd] $start] - [measure::value_at [dict get $analog fd] $end])}]]"
     puts "ramp_fall_${name}_mv = [format %.1f [expr {1000 * ([measure::value_at [dict get $analog rampx] $start] - [measure::value_at [dict get $analog rampx] $end])}]]"
 }
-puts "cal_end_us = [format %.1f [expr {$doneTime * 1e6}]]"
+puts "first_row_us = [format %.1f [expr {$doneTime * 1e6}]]"
 puts "conversions = [llength $records]"
 
 # HDR rows
@@ -483,7 +484,7 @@ foreach holdTime $holdTimes row $hdrRows {
     foreach record $records {
         if {[dict get $record start] < $holdTime && [dict get $record end] > $holdTime} {
             set heldRecord $record
-        } elseif {[dict get $record start] > $exposureEnd && [dict get $record start] < $nextHold} {
+        } elseif {[dict get $record start] > $exposureEnd && [dict get $record end] < $nextHold} {
             lappend after $record
         }
     }

@@ -119,7 +119,7 @@ test figures-swapped "runs under the wrong T_INT fail" -body {
 } -returnCodes error -match glob -result {*not 2048*}
 
 test read-no-reset "a column without its reset conversion fails" -body {
-    set path [makeFile "t_rel 2e-5\nt_int 2048\nclk 5e-8\nn_th 650\nt0 5e-5\nt_end 1e-4\nt_signal 1e-4\nt_reset 2e-4\nramp_t0 1.8\nramp_top 1.8\nramp_bottom 1.8\nramp_end 1.8\niph 1 1e-9\nfd_start 1 5e-5 2.3\nfd_end 1 1e-4 2.0\nrise 1 none\nsignal 1 2.0 1.5e-4\n" hdr_short.txt]
+    set path [makeFile "t_rel 2e-5\nt_int 2048\nclk 5e-8\nn_th 650\nt0 5e-5\nt_end 1e-4\nt_signal 1e-4\nt_reset 2e-4\nt_reset2 2.2e-4\nramp_t0 1.8\nramp_top 1.8\nramp_bottom 1.8\nramp_end 1.8\niph 1 1e-9\nfd_start 1 5e-5 2.3\nfd_end 1 1e-4 2.0\nrise 1 none\nsignal 1 2.0 1.5e-4\n" hdr_short.txt]
     hdr::read_run $path
 } -returnCodes error -match glob -result {*has no reset*}
 

@@ -6,7 +6,10 @@
 # d = 1.5 + 0.1 sqrt(n) clocks late, with COMP's edge half a clock after an edge.
 # Column 4 of the 4096 run releases one clock later than its delay says, and the
 # read column (6) one count later in the 4096 run than in the 2048 run. A dim pixel's
-# signal level is the one that its whole code stands for.
+# signal level is the one that its whole code stands for, lifted 10 mV by the
+# transfer gate's turn-off, which the reset with the reset switch opened first
+# (reset2, code 140) carries too and the one with the transfer gate first (reset,
+# code 150) does not.
 
 set here [file dirname [file normalize [info script]]]
 set folder [file join $here hdr_runs]
@@ -30,8 +33,9 @@ foreach tInt {2048 4096} {
     set tEnd [expr {$t0 + $tInt * $clk}]
     set tSignal [expr {$tEnd + 40 * $clk}]
     set tReset [expr {$tSignal + 769 * $clk}]
+    set tReset2 [expr {$tReset + 299 * $clk}]
     set lines [list "t_rel $tRel" "t_int $tInt" "clk $clk" "n_th 650" "t0 $t0" "t_end $tEnd" \
-        "t_signal $tSignal" "t_reset $tReset"]
+        "t_signal $tSignal" "t_reset $tReset" "t_reset2 $tReset2"]
     if {$tInt == 2048} {
         lappend lines "ramp_t0 1.8" "ramp_top 1.8004" "ramp_bottom 1.7998" "ramp_end 1.8001"
     } else {
@@ -65,13 +69,14 @@ foreach tInt {2048 4096} {
         } else {
             set fdEnd [expr {2.3 - $fall}]
             set fdSignal [expr {2.3 - $iph * $tInt * $clk / $cap}]
-            set code [expr {round(2450 - 1000 * $fdSignal)}]
+            set code [expr {round(2450 - 1000 * $fdSignal) - 10}]
             set fdSignal [expr {(2450 - $code) / 1000.0}]
             lappend lines "fd_end $column $tb $fdEnd"
             lappend lines "rise $column none"
             lappend lines "signal $column $fdSignal [expr {$tSignal + ($code - 2 + 0.5) * $clk}]"
         }
         lappend lines "reset $column 2.3 [expr {$tReset + (150 - 2 + 0.5) * $clk}]"
+        lappend lines "reset2 $column 2.31 [expr {$tReset2 + (140 - 2 + 0.5) * $clk}]"
     }
     set channel [open [file join $folder hdr_$tInt.txt] w]
     puts $channel [join $lines \n]

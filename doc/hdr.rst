@@ -97,7 +97,7 @@ The hdr deck
 ------------
 
 benches/hdr.sp runs the ramp generator at trim 192 (near the calibrated 195 at typ)
-under the row load, with thirteen columns side by side at the far end of the ramp
+under the row load, with eleven columns side by side at the far end of the ramp
 line. Each has its own pixel, merged node and photocurrent, its 126 parked rows and
 its line wires, and column 6 is the row load's read column. The controls come from
 PWL sources with 2 ns edges on clock edges through 1 kOhm, a kit buffer and the
@@ -115,11 +115,11 @@ cut once every column has tripped (720 and 250 clocks).
    * - 1, 3, 5, 7, 9
      - 45.6, 20.3, 4.56, 0.76, 0.304 nA
      - released; d is fitted on these
-   * - 2, 4, 6, 8, 10
-     - 32.6, 10.1, 1.82, 0.456, 0.234 nA
+   * - 2, 6, 8, 10
+     - 32.6, 1.82, 0.456, 0.234 nA
      - released or dim; judged
-   * - 11 to 13
-     - 0.204, 0.116, 0.058 nA
+   * - 11, 13
+     - 0.204, 0.058 nA
      - dim
 
 The photodiode is 50 fF with a photocurrent that dies away as it empties near 0 V.

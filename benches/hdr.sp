@@ -8,20 +8,23 @@
 * released at trim 192 with the count at zero and held at N_TH. Four clocks later
 * (t0) the pixel resets open and the exposure runs for T_INT. Then the ramp is
 * reset and released for the signal conversion of the pixels that have not
-* released, and the merged nodes are reset again for the reset conversion. Each
-* conversion window is cut once every column has tripped. A released pixel's reset
-* opens the transfer gate first and a dim pixel's the reset switch first, as the
-* logic of each column chooses, so the row is reset and converted once each way.
+* released, and it holds again at N_TH + 64, past every such pixel's trip. Each
+* column's logic resets its merged node for R in its own way: a dim pixel under
+* that held ramp, reset switch first and the transfer gate a clock later as the
+* ramp resets, and a released pixel with the ramp in reset, transfer gate first.
+* The deck resets its row both ways in turn and converts each (reset2, then
+* reset). Each reset conversion's window is cut once every column has tripped.
 .param clk=50n n_th=650 t_int=2048
 .param c_rel=400
 .param c_hold={c_rel + n_th}
 .param c_t0={c_hold + 4}
 .param c_end={c_t0 + t_int}
 .param c_s={c_end + 40}
-.param c_s2={c_s + 720}
-.param c_r={c_s2 + 49}
-.param c_stop={c_r + 250}
-.param c_r2={c_stop + 49}
+.param c_sh={c_s + n_th + 64}
+.param c_x2={c_sh + 26}
+.param c_r2={c_x2 + 49}
+.param c_stop2={c_r2 + 250}
+.param c_r={c_stop2 + 49}
 
 * Photocurrents, spread over the time range (about 912 nA / n for a release at
 * count n) and the linear range. Column 6 is the read column of the row load; in
@@ -58,30 +61,31 @@ xbt7 b7 trim_hi vddd 0 sg13g2_buf_1
 * logic outputs with 2 ns edges on clock edges
 vramp ramp_s 0 pwl(0 0
 + {c_rel * clk} 0 {c_rel * clk + 2n} {vddd} {c_end * clk} {vddd} {c_end * clk + 2n} 0
-+ {c_s * clk} 0 {c_s * clk + 2n} {vddd} {c_s2 * clk} {vddd} {c_s2 * clk + 2n} 0
-+ {c_r * clk} 0 {c_r * clk + 2n} {vddd} {c_stop * clk} {vddd} {c_stop * clk + 2n} 0
-+ {c_r2 * clk} 0 {c_r2 * clk + 2n} {vddd})
-vhold hold_s 0 pwl(0 0 {c_hold * clk} 0 {c_hold * clk + 2n} {vddd} {c_end * clk} {vddd} {c_end * clk + 2n} 0)
++ {c_s * clk} 0 {c_s * clk + 2n} {vddd} {c_x2 * clk} {vddd} {c_x2 * clk + 2n} 0
++ {c_r2 * clk} 0 {c_r2 * clk + 2n} {vddd} {c_stop2 * clk} {vddd} {c_stop2 * clk + 2n} 0
++ {c_r * clk} 0 {c_r * clk + 2n} {vddd})
+vhold hold_s 0 pwl(0 0 {c_hold * clk} 0 {c_hold * clk + 2n} {vddd} {c_end * clk} {vddd} {c_end * clk + 2n} 0
++ {c_sh * clk} 0 {c_sh * clk + 2n} {vddd} {c_x2 * clk} {vddd} {c_x2 * clk + 2n} 0)
 vimg img_s 0 pwl(0 {vddd}
 + {(c_rel - 36) * clk} {vddd} {(c_rel - 36) * clk + 2n} 0 {c_t0 * clk} 0 {c_t0 * clk + 2n} {vddd}
-+ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 30) * clk} 0 {(c_s2 + 30) * clk + 2n} {vddd}
-+ {(c_stop + 5) * clk} {vddd} {(c_stop + 5) * clk + 2n} 0 {(c_stop + 25) * clk} 0 {(c_stop + 25) * clk + 2n} {vddd})
++ {(c_sh + 5) * clk} {vddd} {(c_sh + 5) * clk + 2n} 0 {(c_sh + 25) * clk} 0 {(c_sh + 25) * clk + 2n} {vddd}
++ {(c_stop2 + 5) * clk} {vddd} {(c_stop2 + 5) * clk + 2n} 0 {(c_stop2 + 30) * clk} 0 {(c_stop2 + 30) * clk + 2n} {vddd})
 vtx tx_s 0 pwl(0 {vddd}
 + {(c_rel - 36) * clk} {vddd} {(c_rel - 36) * clk + 2n} 0 {c_end * clk} 0 {c_end * clk + 2n} {vddd}
-+ {(c_s2 + 5) * clk} {vddd} {(c_s2 + 5) * clk + 2n} 0 {(c_s2 + 25) * clk} 0 {(c_s2 + 25) * clk + 2n} {vddd}
-+ {(c_stop + 5) * clk} {vddd} {(c_stop + 5) * clk + 2n} 0 {(c_stop + 30) * clk} 0 {(c_stop + 30) * clk + 2n} {vddd})
++ {(c_sh + 5) * clk} {vddd} {(c_sh + 5) * clk + 2n} 0 {c_x2 * clk} 0 {c_x2 * clk + 2n} {vddd}
++ {(c_stop2 + 5) * clk} {vddd} {(c_stop2 + 5) * clk + 2n} 0 {(c_stop2 + 25) * clk} 0 {(c_stop2 + 25) * clk + 2n} {vddd})
 vsel0 sel0_s 0 pwl(0 0
 + {(c_rel - 38) * clk} 0 {(c_rel - 38) * clk + 2n} {vddd} {(c_t0 + 1) * clk} {vddd} {(c_t0 + 1) * clk + 2n} 0
-+ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} {vddd} {(c_s2 + 31) * clk} {vddd} {(c_s2 + 31) * clk + 2n} 0
-+ {(c_stop + 3) * clk} 0 {(c_stop + 3) * clk + 2n} {vddd} {(c_stop + 31) * clk} {vddd} {(c_stop + 31) * clk + 2n} 0)
++ {(c_sh + 3) * clk} 0 {(c_sh + 3) * clk + 2n} {vddd} {(c_sh + 27) * clk} {vddd} {(c_sh + 27) * clk + 2n} 0
++ {(c_stop2 + 3) * clk} 0 {(c_stop2 + 3) * clk + 2n} {vddd} {(c_stop2 + 31) * clk} {vddd} {(c_stop2 + 31) * clk + 2n} 0)
 vsel3 sel3_s 0 pwl(0 0 {2 * clk} 0 {2 * clk + 2n} {vddd}
 + {(c_rel - 39) * clk} {vddd} {(c_rel - 39) * clk + 2n} 0 {(c_t0 + 2) * clk} 0 {(c_t0 + 2) * clk + 2n} {vddd}
-+ {(c_s2 + 2) * clk} {vddd} {(c_s2 + 2) * clk + 2n} 0 {(c_s2 + 32) * clk} 0 {(c_s2 + 32) * clk + 2n} {vddd}
-+ {(c_stop + 2) * clk} {vddd} {(c_stop + 2) * clk + 2n} 0 {(c_stop + 32) * clk} 0 {(c_stop + 32) * clk + 2n} {vddd})
++ {(c_sh + 2) * clk} {vddd} {(c_sh + 2) * clk + 2n} 0 {(c_sh + 28) * clk} 0 {(c_sh + 28) * clk + 2n} {vddd}
++ {(c_stop2 + 2) * clk} {vddd} {(c_stop2 + 2) * clk + 2n} 0 {(c_stop2 + 32) * clk} 0 {(c_stop2 + 32) * clk + 2n} {vddd})
 vrows rows_s 0 pwl(0 0
 + {(c_rel - 40) * clk} 0 {(c_rel - 40) * clk + 2n} {vddd} {(c_t0 + 3) * clk} {vddd} {(c_t0 + 3) * clk + 2n} 0
-+ {(c_s2 + 1) * clk} 0 {(c_s2 + 1) * clk + 2n} {vddd} {(c_s2 + 33) * clk} {vddd} {(c_s2 + 33) * clk + 2n} 0
-+ {(c_stop + 1) * clk} 0 {(c_stop + 1) * clk + 2n} {vddd} {(c_stop + 33) * clk} {vddd} {(c_stop + 33) * clk + 2n} 0)
++ {(c_sh + 1) * clk} 0 {(c_sh + 1) * clk + 2n} {vddd} {(c_sh + 29) * clk} {vddd} {(c_sh + 29) * clk + 2n} 0
++ {(c_stop2 + 1) * clk} 0 {(c_stop2 + 1) * clk + 2n} {vddd} {(c_stop2 + 33) * clk} {vddd} {(c_stop2 + 33) * clk + 2n} 0)
 
 * kit buffers, then the slice's level shifters with their power-on levels. The row's
 * pixel lines on the other 127 columns have their own shifters, as a row driver would.
@@ -156,8 +160,8 @@ bph6 pd6 0 i={i6} * (1 - exp(-max(v(pd6), 0) / 50m))
 * The row's pixels on the other 127 columns, each column with its own reset drain
 vrdr rdr_s 0 pwl(0 0
 + {(c_rel - 38) * clk} 0 {(c_rel - 38) * clk + 2n} 2.3 {(c_t0 + 1) * clk} 2.3 {(c_t0 + 1) * clk + 2n} 0
-+ {(c_s2 + 3) * clk} 0 {(c_s2 + 3) * clk + 2n} 2.3 {(c_s2 + 31) * clk} 2.3 {(c_s2 + 31) * clk + 2n} 0
-+ {(c_stop + 3) * clk} 0 {(c_stop + 3) * clk + 2n} 2.3 {(c_stop + 31) * clk} 2.3 {(c_stop + 31) * clk + 2n} 0)
++ {(c_sh + 3) * clk} 0 {(c_sh + 3) * clk + 2n} 2.3 {(c_sh + 27) * clk} 2.3 {(c_sh + 27) * clk + 2n} 0
++ {(c_stop2 + 3) * clk} 0 {(c_stop2 + 3) * clk + 2n} 2.3 {(c_stop2 + 31) * clk} 2.3 {(c_stop2 + 31) * clk + 2n} 0)
 rrdr rdr_s rdr 10
 xcrowd rdr rstb_row txb_row pdr fdr colr liner vdda 0 pixel m=127
 cpdr pdr 0 {127 * 50f}
@@ -193,16 +197,16 @@ foreach tint 2048 4096
   let c_t0 = c_rel + n_th + 4
   let c_end = c_t0 + t_int
   let c_s = c_end + 40
-  let c_s2 = c_s + 720
-  let c_r = c_s2 + 49
+  let c_sh = c_s + n_th + 64
+  let c_r2 = c_sh + 26 + 49
+  let c_r = c_r2 + 250 + 49
   let t0 = c_t0 * clk
   let t_end = c_end * clk
   let t_s = c_s * clk
-  let t_s2 = c_s2 * clk
-  let t_r = c_r * clk
-  let c_r2 = c_r + 250 + 49
+  let t_sh = c_sh * clk
   let t_r2 = c_r2 * clk
-  let tstop = (c_r2 + 250) * clk
+  let t_r = c_r * clk
+  let tstop = (c_r + 250) * clk
   tran 10n $&tstop 0 100n
 
   set out = hdr_{$tint}.txt
@@ -260,7 +264,7 @@ foreach tint 2048 4096
 
     * signal conversion
     meas tran fd_signal find $fd at=$&t_s
-    meas tran comp_low min v(compx$k) from=$&t_s to=$&t_s2
+    meas tran comp_low min v(compx$k) from=$&t_s to=$&t_sh
     if comp_low lt half
       meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_s
       echo "signal $k $&fd_signal $&t_fall" >> $out
@@ -268,23 +272,24 @@ foreach tint 2048 4096
       echo "signal $k $&fd_signal none" >> $out
     end
 
-    * reset conversions, transfer gate opened first and then reset switch first
-    let t_r_end = t_r2 - 49 * clk
-    meas tran fd_reset find $fd at=$&t_r
-    meas tran comp_low min v(compx$k) from=$&t_r to=$&t_r_end
-    if comp_low lt half
-      meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r
-      echo "reset $k $&fd_reset $&t_fall" >> $out
-    else
-      echo "reset $k $&fd_reset none" >> $out
-    end
+    * reset conversions: a dim pixel's, reset under the held ramp (reset2), then
+    * a released pixel's, reset with the ramp in reset (reset)
+    let t_r2_end = t_r - 49 * clk
     meas tran fd_reset find $fd at=$&t_r2
-    meas tran comp_low min v(compx$k) from=$&t_r2 to=$&tstop
+    meas tran comp_low min v(compx$k) from=$&t_r2 to=$&t_r2_end
     if comp_low lt half
       meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r2
       echo "reset2 $k $&fd_reset $&t_fall" >> $out
     else
       echo "reset2 $k $&fd_reset none" >> $out
+    end
+    meas tran fd_reset find $fd at=$&t_r
+    meas tran comp_low min v(compx$k) from=$&t_r to=$&tstop
+    if comp_low lt half
+      meas tran t_fall when v(compx$k)=$&half fall=1 td=$&t_r
+      echo "reset $k $&fd_reset $&t_fall" >> $out
+    else
+      echo "reset $k $&fd_reset none" >> $out
     end
   end
   rusage time tranpoints traniter

@@ -174,6 +174,7 @@ module atrip_ctrl #(
   logic [EXPOSURE_BITS-1:0] exposure_clks;
   logic                     released;
   logic                     reset_first;
+  logic                     hold_latch;
   logic                     early;
   logic [G_BITS-1:0]        g_value;
   logic [G_BITS-1:0]        g_bit;
@@ -269,6 +270,7 @@ module atrip_ctrl #(
       exposure     <= '0;
       released     <= 1'b0;
       reset_first  <= 1'b0;
+      hold_latch   <= 1'b0;
       early        <= 1'b0;
       g_value      <= '0;
       g_bit        <= '0;
@@ -378,7 +380,7 @@ module atrip_ctrl #(
                 rstb_img <= 1'b1;
               else
                 txb_img <= 1'b1;
-              timer <= TIMER_BITS'(RELEASE_GAP_CLKS - 1);
+              timer <= reset_first ? '0 : TIMER_BITS'(RELEASE_GAP_CLKS - 1);
               op    <= OP_GAP;
             end else begin
               txb_img  <= 1'b1;
@@ -396,6 +398,11 @@ module atrip_ctrl #(
             rstb_img    <= 1'b1;
             reset_first <= 1'b0;
             op          <= OP_NONE;
+            if (reset_first) begin
+              ramp_hold <= 1'b0;
+              ramp_rstb <= 1'b0;
+              ramp_held <= '0;
+            end
           end
         end
 
@@ -413,12 +420,23 @@ module atrip_ctrl #(
         end
 
         // Ramp held at count hold_count: the sink's current goes to the dump node
+        // A dim HDR row's signal ramp also latches its trip on the way down
         OP_HOLD: begin
           count <= count + 1'b1;
+          if (hold_latch && trip) begin
+            latched    <= 1'b1;
+            last_count <= count;
+          end
           if (count == hold_count - 10'd1) begin
             ramp_hold <= 1'b1;
             timer     <= TIMER_BITS'(HOLD_SETTLE_CLKS - 1);
             op        <= OP_NONE;
+            if (hold_latch) begin
+              last_ovf <= !(latched || trip);
+              if (!(latched || trip))
+                last_count <= 10'(COUNT_MAX);
+              code <= latched ? last_count : trip ? count : 10'(COUNT_MAX);
+            end
           end
         end
 
@@ -792,13 +810,16 @@ module atrip_ctrl #(
             end
 
             // A pixel that has not released is converted as a signal level
+            // A dim pixel's signal ramp runs on past every trip above the
+            // threshold (N_TH + G with G under 64) and holds there for its reset
             HDR_EXPOSE: begin
               if (!exposing) begin
                 if (released) begin
                   step <= HDR_RESET_SELECT;
                 end else begin
-                  stop_early <= early_stop;
-                  hold_ramp  <= 1'b0;
+                  hold_ramp  <= 1'b1;
+                  hold_latch <= 1'b1;
+                  hold_count <= 10'(N_TH + (1 << G_BITS));
                   timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
                   op         <= OP_ARM;
                   step       <= HDR_SIGNAL_DONE;
@@ -808,14 +829,18 @@ module atrip_ctrl #(
             HDR_SIGNAL_DONE: begin
               first_count <= last_count;
               first_ovf   <= last_ovf;
+              hold_latch  <= 1'b0;
               step        <= HDR_RESET_SELECT;
             end
 
-            // Merged reset again, and its level. A dim pixel's S carries the
-            // transfer gate's turn-off kick on FD (about 26 mV at typical), so
-            // its reset opens the reset switch first and the transfer gate
-            // after, and R carries the same kick. A released pixel's R stands
-            // for the merged node at t0, so there the transfer gate opens first.
+            // Merged reset again, and its level. A dim pixel's S is FD after the
+            // transfer gate opened as the held ramp jumped back to VSTART, and
+            // both edges lift FD (about 13 and 12 mV at typical). So its merged
+            // node is reset under the held ramp as at t0, the reset switch opens,
+            // and a clock later the transfer gate opens as the ramp resets: R
+            // carries the same edges. A released pixel's R stands for the merged
+            // node at t0, so there the ramp is already reset and the transfer
+            // gate opens first.
             HDR_RESET_SELECT: begin
               rd_target <= RD_VRST;
               op        <= OP_SELECT;

@@ -258,7 +258,7 @@ module atrip_ctrl_tb;
     if (!rows_prev && rstb_rows)
       mark("rows-free");
     if (!rows_prev && rstb_rows)
-      check(!ramp_rstb, "rows let go during a ramp");
+      check(!ramp_rstb || ramp_hold, "rows let go during a running ramp");
     if (ref_prev && !rstb_ref && rd_sel == RD_VSS)
       check(!rstb_rows, "reference parked without refreshing the other rows");
     if (tx_prev && !txb_img) begin
@@ -268,18 +268,19 @@ module atrip_ctrl_tb;
 
     // Pulse ends. rstb_img rising with the transfer gate still on is an HDR
     // exposure's start, which only an HDR row may have, on the held ramp, or
-    // the reset of a dim HDR row after its exposure, which opens the reset
-    // switch ahead of the transfer gate.
+    // the reset of a dim HDR row after its exposure, which is made under the
+    // held signal ramp and opens the reset switch a clock ahead of the
+    // transfer gate.
     if (!img_prev && rstb_img) begin
       mark("img-open");
       check(cycle - img_low_at >= PULSE_CLKS, "rstb_img pulse too short");
-      if (pd_pulse && !txb_img && ramp_hold) begin
-        check(hdr_allowed && ramp_rstb, "exposure started outside an HDR row or off the held ramp");
+      if (pd_pulse && !txb_img && (t0_at < 0 || exposure_end_at < t0_at)) begin
+        check(hdr_allowed && ramp_rstb && ramp_hold, "exposure started outside an HDR row or off the held ramp");
         t0_at = cycle;
         log_event(EV_T0 | rd_sel);
       end else if (pd_pulse && !txb_img) begin
-        check(hdr_allowed && dut.row_hdr && exposure_end_at > t0_at && t0_at >= 0 && !dut.released,
-              "rstb_img released ahead of txb_img outside a dim HDR row's reset");
+        check(hdr_allowed && dut.row_hdr && !dut.released && ramp_rstb && ramp_hold,
+              "rstb_img released ahead of txb_img outside a dim HDR row's reset on its held ramp");
         img_first_at = cycle;
       end else if (pd_pulse) begin
         check(txb_img && tx_high_at < cycle, "txb_img not released ahead of rstb_img");
@@ -295,11 +296,12 @@ module atrip_ctrl_tb;
       mark("tx-open");
       check(cycle - tx_low_at >= PULSE_CLKS, "txb_img pulse too short");
       if (img_first_at >= 0) begin
-        check(cycle - img_first_at == RELEASE_GAP_CLKS, "dim HDR row's transfer gate not released 4 clocks after its reset");
+        check(cycle - img_first_at == 1 && ramp_prev && !ramp_rstb && !ramp_hold,
+              "dim HDR row's transfer gate not released a clock after its reset, as the held ramp resets");
         img_first_at = -1;
       end
       tx_high_at = cycle;
-      if (rstb_img && hold_prev) begin
+      if (rstb_img && hold_prev && t0_at >= 0 && exposure_end_at < t0_at) begin
         exposure_end_at  = cycle;
         rows_held_at_end = rd_sel == RD_VSS && !rstb_rows;
       end
@@ -313,13 +315,15 @@ module atrip_ctrl_tb;
       check(hdr_allowed && !calibrating, "ramp_hold rose outside an HDR row or a G search");
       check(ramp_prev && ramp_rstb, "ramp_hold rose on a ramp in reset");
       holding         = 1'b1;
-      hold_rise_at    = cycle;
+      if (t0_at < 0)
+        hold_rise_at = cycle;
       hold_count_seen = cycle - release_cycle;
       log_event(EV_HOLD | rd_sel);
     end
     if (hold_prev && !ramp_hold) begin
       check(ramp_prev && !ramp_rstb, "ramp_hold fell without the ramp's reset");
-      hold_fall_at = cycle;
+      if (t0_at >= 0 && hold_fall_at < t0_at)
+        hold_fall_at = cycle;
     end
     if (ramp_hold && !ramp_rstb)
       check(1'b0, "ramp_hold high with the ramp in reset");
@@ -369,7 +373,16 @@ module atrip_ctrl_tb;
     if (ramp_prev && !ramp_rstb) begin
       mark("ramp-reset");
       ramp_low_at = cycle;
-      if (holding) begin
+      if (holding && conversion == CONV_HDR_SIGNAL) begin
+        // a dim row's signal ramp, held past every trip above the threshold
+        check(hold_count_seen == N_TH + 64, $sformatf("signal ramp held at count %0d", hold_count_seen));
+        expected_code = fell && fall_ns - release_ns < hold_count_seen * CLK_NS ?
+                        $rtoi($ceil((fall_ns - release_ns) / CLK_NS)) + 1 : COUNT_MAX;
+        hdr_signal_code = expected_code;
+        hdr_signal_ovf  = expected_code >= COUNT_MAX;
+        code_check_at = cycle + 2;
+        code_expected = expected_code;
+      end else if (holding) begin
         if (!threshold)
           g_holds.push_back(hold_count_seen);
       end else begin
@@ -732,8 +745,10 @@ module atrip_ctrl_tb;
     expected.push_back(EV_RAMP | RD_VRST);
     expected.push_back(EV_HOLD | RD_VRST);
     expected.push_back(EV_T0 | RD_VRST);
-    if (pixel_kind != RELEASE)
+    if (pixel_kind != RELEASE) begin
       expected.push_back(EV_RAMP | RD_VSS);
+      expected.push_back(EV_HOLD | RD_VSS);
+    end
     expected.push_back(EV_PD | RD_VRST);
     expected.push_back(EV_RAMP | RD_VSS);
     expected.push_back(EV_FD | RD_VSS);

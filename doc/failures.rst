@@ -188,12 +188,26 @@ Delay fit pulled by the long counts
    judged columns now lie within 1.4 %.
 
 Dim pixels read about 20 codes short
-   In the hdr deck every pixel that has not released reads S - R about 20 codes
+   In the hdr deck every pixel that has not released read S - R about 20 codes
    under I T_INT / C at typical and fast, so the linear-range row and the knee step
-   miss. The transfer gate's turn-off at the end of the exposure lifts FD alone by
-   about 26 mV, and R, taken with the transfer gate opened ahead of the reset, sits
-   5 mV above the merged node's start. This is open: it needs a smaller turn-off kick
-   in the pixel or a kick constant in the logic's dim path.
+   missed (-30.3 % and 4.17 % at typical). At the end of the exposure FD is lifted
+   by about 25 mV, while R, taken with the transfer gate opened ahead of the reset,
+   sat only 5 mV above the merged node's start.
+
+   Opening the reset switch ahead of the transfer gate for a pixel that has not
+   released (so that R carries the transfer gate's turn-off kick too) took the dim
+   pixels to about 10 codes short (-16.4 % at 54 codes, 2.75 % knee step, typical).
+   The rest was the ramp's jump from the held threshold back to VSTART at the end
+   of the exposure: COL rises with it and lifts FD by about 12 mV through Mpix,
+   while R's reset opened with the ramp already at VSTART.
+
+   A dim row's signal ramp now runs on past every trip above the threshold and holds
+   at N_TH + 64. The merged node is reset for R under that held ramp as at t0, the
+   reset switch opens, and a clock later the transfer gate opens as the ramp
+   resets, so S and R see the same edges. A released pixel keeps its old R (ramp in
+   reset, transfer gate first), which stands for the merged node at t0. The deck
+   resets its row both ways, and at typical the linear range then read -0.92 % and
+   the knee step 0.57 % (signoff sim signoff/hdr.toml hdr --corner typ).
 
 Logic and benches
 -----------------

@@ -25,7 +25,7 @@
 // |------------|-----------------------------------------------------------------|
 // | 0          | code, zero-extended                                             |
 // | 1          | cds, sign-extended                                              |
-// | 2          | hdr_count, the time count of the last released HDR row          |
+// | 2          | hdr_count, the time count of the last HDR row, 0 unless released |
 // | 3          | status: cal_done, busy, ovf, released, early, g_edge, G[5:0]     |
 
 module atrip_cosim (

@@ -23,9 +23,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 256
-     - 256
-     - 256
+     - 255
+     - 255
+     - 255
      - -
      - codes
      - schematic
@@ -53,9 +53,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 256
-     - 256
-     - 256
+     - 255
+     - 255
+     - 255
      - -
      - codes
      - schematic
@@ -123,9 +123,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - temp=85
      - 1
-     - 1.583
-     - 1.583
-     - 1.583
+     - 1.582
+     - 1.582
+     - 1.582
      - -
      - V
      - schematic
@@ -153,9 +153,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - temp=-20
      - 1
-     - 1.759
-     - 1.759
-     - 1.759
+     - 1.758
+     - 1.758
+     - 1.758
      - -
      - V
      - schematic
@@ -173,9 +173,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - temp=-20
      - 1
-     - 0.02953
-     - 0.02953
-     - 0.02953
+     - 0.03089
+     - 0.03089
+     - 0.03089
      - -
      - %
      - schematic
@@ -183,9 +183,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - temp=85
      - 1
-     - 0.03214
-     - 0.03214
-     - 0.03214
+     - 0.03266
+     - 0.03266
+     - 0.03266
      - -
      - %
      - schematic
@@ -193,9 +193,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - temp=-20
      - 1
-     - 0.02903
-     - 0.02903
-     - 0.02903
+     - 0.02993
+     - 0.02993
+     - 0.02993
      - -
      - %
      - schematic
@@ -203,9 +203,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - temp=85
      - 1
-     - 0.04837
-     - 0.04837
-     - 0.04837
+     - 0.04817
+     - 0.04817
+     - 0.04817
      - -
      - %
      - schematic
@@ -213,9 +213,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - temp=-20
      - 1
-     - 0.0272
-     - 0.0272
-     - 0.0272
+     - 0.02254
+     - 0.02254
+     - 0.02254
      - -
      - %
      - schematic
@@ -223,9 +223,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - temp=85
      - 1
-     - 0.02145
-     - 0.02145
-     - 0.02145
+     - 0.01756
+     - 0.01756
+     - 0.01756
      - -
      - %
      - schematic
@@ -233,69 +233,69 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - vfd=2.3
      - 40
-     - -25.76
-     - 7.771
-     - -7.135
-     - 8.65
+     - -26.26
+     - 7.17
+     - -7.721
+     - 8.661
      - mV
      - schematic
    * - trip_offset
      - typ
      - vfd=1.7
      - 40
-     - -29.62
-     - 3.507
-     - -11.2
-     - 8.503
+     - -30.16
+     - 2.898
+     - -11.81
+     - 8.517
      - mV
      - schematic
    * - trip_offset
      - slow
      - vfd=2.3
      - 40
-     - -31.49
-     - 0.8157
-     - -13.42
-     - 8.435
+     - -31.62
+     - 0.697
+     - -13.56
+     - 8.439
      - mV
      - schematic
    * - trip_offset
      - slow
      - vfd=1.7
      - 40
-     - -31.33
-     - 0.9337
-     - -13.33
-     - 8.328
+     - -31.47
+     - 0.8083
+     - -13.48
+     - 8.332
      - mV
      - schematic
    * - trip_offset
      - fast
      - vfd=2.3
      - 40
-     - -22.97
-     - 11.56
-     - -4.075
-     - 8.819
+     - -23.64
+     - 10.8
+     - -4.827
+     - 8.832
      - mV
      - schematic
    * - trip_offset
      - fast
      - vfd=1.7
      - 40
-     - -29.27
-     - 4.838
-     - -10.62
-     - 8.654
+     - -29.94
+     - 4.072
+     - -11.38
+     - 8.668
      - mV
      - schematic
    * - buffer_pm
      - typ
      - vcm=1.35
      - 1
-     - 80.71
-     - 80.71
-     - 80.71
+     - 80.72
+     - 80.72
+     - 80.72
      - -
      - deg
      - schematic
@@ -323,9 +323,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - vcm=1.35
      - 1
-     - 82.57
-     - 82.57
-     - 82.57
+     - 82.58
+     - 82.58
+     - 82.58
      - -
      - deg
      - schematic
@@ -353,9 +353,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - vcm=1.35
      - 1
-     - 77.79
-     - 77.79
-     - 77.79
+     - 77.8
+     - 77.8
+     - 77.8
      - -
      - deg
      - schematic
@@ -403,9 +403,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - vddd_lag_us=-5
      - 1
-     - 1.178
-     - 1.178
-     - 1.178
+     - 1.227
+     - 1.227
+     - 1.227
      - -
      - us
      - schematic
@@ -443,9 +443,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 0.854
-     - 0.854
-     - 0.854
+     - 1.029
+     - 1.029
+     - 1.029
      - -
      - LSB
      - schematic
@@ -453,9 +453,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - -
      - 1
-     - 0
-     - 0
-     - 0
+     - 0.612
+     - 0.612
+     - 0.612
      - -
      - LSB
      - schematic
@@ -463,9 +463,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - -
      - 1
-     - 1.721
-     - 1.721
-     - 1.721
+     - 1.485
+     - 1.485
+     - 1.485
      - -
      - LSB
      - schematic
@@ -473,9 +473,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 0.854
-     - 0.854
-     - 0.854
+     - 1.029
+     - 1.029
+     - 1.029
      - -
      - LSB
      - schematic
@@ -483,9 +483,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - -
      - 1
-     - 0
-     - 0
-     - 0
+     - 0.612
+     - 0.612
+     - 0.612
      - -
      - LSB
      - schematic
@@ -493,9 +493,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - -
      - 1
-     - 1.721
-     - 1.721
-     - 1.721
+     - 1.485
+     - 1.485
+     - 1.485
      - -
      - LSB
      - schematic
@@ -503,9 +503,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 374
-     - 374
-     - 374
+     - 374.3
+     - 374.3
+     - 374.3
      - -
      - uW
      - schematic
@@ -513,9 +513,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - -
      - 1
-     - 299.5
-     - 299.5
-     - 299.5
+     - 299.7
+     - 299.7
+     - 299.7
      - -
      - uW
      - schematic
@@ -523,9 +523,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - -
      - 1
-     - 410.5
-     - 410.5
-     - 410.5
+     - 410.9
+     - 410.9
+     - 410.9
      - -
      - uW
      - schematic
@@ -533,9 +533,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - -
      - 1
-     - 0
-     - 0
-     - 0
+     - 0.49
+     - 0.49
+     - 0.49
      - -
      - %
      - schematic
@@ -553,9 +553,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - -
      - 1
-     - 0.469
-     - 0.469
-     - 0.469
+     - 0.939
+     - 0.939
+     - 0.939
      - -
      - %
      - schematic
@@ -563,9 +563,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - vfd=2.3
      - 1
-     - 0.5388
-     - 0.5388
-     - 0.5388
+     - 0.549
+     - 0.549
+     - 0.549
      - -
      - codes
      - schematic
@@ -573,9 +573,9 @@ block as its schematic, which signoff reports as a schematic run.
      - typ
      - vfd=1.7
      - 1
-     - 0.5356
-     - 0.5356
-     - 0.5356
+     - 0.543
+     - 0.543
+     - 0.543
      - -
      - codes
      - schematic
@@ -583,9 +583,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - vfd=2.3
      - 1
-     - 0.5752
-     - 0.5752
-     - 0.5752
+     - 0.5798
+     - 0.5798
+     - 0.5798
      - -
      - codes
      - schematic
@@ -593,9 +593,9 @@ block as its schematic, which signoff reports as a schematic run.
      - slow
      - vfd=1.7
      - 1
-     - 0.5588
-     - 0.5588
-     - 0.5588
+     - 0.5648
+     - 0.5648
+     - 0.5648
      - -
      - codes
      - schematic
@@ -603,9 +603,9 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - vfd=2.3
      - 1
-     - 0.501
-     - 0.501
-     - 0.501
+     - 0.5094
+     - 0.5094
+     - 0.5094
      - -
      - codes
      - schematic
@@ -613,27 +613,58 @@ block as its schematic, which signoff reports as a schematic run.
      - fast
      - vfd=1.7
      - 1
-     - 0.4942
-     - 0.4942
-     - 0.4942
+     - 0.502
+     - 0.502
+     - 0.502
      - -
      - codes
+     - schematic
+   * - hdr_slice
+     - typ
+     - -
+     - 1
+     - 1.848
+     - 1.848
+     - 1.848
+     - -
+     - %
+     - schematic
+   * - hdr_slice
+     - slow
+     - -
+     - 1
+     - 0.798
+     - 0.798
+     - 0.798
+     - -
+     - %
+     - schematic
+   * - hdr_slice
+     - fast
+     - -
+     - 1
+     - 0.815
+     - 0.815
+     - 0.815
+     - -
+     - %
      - schematic
 
 Verdict lines of the run, failures included:
 
 ::
 
-   row span, met on the schematic: 256.51 codes (at least 253, at most 259) at slow; 3 values from 255.85 to 256.51
-   row span_stretch, met on the schematic: 256.51 codes (at least 254, at most 258) at slow; 3 values from 255.85 to 256.51
-   row cds_code, met on the schematic: 201 codes (at least 195, at most 205) at slow; 3 values from 200.12 to 201
-   row ramp_fall, met on the schematic: 1.435019 V (at least 1.1) at slow temp=-20; 6 values from 1.435 to 1.7605
-   row ramp_slope, met on the schematic: 0.04837386 % (at most 2) at slow temp=85; 6 values from 0.021451 to 0.048374
-   row trip_offset, met on the schematic: -31.4943 mV (at least -60, at most 60) at slow vfd=2.3 sample 25; 240 values from -31.494 to 11.559
-   row buffer_pm, met on the schematic: 77.7944 deg (at least 55) at fast vcm=1.35; 9 values from 77.794 to 82.925
-   row startup, met on the schematic: 1.18 us (at most 20) at typ vddd_lag_us=-5; 6 values from 0 to 1.18
-   row inl, met on the schematic: 1.721 LSB (at most 4) at fast; 3 values from 0 to 1.721
-   row inl_stretch, met on the schematic: 1.721 LSB (at most 2) at fast; 3 values from 0 to 1.721
-   row power, met on the schematic: 410.5 uW (at most 550) at fast; 3 values from 299.5 to 410.5
-   row model_agree, met on the schematic: 0.508 % (at most 2) at slow; 3 values from 0 to 0.508
-   row streak, met on the schematic: 0.5752 codes (at least -1, at most 1) at slow vfd=2.3; 6 values from 0.4942 to 0.5752
+   row span, met on the schematic: 255.02 codes (at least 253, at most 259) at typ; 3 values from 255.02 to 256.51
+   row span_stretch, met on the schematic: 255.02 codes (at least 254, at most 258) at typ; 3 values from 255.02 to 256.51
+   row cds_code, met on the schematic: 201 codes (at least 195, at most 205) at slow; 3 values from 200.11 to 201
+   row ramp_fall, met on the schematic: 1.434719 V (at least 1.1) at slow temp=-20; 6 values from 1.4347 to 1.76
+   row ramp_slope, met on the schematic: 0.04817057 % (at most 2) at slow temp=85; 6 values from 0.017556 to 0.048171
+   row trip_offset, met on the schematic: -31.6177 mV (at least -60, at most 60) at slow vfd=2.3 sample 25; 240 values from -31.618 to 10.799
+   row buffer_pm, met on the schematic: 77.8035 deg (at least 55) at fast vcm=1.35; 9 values from 77.803 to 82.928
+   row startup, met on the schematic: 1.22734 us (at most 20) at slow vddd_lag_us=-5; 6 values from 0 to 1.2273
+   row inl, met on the schematic: 1.485 LSB (at most 4) at fast; 3 values from 0.612 to 1.485
+   row inl_stretch, met on the schematic: 1.485 LSB (at most 2) at fast; 3 values from 0.612 to 1.485
+   row power, met on the schematic: 410.9 uW (at most 550) at fast; 3 values from 299.7 to 410.9
+   row model_agree, met on the schematic: 0.939 % (at most 2) at fast; 3 values from 0.49 to 0.939
+   row streak, met on the schematic: 0.5798 codes (at least -1, at most 1) at slow vfd=2.3; 6 values from 0.502 to 0.5798
+   row hdr_slice, met on the schematic: 1.848 % (at most 3) at typ; 3 values from 0.798 to 1.848

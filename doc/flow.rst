@@ -110,8 +110,8 @@ Results
 -------
 
 The figures below are from ``make flow`` (``signoff sim signoff/atrip.toml flow
---out build/flow``) on this machine, on the RTL with the HDR row and the G search,
-with two threads for OpenROAD while other jobs shared the cores.
+--out build/flow``) on this machine, on the RTL with the HDR row, the G search and the dim row's reset under its held
+signal ramp, with two threads for OpenROAD while other jobs shared the cores.
 
 .. list-table::
    :header-rows: 1
@@ -121,32 +121,32 @@ with two threads for OpenROAD while other jobs shared the cores.
      - Fast
      - Judged
    * - setup slack (ns)
-     - 36.640
-     - 38.451
-     - 36.640 (logic_setup, at least 0)
+     - 36.347
+     - 38.314
+     - 36.347 (logic_setup, at least 0)
    * - hold slack (ns)
-     - 0.205
-     - 0.050
-     - 0.050 (logic_hold, at least 0)
+     - 0.215
+     - 0.063
+     - 0.063 (logic_hold, at least 0)
    * - router violations
      -
      -
      - 0 (logic_routed, at most 0)
 
-Yosys mapped 2,272 cells with 219 flip-flops (sg13g2_dfrbpq_1), and after the
-clock tree, the port buffers and hold repair the routed design holds 2,550
-standard cells (fill and antenna diodes aside) in 33,969 um² of a core of
-73,300 um² (46 %). The worst hold path at the fast corner runs from the input
-g_auto to the sequencer's step register, and it has no delay cell on it. The
+After the clock tree, the port buffers and hold repair the routed design holds
+2,609 standard cells (fill and antenna diodes aside). On the RTL before the dim
+row's held reset, Yosys mapped 2,272 cells with 219 flip-flops (sg13g2_dfrbpq_1)
+and the routed design held 2,550 cells in 33,969 um² of a core of 73,300 um²
+(46 %), with its worst hold path from the input g_auto to the sequencer's step
+register. The
 timing sessions list no slew, capacitance or fanout violation at either corner
 (``report_check_types -violators`` in sta_slow.log and sta_fast.log of the run
 folder), but the script does not judge them.
 
-The run spent 482 s of wall time and 790 s of CPU time (user and system, both
-threads) in the flow. The detailed router took 360 s of that, global routing
-with pin access 42 s, and synthesis, floorplan, placement and the clock tree
-together about 45 s. The router's first pass left 910 violations, and its
-later passes 332, 385, 23 and 0. The two timing sessions add a few seconds each.
+The run spent 359 s of wall time and 583 s of CPU time (user and system, both
+threads) in the flow. On the RTL before the dim row's held reset the flow took
+482 s of wall time and 790 s of CPU, the detailed router 360 s of that, and the
+router's first pass left 910 violations and its later passes 332, 385, 23 and 0.
 
 The logic before the HDR row (1,444 cells and 149 flip-flops in Yosys) gave
 37.057 ns of setup slack and 0.097 ns of hold slack in the same flow, with 0

@@ -18,13 +18,11 @@ the model G comes from the logic's own search (model/model.tcl, model::hdr_const
 and d is the logic's latency plus the fitted delay base + root sqrt(t), t the time
 from the exposure's start.
 
-Written by scripts/hdr_report.tcl from `tclsh scripts/hdr_sweep.tcl at typ, slow and fast`. Every figure is from the
+Written by scripts/hdr_report.tcl from `signoff sim sweeps/hdr_model.toml hdr_model --corner typ,slow,fast`. Every figure is from the
 real-number model fitted at its corner from block runs of the schematic with the
 extracted DAC array (model/blocks.tcl: the hold run for the held ramp, the hdr run
 for the merged node, the static trip and the release delay). The noise floor is an
 estimate, as said below.
-
-These figures were made ahead of two parts that the HDR row needs in the project: the ramp core's hold switch and the column's line clamp. The hold run used a stand-in switch (a PMOS pair that steers the sink's current to VDDA) in a copy of the ramp generator, the column had no clamp, and the rows ran on a copy of the logic with a minimal HDR row and G search. Each corner's block runs were those of signoff sim sweeps/model.toml model --corner typ,slow,fast, with the hold and hdr runs added in the same folders, and scripts/hdr_sweep.tcl ran there through a local harness that swapped in the stand-ins. They show that the model, its fit and this report work from end to end. The release delay here is that of a column without the clamp, and G that of the stand-in hold, so make hdr_model must be run again once those parts are in.
 
 The model's HDR parts
 ---------------------
@@ -86,19 +84,19 @@ Fitted HDR parameters
 ==================================================== ========== ========== ==========
 figure                                               typ        slow       fast      
 ==================================================== ========== ========== ==========
-merged node, FD with photodiode (fF)                 96.18      99.99      92.44     
-merged node's kick at its reset (mV)                 5.45       5.05       6.09      
-held ramp step at the hold (mV)                      -0.790     -0.801     -0.801    
-held ramp drift (mV over 204.8 us)                   -0.000     -0.000     0.030     
-static trip less the moving trip (mV)                6.69       7.54       7.02      
-release delay base (ns)                              19.6       19.2       12.0      
-release delay root (ns per root us)                  351.2      252.9      413.9     
-release fit, worst residual (mV of node)             -0.609     -0.482     -0.658    
-G from the logic's search on the model (codes)       12         12         12        
+merged node, FD with photodiode (fF)                 92.68      96.66      88.86     
+merged node's kick at its reset (mV)                 5.62       5.23       6.23      
+held ramp step at the hold (mV)                      -0.825     -0.803     -0.913    
+held ramp drift (mV over 204.8 us)                   0.000      -0.000     0.014     
+static trip less the moving trip (mV)                13.88      11.86      15.48     
+release delay base (ns)                              26.2       18.5       25.0      
+release delay root (ns per root us)                  89.9       95.2       108.1     
+release fit, worst residual (mV of node)             -0.082     0.342      0.213     
+G from the logic's search on the model (codes)       18         17         20        
 G search ended at a window's end                     0          0          0         
-logic latency (clocks)                               2          2          2         
-d at n = 20 (clocks)                                 9.15       7.25       10.20     
-d at n = 4096 (clocks)                               102.88     74.77      120.69    
+logic latency (clocks)                               0          0          0         
+d at n = 20 (clocks)                                 2.34       2.30       2.69      
+d at n = 4096 (clocks)                               26.25      27.63      31.44     
 ==================================================== ========== ========== ==========
 
 Transfer curve and dynamic range
@@ -117,19 +115,19 @@ at T_INT to the top of the accurate range, so it is an estimate too.
 ==================================================== ========== ========== ==========
 figure                                               typ        slow       fast      
 ==================================================== ========== ========== ==========
-accurate range at 4096, measured (dB)                51.0       48.0       51.0      
-accurate range at 4096, from (A)                     2.51e-10   2.82e-10   2.51e-10  
-accurate range at 4096, to (A)                       8.91e-08   7.08e-08   8.91e-08  
-worst error inside it at 4096 (%)                    3.31       2.04       2.80      
+accurate range at 4096, measured (dB)                46.0       46.0       46.0      
+accurate range at 4096, from (A)                     2.51e-10   2.51e-10   2.51e-10  
+accurate range at 4096, to (A)                       5.01e-08   5.01e-08   5.01e-08  
+worst error inside it at 4096 (%)                    -1.65      -1.81      1.56      
 points with n inside, beyond 5 %, at 4096            0          0          0         
-accurate range at 2048, measured (dB)                44.0       42.0       45.0      
-worst error inside it at 2048 (%)                    3.31       2.04       2.80      
+accurate range at 2048, measured (dB)                40.0       40.0       40.0      
+worst error inside it at 2048 (%)                    -1.65      -1.81      1.56      
 points with n inside, beyond 5 %, at 2048            0          0          0         
-largest dim E at 4096, measured (codes)              478        516        499       
-noise floor of E, estimated (codes rms)              0.532      0.507      0.568     
-linear range at 4096, estimated (dB)                 59.1       60.1       58.9      
-dynamic range at 4096, estimated (dB)                111.0      109.1      110.8     
-dynamic range at 2048, estimated (dB)                105.0      103.1      104.8     
+largest dim E at 4096, measured (codes)              492        473        510       
+noise floor of E, estimated (codes rms)              0.541      0.513      0.577     
+linear range at 4096, estimated (dB)                 59.2       59.3       58.9      
+dynamic range at 4096, estimated (dB)                106.2      106.3      106.0     
+dynamic range at 2048, estimated (dB)                100.2      100.3      100.0     
 ==================================================== ========== ========== ==========
 
 Noise in electrons
@@ -141,11 +139,11 @@ capacitance is the fitted merged node less the bench photodiode's 50 fF.
 ==================================================== ========== ========== ==========
 figure                                               typ        slow       fast      
 ==================================================== ========== ========== ==========
-FD capacitance (fF)                                  46.18      49.99      42.44     
-kTC of the merged node (mV rms)                      0.208      0.187      0.231     
-kTC of FD (mV rms)                                   0.300      0.264      0.341     
-image conversion, CDS pair at FD (e- rms)            112        122        103       
-HDR dim pixel, E = S - R at the merged node (e- rms) 320        316        327       
+FD capacitance (fF)                                  42.68      46.66      38.86     
+kTC of the merged node (mV rms)                      0.211      0.190      0.236     
+kTC of FD (mV rms)                                   0.312      0.274      0.357     
+image conversion, CDS pair at FD (e- rms)            104        114        95        
+HDR dim pixel, E = S - R at the merged node (e- rms) 314        310        321       
 ==================================================== ========== ========== ==========
 
 Block runs
@@ -154,10 +152,10 @@ Block runs
 ==================================================== ========== ========== ==========
 figure                                               typ        slow       fast      
 ==================================================== ========== ========== ==========
-hold run, CPU (s)                                    9.1        15.1       10.8      
-hold run, timepoints                                 2069       2094       2045      
-hdr run, CPU (s)                                     18.9       20.4       17.2      
-hdr run, timepoints                                  2721       2601       2807      
-every block run of the corner, CPU (s)               88.6       117.7      97.3      
+hold run, CPU (s)                                    8.6        13.0       10.5      
+hold run, timepoints                                 2074       2110       2021      
+hdr run, CPU (s)                                     21.3       27.5       18.5      
+hdr run, timepoints                                  2643       2599       2755      
+every block run of the corner, CPU (s)               78.9       105.4      79.2      
 ==================================================== ========== ========== ==========
 

@@ -363,14 +363,26 @@ puts "fd_vrefh_v = [format %.5f $fdHigh]"
 puts "fd_vrefl_v = [format %.5f $fdLow]"
 puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
 
-# HDR rows: each hold of the ramp, the exposure from t0 (rstb_img rising) to
-# txb_img rising, and the conversions after it (S and R, or R alone once released)
-set holdTimes [lmap time [measure::changes_to [dict get $events ramp_hold] 1] {expr {$time > $resetRelease ? $time : [continue]}}]
-if {[llength $holdTimes] != [llength $hdrRows] + ($mode eq "hdr" ? 6 : 0)} {
-    fail "[llength $holdTimes] holds of the ramp for [llength $hdrRows] HDR rows"
+# HDR rows: each threshold hold of the ramp (t0 follows it within 16 clocks, where
+# a G trial or a dim row's held signal ramp has none), the exposure from t0
+# (rstb_img rising) to txb_img rising, and the conversions after it (S and R, or R
+# alone once released)
+set imageOpens [measure::changes_to [dict get $events rstb_img] 1]
+set holdTimes {}
+foreach time [measure::changes_to [dict get $events ramp_hold] 1] {
+    if {$time <= $resetRelease} {
+        continue
+    }
+    foreach open $imageOpens {
+        if {$open > $time && $open <= $time + 16 * $clock} {
+            lappend holdTimes $time
+            break
+        }
+    }
 }
-# the G search holds the ramp six times after its VREFL conversion, before the first row
-set holdTimes [lrange $holdTimes [expr {[llength $holdTimes] - [llength $hdrRows]}] end]
+if {[llength $holdTimes] != [llength $hdrRows]} {
+    fail "[llength $holdTimes] threshold holds of the ramp for [llength $hdrRows] HDR rows"
+}
 
 # Image conversion: the two conversions from VRST before the first hold
 set firstHold [expr {[llength $holdTimes] ? [lindex $holdTimes 0] : $stopTime}]

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it by hand. A second
 reading of the plan added cases 12 to 15. Cases 16 and later came from runs of the
-landed design, and cases 23 to 25 from the model that now stands in for the whole
-search. Each row names the failing case, how much
+landed design, cases 23 to 25 from the model that now stands in for the whole
+search, and cases 26 to 30 from a reading of the plan for the HDR mode and the drawn
+blocks. Each row names the failing case, how much
 it matters, what the design does about it, and the run that shows it. Where a run
 does not exist yet, the row says so and the item is on the pending list
 (``signoff/pending``).
@@ -277,6 +278,64 @@ does not exist yet, the row says so and the item is on the pending list
        figures are from the inl bench on a patched copy at each corner.
      - ``inl`` (16 levels) at every corner in CI with [[fault]] fd_cap_width;
        ``make inl`` (1024 levels, doc/inl.rst, doc/inl.png).
+   * - 26
+     - In an HDR row the pixel holds the whole 4 uA tail through the exposure while the
+       2 uA load supplies half of it, so LINE falls to about 0.7 V and SENSE with
+       it. On release the line must climb back before SENSE moves, and COMP rises 5
+       to 8 clocks late, which reads E 19 to 30 % low at n = 20.
+     - breaks the HDR reconstruction
+     - A clamp on LINE (MCL, a copy of the line cascode from VDDA, its gate about
+       0.2 V under VCAS) holds a tripped line 0.15 V under its trip level. It
+       carries 1.8 to 11.8 nA at a normal trip and moves trip_offset by under
+       0.6 mV. It cannot hold the line within 50 mV, because its current must rise
+       from nA at the trip to the 1 uA of the hold. The rest of the delay is fitted
+       as d = a + b sqrt(n) on columns kept for the fit and subtracted.
+     - ``hdr`` deck in signoff/hdr.toml at every corner (hdr_time_range, d printed),
+       once at 2.7 and 3.6 V (doc/hdr.rst); ``trip`` prints clamp_trip_na.
+   * - 27
+     - The threshold is a hold count while R is a conversion code, which carries
+       the trip offset against a moving ramp, the synchroniser's latency and the
+       comparator's delay. With N_TH - R in place of the true distance every
+       released pixel reads about 4.5 % low and the transfer curve steps at the knee.
+     - breaks the HDR reconstruction
+     - The logic measures G once after calibration (the first HDR row with g_auto,
+       or on g_req): a VREFL conversion gives k_L, six trials hold the ramp at
+       k_L - G and read COMP, and G = k_L - N*. g_edge flags a search that ends at
+       0 or 63. The released pixels then read within 1.6 % at every corner. The
+       dim pixels still read about 10 codes short (doc/hdr.rst), so the knee
+       step is missed and stands in signoff/pending.
+     - logic bench (G inside its window and at both ends); ``hdr`` deck (G printed,
+       hdr_knee_step); ``make hdr_slice`` (G on transistors at typical).
+   * - 28
+     - d_cosim's output vector is 31 bits. A 12-bit time count, the released flag
+       and the hold line make 34, and past 32 bits the shim misroutes bits. An
+       11-bit field would also wrap n above 2047.
+     - HDR slice drives and reads wrong bits
+     - The results share one 12-bit field chosen by a 2-bit select (code, cds,
+       hdr_count, status), and cal_done and busy move into the status field. The
+       output vector is 30 bits.
+     - logic bench (n = 4095 at T_INT = 4096); the slice reads cds, hdr_count and
+       status at its end at every corner.
+   * - 29
+     - The specification's ramp generator is the DAC array with the ramp core, and
+       only the array is drawn, so cds_code stands on an extracted ramp generator
+       only in the reading where the array is its drawn core. The buffer's
+       compensation, which decides buffer_pm, is not drawn either.
+     - cds_code not judged in the strictest reading
+     - Not fixed here. The ramp core is the next block to draw, then the buffer.
+       The item stands in signoff/pending (extracted_ramp_core).
+     - not run yet
+   * - 30
+     - A whole-slice HDR run (calibration, the G search and two rows, about
+       560 us) costs more than any bench of CI and covers typical only.
+     - CI time and corner coverage
+     - Each corner's slice in CI appends one bright HDR row at T_INT = 512 after
+       its image conversion, with G and d from the model fitted at the same
+       corner, and judges its E against the model's row (hdr_slice, 3 %). The dim
+       path and long exposures run in the hdr deck at every corner, and make
+       hdr_slice records the whole HDR slice at typical.
+     - ``slice`` at every corner (hdr_slice); doc/cpu.rst gives its timepoints and
+       iterations; ``make hdr_slice`` (doc/hdr_slice.rst).
 
 FD droop at each corner
 -----------------------

@@ -4,7 +4,8 @@ HDR mode on transistors
 In the HDR mode the ramp stops at a threshold and each column waits for its pixel
 to fall through it. The merged node (FD and the photodiode, transfer gate on) is reset
 to VRST, the ramp is released at the calibrated trim and held at count N_TH = 650,
-near 1.80 V, and the exposure starts four clocks later (t0). While the merged node is
+near 1.80 V, and the exposure starts eight clocks later (t0) in the logic and four
+clocks later in the deck. While the merged node is
 above the held ramp the pixel holds the column's tail and COMP is low. When it falls
 through, COMP rises and the logic latches the time count n. A pixel that has not
 released by t0 + T_INT gets a normal signal conversion. The light in codes is
@@ -103,8 +104,9 @@ its line wires, and column 6 is the row load's read column. The controls come fr
 PWL sources with 2 ns edges on clock edges through 1 kOhm, a kit buffer and the
 slice's level shifters, and one reset-drain mux serves every column. The deck runs
 twice, with T_INT 2048 and 4096, and in the 4096 run the row's 127 other pixels carry
-the read column's photocurrent, so they release with it. Each conversion window is
-cut once every column has tripped (720 and 250 clocks).
+the read column's photocurrent, so they release with it. The signal ramp holds at
+count 714 for the dim pixels' reset, and each reset conversion's window is cut at
+250 clocks, once every column has tripped.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +147,9 @@ benches/hdr.tcl reads what the deck wrote and works out each figure:
 Figures
 -------
 
-Rows of signoff/hdr.toml at its three corners, from `signoff run signoff/hdr.toml`:
+Rows of signoff/hdr.toml at its three corners, from
+``signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast``, on the deck
+whose dim pixels are reset for R under the held signal ramp:
 
 .. list-table::
    :header-rows: 1
@@ -157,19 +161,19 @@ Rows of signoff/hdr.toml at its three corners, from `signoff run signoff/hdr.tom
      - fast
    * - hdr_time_range, judged columns
      - +-5 %
-     - -1.36 %
-     - +1.60 %
-     - -1.41 %
+     - -1.35 %
+     - +1.56 %
+     - -1.40 %
    * - hdr_linear_range
      - +-5 %
-     - -30.3 % (missed)
-     - -19.6 % (missed)
-     - -34.2 % (missed)
+     - -0.92 %
+     - +10.6 % (missed)
+     - -1.44 %
    * - hdr_knee_step
      - +-1 %
-     - 4.17 % (missed)
-     - 6.55 % (missed)
-     - 5.17 % (missed)
+     - 0.57 %
+     - 0.96 %
+     - 1.17 % (missed)
    * - hdr_crowd_release
      - +-1 clock
      - 0
@@ -181,71 +185,74 @@ Rows of signoff/hdr.toml at its three corners, from `signoff run signoff/hdr.tom
      - 0.011 mV
      - 0.020 mV
    * - worst residual on the fit columns
-     - 
-     - 1.15 %
-     - 0.88 %
-     - 1.18 %
+     -
+     - 1.11 %
+     - 0.84 %
+     - 1.14 %
    * - G
-     - 
-     - 23.70 codes
-     - 27.24 codes
-     - 25.06 codes
+     -
+     - 23.85 codes
+     - 27.41 codes
+     - 25.36 codes
    * - threshold in FD terms
-     - 
+     -
      - 1.789 V
      - 1.854 V
      - 1.712 V
    * - codes per mV at trim 192
-     - 
-     - 1.011
-     - 1.113
-     - 0.912
+     -
+     - 1.012
+     - 1.115
+     - 0.913
    * - d = a + b sqrt(n), clocks
-     - 
-     - 4.08 + 0.047 sqrt(n)
-     - 0.70 + 0.891 sqrt(n)
-     - 3.62 + 0.102 sqrt(n)
+     -
+     - 4.03 + 0.059 sqrt(n)
+     - 0.65 + 0.904 sqrt(n)
+     - 3.55 + 0.118 sqrt(n)
    * - merged node
-     - 
+     -
      - 93.1 fF
      - 93.3 fF
      - 89.1 fF
    * - hold entry step on the capacitor (hdr_hold)
-     - 
+     -
      - -0.092 mV
      - -0.105 mV
      - -0.110 mV
    * - hdr deck, two runs: CPU
-     - 
-     - 152 + 127 s
-     - 293 + 363 s
-     - 138 + 194 s
+     -
+     - 180 + 151 s
+     - 371 + 443 s
+     - 199 + 158 s
    * - timepoints
-     - 
-     - 8,159 + 8,715
-     - 7,921 + 8,448
-     - 8,292 + 8,840
+     -
+     - 10,553 + 11,589
+     - 10,161 + 11,129
+     - 10,812 + 11,785
    * - iterations
-     - 
-     - 30,376 + 30,704
-     - 29,500 + 29,531
-     - 31,035 + 31,153
-   * - hdr_hold: CPU, timepoints, iterations
-     - 
-     - 10 s, 2,808, 8,853
-     - 14 s, 3,102, 9,831
-     - 10 s, 2,768, 8,710
+     -
+     - 40,167 + 42,289
+     - 38,694 + 40,486
+     - 41,467 + 43,265
 
-`signoff run signoff/hdr.toml` ran these once whole and ended SIGNOFF FAIL on the two
-missed rows. Its planted fault (the dump follower's drain on RAMPC in place of VDDA,
-which leaves the sink on the capacitor through the hold) moved the held ramp by
-1798, 1859 and 1724 mV at typ, slow and fast, so it fails held_ramp as it should.
-The read column's count n is 535 at typ, 486 at slow and 590 at fast, the same with
-the row releasing as alone. The slow corner's CPU is near twice the others' for the
-same timepoints and iterations, so a configuration costs 5 to 11 core-minutes.
+Two rows miss at one corner each. At slow the dimmest column (58 pA, 65 codes at
+T_INT = 2048 and 130 at 4096) reads 9.9 and 10.6 % high: near 2.3 V its merged node
+falls as if it held 84 fF, against the 93 fF that the brighter dim columns show
+over their 0.22 V swing, so the node's capacitance depends on its level at 2.7 V
+and -20 C. At fast the knee step is 1.17 %, because the released pixels read about
+1 % high at long counts (their R is FD alone after the reset, about 5 mV above the
+merged node's start) while the brightest dim pixel reads 0.04 % low. Both rows
+stand in signoff/pending. The planted fault (the dump follower's drain on RAMPC in
+place of VDDA, which leaves the sink on the capacitor through the hold) moved the
+held ramp by 1798, 1859 and 1724 mV at typ, slow and fast in the whole
+``signoff run signoff/hdr.toml`` made before the dim pixels' reset changed. The
+hold bench (benches/hdr_hold.sp) has not changed since, so it fails held_ramp as
+it should, and CI reruns it. The read column's count is the
+same with the row releasing as alone at every corner.
 
 The figures at 2.7 and 3.6 V (typical process and temperature) are from
-`signoff sim signoff/hdr.toml hdr hdr_hold --corner typ --at vdd=2.7` and `--at vdd=3.6`:
+``signoff sim signoff/hdr.toml hdr hdr_hold --corner typ --at vdd=2.7`` and
+``--at vdd=3.6``:
 
 .. list-table::
    :header-rows: 1
@@ -258,18 +265,18 @@ The figures at 2.7 and 3.6 V (typical process and temperature) are from
    * - hdr_time_range
      - +-5 %
      - -1.22 %
-     - -1.36 %
-     - -1.40 %
+     - -1.35 %
+     - -1.38 %
    * - hdr_linear_range
      - +-5 %
-     - -36.3 % (missed)
-     - -30.3 % (missed)
-     - -28.7 % (missed)
+     - -0.63 %
+     - -0.92 %
+     - -0.95 %
    * - hdr_knee_step
      - +-1 %
-     - 5.50 % (missed)
-     - 4.17 % (missed)
-     - 4.00 % (missed)
+     - 0.43 %
+     - 0.57 %
+     - 0.61 %
    * - hdr_crowd_release
      - +-1 clock
      - 1
@@ -281,55 +288,41 @@ The figures at 2.7 and 3.6 V (typical process and temperature) are from
      - 0.010 mV
      - 0.010 mV
    * - G
-     - 
-     - 23.78 codes
-     - 23.70 codes
-     - 23.47 codes
-   * - threshold in FD terms
-     - 
-     - 1.793 V
-     - 1.789 V
-     - 1.788 V
+     -
+     - 23.83 codes
+     - 23.85 codes
+     - 23.66 codes
    * - d = a + b sqrt(n)
-     - 
-     - 3.28 + 0.248 sqrt(n)
-     - 4.08 + 0.047 sqrt(n)
-     - 4.28 - 0.006 sqrt(n)
+     -
+     - 3.27 + 0.250 sqrt(n)
+     - 4.03 + 0.059 sqrt(n)
+     - 4.21 + 0.010 sqrt(n)
    * - merged node
-     - 
+     -
      - 93.1 fF
      - 93.1 fF
      - 93.0 fF
    * - hdr deck, two runs: CPU
-     - 
-     - 134 + 155 s
-     - 186 + 161 s
-     - 145 + 162 s
-   * - timepoints
-     - 
-     - 7,886 + 8,474
-     - 8,159 + 8,715
-     - 8,337 + 8,868
-   * - iterations
-     - 
-     - 29,390 + 29,629
-     - 30,376 + 30,704
-     - 31,215 + 31,135
+     -
+     - 197 + 187 s
+     - 180 + 151 s
+     - 211 + 214 s
 
-The 3.3 V column is the typical corner (`signoff sim signoff/hdr.toml hdr --corner typ`).
-hdr_hold costs 11 to 16 s of CPU and 2,768 to 3,102 timepoints a corner.
+The 3.3 V column is the typical corner of the table above.
 
-Dim pixels read short
----------------------
+Dim pixels and their reset
+--------------------------
 
-Every dim pixel reads about 20 codes short at typ, whatever its light. S is FD on its
-own after the transfer gate opens at the end of the exposure, and that edge lifts FD
-by about 26 mV, while R is FD on its own after a reset with the transfer gate already
-open, about 5 mV above the merged node's start. In a normal conversion the transfer
-gate's two edges land on FD and nearly cancel, but in this mode only its turn-off
-does. So the linear-range row and the knee step, which compares the last released
-pixel with the brightest dim one, miss. The released pixels carry the smaller part
-only (R 5 mV above the start, about 1 % of the distance to the threshold), which stays
-inside their 5 %. The fix lies in the pixel's transfer gate or in the sequence (a kick
-constant measured on a dark row and added to S - R), neither of which this work
-changes.
+A dim pixel's S is FD after two edges at the end of the exposure: the transfer
+gate's turn-off and the ramp's jump from the held threshold back to VSTART, which
+lifts FD through Mpix. They raise FD by about 13 and 12 mV at typical. Its R is
+therefore taken from a merged reset made under a held ramp, as at t0: the signal
+ramp runs on to count N_TH + 64, past every trip above the threshold, and holds,
+the merged node is reset, the reset switch opens, and a clock later the transfer
+gate opens as the ramp resets. R then carries the same two edges, and S - R is the
+light alone. The first cut, which took every R with the ramp in reset and the
+transfer gate opened first, read the dim pixels about 20 codes short (-30.3 % on
+the linear range and a 4.17 % knee step at typical), and opening the reset switch
+first without the held ramp left about 10 codes (-16.4 % and 2.75 %); both are in
+doc/failures.rst. A released pixel keeps the first order, because its R stands for
+the merged node at t0.

@@ -7,7 +7,9 @@ a buffered ramp falls from VSTART, the column compares it with FD, and a counter
 20 MHz counts until the column trips. At power-up the logic trims the ramp's slope
 through a reference pixel in the same column, so that two FD levels 256 mV apart land
 256 codes apart at every corner. After calibration one code is 1 mV of FD. Image
-conversions use digital correlated double sampling (CDS). The analog side runs on
+conversions use digital correlated double sampling (CDS). An HDR row holds the
+ramp at a threshold through the exposure, counts the time until a bright pixel falls
+through it and converts a dim one when the exposure ends. The analog side runs on
 sg13_hv devices from VDDA, the logic on sg13g2_stdcell from VDDD.
 
 Every transistor figure here is from ngspice 45 on the IHP SG13G2 models, with the
@@ -325,8 +327,8 @@ Whole slice
 -----------
 
 ``make corners`` runs, on transistors, the supply ramp, the park, the fine search
-around the model's trim, and one image conversion of a 200 mV photo step (slice
-bench). The span is the code difference of the two reference conversions at the
+around the model's trim, one image conversion of a 200 mV photo step, and one
+bright HDR row at T_INT = 512 (slice bench, see HDR mode). The span is the code difference of the two reference conversions at the
 found trim, scaled by 256 mV over the FD step that was measured just before each
 ramp, so that it judges codes per real FD voltage. The CDS figure is scaled the same
 way to a 200 mV step.
@@ -339,17 +341,17 @@ way to a 200 mV step.
      - slow
      - fast
    * - span, scaled to the FD gap
-     - 256.02
+     - 255.02
      - 256.51
      - 255.85
    * - codes between the references at the found trim
-     - 256
+     - 255
      - 256
      - 256
    * - model's trim (trim_in) and final trim
      - 195, 195
-     - 212, 212
-     - 176, 176
+     - 213, 212
+     - 177, 176
    * - FD gap of the references before the ramps
      - 255.98 mV
      - 255.49 mV
@@ -359,21 +361,21 @@ way to a 200 mV step.
      - 197 codes, 196.0 mV
      - 213 codes, 212.2 mV
    * - CDS scaled to 200 mV
-     - 200.12
+     - 200.11
      - 201.00
      - 200.78
    * - the model's CDS of the same FD levels, and its error
-     - 204, 0.00 %
+     - 203, -0.49 %
      - 196, -0.51 %
-     - 212, -0.47 %
+     - 211, -0.94 %
    * - analog power (VDDA with IBIAS)
-     - 374.0 uW
-     - 299.5 uW
-     - 410.5 uW
-   * - calibration done after
-     - 207.4 us
-     - 213.4 us
-     - 204.5 us
+     - 374.3 uW
+     - 299.7 uW
+     - 410.9 uW
+   * - first conversion after calibration
+     - 211.6 us
+     - 216.8 us
+     - 207.9 us
 
 The photo step is set by a charge on the photodiode, so the FD step that it gives
 follows the corner's capacitors (196 to 212 mV), and the CDS figure is scaled to
@@ -390,8 +392,8 @@ power-up in CI the model, fitted at the same corner from block runs, makes the w
 search, and its trim enters the logic as trim_in with trim_load high. The logic then
 searches three bits on transistors, from trim_in - 4 up, which takes five reference
 pairs in place of ten, and the slice bench fails if the final trim lies at either end
-of that window. In ``make corners`` the model's trim was the final trim at every
-corner. The whole search on transistors is ``make fullcal`` (doc/fullcal.rst), at
+of that window. In ``make corners`` the final trim lay within one step of the
+model's trim at every corner (195, 212 and 176 against 195, 213 and 177). The whole search on transistors is ``make fullcal`` (doc/fullcal.rst), at
 typical, beside the model's search at the same corner.
 
 The model is also judged on the CDS code (row model_agree, at most 2 %). The slice
@@ -608,17 +610,283 @@ sqrt(4kTR)), and they carry 1 % of the sense node's noise power and 8 % of RAMPX
 (the buffer's zero resistors). The ramp and the bias lines are shared by 128 columns,
 so their part is common to a row.
 
+In electrons at FD the noise follows from the conversion gain of the node that
+holds the charge: FD alone in an image conversion (about 43 fF, 3.8 uV per
+electron) and the merged node in an HDR row (about 93 fF, 1.7 uV per electron). An
+HDR row does not cancel its reset noise, so the kTC noise of the merged node before S
+and of FD before R adds to the CDS pair's estimate. The capacitances are those that
+the model fits from its block runs at each corner (make hdr_model, doc/hdr_model.rst),
+and the CDS pair's 0.390 mV from make noise is taken at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate (e- rms)
+     - typ
+     - slow
+     - fast
+   * - image conversion, CDS pair at FD
+     - 104
+     - 114
+     - 95
+   * - HDR dim pixel, E = S - R at the merged node
+     - 314
+     - 310
+     - 321
+
+HDR mode
+--------
+
+An HDR row converts during the exposure, as the high-dynamic-range mode of the
+reference paper does (A dual mode PWM based 4T pixel CMOS image sensor for higher
+dynamic range and low power imaging applications, Section II.C). The transfer gate
+stays on, so FD and the photodiode form one merged node of about 93 fF, and the ramp
+is held at a threshold near 1.80 V. While the merged node lies above the held ramp
+the pixel holds the column's tail current and COMP is low. A bright pixel falls
+through the threshold during the exposure, COMP rises, and the logic latches the
+time count n. A dim pixel has not released when the exposure ends, and it is
+converted as in an image conversion. The light in codes at the calibrated gain is
+
+   E = (N_TH + G - R) T_INT / (n + 1/2 - d) for a released pixel, and E = S - R for a dim one,
+
+with N_TH = 650 the hold count, R and S the reset and signal codes, G the offset
+between a hold count and a conversion code at the same FD, and d the release delay
+in clocks. The logic measures G on the reference pixel (the first HDR row after
+calibration with g_auto high, or any HDR row with g_req), d is fitted from runs,
+and the host computes E. For example, a pixel with R = 144 and G = 24 that releases
+at n = 200 at T_INT = 2048, with d = 4.8, reads E = 530 x 2048 / 195.7 = 5546 codes,
+about eleven times the light that fills the linear range.
+
+The ramp core holds the ramp by steering the sink's current from the 20 pF capacitor
+to a dump follower (RAMP_HOLD, through a level shifter whose power-on state is off),
+so the DAC and its mirror never stop. The column has a clamp on LINE, which holds a
+tripped line 0.15 V under its trip level while the pixel keeps the tail through the
+exposure, and which carries only 1.8 to 11.8 nA at a normal trip. doc/hdr.rst gives
+both circuits and the hdr deck.
+
+Sequence
+~~~~~~~~
+
+Clocks from the edge B that takes the request (busy rises, two to three clocks
+after conv rises), with t0 the opening of the merged node's reset and E = t0 + T_INT.
+Conversions here run the whole 880-code window, as in the product (early_stop low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock
+   * - reference pixel parked at VSS
+     - B+3 to B+23
+   * - RD to VRST, merged reset on (rstb_img and txb_img low)
+     - B+38
+   * - threshold ramp released at the calibrated trim
+     - B+39
+   * - ramp_hold rises at count N_TH
+     - B+689
+   * - t0: rstb_img opens, the exposure starts
+     - B+697
+   * - RD back to VSS, rows held
+     - t0+12
+   * - release latched (n counts the clock t0+n to t0+n+1 in which COMP rose)
+     - t0+n+3
+   * - E: txb_img opens, ramp_hold falls, the ramp resets
+     - t0+T_INT
+   * - released pixel: merged reset (transfer gate opens first), R released
+     - E+18, E+60
+   * - dim pixel: signal ramp released, held at count N_TH + 64
+     - E+41, E+755
+   * - dim pixel: merged reset under the held ramp, reset switch first, then the
+       transfer gate as the ramp resets; R released
+     - E+778, E+840
+   * - busy falls, results valid (released, dim)
+     - E+967, E+1747
+
+A dim pixel's reset for R is taken under the held signal ramp so that R carries the
+same two edges as S: the transfer gate's turn-off and the ramp's jump back to VSTART,
+which lift FD by about 13 and 12 mV at typical. A released pixel's R stands for the
+merged node at t0, so there the ramp is already reset and the transfer gate opens
+first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - T_INT (hdr_tint)
+     - Exposure
+     - Row, released pixel
+     - Row, dim pixel
+   * - 512 (0)
+     - 25.6 us
+     - 108.8 us
+     - 147.8 us
+   * - 1024 (1)
+     - 51.2 us
+     - 134.4 us
+     - 173.4 us
+   * - 2048 (2)
+     - 102.4 us
+     - 185.6 us
+     - 224.6 us
+   * - 4096 (3)
+     - 204.8 us
+     - 288.0 us
+     - 327.0 us
+
+The 128 columns share the ramp, which runs its whole window for every row, so a row
+takes the dim row's time: 224.6 us at T_INT = 2048, and 128 rows take 28.7 ms. The G
+search adds a VREFL conversion and six held trials (about 3,000 clocks, 150 us) before
+its row. These times are from the logic testbench (make logic), which prints each
+row's timeline.
+
+Results of the HDR mode
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The HDR rows are the project's own. Every transistor figure is from the schematics
+with the DAC array as its extracted layout, and the dynamic range is from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (run)
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - HDR row of the slice at T_INT = 512, light against the model's row for the same photocurrent and FD levels (slice, make corners)
+     - <= 3 %
+     - 1.85 %
+     - 0.80 %
+     - 0.82 %
+   * - released pixels, n from 20 to T_INT at 2048 and 4096, light against I T_INT / C (hdr)
+     - +-5 %
+     - -1.35 %
+     - +1.56 %
+     - -1.40 %
+   * - dim pixels over the linear range (hdr)
+     - +-5 %
+     - -0.92 %
+     - +10.6 % (missed)
+     - -1.44 %
+   * - step at the knee (hdr)
+     - +-1 %
+     - 0.57 %
+     - 0.96 %
+     - 1.17 % (missed)
+   * - held ramp over T_INT = 4096, 127 columns releasing (hdr_hold)
+     - <= 1 mV
+     - 0.010 mV
+     - 0.011 mV
+     - 0.020 mV
+   * - read column's release with the 127 others releasing, against alone (hdr)
+     - +-1 clock
+     - 0
+     - 0
+     - 0
+   * - G, from the hdr deck's release threshold (hdr)
+     -
+     - 23.9 codes
+     - 27.4 codes
+     - 25.4 codes
+   * - release delay d (hdr)
+     -
+     - 4.03 + 0.059 sqrt(n)
+     - 0.65 + 0.904 sqrt(n)
+     - 3.55 + 0.118 sqrt(n)
+   * - merged node (hdr)
+     -
+     - 93.1 fF
+     - 93.3 fF
+     - 89.1 fF
+   * - analog power over the slice's HDR row (slice)
+     -
+     - 377.7 uW
+     - 302.8 uW
+     - 414.4 uW
+
+The hdr figures are from ``signoff sim signoff/hdr.toml hdr hdr_hold --corner
+typ,slow,fast`` and the slice's from ``make corners``. At 2.7 and 3.6 V at typical
+process and temperature every HDR row held (doc/hdr.rst). The two missed rows are in
+signoff/pending: at slow the dimmest pixel's merged node acts as 84 fF near 2.3 V
+against 93 fF over the larger swings, and at fast the released pixels read about
+1 % high at long counts. The whole slice in HDR mode at typical (``make hdr_slice``,
+doc/hdr_slice.rst) runs the fine search, the G search on transistors, a dim row and a
+bright row at T_INT = 512. Its dim row reads 191 codes against the model's 193. The
+G search on transistors reads 5 codes where the release threshold needs about 24,
+because it trips the column on the held ramp where a released pixel lets it go, so
+the slice in CI takes G from the model fitted at its corner.
+
+Transfer curve and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: hdr_transfer.png
+
+The curve is E against photocurrent on the model at the three corners, fitted from
+block runs at each corner (``make hdr_model``, doc/hdr_model.rst), with I T_INT / C
+beside it. The dynamic range adds the accurate range, measured on the model (released
+pixels with n from 20 clocks to T_INT whose E lies within 5 %), to the linear range
+over the noise floor, which is estimated from .noise with the kTC noise of the
+merged node and of FD, since an HDR row does not cancel its reset noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make hdr_model)
+     - typ
+     - slow
+     - fast
+   * - accurate range at T_INT = 4096, measured on the model
+     - 46.0 dB
+     - 46.0 dB
+     - 46.0 dB
+   * - largest dim E at T_INT = 4096, measured on the model
+     - 492 codes
+     - 473 codes
+     - 510 codes
+   * - noise floor of E, estimated
+     - 0.54 codes rms
+     - 0.51 codes rms
+     - 0.58 codes rms
+   * - linear range at T_INT = 4096, estimated
+     - 59.2 dB
+     - 59.3 dB
+     - 58.9 dB
+   * - dynamic range at T_INT = 4096, estimated
+     - 106.2 dB
+     - 106.3 dB
+     - 106.0 dB
+   * - dynamic range at T_INT = 2048, estimated
+     - 100.2 dB
+     - 100.3 dB
+     - 100.0 dB
+
+The aim of 100 dB at T_INT = 4096 is met with 6 dB to spare, beyond the reference
+paper's 100 dB with its 30 ms exposure.
+
 Known limitations
 -----------------
 
 * Noise is an estimate from .noise at the typical corner only.
-* The whole slice (calibration and image conversion) has run at the three corners
-  only. At the four crossings of sweeps/crossings.toml every block bench has run once
-  (doc/crossings.rst), and every row held there.
+* The whole slice and every block bench ran once at the four crossings of
+  sweeps/crossings.toml (doc/crossings.rst), and every row held there. That run and
+  make corners used the logic before the dim HDR row's reset under its held signal
+  ramp, which changes only dim HDR rows, and the CI slice runs none.
+* In the HDR mode two rows miss at one corner each: the dim pixels' light at slow
+  (+10.6 % for the dimmest pixel, whose merged node acts as 84 fF near 2.3 V) and the
+  step at the knee at fast (1.17 %, from the released pixels' R about 5 mV above the
+  merged node's start).
+* The logic's G search trips the column on a held ramp, while a released pixel lets
+  it go, and on transistors the two differ by about 19 codes at typical. A host must
+  take G from the model or from a fitted offset, not from the search alone.
+* The line clamp holds a tripped line 0.15 V under its trip level, not within 50 mV,
+  because its current must rise from a few nA at a normal trip to the 1 uA of the
+  hold. The remaining release delay is fitted (d).
+* An HDR row's time is set by the dim row, since the ramp is shared: 224.6 us at
+  T_INT = 2048, and a G search adds about 150 us once.
 * The model's INL is only as good as its fit: a step inside the range (such as the
   buffer's input-pair handover near 1.2 V, below the range) would be smoothed by the
   straight-line buffer offset and the quadratic slope shape.
 * The logic's flow stops at the routed database; no GDS of the logic is streamed or
   checked, and its slow and fast Liberty are characterised at 125 and -40 C.
-* The ramp core and the ramp buffer are simulated as schematics with estimated wire
-  loads. Only the DAC array is drawn.
+* The ramp core (with the hold switch), the column (with the line clamp), the pixel
+  and the ramp buffer are simulated as schematics with estimated wire loads. Only the
+  DAC array is drawn.

@@ -45,43 +45,54 @@ by under one code when every other column trips at its level.
 
 Every figure below is from ngspice with the DAC array as its extracted layout
 (make pex) and every other block as its schematic with estimated wire loads. The
-slice, inl (16 levels) and block figures are from `make corners` (doc/corners.rst), the trip figures
-from `make mc` (doc/mismatch.rst), the overflow figures from
-`signoff run signoff/overflow.toml`, the DNL from `signoff run signoff/dac_array.toml`
-and the buffer offset from `make buffer_offset` (doc/buffer_offset.rst).
-The INL figures are from the real-number model, fitted at each corner from block runs
-of the same netlists (1024 levels in `make inl`, doc/inl.rst). The logic's routing and slack are from
-`signoff sim signoff/atrip.toml flow` (doc/flow.rst). The rows of the specification that are
-not met or not yet run are in `signoff/pending`, which `make test` prints.
+slice, inl (16 levels), trip (40 samples) and block figures are from `make corners`
+(doc/corners.rst), the overflow figures from `make crossings` (doc/crossings.rst) and
+from `signoff sim signoff/overflow.toml overflow --corner typ`, the DNL from
+`signoff run signoff/dac_array.toml` and the buffer offset from `make buffer_offset`
+(doc/buffer_offset.rst). The INL and dynamic-range figures are from the real-number
+model, fitted at each corner from block runs of the same netlists (`make inl`,
+doc/inl.rst, and `make hdr_model`, doc/hdr_model.rst). The HDR deck's figures are
+from `signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast` (doc/hdr.rst),
+the logic's from `make logic` and its routing and slack from `make flow`
+(doc/flow.rst). The rows that are not met or not yet run are in `signoff/pending`,
+which `make test` prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| span, whole slice on transistors, fine search from the model's trim | 256 +- 3 codes | 256.02 at typ, 256.51 at slow, 255.85 at fast | slice |
-| cds_code, 200 mV step | 200 +- 5 codes | 200.12 at typ (201.00 at slow, 200.78 at fast) | slice |
-| model_agree, the model's CDS of the same FD levels against the transistors' | <= 2 % | 0.00 % at typ, 0.51 % at slow, 0.47 % at fast | slice |
-| inl, best fit over 16 levels from the reset level to 0.6 V below it (model) | +-4 LSB (stretch +-2) | 0.85 at typ, 0.00 at slow, 1.72 at fast | inl |
-| inl over 1024 levels on the same range (model) | none | 1.35 at typ, 0.75 at slow, 1.93 at fast | inl (make inl) |
-| power, ramp generator, buffer, column and pixel | <= 550 uW | 374.0 uW at typ | slice |
+| span, whole slice on transistors, fine search from the model's trim | 256 +- 3 codes | 255.02 at typ, 256.51 at slow, 255.85 at fast | slice |
+| cds_code, 200 mV step | 200 +- 5 codes | 200.11 at typ (201.00 at slow, 200.78 at fast) | slice |
+| model_agree, the model's CDS of the same FD levels against the transistors' | <= 2 % | 0.49 % at typ, 0.51 % at slow, 0.94 % at fast | slice |
+| inl, best fit over 16 levels from the reset level to 0.6 V below it (model) | +-4 LSB (stretch +-2) | 1.03 at typ, 0.61 at slow, 1.49 at fast | inl |
+| power, ramp generator, buffer, column and pixel | <= 550 uW | 374.3 uW at typ | slice |
 | ramp_fall at trim 255 | >= 1.1 V | 1.435 V at slow, -20 C | ramp |
 | ramp_slope at trim 255 | <= 2 % | 0.048 % at slow, 85 C | ramp |
-| trip_offset, 40 samples | +- 60 mV | -31.5 to +11.6 mV over three corners, FD 1.7 and 2.3 V | trip |
+| trip_offset, 40 samples | +- 60 mV | -31.6 to +10.8 mV over three corners, FD 1.7 and 2.3 V | trip |
 | buffer_pm under the row load | >= 55 deg | 77.8 deg at fast, vcm 1.35 V | buffer_ac |
-| ramp buffer offset, 1.1 to 2.45 V, 20 samples | none | -6.7 to +12.1 mV; over the levels from 1.35 V up it moves by at most 0.072 mV between levels 50 mV apart | buffer_offset (sweeps/buffer_offset.toml) |
-| startup, each supply leading by 5 us | <= 20 us | 1.18 us at typ, VDDD first (the ramp settles 10.2 us after VDDA starts) | powerup |
-| streak, 127 other columns tripping at the read level (project row) | +- 1 code | 0.49 to 0.58 codes over three corners, FD 1.7 and 2.3 V | streak |
-| overflow, parked rows past the window's end (project row) | >= 20 codes | 67.5 at ss, 3.6 V, -20 C; 151.7 to 259.4 at the three corners | overflow |
-| overflow, lowest signal before the window's end (project row) | >= 20 codes | 85.1 at slow | overflow |
+| startup, each supply leading by 5 us | <= 20 us | 1.23 us at slow, VDDD first | powerup |
+| streak, 127 other columns tripping at the read level (project row) | +- 1 code | 0.50 to 0.58 codes over three corners, FD 1.7 and 2.3 V | streak |
+| overflow, parked rows past the window's end (project row) | >= 20 codes | 68.8 at ss, 3.6 V, -20 C; 228.1 at typ | overflow |
+| overflow, lowest signal before the window's end (project row) | >= 20 codes | 85.4 at ss, 2.7 V, -20 C, bcs; 98.2 at typ | overflow |
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
-| logic bench, around the model | 0 failures | 0 failures in 6,667 checks | logic |
+| HDR row in the slice at T_INT = 512, light against the model's row (project row) | <= 3 % | 1.85 % at typ, 0.80 % at slow, 0.82 % at fast | slice |
+| HDR light of released pixels, n from 20 to T_INT, 2048 and 4096 (project row) | +-5 % | -1.35 % at typ, +1.56 % at slow, -1.40 % at fast | hdr |
+| HDR light of dim pixels (project row) | +-5 % | -0.92 % at typ, +10.6 % at slow (missed, pending), -1.44 % at fast | hdr |
+| HDR step at the knee (project row) | +-1 % | 0.57 % at typ, 0.96 % at slow, 1.17 % at fast (missed, pending) | hdr |
+| HDR held ramp over T_INT = 4096, 127 columns releasing (project row) | <= 1 mV | 0.010 to 0.020 mV | hdr_hold |
+| HDR read column's release with 127 others releasing (project row) | +-1 clock | 0 at every corner (1 at 2.7 V, typical) | hdr |
+| HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 106.0 to 106.3 dB; accurate range 46 dB measured, linear range 59 dB estimated | hdr_model |
+| dark CDS, no photo charge | none | -1 code at typ | slice (make dark) |
+| logic bench, around the model | 0 failures | 0 failures in 12,051 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
 | logic routed, router violations | 0 | 0 | flow |
-| logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 37.057 ns (slow) | flow |
-| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.097 ns (fast) | flow |
+| logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 36.347 ns (slow) | flow |
+| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.063 ns (fast) | flow |
 
-Every block bench also ran once at the four crossings of sweeps/crossings.toml
-(`make crossings`, doc/crossings.rst), and every row held there. The datasheet
-(doc/datasheet.rst) gives the figures at each corner and the command that made them.
-CI reruns every row at every corner it names.
+The whole slice and every block bench also ran once at the four crossings of
+sweeps/crossings.toml (`make crossings`, doc/crossings.rst), and every row held
+there: the span 255.37 to 256.95 codes, the CDS code 200.63 to 201.91, model_agree
+at most 1.02 % and the slice's HDR row at most 1.76 %. The datasheet
+(doc/datasheet.rst) gives the figures at each corner and the command that made
+them. CI reruns every row at every corner it names.
 
 ## Make targets
 
@@ -159,15 +170,18 @@ benches/column_load.spice:
 | hold (HDR) | the ramp generator from a settled DAC at trim 192, held at count 650 through the hold switch's level shifter | the held level's step and drift |
 | hdr (HDR) | five columns on one held ramp, each pixel's merged node reset to VRST and released near 20, 80, 320, 1280 and 3200 clocks by its photocurrent | the merged node's capacitance and kick, the static trip, the release delay |
 
-At typ, slow and fast the model's whole search ends at trim 195, 212 and 176, the
-transistors' own trims (make model, doc/model.rst). Its reference codes lie within two
-codes of the transistors' at every trim that both searches visit, except the first
-conversion at trim 128 at fast (187 against 190). At fast the model's span at trim
-176 is 257 codes against the transistors' 256, so its search takes the other branch
-there and comes back to 176. The slice bench has the model convert the FD levels that the transistors held at the
-start of each image ramp, at the model's own calibrated trim. In make corners it gave
-the same CDS at typ (204 codes) and one code less at slow (196 against 197) and fast
-(212 against 213), so model_error_pct is 0.00, 0.51 and 0.47 %. The block runs of one corner take 108 to 132 s of CPU (make corners).
+In the last make model (doc/model.rst, run before the HDR parts were added to the
+model) the model's whole search ended at trim 195, 212 and 176 at typ, slow and
+fast, the transistors' own trims, with its reference codes within two codes of the
+transistors' at every trim that both searches visit except the first conversion at
+trim 128 at fast (187 against 190). In the last make corners, with the HDR parts in,
+it ended at 195, 213 and 177, and the fine search on transistors at 195, 212 and 176,
+inside its window at every corner. The slice bench has the model convert the FD
+levels that the transistors held at the start of each image ramp, at the model's own
+calibrated trim. In make corners it gave one code less than the transistors at typ
+(203 against 204), slow (196 against 197) and fast (211 against 213), so
+model_error_pct is 0.49, 0.51 and 0.94 %. The block runs of one corner, with the HDR
+runs that the slice asks for, take 100 to 140 s of CPU (make corners).
 
 Two slips were run through the inl bench on a patched copy at the three corners. The
 ramp sink that loses its cascode (tests/faults/ramp_sink_cascode.patch) bends the

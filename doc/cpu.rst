@@ -186,6 +186,49 @@ corners) took 77,166 timepoints, 328,707 iterations and 1,404 s of CPU with KLU,
 against 1,443 s with Sparse 1.3 in the earlier make corners; at typical the solver
 was never the bulk of the cost (125 s of factoring).
 
+With one HDR row
+----------------
+
+Each corner's slice now appends one bright HDR row at T_INT = 512 after its image
+conversion, and the model's block runs gain the hold and hdr runs that the row's
+comparison needs. The run stops at 340 us. ``make corners`` ran it with 6 jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timepoints
+     - Iterations
+     - CPU (s)
+     - Model's block runs, CPU (s)
+   * - typ
+     - 55,295
+     - 235,849
+     - 749
+     - 101
+   * - slow
+     - 55,033
+     - 230,889
+     - 718
+     - 140
+   * - fast
+     - 55,228
+     - 242,499
+     - 786
+     - 102
+
+Against the 275 us run without it (45,332 to 45,682 timepoints, 189,373 to 196,457
+iterations in CI), the HDR row adds about 21 % of timepoints and 22 % of
+iterations, and it is 80 to 84 % of the first landing's 288,354 iterations. The
+hold and hdr block runs take 29 to 51 s of that corner's block-run time. The hdr
+configuration (signoff/hdr.toml) runs the hdr deck twice (T_INT 2048 and 4096) and
+the hold bench once a corner: 331 s of CPU at typ, 814 s at slow and 357 s at fast
+for the deck, with 10,161 to 11,785 timepoints and 38,694 to 43,265 iterations a
+run, and 10 to 16 s for the hold bench (doc/hdr.rst). The slow corner costs about
+twice as much per iteration, as the slice did before KLU; the deck keeps Sparse 1.3.
+The whole slice in HDR mode at typical (``make hdr_slice``, 560 us with the G
+search and two rows) took 86,715 timepoints, 374,486 iterations and 889 s.
+
 In CI
 -----
 

@@ -218,13 +218,14 @@ logic_record:
 
 # Results table of the datasheet from the record folders, each with the command that
 # made it. A row held by no folder is written as not yet run.
-RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml
+RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml signoff/hdr.toml
 RESULT_RECORDS ?= \
 	build/corners/first "make corners" \
 	build/logic_record "signoff sim signoff/atrip.toml logic" \
 	build/flow "make flow" \
 	build/signoff/overflow "signoff run signoff/overflow.toml" \
-	build/signoff/dac_array "signoff run signoff/dac_array.toml"
+	build/signoff/dac_array "signoff run signoff/dac_array.toml" \
+	build/hdr_corners "signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast"
 
 results:
 	tclsh scripts/datasheet_table.tcl $(RESULT_CONFIGS) -- $(RESULT_RECORDS) > build/results.rst

@@ -303,8 +303,9 @@ Results
 -------
 
 The table below gives every row of the specification (signoff/atrip.limits.toml) and
-the project's own rows (streak in signoff/atrip.toml, parked_margin and signal_margin
-in signoff/overflow.toml, dnl in signoff/dac_array.toml) at every corner. It is
+the project's own rows (streak and hdr_slice in signoff/atrip.toml, parked_margin and
+signal_margin in signoff/overflow.toml, dnl in signoff/dac_array.toml, and the HDR rows
+of signoff/hdr.toml) at every corner. It is
 written by scripts/datasheet_table.tcl (``make results``) from the spec/values.csv and
 spec/table.md of each record folder, so it can be regenerated from the final runs.
 Where a row ran at several conditions or mismatch samples, a cell gives the least and
@@ -314,8 +315,9 @@ and signoff/overflow.toml give it, and the dnl row simulates Magic's own extract
 with one device a unit. A model row names the netlist that its block runs
 simulated. The records read now are those of the last ``make corners`` (slice, inl,
 trip with its 40 samples and the block benches), ``make logic_record``,
-``make flow`` and ``signoff run`` of signoff/overflow.toml and
-signoff/dac_array.toml.
+``make flow``, ``signoff run`` of signoff/overflow.toml and
+signoff/dac_array.toml, and ``signoff sim signoff/hdr.toml hdr hdr_hold --corner
+typ,slow,fast``.
 
 .. include:: results.rst
 

@@ -46,8 +46,7 @@ by under one code when every other column trips at its level.
 Every figure below is from ngspice with the DAC array as its extracted layout
 (make pex) and every other block as its schematic with estimated wire loads. The
 slice, inl (16 levels), trip (40 samples) and block figures are from `make corners`
-(doc/corners.rst), the overflow figures from `make crossings` (doc/crossings.rst) and
-from `signoff sim signoff/overflow.toml overflow --corner typ`, the DNL from
+(doc/corners.rst), the overflow figures from `signoff run signoff/overflow.toml`, the DNL from
 `signoff run signoff/dac_array.toml` and the buffer offset from `make buffer_offset`
 (doc/buffer_offset.rst). The INL and dynamic-range figures are from the real-number
 model, fitted at each corner from block runs of the same netlists (`make inl`,
@@ -70,8 +69,8 @@ which `make test` prints.
 | buffer_pm under the row load | >= 55 deg | 77.8 deg at fast, vcm 1.35 V | buffer_ac |
 | startup, each supply leading by 5 us | <= 20 us | 1.23 us at slow, VDDD first | powerup |
 | streak, 127 other columns tripping at the read level (project row) | +- 1 code | 0.50 to 0.58 codes over three corners, FD 1.7 and 2.3 V | streak |
-| overflow, parked rows past the window's end (project row) | >= 20 codes | 68.8 at ss, 3.6 V, -20 C; 228.1 at typ | overflow |
-| overflow, lowest signal before the window's end (project row) | >= 20 codes | 85.4 at ss, 2.7 V, -20 C, bcs; 98.2 at typ | overflow |
+| overflow, parked rows past the window's end (project row) | >= 20 codes | 68.8 at ss, 3.6 V, -20 C; 151.6 to 260.2 at the three corners | overflow |
+| overflow, lowest signal before the window's end (project row) | >= 20 codes | 84.9 at slow | overflow |
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
 | HDR row in the slice at T_INT = 512, light against the model's row (project row) | <= 3 % | 1.85 % at typ, 0.80 % at slow, 0.82 % at fast | slice |
 | HDR light of released pixels, n from 20 to T_INT, 2048 and 4096 (project row) | +-5 % | -1.35 % at typ, +1.56 % at slow, -1.40 % at fast | hdr |

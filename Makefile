@@ -114,40 +114,32 @@ buffer_offset: netlists
 	mv build/buffer_offset/table.rst doc/buffer_offset.rst; \
 	exit $$status
 
-# The whole search on transistors at typical, with the model's search beside it.
-# The slice's own lines (each reference pair, both trims, the figures) follow the table.
+# A slice run at typical from a sweep configuration: its table, then the bench's own
+# lines (each reference pair, both trims, the figures). $(1) record, $(2) configuration,
+# $(3) title, $(4) the bench's mode
+define slice_record
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	set -o pipefail; status=0; \
+	signoff sim $(2) slice --corner typ --out build/$(1)/first 2>&1 | tee build/$(1)/sim.log || status=1; \
+	tclsh scripts/corner_table.tcl "$(3)" build/$(1)/sim.log \
+		"signoff sim $(2) slice --corner typ" build/$(1)/first/spec/values.csv > doc/$(1).rst || exit 1; \
+	{ printf '\nThe slice bench printed these lines (benches/slice.tcl $(4))::\n\n'; \
+	  grep -hE '^(pair at trim|[a-z_0-9]+ = )' build/$(1)/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/$(1).rst; \
+	exit $$status
+endef
+
+# The whole search on transistors at typical, with the model's search beside it
 fullcal: netlists cosim pex
-	@rm -rf build/fullcal && mkdir -p build/fullcal
-	set -o pipefail; status=0; \
-	signoff sim sweeps/fullcal.toml slice --corner typ --out build/fullcal/first 2>&1 | tee build/fullcal/sim.log || status=1; \
-	tclsh scripts/corner_table.tcl "Whole search on transistors at typical" build/fullcal/sim.log \
-		"signoff sim sweeps/fullcal.toml slice --corner typ" build/fullcal/first/spec/values.csv > doc/fullcal.rst || exit 1; \
-	{ printf '\nThe slice bench printed these lines (benches/slice.tcl whole)::\n\n'; \
-	  grep -hE '^(pair at trim|[a-z_]+ = )' build/fullcal/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/fullcal.rst; \
-	exit $$status
+	$(call slice_record,fullcal,sweeps/fullcal.toml,Whole search on transistors at typical,whole)
 
-# The image conversion with no photo charge at typical (sweeps/dark.toml)
+# The image conversion with no photo charge at typical
 dark: netlists cosim pex
-	@rm -rf build/dark && mkdir -p build/dark
-	set -o pipefail; status=0; \
-	signoff sim sweeps/dark.toml slice --corner typ --out build/dark/first 2>&1 | tee build/dark/sim.log || status=1; \
-	tclsh scripts/corner_table.tcl "Dark image conversion at typical" build/dark/sim.log \
-		"signoff sim sweeps/dark.toml slice --corner typ" build/dark/first/spec/values.csv > doc/dark.rst || exit 1; \
-	{ printf '\nThe slice bench printed these lines (benches/slice.tcl dark)::\n\n'; \
-	  grep -hE '^[a-z_0-9]+ = ' build/dark/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/dark.rst; \
-	exit $$status
+	$(call slice_record,dark,sweeps/dark.toml,Dark image conversion at typical,dark)
 
-# The whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the G search on
-# transistors, a dim row and a bright row
+# The whole slice in HDR mode at typical: the G search on transistors, a dim row
+# and a bright row
 hdr_slice: netlists cosim pex
-	@rm -rf build/hdr_slice && mkdir -p build/hdr_slice
-	set -o pipefail; status=0; \
-	signoff sim sweeps/hdr_slice.toml slice --corner typ --out build/hdr_slice/first 2>&1 | tee build/hdr_slice/sim.log || status=1; \
-	tclsh scripts/corner_table.tcl "Whole slice in HDR mode at typical" build/hdr_slice/sim.log \
-		"signoff sim sweeps/hdr_slice.toml slice --corner typ" build/hdr_slice/first/spec/values.csv > doc/hdr_slice.rst || exit 1; \
-	{ printf '\nThe slice bench printed these lines (benches/slice.tcl hdr)::\n\n'; \
-	  grep -hE '^(pair at trim|[a-z_0-9]+ = )' build/hdr_slice/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/hdr_slice.rst; \
-	exit $$status
+	$(call slice_record,hdr_slice,sweeps/hdr_slice.toml,Whole slice in HDR mode at typical,hdr)
 
 # Noise estimate from .noise at typical, one ngspice run after another. The kit's
 # own .spiceinit loads its OSDI models and finds its model files.

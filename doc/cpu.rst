@@ -227,7 +227,7 @@ for the deck, with 10,161 to 11,785 timepoints and 38,694 to 43,265 iterations a
 run, and 10 to 16 s for the hold bench (doc/hdr.rst). The slow corner costs about
 twice as much per iteration, as the slice did before KLU; the deck keeps Sparse 1.3.
 The whole slice in HDR mode at typical (``make hdr_slice``, 560 us with the G
-search and two rows) took 86,715 timepoints, 374,486 iterations and 889 s.
+search and two rows) took 86,715 timepoints, 374,486 iterations and 1,000 s.
 
 In CI
 -----

@@ -209,6 +209,18 @@ Dim pixels read about 20 codes short
    resets its row both ways, and at typical the linear range then read -0.92 % and
    the knee step 0.57 % (signoff sim signoff/hdr.toml hdr --corner typ).
 
+G search against the release threshold
+   The whole slice in HDR mode at typical (make hdr_slice) measured G = 5 on
+   transistors, where the hdr deck's release threshold gives 23.9 and the model 18,
+   and its bright row read 4.4 % under the model's. A G trial holds the ramp and
+   lets the column trip onto the reference pixel, while a released pixel lets a
+   tripped column go with its line clamped 0.15 V low, and the two switch about 19 mV
+   apart. This is open (signoff/pending, hdr_g_search). The CI slice takes G from the
+   model, whose hold and hdr block runs fit the release. The trial should be made in
+   the release direction: the reference reset to VREFH trips the column, the ramp
+   holds at the trial count, and the reference is reset to VREFL under it before
+   COMP is read.
+
 Logic and benches
 -----------------
 

@@ -232,11 +232,13 @@ search and two rows) took 86,715 timepoints, 374,486 iterations and 1,000 s.
 In CI
 -----
 
-The run of ``.ci/run`` on a clean clone of 85f9094 (the slice with the model's trim
-and the fine search, the inl and flow benches), with an empty HOME, took 28 minutes on
-8 cores and ended "201 passed, 0 failed", with SIGNOFF PASS for all three
-configurations. signoff/atrip.toml took 1,406 s for its rows and 234 s for its five
-planted faults. Its ngspice runs added up to 193.7 core-minutes
+The run of ``.ci/run`` on a clean clone of 43a0e90 (the slice with its HDR row, the
+hdr configuration beside the other three), with an empty HOME and ../shared beside
+it, took 25.5 minutes on 8 cores and ended "277 passed, 0 failed". signoff/atrip.toml,
+signoff/overflow.toml and signoff/dac_array.toml ended SIGNOFF PASS and signoff/hdr.toml
+SIGNOFF OPEN, with its two missed rows on the pending list. signoff/atrip.toml took
+1,300 s for its rows and 208 s for its five planted faults, and signoff/hdr.toml 1,290 s
+for its rows and 27 s for its fault. The ngspice runs added up to 203.4 core-minutes
 (tests/cpu_report.tcl). The slice took these figures, with the model's block runs
 before it on the same core while every core was busy:
 
@@ -249,24 +251,28 @@ before it on the same core while every core was busy:
      - CPU (s)
      - Model's block runs, CPU (s)
    * - typ
-     - 45,682
-     - 196,151
-     - 831
-     - 243
+     - 55,295
+     - 235,849
+     - 757
+     - 287
    * - slow
-     - 45,332
-     - 189,373
-     - 791
-     - 300
+     - 55,033
+     - 230,889
+     - 737
+     - 348
    * - fast
-     - 45,533
-     - 196,457
-     - 879
-     - 248
+     - 55,228
+     - 242,499
+     - 782
+     - 290
 
-The block runs took twice their cost in make corners (108 to 132 s), where fewer jobs
-shared the machine; their timepoints were the same.
+The hdr deck took 459, 797 and 473 s at typ, slow and fast in that run, and the hold
+bench 57 to 67 s.
 
+The run before it, on a clean clone of 85f9094 (the slice without its HDR row), took
+28 minutes and ended "201 passed, 0 failed", with 193.7 core-minutes of ngspice; its
+slice took 45,332 to 45,682 timepoints, 189,373 to 196,457 iterations and 791 to
+879 s over 275 us.
 
 The earlier run of ``.ci/run`` on a clean clone of the commit that added the DNL bench's CPU
 print (d8a0c5b), with the whole search on transistors, with an empty HOME, took 45.5 minutes on 8 cores and ended

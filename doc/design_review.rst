@@ -301,9 +301,12 @@ does not exist yet, the row says so and the item is on the pending list
      - The logic measures G once after calibration (the first HDR row with g_auto,
        or on g_req): a VREFL conversion gives k_L, six trials hold the ramp at
        k_L - G and read COMP, and G = k_L - N*. g_edge flags a search that ends at
-       0 or 63. The released pixels then read within 1.6 % at every corner. The
-       dim pixels still read about 10 codes short (doc/hdr.rst), so the knee
-       step is missed and stands in signoff/pending.
+       0 or 63. In the hdr deck, with G from the release threshold, the released
+       pixels read within 1.6 % at every corner, and the knee step is 0.57 % at
+       typ and 0.96 % at slow but 1.17 % at fast (signoff/pending). On
+       transistors the search itself reads G = 5 at typical against 23.9 for the
+       release, because a trial trips the column where a released pixel lets it
+       go (signoff/pending, hdr_g_search), so the CI slice takes G from the model.
      - logic bench (G inside its window and at both ends); ``hdr`` deck (G printed,
        hdr_knee_step); ``make hdr_slice`` (G on transistors at typical).
    * - 28

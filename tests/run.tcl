@@ -71,38 +71,85 @@ tcltests tests/hdr.test
 lassign [run tclsh tests/gate_length.tcl] status output
 outcome gate_length [expr {$status == 0}]
 
-# Sign-off of each configuration, all started together so that the short ones run
-# beside the slice; each log is shown whole once its run has ended. OPEN means that
-# all that failed is pending.
+# Sign-off of each configuration. The configurations share the machine's 8 cores:
+# each lane has its own core count (signoff run -j), the counts add up to 8, and a
+# lane runs its configurations one after another. The longest lane starts first.
+# Each log is shown whole once its run has ended. OPEN means that all that failed
+# is pending.
+set lanes {
+    {4 signoff/atrip.toml}
+    {3 signoff/hdr.toml}
+    {1 signoff/overflow.toml signoff/dac_array.toml}
+}
+
 set configs {}
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {![string match *.limits.toml $config]} {
         lappend configs $config
     }
 }
+set laned {}
+set cores 0
+foreach lane $lanes {
+    incr cores [lindex $lane 0]
+    lappend laned {*}[lrange $lane 1 end]
+}
+foreach config $configs {
+    if {[lsearch -exact $laned $config] < 0} {
+        outcome "signoff run $config" 0 "in no lane of tests/run.tcl"
+    }
+}
+foreach config $laned {
+    if {[lsearch -exact $configs $config] < 0} {
+        outcome "signoff run $config" 0 "missing"
+    }
+}
+if {$cores > 8} {
+    outcome "signoff lanes" 0 "$cores cores in all, over 8"
+}
+
 set logFolder [file join $root build signoff-logs]
 file delete -force $logFolder
 file mkdir $logFolder
-foreach config $configs {
-    set name [file rootname [file tail $config]]
-    puts "+ signoff run $config (log in build/signoff-logs/$name.log)"
-    exec bash -c "signoff run $config >$logFolder/$name.log 2>&1; echo \$? >$logFolder/$name.status" &
+foreach lane $lanes {
+    set count [lindex $lane 0]
+    set script {}
+    foreach config [lrange $lane 1 end] {
+        if {[lsearch -exact $configs $config] < 0} {
+            continue
+        }
+        set name [file rootname [file tail $config]]
+        puts "+ signoff run -j $count $config (log in build/signoff-logs/$name.log)"
+        append script "start=\$(date +%s); signoff run -j $count $config >$logFolder/$name.log 2>&1; " \
+            "echo \$? >$logFolder/$name.code; echo \$((\$(date +%s) - start)) >$logFolder/$name.wall; " \
+            "mv $logFolder/$name.code $logFolder/$name.status; "
+    }
+    if {$script ne ""} {
+        exec bash -c $script &
+    }
 }
 flush stdout
-foreach config $configs {
+foreach config $laned {
+    if {[lsearch -exact $configs $config] < 0} {
+        continue
+    }
     set name [file rootname [file tail $config]]
     set statusFile [file join $logFolder $name.status]
-    while {![file exists $statusFile] || [file size $statusFile] == 0} {
+    while {![file exists $statusFile]} {
         after 5000
     }
     set channel [open $statusFile r]
     set status [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $logFolder $name.wall] r]
+    set wall [string trim [read $channel]]
     close $channel
     set channel [open [file join $logFolder $name.log] r]
     set output [read $channel]
     close $channel
     puts "+ signoff run $config"
     puts $output
+    puts "wall time of signoff run $config: $wall s"
     set verdict [lindex [split [string trim $output] \n] end]
     outcome "signoff run $config" [expr {$status eq "0" && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]}] $verdict
 }

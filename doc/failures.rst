@@ -328,3 +328,20 @@ HDR reconstruction on the model read 3 to 10 % off near n = 20
    A release that came sooner than the comparator's delay was also overwritten
    by the trip scheduled for that delay, so pixels near 1.2 uA read as dim with
    an overflowed signal. The trip is now scheduled no later than the release.
+
+Model block runs
+----------------
+
+Block decks on the transient fallback
+   With ``optran 0 0 0 100n 10u 0``, which starts ngspice's transient operating
+   point directly, the trip and hdr decks stopped at the first timepoint
+   ("timestep too small", trouble with node VDDA, typical). They had found their
+   operating point with the supplies at full level only through gmin stepping.
+   The DAC deck's nine operating points ran as 10 us transients that had not
+   settled, and the current at trim 255 came out 1.99 uA above the sum of its
+   bits (0.43 nA with gmin stepping). Newton now runs first and no deck steps
+   its sources. The trip and hdr decks bring their supplies, bench levels and
+   photocurrents up from zero over 2 us and start their sequence 5 us in, as the
+   ramp and hold decks did already, and the DAC deck keeps gmin stepping. A run
+   whose log shows a transient operating point after failed stepping fails.
+   The trip levels moved by under 0.04 mV and the DAC currents not at all.

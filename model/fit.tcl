@@ -2,7 +2,7 @@
 #
 #   tclsh model/fit.tcl FOLDER PARAMETER_FILE [VDDD]
 #
-# With VDDD the hold and hdr runs in the folder are fitted too.
+# With VDDD the hold, hdr and droop runs in the folder are fitted too.
 
 namespace eval fit {
     variable here [file dirname [file normalize [info script]]]
@@ -513,14 +513,32 @@ proc fit::hold {rows times} {
         slope_before $falling]
 }
 
+# The model's release delay after a crossing (s from the exposure's start), as
+# atrip_model.sv computes it: base + root sqrt(t), t the release's own time from
+# the start, which is solved for sqrt(t) as the root of a quadratic
+proc fit::release_delay {crossing base root} {
+    set rootTime [expr {0.5 * ($root + sqrt($root * $root + 4.0 * max($crossing + $base, 0.0)))}]
+    return [expr {$base + $root * $rootTime}]
+}
+
+# Release of the model from the exposure's start (s): the merged node falls
+# from its start level at I / C and crosses the static level
+proc fit::model_release {start static capacitance current base root} {
+    set crossing [expr {($start - $static) * $capacitance / $current}]
+    return [expr {$crossing + [release_delay $crossing $base $root]}]
+}
+
 # HDR release: wrdata rows of the held ramp and each column's merged node and
 # comp, the deck's times, each column's photocurrent, VDDD and the reset level.
 # Each node's fall before its release gives the merged capacitance and, at the
-# exposure's start, its kick. The node's level when comp rises is the static
-# trip level less the fall during the release delay, base + root sqrt(t):
-#   fd(release) = V_s - s (base + root sqrt(t)),  s = I / C
-# which the columns fit together by least squares.
-proc fit::hdr {rows times currents vddd vrst} {
+# exposure's start, its kick. The model's node, V0 - s t with V0 the reset
+# level plus the mean kick and s = I / C, lies at the static trip level less
+# the fall during the release delay when comp rises:
+#   V0 - s t = V_s - s (base + root sqrt(t))
+# which the columns fit together by least squares in volts, so each column's
+# time counts in proportion to s, as the light's relative error does. Each
+# column then gets the model's release and its residual in clocks.
+proc fit::hdr {rows times currents vddd vrst {period 50e-9}} {
     set count [llength $currents]
     lassign [wrdata_columns $rows [expr {1 + 2 * $count}]] clock series
     set start [expr {[dict get $times start] + 1e-9}]
@@ -577,18 +595,35 @@ proc fit::hdr {rows times currents vddd vrst} {
     }
     set capacitance [expr {[tcl::mathop::+ {*}$capacitances] / [llength $capacitances]}]
     set kick [expr {[tcl::mathop::+ {*}$kicks] / [llength $kicks]}]
+    set level [expr {$vrst + $kick}]
 
     set releaseRows {}
     set releaseValues {}
     foreach column $columns {
         set speed [expr {[dict get $column current] / $capacitance}]
-        lappend releaseRows [list 1.0 [expr {-$speed}] [expr {-$speed * sqrt([dict get $column held_s])}]]
-        lappend releaseValues [dict get $column fd_release]
+        set time [dict get $column held_s]
+        lappend releaseRows [list 1.0 [expr {-$speed}] [expr {-$speed * sqrt($time)}]]
+        lappend releaseValues [expr {$level - $speed * $time}]
     }
     set release [least_squares $releaseRows $releaseValues]
     lassign [dict get $release coefficients] static base root
+
+    set fitted {}
+    set worst 0.0
+    foreach column $columns {
+        set model [model_release $level $static $capacitance [dict get $column current] $base $root]
+        set residual [expr {($model - [dict get $column held_s]) / $period}]
+        dict set column model_s $model
+        dict set column residual_clocks $residual
+        dict set column n [expr {int(floor([dict get $column held_s] / $period))}]
+        dict set column model_n [expr {int(floor($model / $period))}]
+        lappend fitted $column
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
     return [dict create held $held static $static base $base root $root capacitance $capacitance kick $kick \
-        columns $columns release_worst_v [dict get $release worst] \
+        columns $fitted release_worst_v [dict get $release worst] release_worst_clocks $worst \
         capacitance_spread [expr {([tcl::mathfunc::max {*}$capacitances] - [tcl::mathfunc::min {*}$capacitances]) / $capacitance}]]
 }
 
@@ -616,17 +651,62 @@ proc fit::hdr_all {folder parameters vddd} {
     dict set parameters hold_release_root [dict get $hdr root]
     set residuals [dict create \
         release_worst_mv [expr {1e3 * [dict get $hdr release_worst_v]}] \
+        release_worst_clocks [dict get $hdr release_worst_clocks] \
         capacitance_spread_pct [expr {100.0 * [dict get $hdr capacitance_spread]}] \
         static_level_v [dict get $hdr static] \
         held_level_v [dict get $hdr held]]
+    set index 0
+    foreach column [dict get $hdr columns] {
+        incr index
+        dict set residuals release_n_$index [dict get $column n]
+        dict set residuals release_model_n_$index [dict get $column model_n]
+        dict set residuals release_residual_clocks_$index [dict get $column residual_clocks]
+    }
     return [list $parameters $residuals $hdr $hold]
 }
 
-proc fit::write_parameters {path parameters source} {
+# Droop: one row of the droop run, {fd_early ramp_trip_early ramp_rest ramp_set
+# ramp_trip_late}, and the trip's gain and bow. A reset opened late, with the
+# ramp at ramp_set, trips higher than the same level reset before the ramp by
+# the droop that it missed, trip_droop (ramp_rest - ramp_set) in FD terms.
+proc fit::droop {row parameters} {
+    if {[llength $row] != 5} {
+        error "fit: droop row '$row' has [llength $row] fields, not 5"
+    }
+    foreach value $row {
+        if {![string is double -strict $value]} {
+            error "fit: droop row '$row' holds '$value', not a number"
+        }
+    }
+    foreach name {trip_gain trip_bow} {
+        if {![dict exists $parameters $name]} {
+            error "fit: no $name to take the droop in FD terms"
+        }
+    }
+    lassign $row fd early rest set late
+    set fall [expr {$rest - $set}]
+    if {$fall < 0.05} {
+        error "fit: the late reset opened after a fall of [format %.1f [expr {$fall * 1e3}]] mV, not on the ramp"
+    }
+    set gain [expr {[dict get $parameters trip_gain] + 2.0 * [dict get $parameters trip_bow] * ($fd - 2.0)}]
+    set shift [expr {($late - $early) / $gain}]
+    return [dict create droop [expr {$shift / $fall}] shift $shift fall $fall]
+}
+
+proc fit::droop_all {folder parameters} {
+    return [droop [lindex [read_table [file join $folder droop.txt] 5 1] 0] $parameters]
+}
+
+# Parameters as name value lines. Those in notes are written as comments,
+# which the model skips, so that its own value stands.
+proc fit::write_parameters {path parameters source {notes {}}} {
     set channel [open $path w]
     puts $channel "# atrip model parameters, written by model/fit.tcl from the block runs in $source"
     dict for {name value} $parameters {
         puts $channel [format "%s %.9g" $name $value]
+    }
+    dict for {name value} $notes {
+        puts $channel [format "# %s %.9g" $name $value]
     }
     close $channel
 }
@@ -640,15 +720,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         lassign [fit::all $folder [blocks::ramp_schedule]] parameters residuals
+        set notes {}
         if {$vddd ne ""} {
             lassign [fit::hdr_all $folder $parameters $vddd] parameters hdrResiduals
             set residuals [dict merge $residuals $hdrResiduals]
+            set notes [dict create trip_droop [dict get [fit::droop_all $folder $parameters] droop]]
         }
     } message]} {
         puts stderr $message
         exit 1
     }
-    fit::write_parameters $path $parameters $folder
+    fit::write_parameters $path $parameters $folder $notes
     dict for {name value} $residuals {
         puts [format "%s = %.4g" $name $value]
     }

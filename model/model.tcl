@@ -11,19 +11,33 @@ source [file join $model::here hdr.tcl]
 
 # Block runs of the corner in SIGNOFF_DIR, then the fit. Returns the runs
 # ({name cpu timepoints} ...), the parameter file and the fit's residuals.
-# With mode hdr the HDR runs and their fit are added.
+# With mode hdr the HDR runs and their fit are added, and the droop run at the
+# trim of the model's own search.
 proc model::prepare {folder vddd {mode ""}} {
     if {$mode ni {"" hdr}} {
         error "model: unknown mode '$mode'"
     }
     set runs [blocks::run_all $folder $vddd]
     lassign [fit::all $folder [blocks::ramp_schedule]] parameters residuals
+    set path [file join $folder atrip_model.par]
     if {$mode eq "hdr"} {
         lappend runs {*}[blocks::run_hdr $folder $vddd]
         lassign [fit::hdr_all $folder $parameters $vddd] parameters hdrResiduals
         set residuals [dict merge $residuals $hdrResiduals]
+
+        # The droop run takes the trim of the model's own search. The model does
+        # not read trip_droop, so it goes in as a comment line.
+        fit::write_parameters $path $parameters $folder
+        lassign [search [compile $folder] $path] trim
+        lappend runs {*}[blocks::run_droop $folder $vddd $trim]
+        set droop [fit::droop_all $folder $parameters]
+        dict set residuals trip_droop [dict get $droop droop]
+        dict set residuals droop_shift_mv [expr {1e3 * [dict get $droop shift]}]
+        dict set residuals droop_fall_mv [expr {1e3 * [dict get $droop fall]}]
+        dict set residuals droop_trim $trim
+        fit::write_parameters $path $parameters $folder [dict create trip_droop [dict get $droop droop]]
+        return [list $runs $path $parameters $residuals]
     }
-    set path [file join $folder atrip_model.par]
     fit::write_parameters $path $parameters $folder
     return [list $runs $path $parameters $residuals]
 }
@@ -214,11 +228,12 @@ proc model::hdr_constants {image parameters folder} {
 }
 
 # One HDR row on the model with G measured first, as a slice's row: photocurrent
-# (A), T_INT (clocks), and the merged node's and FD's reset levels measured on
-# transistors (V, or "" for the model's own). Returns a dict: flag, n, R, S (of
-# a dim pixel), cds, g, d, E (codes at the calibrated gain; "" when early) and
+# (A), T_INT (clocks), the merged node's and FD's reset levels measured on
+# transistors (V, or "" for the model's own), and a delay table (hdr::delay_table,
+# or "" for the model's own fitted delay). Returns a dict: flag, n, R, S (of a dim
+# pixel), cds, g, d, E (codes at the calibrated gain; "" when early) and
 # expected, I T_INT / C in codes at the model's own gain and fitted capacitance.
-proc model::hdr_row {image parameters folder current exposure {merged ""} {reset ""}} {
+proc model::hdr_row {image parameters folder current exposure {merged ""} {reset ""} {table ""}} {
     set fitted [read_parameters $parameters]
     set bright [current_for $parameters 100]
     lassign [hdr_rows $image $parameters $folder [list [list $bright 512 0 "" ""] \
@@ -232,7 +247,11 @@ proc model::hdr_row {image parameters folder current exposure {merged ""} {reset
     set n [dict get $row count]
     set reset [dict get $row code]
     set signal [expr {$flag eq "dim" ? $reset + [dict get $row cds] : ""}]
-    set d [hdr::delay_clocks $latency [dict get $fitted hold_release_base] [dict get $fitted hold_release_root] $n]
+    if {$table eq ""} {
+        set d [hdr::delay_clocks $latency [dict get $fitted hold_release_base] [dict get $fitted hold_release_root] $n]
+    } else {
+        set d [hdr::table_delay $table $n]
+    }
     set light [expr {$flag eq "early" ? "" : [hdr::light $flag $n $reset $signal [dict get $row g] $d $exposure]}]
     return [dict create flag $flag n $n R $reset S $signal cds [dict get $row cds] g [dict get $row g] \
         g_edge [dict get $row g_edge] d $d E $light \

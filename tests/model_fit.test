@@ -79,6 +79,62 @@ test trip-short "a trip file with a short row fails" -body {
     fit::read_table [file join $cases model_trip_short.txt] 4 5
 } -returnCodes error -match glob -result {*fields*}
 
+# droop: a reset opened late trips higher by the droop that it missed
+
+proc droop_row {droop fd gain bow} {
+    # the ramp falls 267 mV before the late reset opens
+    set early 2.0447
+    set late [expr {$early + $droop * 0.267 * ($gain + 2.0 * $bow * ($fd - 2.0))}]
+    return [list $fd $early 2.448 2.181 $late]
+}
+
+test droop-known "2 % of the fall before the reset, through the trip's gain and bow" -body {
+    set droop [fit::droop [droop_row 0.02 2.053 1.0066 0.0162] {trip_gain 1.0066 trip_bow 0.0162}]
+    list [format %.5f [dict get $droop droop]] [format %.3f [expr {1e3 * [dict get $droop shift]}]] \
+        [format %.1f [expr {1e3 * [dict get $droop fall]}]]
+} -result {0.02000 5.340 267.0}
+
+test droop-gain "the shift is taken in FD terms, not ramp terms" -body {
+    # a trip gain of 2 halves the shift that the same ramp levels mean
+    set droop [fit::droop [droop_row 0.02 2.0 1.0 0.0] {trip_gain 2.0 trip_bow 0.0}]
+    format %.5f [dict get $droop droop]
+} -result 0.01000
+
+test droop-swapped "a late trip under the early one reads a negative droop" -body {
+    lassign [droop_row 0.02 2.053 1.0 0.0] fd early rest set late
+    format %.5f [dict get [fit::droop [list $fd $late $rest $set $early] {trip_gain 1.0 trip_bow 0.0}] droop]
+} -result -0.02000
+
+test droop-no-fall "a late reset that opened before the ramp fell fails" -body {
+    fit::droop {2.053 2.0447 2.448 2.447 2.05} {trip_gain 1.0 trip_bow 0.0}
+} -returnCodes error -match glob -result {*not on the ramp*}
+
+test droop-garbled "a garbled level fails" -body {
+    fit::droop {2.053 2.0447 2.448 2.1x 2.05} {trip_gain 1.0 trip_bow 0.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test droop-short "a row without the late trip fails" -body {
+    fit::droop {2.053 2.0447 2.448 2.181} {trip_gain 1.0 trip_bow 0.0}
+} -returnCodes error -match glob -result {*not 5*}
+
+test droop-no-trip "a droop without the trip's gain fails" -body {
+    fit::droop [droop_row 0.02 2.053 1.0 0.0] {trip_bow 0.0}
+} -returnCodes error -match glob -result {*no trip_gain*}
+
+test droop-missing "a folder without the droop run fails" -body {
+    fit::droop_all [file join $scratch no_such_runs] {trip_gain 1.0 trip_bow 0.0}
+} -returnCodes error -match glob -result {*no file*}
+
+test parameters-notes "a note is written as a comment, which the model skips" -body {
+    set path [file join $scratch notes.par]
+    fit::write_parameters $path {trip_gain 1.0066} here {trip_droop 0.0203}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^trip_gain 1.0066$} $text] [regexp -line {^# trip_droop 0.0203$} $text] \
+        [regexp -line {^trip_droop} $text]
+} -result {1 1 0}
+
 # ramp: a core falling at 20 mV/us with a 20 ns release delay, and a far end
 # 0.5 mV above it from the buffer's lag
 

@@ -180,11 +180,12 @@ model: netlists pex
 # HDR on the model at the three corners: the fit with the HDR block runs, G and d,
 # eight decades of photocurrent at T_INT = 4096 and 2048, the transfer curve and
 # the dynamic range. The table is written even when a corner fails.
+# The delay table is benches/hdr_delay.txt unless HDR_DELAY names another
 hdr_model: netlists pex
 	@rm -rf build/hdr_model && mkdir -p build/hdr_model
 	set -o pipefail; status=0; \
-	signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS) -j $(JOBS) --out build/hdr_model/first 2>&1 | tee build/hdr_model/sim.log || status=1; \
-	tclsh scripts/hdr_report.tcl build/hdr_model/first/spec/hdr_model "signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS)" > build/hdr_model/hdr_model.rst || exit 1; \
+	HDR_DELAY=$(HDR_DELAY) signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS) -j $(JOBS) --out build/hdr_model/first 2>&1 | tee build/hdr_model/sim.log || status=1; \
+	tclsh scripts/hdr_report.tcl build/hdr_model/first/spec/hdr_model "$(if $(HDR_DELAY),HDR_DELAY=$(HDR_DELAY) )signoff sim sweeps/hdr_model.toml hdr_model $(CORNERS)" > build/hdr_model/hdr_model.rst || exit 1; \
 	mv build/hdr_model/hdr_model.rst doc/hdr_model.rst; \
 	tclsh scripts/hdr_plot.tcl build/hdr_model/first/spec/hdr_model doc/hdr_transfer.png || exit 1; \
 	exit $$status

@@ -65,6 +65,52 @@ proc hdr::delay_clocks {latency base root n {period ""}} {
     return [expr {$latency + ($base + $root * sqrt($held)) / $period}]
 }
 
+# The delay table of every corner and supply: '# ...' lines, then 'a VALUE'
+# and 'b VALUE', with d = a + b sqrt(n) in clocks and n the logic's hdr_count.
+# Returns a dict of a and b.
+proc hdr::delay_table {path} {
+    if {![file readable $path]} {
+        error "hdr: no delay table $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set table [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            if {[dict size $table] > 0} {
+                error "hdr: $path has a comment after its values"
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words key value
+        if {[llength $words] != 2 || $key ni {a b} || ![string is double -strict $value]} {
+            error "hdr: $path: unreadable line '$line'"
+        }
+        if {[dict exists $table $key]} {
+            error "hdr: $path gives $key twice"
+        }
+        dict set table $key $value
+    }
+    foreach key {a b} {
+        if {![dict exists $table $key]} {
+            error "hdr: $path gives no $key"
+        }
+    }
+    return $table
+}
+
+# d in clocks at a count from the table
+proc hdr::table_delay {table n} {
+    integer $n n
+    return [expr {[dict get $table a] + [dict get $table b] * sqrt($n)}]
+}
+
 # The logic's latency from one release: the count less the whole clocks
 # before comp rose (ns after the exposure's start). For a release at a random
 # phase this is the mean of n + 1/2 - t / T, the part of d that the logic adds.
@@ -104,34 +150,36 @@ proc hdr::light {flag n reset signal g d exposure} {
     }
 }
 
-# Accurate range of a sweep: points {current flag n error_pct} in any order.
-# Among the released points with n from n_least to T_INT, the longest run of
-# neighbours whose errors all lie within the tolerance gives the range: its
-# least and greatest current, their ratio in dB and its worst error. misses
-# counts the points with n inside that lie outside the tolerance.
-proc hdr::accurate_range {points exposure {tolerance 5.0} {n_least 20}} {
+# Accurate range of a sweep: points {current flag n time error_pct} in any
+# order, time the measured time n + 1/2 - d in clocks. Among the released points
+# with time from time_least to T_INT, the widest run of neighbours whose
+# errors all lie within the tolerance gives the range: its least and greatest
+# current, their ratio in dB and its worst error. misses counts the points
+# inside that lie outside the tolerance.
+proc hdr::accurate_range {points exposure {tolerance 5.0} {time_least 20.0}} {
     set rows {}
     foreach point $points {
-        if {[llength $point] != 4} {
-            error "hdr: point '$point' is not {current flag n error_pct}"
+        if {[llength $point] != 5} {
+            error "hdr: point '$point' is not {current flag n time error_pct}"
         }
-        lassign $point current flag n error
+        lassign $point current flag n time error
         number $current current
         if {$current <= 0} {
             error "hdr: current $current is not positive"
         }
         if {$flag eq "released"} {
             integer $n n
+            number $time time
             number $error error_pct
         } elseif {$flag ni {dim early}} {
             error "hdr: unknown flag '$flag'"
         }
-        lappend rows [list $current $flag $n $error]
+        lappend rows [list $current $flag $n $time $error]
     }
     set inside {}
     foreach row [lsort -real -index 0 $rows] {
-        lassign $row current flag n error
-        if {$flag eq "released" && $n >= $n_least && $n <= $exposure} {
+        lassign $row current flag n time error
+        if {$flag eq "released" && $time >= $time_least && $n <= $exposure} {
             lappend inside $row
         }
     }
@@ -139,31 +187,33 @@ proc hdr::accurate_range {points exposure {tolerance 5.0} {n_least 20}} {
     set run {}
     set misses 0
     foreach row [concat $inside [list {}]] {
-        if {$row ne "" && abs([lindex $row 3]) <= $tolerance} {
+        if {$row ne "" && abs([lindex $row 4]) <= $tolerance} {
             lappend run $row
             continue
         }
         if {$row ne ""} {
             incr misses
         }
-        if {[llength $run] > [llength $best]} {
+        if {[llength $run] > 1 && ([llength $best] < 2
+                || [lindex $run end 0] / [lindex $run 0 0] > [lindex $best end 0] / [lindex $best 0 0])} {
             set best $run
         }
         set run {}
     }
     if {[llength $best] < 2} {
-        error "hdr: [llength $best] neighbouring points with n from $n_least to $exposure within $tolerance %, fewer than 2"
+        error "hdr: [llength $best] neighbouring points with a measured time from $time_least to $exposure clocks within $tolerance %, fewer than 2"
     }
     set worst 0.0
     foreach row $best {
-        if {abs([lindex $row 3]) > abs($worst)} {
-            set worst [lindex $row 3]
+        if {abs([lindex $row 4]) > abs($worst)} {
+            set worst [lindex $row 4]
         }
     }
     set least [lindex $best 0 0]
     set greatest [lindex $best end 0]
     return [dict create least $least greatest $greatest db [expr {20.0 * log10($greatest / $least)}] \
-        worst_pct $worst misses $misses points [llength $inside]]
+        worst_pct $worst misses $misses points [llength $inside] \
+        shortest_time [lindex $best end 3] shortest_n [lindex $best end 2]]
 }
 
 # kTC noise in volts rms of a capacitance at a temperature in C

@@ -99,44 +99,105 @@ test latency-outside "a release at or before the start fails" -body {
     hdr::latency 12 0.0
 } -returnCodes error -match glob -result {*not inside the exposure*}
 
+# delay table
+
+test table-known "a and b of the table, and d = a + b sqrt(n)" -body {
+    set table [hdr::delay_table [file join $cases hdr_delay_standin.txt]]
+    list [dict get $table a] [dict get $table b] [format %.3f [hdr::table_delay $table 100]] \
+        [format %.3f [hdr::table_delay $table 0]]
+} -result {0.59 0.41 4.690 0.590}
+
+test table-grows "d grows with n" -body {
+    set table [dict create a 0.5 b 0.4]
+    expr {[hdr::table_delay $table 400] - [hdr::table_delay $table 100]}
+} -result 4.0
+
+test table-no-b "a table without b fails" -body {
+    hdr::delay_table [file join $cases hdr_delay_no_b.txt]
+} -returnCodes error -match glob -result {*gives no b*}
+
+test table-garbled "a garbled value fails" -body {
+    hdr::delay_table [file join $cases hdr_delay_garbled.txt]
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test table-twice "a value given twice fails" -body {
+    hdr::delay_table [file join $cases hdr_delay_twice.txt]
+} -returnCodes error -match glob -result {*gives a twice*}
+
+test table-comment-after "a comment after the values fails" -body {
+    hdr::delay_table [file join $cases hdr_delay_comment_after.txt]
+} -returnCodes error -match glob -result {*comment after its values*}
+
+test table-missing "a missing table fails" -body {
+    hdr::delay_table [file join $cases no_such_delay.txt]
+} -returnCodes error -match glob -result {*no delay table*}
+
+test table-count-garbled "a count that is no count fails" -body {
+    hdr::table_delay {a 0.5 b 0.4} 2.5
+} -returnCodes error -match glob -result {*not a count*}
+
 # accurate range
 
-test range-known "the range runs from the knee to n = 20" -body {
+test range-known "the range runs from the knee to a measured time of 20 clocks" -body {
     set points {
-        {1e-10 dim 0 {}} {2e-10 released 4000 1.0} {1e-9 released 800 -2.0}
-        {1e-8 released 80 3.0} {4e-8 released 20 4.5} {1e-7 released 8 30.0}
+        {1e-10 dim 0 {} {}} {2e-10 released 4000 3975.0 1.0} {1e-9 released 800 788.0 -2.0}
+        {1e-8 released 80 75.0 3.0} {4e-8 released 24 20.5 4.5} {4.4e-8 released 22 19.6 1.0}
+        {1e-7 released 8 6.0 30.0}
     }
     set range [hdr::accurate_range $points 4096]
     list [dict get $range least] [dict get $range greatest] [format %.2f [dict get $range db]] \
-        [dict get $range worst_pct] [dict get $range misses]
-} -result {2e-10 4e-8 46.02 4.5 0}
+        [dict get $range worst_pct] [dict get $range misses] [dict get $range shortest_n] \
+        [dict get $range shortest_time]
+} -result {2e-10 4e-8 46.02 4.5 0 24 20.5}
+
+test range-time-not-count "a point with n over 20 but a measured time under 20 is outside" -body {
+    set range [hdr::accurate_range {{1e-9 released 800 795.0 1.0} {3e-8 released 21 18.0 1.0}} 4096 5.0 20.0]
+    dict get $range points
+} -returnCodes error -match glob -result {*fewer than 2*}
 
 test range-worst-first "the worst error is kept when it comes first" -body {
-    set range [hdr::accurate_range {{1e-9 released 800 -4.0} {2e-9 released 400 1.0} {3e-9 released 300 0.5}} 4096]
+    set range [hdr::accurate_range {{1e-9 released 800 795.0 -4.0} {2e-9 released 400 395.0 1.0} {3e-9 released 300 295.0 0.5}} 4096]
     dict get $range worst_pct
 } -result -4.0
 
 test range-worst-last "the worst error is kept when it comes last, given in another order" -body {
-    set range [hdr::accurate_range {{3e-9 released 300 -4.0} {1e-9 released 800 1.0} {2e-9 released 400 0.5}} 4096]
+    set range [hdr::accurate_range {{3e-9 released 300 295.0 -4.0} {1e-9 released 800 795.0 1.0} {2e-9 released 400 395.0 0.5}} 4096]
     dict get $range worst_pct
 } -result -4.0
 
-test range-miss "a point beyond 5 % ends the run, and the longer run is kept" -body {
+test range-miss "a point beyond 5 % ends the run, and the wider run is kept" -body {
     set points {
-        {1e-10 released 4000 1.0} {2e-10 released 2000 1.0} {3e-10 released 1400 8.0}
-        {1e-9 released 400 1.0} {2e-9 released 200 1.0} {3e-9 released 130 1.0} {4e-9 released 100 2.0}
+        {1e-10 released 4000 3995 1.0} {2e-10 released 2000 1995 1.0} {3e-10 released 1400 1395 8.0}
+        {1e-9 released 400 395 1.0} {2e-9 released 200 195 1.0} {3e-9 released 130 125 1.0} {4e-9 released 100 95 2.0}
     }
     set range [hdr::accurate_range $points 4096]
     list [dict get $range least] [dict get $range greatest] [dict get $range misses]
 } -result {1e-9 4e-9 1}
 
+test range-wider-fewer "a wider run of fewer points wins over a narrow run of many" -body {
+    set points {
+        {1e-10 released 4000 3995 1.0} {1e-9 released 400 395 1.0} {3e-9 released 130 125 9.0}
+        {1.0e-8 released 40 35 1.0} {1.1e-8 released 36 31 1.0} {1.2e-8 released 33 28 1.0} {1.3e-8 released 30 25 1.0}
+    }
+    set range [hdr::accurate_range $points 4096]
+    list [dict get $range least] [dict get $range greatest]
+} -result {1e-10 1e-9}
+
 test range-short "fewer than two points inside fails" -body {
-    hdr::accurate_range {{1e-9 released 800 1.0} {1e-7 released 5 1.0}} 4096
+    hdr::accurate_range {{1e-9 released 800 795 1.0} {1e-7 released 5 2.0 1.0}} 4096
 } -returnCodes error -match glob -result {*fewer than 2*}
 
 test range-garbled "a garbled flag fails" -body {
-    hdr::accurate_range {{1e-9 lit 800 1.0} {2e-9 released 400 1.0}} 4096
+    hdr::accurate_range {{1e-9 lit 800 795 1.0} {2e-9 released 400 395 1.0}} 4096
 } -returnCodes error -match glob -result {*unknown flag*}
+
+test range-old-points "a point without its measured time fails" -body {
+    hdr::accurate_range {{1e-9 released 800 1.0} {2e-9 released 400 1.0}} 4096
+} -returnCodes error -match glob -result {*is not {current flag n time error_pct}*}
+
+test range-time-garbled "a garbled measured time fails" -body {
+    hdr::accurate_range {{1e-9 released 800 79x 1.0} {2e-9 released 400 395 1.0}} 4096
+} -returnCodes error -match glob -result {*not a number*}
 
 # noise
 
@@ -242,17 +303,19 @@ test hold-flat "a ramp that never fell fails" -body {
 # hdr fit, from merged nodes drawn at the deck's times with a known capacitance,
 # kick, static trip level and release delay
 
-proc hdr_rows {capacitance kick static base root held_times vddd {early 0}} {
+proc hdr_rows {capacitance kick static base root held_times vddd {early 0} {late {}}} {
     set times [blocks::hdr_times]
     set start [expr {[dict get $times start] + 1e-9}]
     set stop [dict get $times stop]
     set level [expr {2.3 + $kick}]
     set currents {}
     set releases {}
+    set index 0
     foreach held $held_times {
         set speed [expr {($level - $static) / ($held - $base - $root * sqrt($held))}]
         lappend currents [expr {$speed * $capacitance}]
-        lappend releases [expr {$start + $held}]
+        lappend releases [expr {$start + $held + ([dict exists $late $index] ? [dict get $late $index] : 0.0)}]
+        incr index
     }
     set sample {}
     for {set time 0.0} {$time <= $stop} {set time [expr {$time + 0.25e-6}]} {
@@ -299,9 +362,121 @@ test hdr-current "a photocurrent that is no number fails" -body {
     fit::hdr $rows [blocks::hdr_times] [lreplace $currents 1 1 abc] 1.2 2.3
 } -returnCodes error -match glob -result {*not a positive number*}
 
+test release-delay-known "base + root sqrt(t), t the release's own time" -body {
+    # sqrt(t) = (1e-4 + sqrt(1e-8 + 4 (1 us + 20 ns))) / 2 = 1.0611874e-3, so the
+    # delay is 20 ns + 106.119 ns and t = 1.126119 us = 1.0611874e-3 ^ 2
+    set delay [fit::release_delay 1e-6 20e-9 1e-4]
+    list [format %.3f [expr {1e9 * $delay}]] [format %.6f [expr {1e6 * (1e-6 + $delay)}]]
+} -result {126.119 1.126119}
+
+test release-model-known "the model's release from its start level, static level and slope" -body {
+    # 0.5 V at 0.5 V/us crosses after 1 us
+    format %.3f [expr {1e9 * [fit::model_release 2.3 1.8 100e-15 50e-9 20e-9 1e-4]}]
+} -result 1126.119
+
+test hdr-residuals-exact "a model run gives each column the model's own release" -body {
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 {1.01e-6 1.027e-6 1.043e-6 5e-6 20e-6 80e-6 160e-6} 1.2] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    set worst 0.0
+    foreach column [dict get $fit columns] {
+        set worst [expr {max($worst, abs([dict get $column residual_clocks]))}]
+    }
+    list [expr {$worst < 2e-3}] [lmap column [dict get $fit columns] {dict get $column n}]
+} -result {1 {20 20 20 100 400 1600 3200}}
+
+test hdr-residuals-late-first "a column released ten clocks late, which the fit shares with the others, is the worst, listed first" -body {
+    set times {160e-6 1.01e-6 1.027e-6 1.043e-6 2e-6 5e-6 20e-6 80e-6}
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 $times 1.2 0 {0 500e-9}] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    set late [lindex [dict get $fit columns] 0]
+    list [expr {[dict get $fit release_worst_clocks] == [dict get $late residual_clocks]}] \
+        [format %.1f [dict get $late residual_clocks]] [dict get $late n] [dict get $late model_n]
+} -result {1 -5.3 3210 3204}
+
+test hdr-residuals-late-last "the same column is the worst when listed last" -body {
+    set times {1.01e-6 1.027e-6 1.043e-6 2e-6 5e-6 20e-6 80e-6 160e-6}
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 $times 1.2 0 {7 500e-9}] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    set late [lindex [dict get $fit columns] end]
+    list [expr {[dict get $fit release_worst_clocks] == [dict get $late residual_clocks]}] \
+        [format %.1f [dict get $late residual_clocks]] [dict get $late n] [dict get $late model_n]
+} -result {1 -5.3 3210 3204}
+
+test hdr-residuals-short "a short column released a clock late reads about a clock late" -body {
+    set times {1.01e-6 1.027e-6 1.043e-6 2e-6 5e-6 20e-6 80e-6 160e-6}
+    lassign [hdr_rows 95e-15 6e-3 1.79 20e-9 3e-4 $times 1.2 0 {1 50e-9}] rows currents
+    set fit [fit::hdr $rows [blocks::hdr_times] $currents 1.2 2.3]
+    set late [lindex [dict get $fit columns] 1]
+    list [expr {[dict get $late residual_clocks] < -0.5 && [dict get $late residual_clocks] > -1.0}] \
+        [dict get $late n] [dict get $late model_n]
+} -result {1 21 20}
+
 test hdr-missing "a folder without HDR results fails" -body {
     fit::hdr_all [file join $scratch no_such_runs] {trip_offset 0 trip_gain 1 trip_bow 0} 1.2
 } -returnCodes error -match glob -result {*no file*}
+
+# operating points of the block decks
+
+test fallback-after-stepping "the transient operating point after failed stepping is found" -body {
+    set channel [open [file join $cases ngspice_fallback.log] r]
+    set text [read $channel]
+    close $channel
+    blocks::fallback $text
+} -result 1
+
+test fallback-direct "a transient operating point started directly is not the fallback" -body {
+    set channel [open [file join $cases ngspice_optran.log] r]
+    set text [read $channel]
+    close $channel
+    blocks::fallback $text
+} -result 0
+
+test fallback-gmin "gmin stepping that completes is not the fallback" -body {
+    set channel [open [file join $cases ngspice_gmin.log] r]
+    set text [read $channel]
+    close $channel
+    blocks::fallback $text
+} -result 0
+
+test fallback-order "a failed stepping after the transient operating point is not the fallback" -body {
+    blocks::fallback "Note: Transient op started\nNote: Transient op finished successfully\nWarning: source stepping failed"
+} -result 0
+
+test optran-direct "a block deck goes from Newton to the transient operating point without stepping" -body {
+    list [blocks::optran] [blocks::optran 1]
+} -result {{optran 1 0 0 100n 10u 0} {optran 1 1 0 100n 10u 0}}
+
+# A stand-in ngspice that prints a log from tests/cases
+proc fake_ngspice {log} {
+    global scratch
+    set bin [file join $scratch fake_bin]
+    file mkdir $bin
+    set path [file join $bin ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\ncat '$log'"
+    close $channel
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+proc run_fake {log} {
+    global env scratch
+    set saved $env(PATH)
+    set env(PATH) "[fake_ngspice $log]:$saved"
+    set folder [file join $scratch fake_run]
+    file mkdir $folder
+    set status [catch {blocks::run_deck $folder fake "* fake deck\n.end"} result]
+    set env(PATH) $saved
+    return -code [expr {$status ? "error" : "ok"}] $result
+}
+
+test run-deck-fallback "a run whose log shows the fallback fails" -body {
+    run_fake [file join $cases ngspice_fallback.log]
+} -returnCodes error -match glob -result {*transient fallback after failed stepping*}
+
+test run-deck-direct "a run started on the transient operating point passes" -body {
+    dict get [run_fake [file join $cases ngspice_optran.log]] cpu
+} -result 21.3
 
 # report
 
@@ -317,6 +492,23 @@ test report-rows "each corner's figure lands in its own column" -body {
         [regexp -line {^merged node, FD with photodiode \(fF\)\s+96\.00\s+100\.00\s+92\.00\s*$} $text] \
         [regexp -line {^hold run, CPU \(s\)\s+10\.2\s+15\.1\s+8\.0\s*$} $text]
 } -result {1 1 1 1}
+
+test report-release "each column's counts and residual land in their corner's column" -body {
+    set text [report [file join $cases hdr_record]]
+    list [regexp -line {^column 1, 53.4 nA: n, run / model\s+20 / 20\s+21 / 21\s+19 / 19\s*$} $text] \
+        [regexp -line {^column 2, 0.297 nA: residual \(clocks\)\s+-0\.825\s+-1\.641\s+\+0\.412\s*$} $text] \
+        [regexp -line {^droop run, CPU \(s\)\s+37\.4\s+38\.0\s+35\.1\s*$} $text] \
+        [regexp -line {^   d = 0.55 \+ 0.42 sqrt\(n\) clocks$} $text] \
+        [regexp {tests/cases/hdr_delay_standin.txt} $text]
+} -result {1 1 1 1 1}
+
+test report-tables "corners that used different delay tables fail" -body {
+    report [file join $cases hdr_record_tables]
+} -returnCodes error -match glob -result {*different delay tables*}
+
+test report-no-droop "a corner without its droop run fails" -body {
+    report [file join $cases hdr_record_no_droop]
+} -returnCodes error -match glob -result {*no droop block run*}
 
 test report-missing-run "a corner without its hdr block run fails" -body {
     report [file join $cases hdr_record_short]

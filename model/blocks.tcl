@@ -618,9 +618,9 @@ proc blocks::run_hdr {folder vddd} {
     return $runs
 }
 
-# droop deck: the ramp generator at the corner's calibrated trim with the
-# column and a reference-style pixel reset through RD to VREFL, once before the
-# ramp and once opened at droopCount on a falling ramp
+# droop deck: the ramp generator at the trim of the model's own search, with
+# the column and a reference-style pixel reset through RD to VREFL, once opened
+# before the ramp and once at droopCount on the falling ramp
 namespace eval blocks {
     variable droopCount 264
     variable droopLevel 2.044
@@ -639,8 +639,8 @@ proc blocks::droop_times {} {
         open $open stop [expr {$open + 10e-6}]]
 }
 
-# States of a logic line as {time level} pairs, times in s from the deck's
-# events plus a count of clocks
+# PWL of a logic line from {time clocks level} states: one of the deck's times
+# plus a count of clocks, and the level 0 or 1
 proc blocks::clocked {states vddd} {
     variable clock
     set points {}

@@ -57,6 +57,14 @@ if {[llength [lsort -unique $tables]] != 1} {
     exit 1
 }
 set table [lindex $tables 0]
+set tablePath [file join [file dirname [file dirname [file normalize [info script]]]] $table]
+if {![file readable $tablePath]} {
+    puts stderr "hdr_report: no delay table $tablePath"
+    exit 1
+}
+set channel [open $tablePath r]
+set tableNotes [lmap line [split [read $channel] \n] {expr {[string index $line 0] eq "#" ? $line : [continue]}}]
+close $channel
 foreach name {delay_table_a delay_table_b} {
     if {[llength [lsort -unique [dict values [dict get $figures $name]]]] != 1} {
         puts stderr "hdr_report: $name differs between the corners"
@@ -85,7 +93,7 @@ proc table {rows} {
     global corners
     set rule "[string repeat = 52] [string repeat = 12] [string repeat = 12] [string repeat = 12]"
     puts $rule
-    puts [format "%-52s %-12s %-12s %-12s" figure {*}$corners]
+    puts [string trimright [format "%-52s %-12s %-12s %-12s" figure {*}$corners]]
     puts $rule
     foreach row $rows {
         lassign $row label variable name scale format
@@ -148,7 +156,7 @@ puts "merged node                      V = V0 - I t / C, V0 = VRST + kick when i
 puts "held ramp                        the ramp at the hold, plus a step, then a drift                  hold_step, hold_drift"
 puts "static trip                      released while held >= trip_level(V) + shift                     static_trip_shift"
 puts "release                          comp rises base + root sqrt(t) after the crossing                hold_release_base, hold_release_root"
-puts "droop                            a reset opened at ramp level V_set trips droop (V0 - V_set) high  trip_droop"
+puts "droop                            a reset opened at ramp level V_set trips droop (V0 - V_set) high trip_droop"
 puts "================================ ================================================================ ======================================="
 puts ""
 puts "In the release, t is the release's own time from the exposure's start, so the model"
@@ -182,10 +190,11 @@ puts "by the droop that its FD missed, and trip_droop is that shift over the ram
 puts "before the reset opened. The model does not read trip_droop yet, so the fit writes it"
 puts "to the parameter file as a comment line and the model's conversions stand as they were."
 puts ""
-puts "Every block deck starts its supplies from zero, and ngspice goes straight to its"
-puts "transient operating point when Newton fails (\`optran 0 0 0 100n 10u 0\`). The"
-puts "transient fallback after failed gmin and source stepping leaves about 4 pS to ground"
-puts "on every floating node, and model/blocks.tcl fails a run whose log shows it."
+puts "Every block deck that runs a transient starts its supplies from zero, and ngspice"
+puts "goes from Newton straight to its transient operating point, with no gmin or source"
+puts "stepping (\`optran 1 0 0 100n 10u 0\`). The transient fallback after failed"
+puts "stepping leaves about 4 pS to ground on every floating node, and model/blocks.tcl"
+puts "fails a run whose log shows it."
 puts ""
 puts "A bench asks for the HDR runs with the mode hdr of model::prepare (the slice and"
 puts "make hdr_model do, the inl bench does not), and calls the model like this:"
@@ -269,6 +278,14 @@ puts "Every corner reconstructs with the table in $table:"
 puts ""
 puts "   d = [dict get $figures delay_table_a typ] + [dict get $figures delay_table_b typ] sqrt(n) clocks"
 puts ""
+puts "Its own lines say where it comes from:"
+puts ""
+puts "::"
+puts ""
+foreach line $tableNotes {
+    puts "   $line"
+}
+puts ""
 table {
     {"table's d at n = 20 (clocks)" figures d_table_20_clocks 1 %.2f}
     {"table's d at n = 4096 (clocks)" figures d_table_4096_clocks 1 %.2f}
@@ -288,7 +305,8 @@ puts "T_INT whose E lies within 5 %. The linear range is the largest dim E over 
 puts "floor, and the floor is estimated from .noise (the CDS pair of doc/noise.rst) with"
 puts "the kTC noise of the two resets that HDR does not cancel, the merged node's before S"
 puts "and the FD's before R. The dynamic range runs from the floor's photocurrent at T_INT"
-puts "to the top of the accurate range, so it is an estimate too."
+puts "to the top of the accurate range, so it is an estimate too. The plot leaves out the"
+puts "released points whose measured time is under 8 clocks."
 puts ""
 table {
     {"accurate range at 4096, measured (dB)" figures accurate_db_4096 1 %.1f}

@@ -8,6 +8,7 @@ set logs [lsort [concat \
     [glob -nocomplain -directory $root build/signoff/*/spec/*/*/dac.log] \
     [glob -nocomplain -directory $root build/signoff/*/spec/*/*/hold.log] \
     [glob -nocomplain -directory $root build/signoff/*/spec/*/*/hdr.log] \
+    [glob -nocomplain -directory $root build/signoff/*/spec/*/*/droop.log] \
     [glob -nocomplain -directory $root build/signoff/*/spec/*/*/trip_*.log]]]
 if {[llength $logs] == 0} {
     puts stderr "cpu_report: no simulation logs under build/signoff"

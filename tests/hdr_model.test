@@ -499,12 +499,16 @@ test report-release "each column's counts and residual land in their corner's co
         [regexp -line {^column 2, 0.297 nA: residual \(clocks\)\s+-0\.825\s+-1\.641\s+\+0\.412\s*$} $text] \
         [regexp -line {^droop run, CPU \(s\)\s+37\.4\s+38\.0\s+35\.1\s*$} $text] \
         [regexp -line {^   d = 0.55 \+ 0.42 sqrt\(n\) clocks$} $text] \
-        [regexp {tests/cases/hdr_delay_standin.txt} $text]
-} -result {1 1 1 1 1}
+        [regexp {tests/cases/hdr_delay_standin.txt} $text] [regexp -line {^   # Stand-in for benches/hdr_delay.txt} $text]
+} -result {1 1 1 1 1 1}
 
 test report-tables "corners that used different delay tables fail" -body {
     report [file join $cases hdr_record_tables]
 } -returnCodes error -match glob -result {*different delay tables*}
+
+test report-missing-table "a delay table that is not there fails" -body {
+    report [file join $cases hdr_record_missing_table]
+} -returnCodes error -match glob -result {*no delay table*}
 
 test report-no-droop "a corner without its droop run fails" -body {
     report [file join $cases hdr_record_no_droop]

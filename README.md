@@ -78,7 +78,7 @@ which `make test` prints.
 | HDR step at the knee (project row) | +-1 % | 0.57 % at typ, 0.96 % at slow, 1.17 % at fast (missed, pending) | hdr |
 | HDR held ramp over T_INT = 4096, 127 columns releasing (project row) | <= 1 mV | 0.010 to 0.020 mV | hdr_hold |
 | HDR read column's release with 127 others releasing (project row) | +-1 clock | 0 at every corner (1 at 2.7 V, typical) | hdr |
-| HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 106.0 to 106.3 dB; accurate range 46 dB measured, linear range 59 dB estimated | hdr_model |
+| HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 105.4 to 105.9 dB; accurate range 45.4 to 45.6 dB measured from a measured time of 20 clocks with a stand-in delay table, linear range 59 dB estimated | hdr_model |
 | dark CDS, no photo charge | none | -1 code at typ | slice (make dark) |
 | logic bench, around the model | 0 failures | 0 failures in 12,051 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
@@ -112,7 +112,7 @@ them. CI reruns every row at every corner it names.
 | `make dark` | runs the slice's image conversion at typical with no photo charge (sweeps/dark.toml), and writes doc/dark.rst |
 | `make hdr` | runs `make hdr_slice` and `make hdr_model` |
 | `make hdr_slice` | runs the whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the fine search, the G search on transistors, a dim and a bright row at T_INT = 512, each against the model's row; writes doc/hdr_slice.rst |
-| `make hdr_model` | fits the model with its HDR block runs at the three corners, sweeps eight decades of photocurrent at T_INT = 4096 and 2048, and writes the transfer curve (doc/hdr_transfer.png) and the dynamic range (doc/hdr_model.rst) |
+| `make hdr_model` | fits the model with its HDR block runs at the three corners, sweeps eight decades of photocurrent at T_INT = 4096 and 2048, reconstructs them with the delay table benches/hdr_delay.txt (or the one that HDR_DELAY names), and writes the transfer curve with its error (doc/hdr_transfer.png) and the dynamic range (doc/hdr_model.rst) |
 | `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
 | `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |
 | `make inl` | fits the model at typ, slow and fast, calibrates it with the whole search and converts 1024 levels from the reset level to 0.6 V below it; writes doc/inl.rst and doc/inl.png |
@@ -150,6 +150,7 @@ The model follows these equations, with u the ramp core's fall from its rest lev
 | merged node (HDR) | V = VRST + merged_kick - I t / C while txb_img is on and rstb_img off | merged_capacitance, merged_kick |
 | held ramp (HDR) | the ramp at the hold, plus a step, then a drift | hold_step, hold_drift |
 | release (HDR) | the column lets go when the held ramp lies static_trip_shift above the trip level of the node, and comp rises base + root sqrt(t) later, t from the exposure's start | static_trip_shift, hold_release_base, hold_release_root |
+| droop (HDR) | a reset that opens on the falling ramp at level V_set trips higher in FD terms by trip_droop (V0 - V_set); fitted, and written to the parameter file as a comment until the model reads it | trip_droop |
 
 trip_gain carries the droop of FD during the ramp and the coupling from COL and LINE,
 since the trip runs measure the ramp against the FD level set before the ramp. The
@@ -167,7 +168,15 @@ benches/column_load.spice:
 | dac | operating points of the DAC into the ramp core at 255 and with each bit off | the bit currents |
 | trip | the pixel reset through RD to 2.3, 2.0 and 1.7 V, then a PWL ramp of 20 and of 40 mV/us | the trip level against FD, the delay, the reset kick |
 | hold (HDR) | the ramp generator from a settled DAC at trim 192, held at count 650 through the hold switch's level shifter | the held level's step and drift |
-| hdr (HDR) | five columns on one held ramp, each pixel's merged node reset to VRST and released near 20, 80, 320, 1280 and 3200 clocks by its photocurrent | the merged node's capacitance and kick, the static trip, the release delay |
+| hdr (HDR) | eight columns on one held ramp, each pixel's merged node reset to VRST and released by its photocurrent: three near n = 20, a third of a clock apart at typical, and the others near 40, 80, 320, 1280 and 3200 clocks | the merged node's capacitance and kick, the static trip, the release delay |
+| droop (HDR) | the ramp generator at the trim of the model's own search, with a reference-style reset through RD to VREFL opened once before the ramp and once at count 264 of the falling ramp | trip_droop |
+
+Every deck that runs a transient brings its supplies up from zero, and ngspice goes
+from Newton straight to its transient operating point, without gmin or source
+stepping (`optran 1 0 0 100n 10u 0`). The DAC deck's operating points keep gmin
+stepping. The transient operating point that follows failed stepping leaves about
+4 pS to ground on every floating node for the whole run, so model/blocks.tcl fails a
+run whose log shows it.
 
 In the last make model (doc/model.rst, run before the HDR parts were added to the
 model) the model's whole search ended at trim 195, 212 and 176 at typ, slow and
@@ -180,7 +189,8 @@ levels that the transistors held at the start of each image ramp, at the model's
 calibrated trim. In make corners it gave one code less than the transistors at typ
 (203 against 204), slow (196 against 197) and fast (211 against 213), so
 model_error_pct is 0.49, 0.51 and 0.94 %. The block runs of one corner, with the HDR
-runs that the slice asks for, take 100 to 140 s of CPU (make corners).
+runs that the slice asks for, took 195 to 323 s of CPU in the last make hdr_model
+(doc/hdr_model.rst), on a machine that other runs shared.
 
 Two slips were run through the inl bench on a patched copy at the three corners. The
 ramp sink that loses its cascode (tests/faults/ramp_sink_cascode.patch) bends the
@@ -214,10 +224,11 @@ one that the reset conversion saw.
 The HDR runs are made only where a bench asks for them, with `model::prepare $folder
 $vddd hdr` (the slice and make hdr_model do, inl does not). `model::hdr_constants`
 then gives the model's G, from the logic's own G search on the model, and the parts of
-the release delay d, and `model::hdr_row` runs one HDR row at a photocurrent and T_INT,
-from the merged node's and FD's reset levels that a transistor run measured, and gives
-the flag, n, R, S, G, d and E. doc/hdr_model.rst shows the calls and the fitted
-parameters at each corner.
+the model's own release delay, and `model::hdr_row` runs one HDR row at a photocurrent
+and T_INT, from the merged node's and FD's reset levels that a transistor run
+measured, and gives the flag, n, R, S, G, d and E, with d from a delay table
+(`hdr::delay_table`) when one is passed. doc/hdr_model.rst shows the calls and the
+fitted parameters at each corner.
 
 ## Tools
 

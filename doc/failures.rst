@@ -345,3 +345,16 @@ Block decks on the transient fallback
    ramp and hold decks did already, and the DAC deck keeps gmin stepping. A run
    whose log shows a transient operating point after failed stepping fails.
    The trip levels moved by under 0.04 mV and the DAC currents not at all.
+
+Model's release early at short counts
+   The release fit took the merged node's level at comp's rise, while the model
+   runs the node as a straight line from VRST plus the mean kick. On the
+   eight-column hdr run of make hdr_model at typical, the node at comp's rise lay
+   1.3 to 3.8 mV above that line, the most in the bright columns: their kick is
+   larger (6.0 against the mean 5.5 mV), and every node ends about 2.5 mV above
+   the line of its own early fall. Parameters fitted that way put the model's
+   release 0.13 to 0.20 clocks early near n = 20 at the three corners, and 8.8
+   (typical) and 13.4 clocks (fast) early near n = 3200. The fit now takes the
+   model's own line, VRST plus the mean kick less I t / C, at comp's rise, and the
+   same run gives residuals within 0.012 clocks near n = 20 and 0.57, 1.51 and
+   2.10 clocks near n = 3200 (typical, slow, fast).

@@ -1,19 +1,14 @@
 // atrip column sequencer, counter and trim search
 //
-// We run the single-slope conversions of one column here. Each conversion
-// releases the ramp with the count at zero and latches the count on the first
-// synchronised low of comp, while the sequence around it drives the reset drain,
-// the pixel resets and the transfer gate. RD returns to VSS before every ramp,
-// so that the other rows stay held in reset. After rst_n the pixels are parked and
-// the ramp trim is searched until VREFH and VREFL land SPAN_TARGET codes apart,
-// and then each conv gives one image conversion with digital CDS.
-//
-// With hdr high a conv asks for an HDR row instead. The merged photodiode and FD
-// are held in reset while the ramp falls N_TH counts and holds there as a
-// threshold, and the exposure then starts at t0: a pixel that falls below the
-// threshold before t0 + T_INT gives its time count, and any other pixel gets a
-// signal conversion. A reset conversion ends every row, and before an HDR row we
-// may measure G, the offset between a hold count and a conversion code.
+// We run the single-slope conversions of one column: each releases the ramp with
+// the count at zero and latches the count at the first synchronised low of comp,
+// while the sequence around it drives the reset drain, the pixel resets and the
+// transfer gate. After rst_n the trim is searched until VREFH and VREFL land
+// SPAN_TARGET codes apart, and each conv then gives an image conversion with
+// digital CDS, or with hdr high an HDR row, whose ramp holds at N_TH through the
+// exposure and times a bright pixel's fall through it. Before an HDR row we may
+// measure G, the offset between a hold count and a conversion code, on the
+// reference pixel in the direction in which a pixel releases.
 
 module atrip_ctrl #(
   parameter int RAMP_RESET_CLKS   = 40,   // ramp in reset before every release
@@ -28,36 +23,44 @@ module atrip_ctrl #(
   parameter int SPAN_TARGET       = 256,  // codes between VREFH and VREFL
   parameter int FINE_BITS         = 3,    // bits searched around trim_in
   parameter int N_TH              = 650,  // HDR threshold as a hold count
-  parameter int HOLD_SETTLE_CLKS  = 8,    // held ramp settling before t0 or a G read
+  parameter int HOLD_SETTLE_CLKS  = 8,    // held ramp settling before t0 or the first G step
   parameter int TINT_BASE_CLKS    = 512,  // exposure at hdr_tint 0
-  parameter int G_BITS            = 6     // bits of the G search
+  parameter int G_BITS            = 6,    // bits of G
+  parameter int G_FINE_ABOVE      = 4,    // G steps above g_in with g_load
+  parameter int G_FINE_STEPS      = 8     // G steps with g_load
 ) (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              comp,
-  input  logic              conv,
-  input  logic              hdr,
-  input  logic        [1:0] hdr_tint,
-  input  logic              g_req,
-  input  logic              g_auto,
-  input  logic              trim_load,
-  input  logic        [7:0] trim_in,
-  input  logic              early_stop,
-  output logic        [7:0] trim,
-  output logic              ramp_rstb,
-  output logic              ramp_hold,
-  output logic              rstb_img,
-  output logic              txb_img,
-  output logic              rstb_ref,
-  output logic              rstb_rows,
-  output logic        [3:0] rd_sel,
-  output logic        [9:0] code,
-  output logic signed [10:0] cds,
-  output logic       [11:0] hdr_count,
-  output logic       [11:0] status,
-  output logic              cal_done,
-  output logic              busy,
-  output logic              ovf
+  input  logic                     clk,
+  input  logic                     rst_n,
+  input  logic                     comp,
+  input  logic                     conv,
+  input  logic                     hdr,
+  input  logic               [1:0] hdr_tint,
+  input  logic                     g_req,
+  input  logic                     g_auto,
+  input  logic                     g_load,
+  input  logic        [G_BITS-1:0] g_in,
+  input  logic                     trim_load,
+  input  logic               [7:0] trim_in,
+  input  logic                     early_stop,
+  output logic               [7:0] trim,
+  output logic                     ramp_rstb,
+  output logic                     ramp_hold,
+  output logic                     rstb_img,
+  output logic                     txb_img,
+  output logic                     rstb_ref,
+  output logic                     rstb_rows,
+  output logic               [3:0] rd_sel,
+  output logic               [9:0] code,
+  output logic signed       [10:0] cds,
+  output logic              [11:0] hdr_count,
+  output logic               [9:0] hdr_reset,
+  output logic               [9:0] hdr_signal,
+  output logic signed [G_BITS+1:0] g_low,
+  output logic signed       [10:0] g_droop,
+  output logic              [11:0] status,
+  output logic                     cal_done,
+  output logic                     busy,
+  output logic                     ovf
 );
 
   localparam int HOLD_BITS  = $clog2(STARTUP_HOLD_CLKS + RAMP_RESET_CLKS + 1);
@@ -66,6 +69,8 @@ module atrip_ctrl #(
   localparam int TIMER_BITS = $clog2(BREAK_CLKS + RD_SETTLE_CLKS + PULSE_CLKS
                                      + RELEASE_GAP_CLKS + FD_SETTLE_CLKS + HOLD_SETTLE_CLKS + 1);
   localparam int EXPOSURE_BITS = $clog2((TINT_BASE_CLKS << 3) + 2);
+  localparam int TRIAL_BITS = G_BITS + 2;
+  localparam int STEP_BITS  = $clog2((1 << G_BITS) + 1);
   localparam logic [G_BITS-1:0] G_TOP = '1;
 
   // Reset-drain selections
@@ -121,22 +126,32 @@ module atrip_ctrl #(
   localparam logic [5:0] G_LOW_RESET        = 6'd34;
   localparam logic [5:0] G_LOW_PARK         = 6'd35;
   localparam logic [5:0] G_LOW_CONVERT      = 6'd36;
-  localparam logic [5:0] G_TRIAL_SELECT     = 6'd37;
-  localparam logic [5:0] G_TRIAL_RESET      = 6'd38;
-  localparam logic [5:0] G_TRIAL_PARK       = 6'd39;
-  localparam logic [5:0] G_TRIAL_HOLD       = 6'd40;
-  localparam logic [5:0] G_TRIAL_READ       = 6'd41;
-  localparam logic [5:0] G_TRIAL_DECIDE     = 6'd42;
-  localparam logic [5:0] HDR_MERGE_SELECT   = 6'd43;
-  localparam logic [5:0] HDR_MERGE_RESET    = 6'd44;
-  localparam logic [5:0] HDR_OPEN           = 6'd45;
-  localparam logic [5:0] HDR_EXPOSE         = 6'd46;
-  localparam logic [5:0] HDR_SIGNAL_DONE    = 6'd47;
-  localparam logic [5:0] HDR_RESET_SELECT   = 6'd48;
-  localparam logic [5:0] HDR_RESET          = 6'd49;
-  localparam logic [5:0] HDR_RESET_PARK     = 6'd50;
-  localparam logic [5:0] HDR_RESET_CONVERT  = 6'd51;
-  localparam logic [5:0] HDR_RESULT         = 6'd52;
+  localparam logic [5:0] G_SCAN_PARK        = 6'd37;
+  localparam logic [5:0] G_SCAN_HOLD        = 6'd38;
+  localparam logic [5:0] G_HIGH_SELECT      = 6'd39;
+  localparam logic [5:0] G_HIGH_RESET       = 6'd40;
+  localparam logic [5:0] G_REF_SELECT       = 6'd41;
+  localparam logic [5:0] G_REF_RESET        = 6'd42;
+  localparam logic [5:0] G_STEP_PARK        = 6'd43;
+  localparam logic [5:0] G_STEP_READ        = 6'd44;
+  localparam logic [5:0] G_STEP_RESUME      = 6'd45;
+  localparam logic [5:0] G_DROOP_SELECT     = 6'd46;
+  localparam logic [5:0] G_DROOP_CONVERT    = 6'd47;
+  localparam logic [5:0] G_DONE             = 6'd48;
+  localparam logic [5:0] HDR_MERGE_SELECT   = 6'd49;
+  localparam logic [5:0] HDR_MERGE_RESET    = 6'd50;
+  localparam logic [5:0] HDR_OPEN           = 6'd51;
+  localparam logic [5:0] HDR_EXPOSE         = 6'd52;
+  localparam logic [5:0] HDR_SIGNAL_DONE    = 6'd53;
+  localparam logic [5:0] HDR_DIM_SELECT     = 6'd54;
+  localparam logic [5:0] HDR_DIM_RESET      = 6'd55;
+  localparam logic [5:0] HDR_DIM_PARK       = 6'd56;
+  localparam logic [5:0] HDR_DIM_CONVERT    = 6'd57;
+  localparam logic [5:0] HDR_REL_SELECT     = 6'd58;
+  localparam logic [5:0] HDR_REL_RESET      = 6'd59;
+  localparam logic [5:0] HDR_REL_PARK       = 6'd60;
+  localparam logic [5:0] HDR_REL_CONVERT    = 6'd61;
+  localparam logic [5:0] HDR_RESULT         = 6'd62;
 
   localparam logic [1:0] SEARCH   = 2'd0;
   localparam logic [1:0] FINAL_K  = 2'd1;
@@ -150,6 +165,7 @@ module atrip_ctrl #(
   logic [HOLD_BITS-1:0]  ramp_held;
   logic                  boot_hold;
   logic [3:0]            rd_target;
+  logic                  parking;
 
   logic       comp_meta, comp_sync;
   logic       conv_meta, conv_sync, conv_last;
@@ -164,7 +180,7 @@ module atrip_ctrl #(
   logic [1:0] take_tint;
   logic       take_g;
 
-  // HDR row and G search
+  // HDR row
   logic                     row_hdr;
   logic [1:0]               row_tint;
   logic                     hold_ramp;
@@ -174,15 +190,23 @@ module atrip_ctrl #(
   logic [EXPOSURE_BITS-1:0] exposure_clks;
   logic                     released;
   logic                     reset_first;
+  logic                     reset_ovf;
   logic                     hold_latch;
   logic                     early;
-  logic [G_BITS-1:0]        g_value;
-  logic [G_BITS-1:0]        g_bit;
-  logic [G_BITS-1:0]        g_next;
-  logic [G_BITS-1:0]        g_result;
-  logic                     g_edge;
-  logic                     g_valid;
-  logic [9:0]               g_hold;
+
+  // G measurement: the trial G of each scan step, the steps left, the count
+  // at which the droop conversion's reset opens
+  logic signed [TRIAL_BITS-1:0] g_trial;
+  logic [STEP_BITS-1:0]         g_steps;
+  logic                         scan_first;
+  logic [9:0]                   open_count;
+  logic                         opening;
+  logic [G_BITS-1:0]            g_result;
+  logic                         g_edge;
+  logic                         g_valid;
+  logic signed [10:0]           scan_hold;
+  logic signed [10:0]           open_at;
+  logic signed [12:0]           g_sum;
 
   logic [9:0] count;
   logic       latched;
@@ -208,11 +232,13 @@ module atrip_ctrl #(
 
   assign trip        = !latched && !comp_sync;
   assign window_end  = count == 10'(COUNT_MAX - 1);
-  assign early_end   = stop_early && latched && count == last_count + 10'(STOP_DELAY_CLKS);
   assign hold_done   = ramp_held >= HOLD_BITS'(boot_hold ? STARTUP_HOLD_CLKS : RAMP_RESET_CLKS);
   assign pair_diff   = $signed({1'b0, last_count}) - $signed({1'b0, first_count});
   assign span_offset = 12'(pair_diff) - 12'(SPAN_TARGET);
   assign span_error  = span_offset[11] ? -span_offset : span_offset;
+
+  // A conversion that opens a reset on the way down ends only after its park
+  assign early_end   = stop_early && latched && !opening && !parking && count == last_count + 10'(STOP_DELAY_CLKS);
 
   // Requests and modes
   assign conv_edge = conv_sync && !conv_last;
@@ -223,9 +249,12 @@ module atrip_ctrl #(
   // T_INT
   assign exposure_clks = EXPOSURE_BITS'(TINT_BASE_CLKS) << row_tint;
 
-  // A hold count N stands for code N + G, so a trial of G holds the ramp at k_L - G
-  assign g_next = g_value | g_bit;
-  assign g_hold = last_count > 10'(g_next) ? last_count - 10'(g_next) : 10'd1;
+  // A hold count N stands for code N + G, so the scan holds at k_L - G for its
+  // first trial G, and the droop conversion's reset opens at N_TH - N*. After
+  // that conversion G = G_L + k_L - k''.
+  assign scan_hold = $signed({1'b0, first_count}) - 11'(g_trial);
+  assign open_at   = 11'(N_TH) - $signed({1'b0, count});
+  assign g_sum     = 13'(g_low) - 13'(pair_diff);
 
   assign status = {cal_done, busy, ovf, released, early, g_edge, 6'(g_result)};
 
@@ -245,6 +274,10 @@ module atrip_ctrl #(
       ovf        <= 1'b0;
       ramp_hold  <= 1'b0;
       hdr_count  <= 12'd0;
+      hdr_reset  <= 10'd0;
+      hdr_signal <= 10'd0;
+      g_low      <= '0;
+      g_droop    <= 11'sd0;
 
       step        <= BOOT_PD_SELECT;
       op          <= OP_NONE;
@@ -252,6 +285,7 @@ module atrip_ctrl #(
       ramp_held   <= '0;
       boot_hold   <= 1'b1;
       rd_target   <= RD_OFF;
+      parking     <= 1'b0;
       comp_meta   <= 1'b1;
       comp_sync   <= 1'b1;
       conv_meta   <= 1'b0;
@@ -270,10 +304,14 @@ module atrip_ctrl #(
       exposure     <= '0;
       released     <= 1'b0;
       reset_first  <= 1'b0;
+      reset_ovf    <= 1'b0;
       hold_latch   <= 1'b0;
       early        <= 1'b0;
-      g_value      <= '0;
-      g_bit        <= '0;
+      g_trial      <= '0;
+      g_steps      <= '0;
+      scan_first   <= 1'b0;
+      open_count   <= 10'd0;
+      opening      <= 1'b0;
       g_result     <= '0;
       g_edge       <= 1'b0;
       g_valid      <= 1'b0;
@@ -345,28 +383,33 @@ module atrip_ctrl #(
           exposing <= 1'b0;
       end
 
+      // Break before make, then let RD settle. The other rows are held in
+      // reset while RD rests at VSS, and let go a clock before RD leaves it. A
+      // park may also run beside a conversion (parking).
+      if (op == OP_SELECT || parking) begin
+        if (timer != 0) begin
+          timer <= timer - 1'b1;
+        end else if (rd_sel == rd_target) begin
+          if (rd_target == RD_VSS)
+            rstb_rows <= 1'b0;
+          parking <= 1'b0;
+          if (op == OP_SELECT)
+            op <= OP_NONE;
+        end else if (!rstb_rows) begin
+          rstb_rows <= 1'b1;
+          timer     <= TIMER_BITS'(BREAK_CLKS - 1);
+        end else if (rd_sel != RD_OFF) begin
+          rd_sel <= RD_OFF;
+          timer  <= TIMER_BITS'(BREAK_CLKS - 1);
+        end else begin
+          rd_sel <= rd_target;
+          timer  <= TIMER_BITS'(RD_SETTLE_CLKS - 1);
+        end
+      end
+
       case (op)
 
-        // Break before make, then let RD settle. The other rows are held in
-        // reset while RD rests at VSS, and let go a clock before RD leaves it.
-        OP_SELECT: begin
-          if (timer != 0) begin
-            timer <= timer - 1'b1;
-          end else if (rd_sel == rd_target) begin
-            if (rd_target == RD_VSS)
-              rstb_rows <= 1'b0;
-            op <= OP_NONE;
-          end else if (!rstb_rows) begin
-            rstb_rows <= 1'b1;
-            timer     <= TIMER_BITS'(BREAK_CLKS - 1);
-          end else if (rd_sel != RD_OFF) begin
-            rd_sel <= RD_OFF;
-            timer  <= TIMER_BITS'(BREAK_CLKS - 1);
-          end else begin
-            rd_sel <= rd_target;
-            timer  <= TIMER_BITS'(RD_SETTLE_CLKS - 1);
-          end
-        end
+        OP_SELECT: ;
 
         // Photodiode reset releases the transfer gate first so that the
         // photodiode is left empty when its exposure starts
@@ -420,7 +463,7 @@ module atrip_ctrl #(
         end
 
         // Ramp held at count hold_count: the sink's current goes to the dump node
-        // A dim HDR row's signal ramp also latches its trip on the way down
+        // An HDR row's signal ramp also latches its trip on the way down
         OP_HOLD: begin
           count <= count + 1'b1;
           if (hold_latch && trip) begin
@@ -441,12 +484,21 @@ module atrip_ctrl #(
         end
 
         // Count, latch, and end early or at the window's end. A missed trip
-        // reads as COUNT_MAX with the overflow flag.
+        // reads as COUNT_MAX with the overflow flag. The droop conversion opens
+        // the reference's reset at count open_count and parks RD a clock later,
+        // as the step after a pulse would.
         OP_COUNT: begin
           count <= count + 1'b1;
           if (trip) begin
             latched    <= 1'b1;
             last_count <= count;
+          end
+          if (opening && count == open_count - 10'd1)
+            rstb_ref <= 1'b1;
+          if (opening && count == open_count) begin
+            opening   <= 1'b0;
+            rd_target <= RD_VSS;
+            parking   <= 1'b1;
           end
           if (window_end || early_end) begin
             ramp_rstb <= 1'b0;
@@ -624,8 +676,8 @@ module atrip_ctrl #(
                   request_g    <= g_req;
                 end
                 if (take_hdr && (take_g || g_auto && !g_valid)) begin
-                  g_value <= '0;
-                  g_bit   <= 1'b1 << (G_BITS - 1);
+                  g_trial <= g_load ? TRIAL_BITS'(g_in) + TRIAL_BITS'(G_FINE_ABOVE) : TRIAL_BITS'(G_TOP);
+                  g_steps <= g_load ? STEP_BITS'(G_FINE_STEPS) : STEP_BITS'(1 << G_BITS);
                   step    <= G_LOW_SELECT;
                 end else begin
                   step <= IMG_REF_SELECT;
@@ -633,9 +685,7 @@ module atrip_ctrl #(
               end
             end
 
-            // G search: convert VREFL, then hold the ramp at k_L - G for each
-            // trial G from the MSB and read comp. A low comp means the held ramp
-            // lies below FD, so the trial is within G and its bit is kept.
+            // G measurement, k_L first: the reference at VREFL converted
             G_LOW_SELECT: begin
               rd_target <= RD_VREFL;
               op        <= OP_SELECT;
@@ -657,61 +707,111 @@ module atrip_ctrl #(
               hold_ramp  <= 1'b0;
               timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
               op         <= OP_ARM;
-              step       <= G_TRIAL_SELECT;
+              step       <= G_SCAN_PARK;
             end
-            G_TRIAL_SELECT: begin
-              rd_target <= RD_VREFL;
+
+            // Scan on one held ramp from k_L - G_hi. The reference is parked at
+            // its floor first, so that the column does not trip on the way down.
+            G_SCAN_PARK: begin
+              first_count <= last_count;
+              first_ovf   <= last_ovf;
+              rstb_ref    <= 1'b0;
+              timer       <= TIMER_BITS'(PULSE_CLKS - 1);
+              op          <= OP_PULSE;
+              step        <= G_SCAN_HOLD;
+            end
+            G_SCAN_HOLD: begin
+              hold_ramp  <= 1'b1;
+              hold_count <= scan_hold > 11'sd0 ? 10'(scan_hold) : 10'd1;
+              scan_first <= 1'b1;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= G_HIGH_SELECT;
+            end
+
+            // One step: the reference reset to VREFH trips the column, then
+            // reset to VREFL under the held ramp, parked, and comp read
+            G_HIGH_SELECT: begin
+              rd_target <= RD_VREFH;
               op        <= OP_SELECT;
-              step      <= G_TRIAL_RESET;
+              step      <= G_HIGH_RESET;
             end
-            G_TRIAL_RESET: begin
+            G_HIGH_RESET: begin
               rstb_ref <= 1'b0;
               timer    <= TIMER_BITS'(PULSE_CLKS - 1);
               op       <= OP_PULSE;
-              step     <= G_TRIAL_PARK;
+              step     <= G_REF_SELECT;
             end
-            G_TRIAL_PARK: begin
+            G_REF_SELECT: begin
+              rd_target <= RD_VREFL;
+              op        <= OP_SELECT;
+              step      <= G_REF_RESET;
+            end
+            G_REF_RESET: begin
+              rstb_ref <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= G_STEP_PARK;
+            end
+            G_STEP_PARK: begin
               rd_target <= RD_VSS;
               op        <= OP_SELECT;
-              step      <= G_TRIAL_HOLD;
-            end
-            G_TRIAL_HOLD: begin
-              hold_ramp  <= 1'b1;
-              hold_count <= g_hold;
-              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
-              op         <= OP_ARM;
-              step       <= G_TRIAL_READ;
+              step      <= G_STEP_READ;
             end
 
-            // comp is read as sampled HOLD_SETTLE_CLKS after the hold, as at t0
-            G_TRIAL_READ: begin
-              if (timer != 0) begin
-                timer <= timer - 1'b1;
-              end else begin
-                timer <= TIMER_BITS'(1);
-                step  <= G_TRIAL_DECIDE;
+            // The park ends 14 clocks after the pulse, past HOLD_SETTLE_CLKS, so
+            // comp is read at once. A released column means the held ramp lies
+            // above the reference's release level: that count is N*, and the
+            // ramp runs one more count for the next step. A trip ends the scan,
+            // and so does the last step.
+            G_STEP_READ: begin
+              if (comp_sync || scan_first) begin
+                g_low      <= g_trial;
+                open_count <= open_at > 11'sd0 ? 10'(open_at) : 10'd1;
               end
-            end
-            G_TRIAL_DECIDE: begin
-              if (timer != 0) begin
-                timer <= timer - 1'b1;
+              if (comp_sync && g_steps != STEP_BITS'(1)) begin
+                ramp_hold  <= 1'b0;
+                count      <= count + 1'b1;
+                g_trial    <= g_trial - 1'b1;
+                g_steps    <= g_steps - 1'b1;
+                scan_first <= 1'b0;
+                step       <= G_STEP_RESUME;
               end else begin
+                g_edge    <= comp_sync || scan_first;
                 hold_ramp <= 1'b0;
                 ramp_hold <= 1'b0;
                 ramp_rstb <= 1'b0;
                 ramp_held <= '0;
-                if (!comp_sync)
-                  g_value <= g_next;
-                g_bit <= g_bit >> 1;
-                if (g_bit == G_BITS'(1)) begin
-                  g_result <= comp_sync ? g_value : g_next;
-                  g_edge   <= comp_sync ? g_value == '0 : g_next == G_TOP;
-                  g_valid  <= 1'b1;
-                  step     <= IMG_REF_SELECT;
-                end else begin
-                  step <= G_TRIAL_SELECT;
-                end
+                step      <= G_DROOP_SELECT;
               end
+            end
+            G_STEP_RESUME: begin
+              ramp_hold <= 1'b1;
+              step      <= G_HIGH_SELECT;
+            end
+
+            // Droop conversion: the reference's reset stays on at VREFL through
+            // the release and opens at N_TH - N* on the falling ramp
+            G_DROOP_SELECT: begin
+              rd_target <= RD_VREFL;
+              op        <= OP_SELECT;
+              step      <= G_DROOP_CONVERT;
+            end
+            G_DROOP_CONVERT: begin
+              rstb_ref   <= 1'b0;
+              opening    <= 1'b1;
+              stop_early <= 1'b1;
+              timer      <= '0;
+              op         <= OP_ARM;
+              step       <= G_DONE;
+            end
+
+            // G = G_L + k_L - k'', clipped
+            G_DONE: begin
+              g_droop  <= -pair_diff;
+              g_result <= g_sum < 13'sd0 ? '0 : g_sum > $signed(13'(G_TOP)) ? G_TOP : G_BITS'(g_sum);
+              g_valid  <= 1'b1;
+              step     <= IMG_REF_SELECT;
             end
 
             // The reference FD creeps up from leakage while idle, so it is
@@ -809,74 +909,98 @@ module atrip_ctrl #(
               end
             end
 
-            // A pixel that has not released is converted as a signal level
-            // A dim pixel's signal ramp runs on past every trip above the
-            // threshold (N_TH + G with G under 64) and holds there for its reset
+            // RSTB, TXB, RD and the ramp serve 128 columns, so from here the row
+            // runs the same whatever this column did. The signal ramp runs on past
+            // every trip above the threshold (N_TH + G with G under 64) and holds
+            // there, and a dim pixel's S is latched on the way down.
             HDR_EXPOSE: begin
               if (!exposing) begin
-                if (released) begin
-                  step <= HDR_RESET_SELECT;
-                end else begin
-                  hold_ramp  <= 1'b1;
-                  hold_latch <= 1'b1;
-                  hold_count <= 10'(N_TH + (1 << G_BITS));
-                  timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
-                  op         <= OP_ARM;
-                  step       <= HDR_SIGNAL_DONE;
-                end
+                hold_ramp  <= 1'b1;
+                hold_latch <= 1'b1;
+                hold_count <= 10'(N_TH + (1 << G_BITS));
+                timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+                op         <= OP_ARM;
+                step       <= HDR_SIGNAL_DONE;
               end
             end
             HDR_SIGNAL_DONE: begin
-              first_count <= last_count;
-              first_ovf   <= last_ovf;
-              hold_latch  <= 1'b0;
-              step        <= HDR_RESET_SELECT;
+              hdr_signal <= last_count;
+              first_ovf  <= last_ovf;
+              hold_latch <= 1'b0;
+              step       <= HDR_DIM_SELECT;
             end
 
-            // Merged reset again, and its level. A dim pixel's S is FD after the
-            // transfer gate opened as the held ramp jumped back to VSTART, and
-            // both edges lift FD (about 13 and 12 mV at typical). So its merged
-            // node is reset under the held ramp as at t0, the reset switch opens,
-            // and a clock later the transfer gate opens as the ramp resets: R
-            // carries the same edges. A released pixel's R stands for the merged
-            // node at t0, so there the ramp is already reset and the transfer
-            // gate opens first.
-            HDR_RESET_SELECT: begin
+            // R for a dim pixel. Its S is FD after the transfer gate opened as
+            // the held ramp jumped back to VSTART, and both edges lift FD (about
+            // 13 and 12 mV at typical). So the merged node is reset under the
+            // held ramp as at t0, the reset switch opens, and a clock later the
+            // transfer gate opens as the ramp resets: R carries the same edges.
+            HDR_DIM_SELECT: begin
               rd_target <= RD_VRST;
               op        <= OP_SELECT;
-              step      <= HDR_RESET;
+              step      <= HDR_DIM_RESET;
             end
-            HDR_RESET: begin
+            HDR_DIM_RESET: begin
               rstb_img    <= 1'b0;
               txb_img     <= 1'b0;
-              reset_first <= !released;
+              reset_first <= 1'b1;
               timer       <= TIMER_BITS'(PULSE_CLKS - 1);
               op          <= OP_PULSE;
-              step        <= HDR_RESET_PARK;
+              step        <= HDR_DIM_PARK;
             end
-            HDR_RESET_PARK: begin
+            HDR_DIM_PARK: begin
               rd_target <= RD_VSS;
               op        <= OP_SELECT;
-              step      <= HDR_RESET_CONVERT;
+              step      <= HDR_DIM_CONVERT;
             end
-            HDR_RESET_CONVERT: begin
+            HDR_DIM_CONVERT: begin
               stop_early <= early_stop;
               hold_ramp  <= 1'b0;
+              timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
+              op         <= OP_ARM;
+              step       <= HDR_REL_SELECT;
+            end
+
+            // R for a released pixel stands for the merged node at t0, so the
+            // ramp is already in reset and the transfer gate opens first
+            HDR_REL_SELECT: begin
+              hdr_reset <= last_count;
+              reset_ovf <= last_ovf;
+              rd_target <= RD_VRST;
+              op        <= OP_SELECT;
+              step      <= HDR_REL_RESET;
+            end
+            HDR_REL_RESET: begin
+              rstb_img <= 1'b0;
+              txb_img  <= 1'b0;
+              timer    <= TIMER_BITS'(PULSE_CLKS - 1);
+              op       <= OP_PULSE;
+              step     <= HDR_REL_PARK;
+            end
+            HDR_REL_PARK: begin
+              rd_target <= RD_VSS;
+              op        <= OP_SELECT;
+              step      <= HDR_REL_CONVERT;
+            end
+            HDR_REL_CONVERT: begin
+              stop_early <= early_stop;
               timer      <= TIMER_BITS'(FD_SETTLE_CLKS - 1);
               op         <= OP_ARM;
               step       <= HDR_RESULT;
             end
 
-            // A released pixel has no signal code, so its cds stays zero and
-            // only the reset conversion can set ovf
+            // The column's own flag picks its R. A released pixel has no signal
+            // code, so its cds stays zero and only its R can set ovf.
             HDR_RESULT: begin
-              code <= last_count;
               if (released) begin
-                cds <= 11'sd0;
-                ovf <= last_ovf;
+                code      <= last_count;
+                hdr_reset <= last_count;
+                cds       <= 11'sd0;
+                ovf       <= last_ovf;
               end else begin
-                cds <= $signed({1'b0, first_count}) - $signed({1'b0, last_count});
-                ovf <= last_ovf || first_ovf;
+                code <= hdr_reset;
+                cds  <= $signed({1'b0, hdr_signal}) - $signed({1'b0, hdr_reset});
+                ovf  <= first_ovf || reset_ovf;
               end
               step <= IMG_PARK_SELECT;
             end

@@ -10,7 +10,11 @@
 
 `timescale 1ns/1ps
 
-module atrip_model_analog (
+module atrip_model_analog #(
+  // The hold count and clock of the hdr block run, where static_trip_shift is fitted
+  parameter int  FIT_HOLD_COUNT = 650,
+  parameter real CLOCK_NS       = 50.0
+) (
   input  logic       ramp_rstb,
   input  logic       ramp_hold,
   input  logic       rstb_img,
@@ -69,11 +73,14 @@ module atrip_model_analog (
   real buffer_offset_slope = 0.0;
   real buffer_lag          = 0.0;
 
-  // Column: the ramp trips at offset + gain FD + bow (FD - 2)^2, comp a delay later
+  // Column: the ramp trips at offset + gain FD + bow (FD - 2)^2, comp a delay later.
+  // FD follows trip_droop of the ramp's fall after it was set, which trip_gain
+  // holds for an FD set before the ramp.
   real trip_offset = 0.0;
   real trip_gain   = 1.0;
   real trip_bow    = 0.0;
   real trip_delay  = 0.0;
+  real trip_droop  = 0.02;
 
   // Reset: FD lands at the level passed plus kick_offset + kick_slope (level - 2)
   real kick_offset = 0.0;
@@ -102,6 +109,8 @@ module atrip_model_analog (
   bit      holding       = 1'b0;
   real     held_level    = 0.0;
   real     held_since    = 0.0;
+  real     held_total    = 0.0;
+  real     static_droop  = 0.0;
   bit      integrating   = 1'b0;
   real     merged_start  = 0.0;
   real     exposure_start = 0.0;
@@ -209,9 +218,16 @@ module atrip_model_analog (
     return held_level + hold_drift * (at - held_since) * 1e-9;
   endfunction
 
-  // The held ramp against a still FD trips at its own level, not the moving one's
+  // The held ramp against a still FD trips at its own level, not the moving one's.
+  // static_trip_shift is taken at the fit's hold, and a hold elsewhere moves it by
+  // the droop that a conversion carries over the fall between the two levels.
   function automatic real static_trip_level(input real fd);
-    return trip_level(fd) + static_trip_shift;
+    return trip_level(fd) + static_trip_shift + static_droop;
+  endfunction
+
+  // Seconds that the ramp has run since its release, holds left out
+  function automatic real running_seconds();
+    return ($realtime - release_time - held_total) * 1e-9;
   endfunction
 
   function automatic bit released_at(input real at);
@@ -299,6 +315,7 @@ module atrip_model_analog (
     code = trim_override >= 0 ? trim_override : trim;
     release_time = $realtime;
     release_code = code;
+    held_total = 0.0;
     last_level = trip_level(column_level());
     last_trip_ns = 1e9 * trip_time(last_level, code);
     schedule_fall(ramp_run, last_trip_ns);
@@ -310,17 +327,38 @@ module atrip_model_analog (
     schedule_rise(ramp_run);
   end
 
-  // Hold: the ramp stays where it was, plus the hold step
+  // Hold: the ramp stays where it was, plus the hold step. A ramp that resumes
+  // goes on from where it stopped.
   always @(posedge ramp_hold)
     if (ramp_rstb === 1'b1) begin
-      held_level = ramp_level(($realtime - release_time) * 1e-9, release_code) + hold_step;
+      held_level = ramp_level(running_seconds(), release_code);
+      static_droop = trip_droop * (ramp_level(FIT_HOLD_COUNT * CLOCK_NS * 1e-9, release_code) - held_level);
+      held_level += hold_step;
       held_since = $realtime;
       holding = 1'b1;
       update_hold();
     end
 
-  always @(negedge ramp_hold)
+  always @(negedge ramp_hold) begin
+    if (holding)
+      held_total += $realtime - held_since;
     holding = 1'b0;
+  end
+
+  // A reference reset under the held ramp moves comp at once
+  always @(fd_ref)
+    if (holding)
+      update_hold();
+
+  // A reference reset that opens on the falling ramp sets FD late, so the trip
+  // comes trip_droop (V0 - V_set) higher than for an FD set before the ramp
+  always @(posedge rstb_ref)
+    if (ramp_rstb === 1'b1 && !holding && fd_ref >= column_level()) begin
+      ramp_run++;
+      last_level = trip_level(fd_ref) + trip_droop * (ramp_v0 - ramp_level(running_seconds(), release_code));
+      last_trip_ns = 1e9 * trip_time(last_level, release_code);
+      schedule_fall(ramp_run, max2(release_time + last_trip_ns - $realtime, trip_delay * 1e9));
+    end
 
   // Comp against the held ramp: the column's present state a comparator delay
   // from now, and a pending release where the merged node will cross the
@@ -443,6 +481,8 @@ module atrip_model_analog (
         trip_bow = value;
       else if (name == "trip_delay")
         trip_delay = value;
+      else if (name == "trip_droop")
+        trip_droop = value;
       else if (name == "kick_offset")
         kick_offset = value;
       else if (name == "kick_slope")
@@ -478,6 +518,8 @@ module atrip_model (
   input  logic        [1:0] hdr_tint,
   input  logic              g_req,
   input  logic              g_auto,
+  input  logic              g_load,
+  input  logic        [5:0] g_in,
   input  logic              trim_load,
   input  logic        [7:0] trim_in,
   input  logic              early_stop,
@@ -485,6 +527,10 @@ module atrip_model (
   output logic        [9:0] code,
   output logic signed [10:0] cds,
   output logic       [11:0] hdr_count,
+  output logic        [9:0] hdr_reset,
+  output logic        [9:0] hdr_signal,
+  output logic signed  [7:0] g_low,
+  output logic signed [10:0] g_droop,
   output logic       [11:0] status,
   output logic              cal_done,
   output logic              busy,
@@ -496,9 +542,9 @@ module atrip_model (
   logic [3:0] rd_sel;
 
   atrip_ctrl logic_core (
-    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto, .trim_load, .trim_in, .early_stop,
-    .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto, .g_load, .g_in, .trim_load, .trim_in,
+    .early_stop, .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
+    .code, .cds, .hdr_count, .hdr_reset, .hdr_signal, .g_low, .g_droop, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (

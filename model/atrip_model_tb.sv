@@ -15,14 +15,16 @@ module atrip_model_tb;
   logic              g_req = 1'b0;
   logic        [7:0] trim;
   logic       [11:0] hdr_count, status;
-  logic        [9:0] code;
+  logic        [9:0] code, hdr_reset, hdr_signal;
+  logic signed [7:0] g_low;
+  logic signed [10:0] g_droop;
   logic signed [10:0] cds;
   logic              cal_done, busy, ovf;
 
   atrip_model dut (
-    .clk, .rst_n, .conv, .hdr, .hdr_tint, .g_req, .g_auto(1'b0),
+    .clk, .rst_n, .conv, .hdr, .hdr_tint, .g_req, .g_auto(1'b0), .g_load(1'b0), .g_in(6'd0),
     .trim_load(1'b0), .trim_in(8'd0), .early_stop(1'b1),
-    .trim, .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
+    .trim, .code, .cds, .hdr_count, .hdr_reset, .hdr_signal, .g_low, .g_droop, .status, .cal_done, .busy, .ovf
   );
 
   // 20 MHz
@@ -126,6 +128,7 @@ module atrip_model_tb;
         $display("row current %g tint %0d code %0d cds %0d ovf %0d count %0d status %0d cross_ns %.3f release_ns %.3f",
                  current, tint_code, code, cds, ovf, hdr_count, status,
                  dut.analog.last_cross_ns, dut.analog.last_release_ns);
+        $display("row_g low %0d droop %0d", g_low, g_droop);
       end
       $fclose(file);
     end

@@ -22,6 +22,10 @@ module atrip_ctrl_tb;
   localparam int HOLD_SETTLE_CLKS  = 8;
   localparam int TINT_BASE_CLKS    = 512;
   localparam int G_TOP             = 63;
+  localparam int G_FINE_ABOVE      = 4;
+  localparam int G_FINE_STEPS      = 8;
+  localparam int G_STEPS           = 64;
+  localparam int MODEL_G           = -1000;  // g_shown for a G measurement that the model answers
   localparam real FORCE_RELEASE_NS = 200.0;  // past the model's comp delay after a ramp reset
 
   localparam logic [3:0] RD_OFF   = 4'b0000;
@@ -61,7 +65,9 @@ module atrip_ctrl_tb;
   localparam int CONV_G_LOW      = 3;
   localparam int CONV_HDR_SIGNAL = 4;
   localparam int CONV_HDR_RESET  = 5;
-  localparam int CONV_OTHER      = 6;
+  localparam int CONV_G_SCAN     = 6;
+  localparam int CONV_G_DROOP    = 7;
+  localparam int CONV_OTHER      = 8;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -73,6 +79,8 @@ module atrip_ctrl_tb;
   logic [1:0] hdr_tint = 2'd0;
   logic       g_req = 1'b0;
   logic       g_auto = 1'b0;
+  logic       g_load = 1'b0;
+  logic [5:0] g_in = 6'd0;
   wire        comp;
 
   logic [7:0]         trim;
@@ -82,6 +90,9 @@ module atrip_ctrl_tb;
   logic signed [10:0] cds;
   logic               cal_done, busy, ovf;
   logic        [11:0] hdr_count, status;
+  logic         [9:0] hdr_reset, hdr_signal;
+  logic signed  [7:0] g_low;
+  logic signed [10:0] g_droop;
 
   // status fields
   wire       released = status[8];
@@ -92,10 +103,10 @@ module atrip_ctrl_tb;
   always #(CLK_NS / 2) clk = ~clk;
 
   atrip_ctrl dut (
-    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto,
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint, .g_req, .g_auto, .g_load, .g_in,
     .trim_load, .trim_in, .early_stop,
     .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
+    .code, .cds, .hdr_count, .hdr_reset, .hdr_signal, .g_low, .g_droop, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
@@ -187,11 +198,25 @@ module atrip_ctrl_tb;
   int  threshold_release_at, hold_rise_at, hold_count_seen, t0_at, exposure_end_at, hold_fall_at;
   int  img_first_at = -1;
   bit  rows_held_at_end;
-  int  hdr_signal_code, hdr_reset_code;
-  bit  hdr_signal_ovf, hdr_reset_ovf;
+  int  hdr_signal_code;
+  bit  hdr_signal_ovf;
+  int  hdr_reset_codes[$];
+  bit  hdr_reset_ovfs[$];
+  int  hdr_reset_order[$];     // 1 for the reset switch opened first, 0 for the transfer gate
   int  g_low_code;
   bit  g_low_ovf;
-  int  g_holds[$];
+  int  g_droop_code;
+  int  g_holds[$];             // count at each hold of the scan ramp
+  int  g_resumes;
+  int  g_read_after_park[$];   // clocks from the park's end to the step's read (resume or scan end)
+  int  ramp_running;           // clocks that the ramp has run since its release, holds left out
+  int  resume_at = -1;
+  int  rows_held_cycle;
+
+  // Droop conversion and the park of the k_L conversion, for their timing
+  int  droop_open_count, droop_off_at, droop_vss_at, droop_rows_at, droop_open_cycle;
+  int  park_off, park_vss, park_rows;
+  int  ref_park_start = -1;
 
   function automatic void log_event(input int entry);
     events.push_back(entry);
@@ -215,7 +240,7 @@ module atrip_ctrl_tb;
 
   // Outputs may change only at a rising clock edge
   always @(trim, ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel, code, cds, hdr_count, status,
-           cal_done, busy, ovf)
+           hdr_reset, hdr_signal, g_low, g_droop, cal_done, busy, ovf)
     if (monitoring && $realtime > 0.0) begin
       real phase_ns;
       phase_ns = $realtime - CLK_NS / 2.0;
@@ -233,6 +258,14 @@ module atrip_ctrl_tb;
             $sformatf("rd_sel went %b to %b without an all-off clock", rd_prev, rd_sel));
       check(!rst_n || rstb_rows && rows_prev || rd_sel == RD_VSS, "RD left VSS with the rows held in reset");
       rd_since = cycle;
+      if (rd_sel == RD_OFF && ref_park_start >= 0 && park_off < 0)
+        park_off = cycle - ref_park_start;
+      if (rd_sel == RD_VSS && ref_park_start >= 0 && park_vss < 0)
+        park_vss = cycle - ref_park_start;
+      if (rd_sel == RD_OFF && droop_open_cycle >= 0 && droop_off_at < 0)
+        droop_off_at = cycle - droop_open_cycle;
+      if (rd_sel == RD_VSS && droop_open_cycle >= 0 && droop_vss_at < 0)
+        droop_vss_at = cycle - droop_open_cycle;
     end
 
     // Pulse starts
@@ -254,6 +287,11 @@ module atrip_ctrl_tb;
       check(rd_sel == RD_VSS && cycle - rd_since >= RD_SETTLE_CLKS,
             "rstb_rows fell without RD settled at VSS");
       mark("rows-held");
+      rows_held_cycle = cycle;
+      if (ref_park_start >= 0 && park_rows < 0)
+        park_rows = cycle - ref_park_start;
+      if (droop_open_cycle >= 0 && droop_rows_at < 0)
+        droop_rows_at = cycle - droop_open_cycle;
     end
     if (!rows_prev && rstb_rows)
       mark("rows-free");
@@ -268,9 +306,9 @@ module atrip_ctrl_tb;
 
     // Pulse ends. rstb_img rising with the transfer gate still on is an HDR
     // exposure's start, which only an HDR row may have, on the held ramp, or
-    // the reset of a dim HDR row after its exposure, which is made under the
-    // held signal ramp and opens the reset switch a clock ahead of the
-    // transfer gate.
+    // the first of an HDR row's two resets after its exposure, which is made
+    // under the held signal ramp and opens the reset switch a clock ahead of
+    // the transfer gate. The second opens the transfer gate first.
     if (!img_prev && rstb_img) begin
       mark("img-open");
       check(cycle - img_low_at >= PULSE_CLKS, "rstb_img pulse too short");
@@ -279,18 +317,26 @@ module atrip_ctrl_tb;
         t0_at = cycle;
         log_event(EV_T0 | rd_sel);
       end else if (pd_pulse && !txb_img) begin
-        check(hdr_allowed && dut.row_hdr && !dut.released && ramp_rstb && ramp_hold,
-              "rstb_img released ahead of txb_img outside a dim HDR row's reset on its held ramp");
+        check(hdr_allowed && dut.row_hdr && ramp_rstb && ramp_hold,
+              "rstb_img released ahead of txb_img outside an HDR row's reset on its held ramp");
         img_first_at = cycle;
+        hdr_reset_order.push_back(1);
       end else if (pd_pulse) begin
         check(txb_img && tx_high_at < cycle, "txb_img not released ahead of rstb_img");
-        check(!(dut.row_hdr && exposure_end_at > t0_at && t0_at >= 0 && !dut.released),
-              "a dim HDR row's reset released txb_img first");
+        if (dut.row_hdr && t0_at >= 0 && exposure_end_at > t0_at)
+          hdr_reset_order.push_back(0);
       end
     end
     if (!ref_prev && rstb_ref) begin
       check(cycle - ref_low_at >= PULSE_CLKS, "rstb_ref pulse too short");
       ref_high_at = cycle;
+      if (ramp_rstb && !ramp_hold) begin
+        check(conversion == CONV_G_DROOP, "the reference's reset opened on a running ramp outside the droop conversion");
+        droop_open_count = ramp_running;
+        droop_open_cycle = cycle;
+      end
+      if (!ramp_rstb && !calibrating && hdr_allowed && events[events.size() - 1] == (EV_REF | RD_VREFL))
+        ref_park_start = cycle;
     end
     if (!tx_prev && txb_img) begin
       mark("tx-open");
@@ -309,21 +355,34 @@ module atrip_ctrl_tb;
     if (!rstb_ref)
       check(rd_sel == rd_prev, "rd_sel moved during a reference reset");
 
-    // The hold only in an HDR row or a G search, only on a released ramp, and
-    // dropped with the ramp's reset
+    // The hold only in an HDR row or a G measurement, only on a released ramp,
+    // and dropped with the ramp's reset, but for the G scan's one-clock resumes
     if (!hold_prev && ramp_hold) begin
-      check(hdr_allowed && !calibrating, "ramp_hold rose outside an HDR row or a G search");
+      check(hdr_allowed && !calibrating, "ramp_hold rose outside an HDR row or a G measurement");
       check(ramp_prev && ramp_rstb, "ramp_hold rose on a ramp in reset");
       holding         = 1'b1;
-      if (t0_at < 0)
+      if (t0_at < 0 && conversion != CONV_G_SCAN)
         hold_rise_at = cycle;
       hold_count_seen = cycle - release_cycle;
+      if (conversion == CONV_G_SCAN)
+        g_holds.push_back(ramp_running);
+      if (resume_at >= 0) begin
+        check(cycle - resume_at == 1, $sformatf("the G scan resumed for %0d clocks", cycle - resume_at));
+        resume_at = -1;
+      end
       log_event(EV_HOLD | rd_sel);
     end
-    if (hold_prev && !ramp_hold) begin
+    if (hold_prev && !ramp_hold && ramp_rstb) begin
+      check(conversion == CONV_G_SCAN, "ramp_hold fell on a running ramp outside the G scan");
+      resume_at = cycle;
+      g_resumes++;
+      g_read_after_park.push_back(cycle - rows_held_cycle);
+    end else if (hold_prev && !ramp_hold) begin
       check(ramp_prev && !ramp_rstb, "ramp_hold fell without the ramp's reset");
       if (t0_at >= 0 && hold_fall_at < t0_at)
         hold_fall_at = cycle;
+      if (conversion == CONV_G_SCAN)
+        g_read_after_park.push_back(cycle - rows_held_cycle);
     end
     if (ramp_hold && !ramp_rstb)
       check(1'b0, "ramp_hold high with the ramp in reset");
@@ -347,6 +406,9 @@ module atrip_ctrl_tb;
         check(hdr_allowed && !calibrating, "threshold ramp outside an HDR row");
         threshold_release_at = cycle;
         threshold = 1'b1;
+      end else if (rd_sel == RD_VREFL && !rstb_ref) begin
+        check(hdr_allowed && !calibrating && rstb_rows, "droop ramp outside a G measurement, or with the rows held");
+        threshold = 1'b0;
       end else begin
         threshold = 1'b0;
         // the rows are held at their floor through every ramp
@@ -354,7 +416,8 @@ module atrip_ctrl_tb;
       end
       case (events[events.size() - 1])
         EV_REF | RD_VREFH:  conversion = CONV_CAL;
-        EV_REF | RD_VREFL:  conversion = calibrating ? CONV_CAL : CONV_G_LOW;
+        EV_REF | RD_VREFL:  conversion = calibrating ? CONV_CAL : rstb_ref ? CONV_G_LOW : CONV_G_DROOP;
+        EV_REF | RD_VSS:    conversion = CONV_G_SCAN;
         EV_FD | RD_VRST:    conversion = CONV_LN_RESET;
         EV_TX | RD_VSS:     conversion = CONV_LN_SIGNAL;
         EV_T0 | RD_VRST:    conversion = CONV_HDR_SIGNAL;
@@ -366,7 +429,10 @@ module atrip_ctrl_tb;
       release_ns    = $realtime - CLK_NS / 2.0;
       fell          = 1'b0;
       holding       = 1'b0;
+      ramp_running  = 0;
     end
+    if (ramp_rstb && !ramp_hold)
+      ramp_running++;
 
     // Ramp stop. A held ramp has its own checks in the HDR tasks, and every
     // other is judged against the trip that the model saw.
@@ -383,8 +449,7 @@ module atrip_ctrl_tb;
         code_check_at = cycle + 2;
         code_expected = expected_code;
       end else if (holding) begin
-        if (!threshold)
-          g_holds.push_back(hold_count_seen);
+        check(threshold || conversion == CONV_G_SCAN, "a held ramp outside an HDR row's threshold or the G scan");
       end else begin
         int  duration;
         bit  stops_early;
@@ -394,7 +459,7 @@ module atrip_ctrl_tb;
         overflow = expected_code >= COUNT_MAX;
         if (overflow) expected_code = COUNT_MAX;
         check(conversion != CONV_OTHER, "a conversion after no reset or transfer");
-        stops_early = calibrating || early_stop || conversion == CONV_G_LOW;
+        stops_early = calibrating || early_stop || conversion == CONV_G_LOW || conversion == CONV_G_DROOP;
         if (stops_early && !overflow)
           check(duration == (expected_code + STOP_DELAY_CLKS + 1 < COUNT_MAX ?
                              expected_code + STOP_DELAY_CLKS + 1 : COUNT_MAX),
@@ -430,9 +495,17 @@ module atrip_ctrl_tb;
             hdr_signal_code = expected_code;
             hdr_signal_ovf  = overflow;
           end
+          CONV_G_DROOP:
+            g_droop_code = expected_code;
           CONV_HDR_RESET: begin
-            hdr_reset_code = expected_code;
-            hdr_reset_ovf  = overflow;
+            hdr_reset_codes.push_back(expected_code);
+            hdr_reset_ovfs.push_back(overflow);
+
+            // a row's last conversion shows on code for a clock before its result
+            if (hdr_reset_codes.size() == 2) begin
+              check(code == expected_code, $sformatf("code %0d after a conversion of %0d", code, expected_code));
+              code_check_at = -1;
+            end
           end
           default: ;
         endcase
@@ -600,7 +673,10 @@ module atrip_ctrl_tb;
   int  pixel_kind;
   int  release_n;
   int  signal_code;
+  int  reset_dim_code;
+  int  reset_release_code;
   int  g_shown;
+  int  droop_shown;
   bit  with_g;
   bit  g_measured;
   int  row_tint;
@@ -612,37 +688,59 @@ module atrip_ctrl_tb;
   // A driver left waiting by a row that went wrong stops at its next step
   int  driver_id = 0;
 
+  // G measurement with comp forced: k_L from the model, each scan step released
+  // while its trial G (k_L less its count) is at least g_shown, and k'' at
+  // k_L - droop_shown
   task automatic drive_g(input int id);
-    real released_ns;
-    int  held;
     @(posedge ramp_rstb);
     @(negedge ramp_rstb);
-    for (int trial = 0; trial < 6; trial++) begin
-      @(posedge ramp_rstb);
+    @(posedge ramp_rstb);
+    if (id != driver_id) return;
+    force comp = 1'b1;
+    forever begin
+      @(negedge rstb_ref or negedge ramp_rstb);
       if (id != driver_id) return;
-      released_ns = $realtime;
-      force comp = 1'b1;
-      @(posedge ramp_hold);
-      if (id != driver_id) return;
-      held = $rtoi(($realtime - released_ns) / CLK_NS + 0.5);
+      if (!ramp_rstb) break;
       #(CLK_NS / 2);
-      if (held >= g_low_code - g_shown)
+      if (rd_sel == RD_VREFH)
         force comp = 1'b0;
-      @(negedge ramp_rstb);
-      #(FORCE_RELEASE_NS);
-      if (id != driver_id) return;
-      release comp;
+      else if (rd_sel == RD_VREFL && g_low_code - ramp_running >= g_shown)
+        force comp = 1'b1;
+      else if (rd_sel == RD_VREFL)
+        force comp = 1'b0;
     end
+    force_trip(id, g_low_code - droop_shown);
+    #(FORCE_RELEASE_NS);
+    if (id != driver_id) return;
+    release comp;
+  endtask
+
+  // comp high once the ramp before has reset, as the model has it, then a
+  // trip forced at a code on the next ramp (none for code 0) and that ramp's end
+  task automatic force_trip(input int id, input int trip_code);
+    #(FORCE_RELEASE_NS);
+    if (id != driver_id) return;
+    force comp = 1'b1;
+    @(posedge ramp_rstb);
+    if (id != driver_id) return;
+    if (trip_code > 0) begin
+      #((trip_code - 1.5) * CLK_NS);
+      force comp = 1'b0;
+    end
+    @(negedge ramp_rstb);
   endtask
 
   // comp low on the held threshold until the release, forced high for an early
-  // pixel, and the signal conversion's trip forced at signal_code
+  // pixel, and the trips of the three conversions after the exposure forced:
+  // S at signal_code for a pixel that has not released, then R_dim and R_rel
   task automatic drive_row(input int id);
     while (calibrating)
       @(negedge clk);
-    if (with_g)
+    if (with_g && g_shown != MODEL_G)
       drive_g(id);
-    @(posedge ramp_hold);
+    do
+      @(posedge ramp_hold);
+    while (rd_sel != RD_VRST);
     if (id != driver_id) return;
     #(CLK_NS / 2);
     if (pixel_kind == EARLY)
@@ -656,45 +754,52 @@ module atrip_ctrl_tb;
       force comp = 1'b1;
     end
     @(posedge txb_img);
+    force_trip(id, pixel_kind == RELEASE ? 0 : signal_code);
+    force_trip(id, reset_dim_code);
+    force_trip(id, reset_release_code);
     #(FORCE_RELEASE_NS);
     if (id != driver_id) return;
     release comp;
-    if (pixel_kind != RELEASE) begin
-      @(posedge ramp_rstb);
-      if (id != driver_id) return;
-      force comp = 1'b1;
-      if (signal_code > 0) begin
-        #((signal_code - 1.5) * CLK_NS);
-        force comp = 1'b0;
-      end
-      @(negedge ramp_rstb);
-      #(FORCE_RELEASE_NS);
-      if (id != driver_id) return;
-      release comp;
-    end
   endtask
 
   task automatic hdr_start(input int tint, input int kind, input int n, input int s_code, input bit g_request,
-                           input int g_value);
-    pixel_kind       = kind;
-    release_n        = n;
-    signal_code      = s_code;
-    g_shown          = g_value;
-    with_g           = g_request || g_auto && !g_measured;
-    row_tint         = tint;
-    row_start_events = events.size();
-    row_start_served = served;
-    g_before         = g_found;
-    g_edge_before    = g_edge;
-    g_low_code       = -1;
+                           input int g_value, input int droop = 5);
+    pixel_kind         = kind;
+    release_n          = n;
+    signal_code        = s_code;
+    reset_dim_code     = 150;
+    reset_release_code = 141;
+    g_shown            = g_value;
+    droop_shown        = droop;
+    with_g             = g_request || g_auto && !g_measured;
+    row_tint           = tint;
+    row_start_events   = events.size();
+    row_start_served   = served;
+    g_before           = g_found;
+    g_edge_before      = g_edge;
+    g_low_code         = -1;
+    g_droop_code       = -1;
+    g_resumes          = 0;
     g_holds.delete();
+    g_read_after_park.delete();
+    hdr_reset_codes.delete();
+    hdr_reset_ovfs.delete();
+    hdr_reset_order.delete();
+    ref_park_start       = -1;
+    park_off             = -1;
+    park_vss             = -1;
+    park_rows            = -1;
+    droop_open_cycle     = -1;
+    droop_open_count     = -1;
+    droop_off_at         = -1;
+    droop_vss_at         = -1;
+    droop_rows_at        = -1;
     threshold_release_at = -1;
     hold_rise_at         = -1;
     t0_at                = -1;
     exposure_end_at      = -1;
     hold_fall_at         = -1;
     hdr_signal_code      = -1;
-    hdr_reset_code       = -1;
     hdr_allowed          = 1'b1;
     driver_id++;
     fork
@@ -702,17 +807,47 @@ module atrip_ctrl_tb;
     join_none
   endtask
 
+  // The model's answer to one scan step: the reference reset to VREFL under
+  // the ramp held at count n releases the column when the held ramp lies above
+  // its static trip, which the droop between n and the fit's hold moves
+  function automatic bit model_releases(input int n);
+    real running, held, level;
+    running = analog.ramp_level(n * CLK_NS * 1e-9, trim);
+    held    = running + analog.hold_step;
+    level   = analog.trip_level(analog.reset_level(VREFL)) + analog.static_trip_shift
+              + analog.trip_droop * (analog.ramp_level(N_TH * CLK_NS * 1e-9, trim) - running);
+    return held >= level;
+  endfunction
+
+  // The model's G at the threshold: the code of a node that releases exactly
+  // at the held threshold, less N_TH (mean over the trip's phase)
+  function automatic real model_threshold_g();
+    real held;
+    held = analog.ramp_level(N_TH * CLK_NS * 1e-9, trim) + analog.hold_step;
+    return 1e9 * analog.trip_time(held - analog.static_trip_shift, trim) / CLK_NS + 1.5 - N_TH;
+  endfunction
+
   task automatic hdr_finish(input string name);
     int  end_events;
     int  exposure;
-    int  g_value;
-    int  g_trial;
+    int  top;
+    int  steps;
+    int  steps_run;
+    int  first_hold;
+    int  expected_low;
+    int  expected_g;
+    int  star;
+    bit  expected_edge;
+    bit  release_step;
+    int  reset_dim, reset_release;
+    bit  reset_dim_ovf, reset_release_ovf;
+    real threshold_g;
     bit  seen;
 
     wait_busy(1'b1, 20, seen);
     check(seen, $sformatf("%s: the HDR request did not start", name));
     if (seen) begin
-      wait_busy(1'b0, 20000, seen);
+      wait_busy(1'b0, 40000, seen);
       end_events = events.size();
       check(seen, $sformatf("%s: HDR row did not finish", name));
     end
@@ -728,27 +863,55 @@ module atrip_ctrl_tb;
           $sformatf("%s: pixels and rows not parked after the row", name));
     repeat (6) @(negedge clk);
 
-    // Sequence: G search, reference park, merged reset and threshold ramp,
-    // t0, the signal conversion of a pixel that has not released, the merged
-    // reset again and its conversion, and the park
+    // The scan as it should run: from G_hi down, one count a step, while the
+    // step releases and steps are left
+    steps_run = 0;
+    if (with_g) begin
+      top   = g_load ? g_in + G_FINE_ABOVE : G_TOP;
+      steps = g_load ? G_FINE_STEPS : G_STEPS;
+      first_hold    = g_low_code - top;
+      expected_low  = top;
+      star          = first_hold;
+      expected_edge = 1'b0;
+      for (int i = 0; i < steps; i++) begin
+        steps_run++;
+        release_step = g_shown == MODEL_G ? model_releases(first_hold + i) : top - i >= g_shown;
+        if (!release_step) begin
+          expected_edge = i == 0;
+          break;
+        end
+        expected_low = top - i;
+        star         = first_hold + i;
+        expected_edge = i == steps - 1;
+      end
+    end
+
+    // Sequence: the G measurement (k_L, the scan's park and held ramp, its
+    // steps, the droop conversion), the reference's park, merged reset and
+    // threshold ramp, t0, the signal conversion, the merged reset under the
+    // held signal ramp and its conversion, the merged reset again and its
+    // conversion, and the park
     expected.delete();
     if (with_g) begin
-      expected = '{EV_REF | RD_VREFL, EV_RAMP | RD_VSS};
-      repeat (6) begin
+      expected = '{EV_REF | RD_VREFL, EV_RAMP | RD_VSS, EV_REF | RD_VSS, EV_RAMP | RD_VSS, EV_HOLD | RD_VSS};
+      for (int i = 0; i < steps_run; i++) begin
+        expected.push_back(EV_REF | RD_VREFH);
         expected.push_back(EV_REF | RD_VREFL);
-        expected.push_back(EV_RAMP | RD_VSS);
-        expected.push_back(EV_HOLD | RD_VSS);
+        if (i < steps_run - 1)
+          expected.push_back(EV_HOLD | RD_VSS);
       end
+      expected.push_back(EV_REF | RD_VREFL);
+      expected.push_back(EV_RAMP | RD_VREFL);
     end
     expected.push_back(EV_REF | RD_VSS);
     expected.push_back(EV_PD | RD_VRST);
     expected.push_back(EV_RAMP | RD_VRST);
     expected.push_back(EV_HOLD | RD_VRST);
     expected.push_back(EV_T0 | RD_VRST);
-    if (pixel_kind != RELEASE) begin
-      expected.push_back(EV_RAMP | RD_VSS);
-      expected.push_back(EV_HOLD | RD_VSS);
-    end
+    expected.push_back(EV_RAMP | RD_VSS);
+    expected.push_back(EV_HOLD | RD_VSS);
+    expected.push_back(EV_PD | RD_VRST);
+    expected.push_back(EV_RAMP | RD_VSS);
     expected.push_back(EV_PD | RD_VRST);
     expected.push_back(EV_RAMP | RD_VSS);
     expected.push_back(EV_FD | RD_VSS);
@@ -764,52 +927,100 @@ module atrip_ctrl_tb;
     check(hold_fall_at == exposure_end_at, $sformatf("%s: hold dropped away from the exposure's end", name));
     check(rows_held_at_end, $sformatf("%s: rows not held at VSS through the exposure", name));
 
-    // Results
+    // Every row: the signal conversion, then R_dim from a reset that opens the
+    // reset switch first, then R_rel from one that opens the transfer gate first
+    check(hdr_signal_code >= 0, $sformatf("%s: no signal conversion", name));
+    check(hdr_reset_codes.size() == 2 && hdr_reset_order.size() == 2 && hdr_reset_order[0] == 1 &&
+          hdr_reset_order[1] == 0, $sformatf("%s: %0d reset conversions and %0d merged resets after the exposure",
+                                             name, hdr_reset_codes.size(), hdr_reset_order.size()));
+    reset_dim         = hdr_reset_codes.size() > 0 ? hdr_reset_codes[0] : -1;
+    reset_release     = hdr_reset_codes.size() > 1 ? hdr_reset_codes[1] : -1;
+    reset_dim_ovf     = hdr_reset_ovfs.size() > 0 ? hdr_reset_ovfs[0] : 1'b0;
+    reset_release_ovf = hdr_reset_ovfs.size() > 1 ? hdr_reset_ovfs[1] : 1'b0;
+    check(reset_dim == reset_dim_code && reset_release == reset_release_code,
+          $sformatf("%s: R_dim %0d, R_rel %0d, forced %0d and %0d", name, reset_dim, reset_release,
+                    reset_dim_code, reset_release_code));
+    if (pixel_kind != RELEASE && signal_code > 0)
+      check(hdr_signal_code == signal_code, $sformatf("%s: signal code %0d, forced %0d", name, hdr_signal_code,
+                                                      signal_code));
+    if (pixel_kind == RELEASE || signal_code == 0)
+      check(hdr_signal_code == COUNT_MAX && hdr_signal_ovf,
+            $sformatf("%s: signal code %0d without a trip on the signal ramp", name, hdr_signal_code));
+
+    // Results, R chosen by this column's own flag
     check(released == (pixel_kind == RELEASE) && early == (pixel_kind == EARLY),
           $sformatf("%s: released %b, early %b", name, released, early));
     check(hdr_count == (pixel_kind == RELEASE ? release_n : 0),
           $sformatf("%s: hdr_count %0d, expected %0d", name, hdr_count, pixel_kind == RELEASE ? release_n : 0));
-    check(hdr_reset_code >= 0 && code == hdr_reset_code,
-          $sformatf("%s: code %0d after the reset conversion of %0d", name, code, hdr_reset_code));
+    check(hdr_signal == hdr_signal_code, $sformatf("%s: hdr_signal %0d, S %0d", name, hdr_signal, hdr_signal_code));
     if (pixel_kind == RELEASE) begin
-      check(cds == 0 && ovf == hdr_reset_ovf, $sformatf("%s: cds %0d, ovf %b on a released pixel", name, cds, ovf));
+      check(code == reset_release && hdr_reset == reset_release,
+            $sformatf("%s: code %0d, hdr_reset %0d for a released pixel, R_rel %0d", name, code, hdr_reset,
+                      reset_release));
+      check(cds == 0 && ovf == reset_release_ovf, $sformatf("%s: cds %0d, ovf %b on a released pixel", name, cds, ovf));
     end else begin
-      check(hdr_signal_code >= 0 && cds == hdr_signal_code - hdr_reset_code,
-            $sformatf("%s: cds %0d, expected S - R = %0d - %0d", name, cds, hdr_signal_code, hdr_reset_code));
-      check(ovf == (hdr_signal_ovf || hdr_reset_ovf), $sformatf("%s: ovf %b", name, ovf));
-      if (signal_code > 0)
-        check(hdr_signal_code == signal_code, $sformatf("%s: signal code %0d, forced %0d", name, hdr_signal_code,
-                                                        signal_code));
+      check(code == reset_dim && hdr_reset == reset_dim,
+            $sformatf("%s: code %0d, hdr_reset %0d for a pixel that did not release, R_dim %0d", name, code,
+                      hdr_reset, reset_dim));
+      check(cds == hdr_signal_code - reset_dim,
+            $sformatf("%s: cds %0d, expected S - R_dim = %0d - %0d", name, cds, hdr_signal_code, reset_dim));
+      check(ovf == (hdr_signal_ovf || reset_dim_ovf), $sformatf("%s: ovf %b", name, ovf));
     end
 
-    // G: six trials from the MSB, each held at k_L less the trial
+    // G measurement: the scan's holds one count apart from k_L - G_hi, each
+    // resume one clock, each read a clock after the step's park, the droop
+    // conversion's reset opened at N_TH - N* and parked as after a pulse, and
+    // G = G_L + k_L - k'' clipped
     if (with_g) begin
-      g_value = 0;
-      check(g_holds.size() == 6, $sformatf("%s: %0d G trials", name, g_holds.size()));
-      for (int bit_index = 5; bit_index >= 0; bit_index--) begin
-        g_trial = g_value | (1 << bit_index);
-        if (g_holds.size() > 5 - bit_index)
-          check(g_holds[5 - bit_index] == g_low_code - g_trial,
-                $sformatf("%s: G trial %0d held at %0d, k_L %0d", name, g_trial, g_holds[5 - bit_index], g_low_code));
-        if (g_trial <= g_shown)
-          g_value = g_trial;
+      check(g_holds.size() == steps_run && g_resumes == steps_run - 1,
+            $sformatf("%s: %0d scan holds and %0d resumes for %0d steps", name, g_holds.size(), g_resumes,
+                      steps_run));
+      for (int i = 0; i < g_holds.size(); i++)
+        check(g_holds[i] == first_hold + i,
+              $sformatf("%s: scan step %0d held at count %0d, k_L %0d, G_hi %0d", name, i, g_holds[i], g_low_code,
+                        top));
+      check(g_read_after_park.size() == steps_run, $sformatf("%s: %0d scan reads", name, g_read_after_park.size()));
+      foreach (g_read_after_park[i])
+        check(g_read_after_park[i] == 1, $sformatf("%s: step %0d read %0d clocks after its park", name, i,
+                                                   g_read_after_park[i]));
+      check(g_low == expected_low && g_edge == expected_edge,
+            $sformatf("%s: G_L %0d, g_edge %b, expected %0d and %b", name, g_low, g_edge, expected_low,
+                      expected_edge));
+      check(droop_open_count == N_TH - star,
+            $sformatf("%s: droop conversion's reset opened at count %0d, N* %0d", name, droop_open_count, star));
+      check(park_off > 0 && droop_off_at == park_off && droop_vss_at == park_vss && droop_rows_at == park_rows,
+            $sformatf("%s: droop park at +%0d, +%0d, +%0d clocks, a park after a pulse at +%0d, +%0d, +%0d", name,
+                      droop_off_at, droop_vss_at, droop_rows_at, park_off, park_vss, park_rows));
+      if (g_shown != MODEL_G)
+        check(g_droop_code == g_low_code - droop_shown,
+              $sformatf("%s: k'' %0d, forced %0d", name, g_droop_code, g_low_code - droop_shown));
+      check(g_droop == g_low_code - g_droop_code,
+            $sformatf("%s: droop term %0d, k_L %0d, k'' %0d", name, g_droop, g_low_code, g_droop_code));
+      expected_g = expected_low + g_low_code - g_droop_code;
+      expected_g = expected_g < 0 ? 0 : expected_g > G_TOP ? G_TOP : expected_g;
+      check(g_found == expected_g, $sformatf("%s: G %0d, expected %0d", name, g_found, expected_g));
+      if (g_shown == MODEL_G) begin
+        threshold_g = model_threshold_g();
+        check(abs_real(g_found - threshold_g) <= 2.0,
+              $sformatf("%s: G %0d against the model's %0.2f at the threshold", name, g_found, threshold_g));
+        $display("  G on the model: k_L %0d, G_L %0d, k'' %0d, G %0d, %0.2f at the threshold", g_low_code, g_low,
+                 g_droop_code, g_found, threshold_g);
       end
-      check(g_found == g_value && g_edge == (g_value == 0 || g_value == G_TOP),
-            $sformatf("%s: G %0d, g_edge %b, expected %0d", name, g_found, g_edge, g_value));
       g_measured = 1'b1;
     end else begin
-      check(g_found == g_before && g_edge == g_edge_before, $sformatf("%s: G changed without a search", name));
+      check(g_found == g_before && g_edge == g_edge_before, $sformatf("%s: G changed without a measurement", name));
     end
 
-    $display("  hdr %s: T_INT %0d, hdr_count %0d, released %b, early %b, code %0d, cds %0d, ovf %b, G %0d, g_edge %b",
-             name, exposure, hdr_count, released, early, code, cds, ovf, g_found, g_edge);
+    $display("  hdr %s: T_INT %0d, hdr_count %0d, released %b, early %b, code %0d, cds %0d, ovf %b, S %0d, R %0d, G %0d (G_L %0d, droop %0d), g_edge %b",
+             name, exposure, hdr_count, released, early, code, cds, ovf, hdr_signal, hdr_reset, g_found, g_low,
+             g_droop, g_edge);
     print_timeline(row_start_events, end_events);
   endtask
 
   task automatic hdr_row(input string name, input int tint, input int kind, input int n, input int s_code,
-                         input bit g_request, input int g_value, input bit stop_early);
+                         input bit g_request, input int g_value, input bit stop_early, input int droop = 5);
     early_stop = stop_early;
-    hdr_start(tint, kind, n, s_code, g_request, g_value);
+    hdr_start(tint, kind, n, s_code, g_request, g_value, droop);
     request(1'b1, tint, g_request);
     hdr_finish(name);
   endtask
@@ -1060,13 +1271,14 @@ module atrip_ctrl_tb;
     analog.rows_held  = 1.45;
 
     // HDR rows between image rows, which must keep their codes. comp is driven
-    // here in every HDR row, so the cases need nothing of the model's HDR side.
+    // here in every HDR row, so the rows need nothing of the model's HDR side,
+    // and so is every G measurement but those that the model answers.
     $display("case HDR rows");
     image(0.200, 1'b0, IN_WINDOW, 1'b0);
     ln_code = image_code;
     ln_cds  = image_cds;
     g_auto  = 1'b1;
-    hdr_row("release at the first clock, G by g_auto", 2, RELEASE, 0, 0, 1'b0, 23, 1'b0);
+    hdr_row("release at the first clock, G by g_auto on the model", 2, RELEASE, 0, 0, 1'b0, MODEL_G, 1'b0);
     hdr_row("release at T_INT - 1", 0, RELEASE, 511, 0, 1'b0, 0, 1'b0);
     image_unchanged("two HDR rows");
     hdr_row("dim", 1, DIM, 0, 420, 1'b0, 0, 1'b0);
@@ -1083,15 +1295,36 @@ module atrip_ctrl_tb;
     hdr_row("release after a signal below the window", 0, RELEASE, 20, 0, 1'b0, 0, 1'b0);
     image_unchanged("the HDR rows");
 
-    // G search on request, inside its window and at either end
+    // G refined on the model around its own G_L with g_load
+    g_load = 1'b1;
+    g_in   = g_low;
+    hdr_row("G on the model with g_load", 0, DIM, 0, 380, 1'b1, MODEL_G, 1'b0);
+
+    // G on request over the whole window and at either end, and clipped
+    g_load = 1'b0;
     hdr_row("G 40 by g_req", 0, RELEASE, 100, 0, 1'b1, 40, 1'b0);
-    hdr_row("G 62", 0, DIM, 0, 350, 1'b1, 62, 1'b0);
-    hdr_row("G 1", 0, RELEASE, 50, 0, 1'b1, 1, 1'b1);
-    hdr_row("G below the window", 0, RELEASE, 100, 0, 1'b1, -5, 1'b0);
+    hdr_row("G 62", 0, DIM, 0, 350, 1'b1, 62, 1'b0, 0);
+    hdr_row("G 1", 0, RELEASE, 50, 0, 1'b1, 1, 1'b1, 9);
+    hdr_row("G below the window", 0, RELEASE, 100, 0, 1'b1, -5, 1'b0, 2);
     hdr_row("G 0", 0, RELEASE, 100, 0, 1'b1, 0, 1'b0);
     hdr_row("G above the window", 0, RELEASE, 100, 0, 1'b1, 70, 1'b0);
-    hdr_row("G 63", 0, RELEASE, 100, 0, 1'b1, 63, 1'b0);
-    hdr_row("no G after the search", 0, RELEASE, 100, 0, 1'b0, 0, 1'b0);
+    hdr_row("G 63", 0, RELEASE, 100, 0, 1'b1, 63, 1'b0, 3);
+    hdr_row("no G after the measurement", 0, RELEASE, 100, 0, 1'b0, 0, 1'b0);
+
+    // G with g_load: inside the eight steps from g_in + 4 down to g_in - 3,
+    // on their edges, beyond them, and clipped at either end of G
+    g_load = 1'b1;
+    g_in   = 6'd20;
+    hdr_row("g_in 20, G 20", 0, RELEASE, 100, 0, 1'b1, 20, 1'b0);
+    hdr_row("g_in 20, G 24", 0, DIM, 0, 300, 1'b1, 24, 1'b0, -2);
+    hdr_row("g_in 20, G above the window", 0, RELEASE, 100, 0, 1'b1, 25, 1'b0);
+    hdr_row("g_in 20, G 18", 0, RELEASE, 100, 0, 1'b1, 18, 1'b1);
+    hdr_row("g_in 20, G at the window's foot", 0, RELEASE, 100, 0, 1'b1, 17, 1'b0);
+    g_in = 6'd0;
+    hdr_row("g_in 0, G below zero", 0, RELEASE, 100, 0, 1'b1, -10, 1'b0, 2);
+    g_in = 6'd63;
+    hdr_row("g_in 63, G above 63", 0, DIM, 0, 400, 1'b1, 66, 1'b0, 5);
+    g_load = 1'b0;
 
     // An image request during an HDR row waits for it
     early_stop = 1'b0;

@@ -5,7 +5,7 @@
 module atrip_reset_tb;
 
   localparam real CLK_NS = 50.0;
-  localparam int  OUTPUT_BITS = 66;
+  localparam int  OUTPUT_BITS = 105;
   localparam int  RUN_CLKS = 20000;
 
   logic       clk = 1'b0;
@@ -25,14 +25,17 @@ module atrip_reset_tb;
   logic signed [10:0] cds;
   logic               cal_done, busy, ovf;
   logic        [11:0] hdr_count, status;
+  logic         [9:0] hdr_reset, hdr_signal;
+  logic signed  [7:0] g_low;
+  logic signed [10:0] g_droop;
 
   always #(CLK_NS / 2) clk = ~clk;
 
   atrip_ctrl dut (
-    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint(2'd0), .g_req(1'b0), .g_auto,
+    .clk, .rst_n, .comp, .conv, .hdr, .hdr_tint(2'd0), .g_req(1'b0), .g_auto, .g_load(1'b1), .g_in(6'd10),
     .trim_load, .trim_in, .early_stop,
     .trim, .ramp_rstb, .ramp_hold, .rstb_img, .txb_img, .rstb_ref, .rstb_rows, .rd_sel,
-    .code, .cds, .hdr_count, .status, .cal_done, .busy, .ovf
+    .code, .cds, .hdr_count, .hdr_reset, .hdr_signal, .g_low, .g_droop, .status, .cal_done, .busy, .ovf
   );
 
   atrip_model_analog analog (
@@ -40,7 +43,8 @@ module atrip_reset_tb;
   );
 
   wire [OUTPUT_BITS-1:0] outputs = {trim, ramp_rstb, ramp_hold, rstb_img, txb_img, rstb_ref, rstb_rows, rd_sel,
-                                    code, cds, hdr_count, status, cal_done, busy, ovf};
+                                    code, cds, hdr_count, hdr_reset, hdr_signal, g_low, g_droop, status,
+                                    cal_done, busy, ovf};
 
   logic [OUTPUT_BITS-1:0] unknown;
   int unknown_outputs = 0;
@@ -98,8 +102,19 @@ module atrip_reset_tb;
     dut.exposure = $random(seed);
     dut.released = $random(seed);
     dut.early = $random(seed);
-    dut.g_value = $random(seed);
-    dut.g_bit = $random(seed);
+    dut.reset_first = $random(seed);
+    dut.reset_ovf = $random(seed);
+    dut.hold_latch = $random(seed);
+    dut.parking = $random(seed);
+    dut.hdr_reset = $random(seed);
+    dut.hdr_signal = $random(seed);
+    dut.g_low = $random(seed);
+    dut.g_droop = $random(seed);
+    dut.g_trial = $random(seed);
+    dut.g_steps = $random(seed);
+    dut.scan_first = $random(seed);
+    dut.open_count = $random(seed);
+    dut.opening = $random(seed);
     dut.g_result = $random(seed);
     dut.g_edge = $random(seed);
     dut.g_valid = $random(seed);

@@ -150,8 +150,9 @@ proc model::codes_per_volt {output} {
 # reset}: photocurrent (A), T_INT (clocks), 1 to measure G before the row, and
 # the merged node's and FD's reset levels (V, "" for the model's own). Returns
 # the codes per volt at the calibrated trim and, for each row in order, a dict
-# of the logic's outputs (code, cds, ovf, count, status) with the status
-# fields and the model's crossing and release (ns after the exposure started).
+# of the logic's outputs (code, cds, ovf, count, status, and G_L and the droop
+# term of the last G measurement as g_low and g_droop) with the status fields
+# and the model's crossing and release (ns after the exposure started).
 proc model::hdr_rows {image parameters folder rows} {
     set path [file join $folder hdr_rows.txt]
     set channel [open $path w]
@@ -183,6 +184,15 @@ proc model::hdr_rows {image parameters folder rows} {
     }
     if {[llength $results] != [llength $rows]} {
         error "model: [llength $results] HDR results for [llength $rows] rows"
+    }
+    set measured [regexp -all -line -inline {^row_g low (-?\d+) droop (-?\d+)$} $output]
+    if {[llength $measured] != 3 * [llength $rows]} {
+        error "model: [expr {[llength $measured] / 3}] G lines for [llength $rows] HDR rows"
+    }
+    set index 0
+    foreach {- low droop} $measured {
+        lset results $index [dict merge [lindex $results $index] [dict create g_low $low g_droop $droop]]
+        incr index
     }
     return [list [codes_per_volt $output] $results]
 }

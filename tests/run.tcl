@@ -64,6 +64,7 @@ tcltests tests/noise.test
 tcltests tests/datasheet_table.test
 tcltests tests/model_fit.test
 tcltests tests/hdr_model.test
+tcltests tests/model_rows.test
 tcltests tests/flow.test
 tcltests tests/hdr.test
 

@@ -56,8 +56,8 @@ mostly the clock tree and hold repair.
    * - input delay
      - 10 ns max, 0 min, on every input but clk
      - the chip's logic launches rst_n, trim_load, trim_in, early_stop, hdr,
-       hdr_tint, g_req and g_auto on the same clock, and we give its paths
-       20 % of the period
+       hdr_tint, g_req, g_auto, g_load and g_in on the same clock, and we give
+       its paths 20 % of the period
    * - comp and conv
      - hold check removed
      - both are asynchronous and enter two-flop synchronisers, so only the setup
@@ -110,8 +110,10 @@ Results
 -------
 
 The figures below are from ``make flow`` (``signoff sim signoff/atrip.toml flow
---out build/flow``) on this machine, on the RTL with the HDR row, the G search and the dim row's reset under its held
-signal ramp, with two threads for OpenROAD while other jobs shared the cores.
+--out build/flow``) on this machine, on the RTL whose G measurement scans in the
+release direction and adds a droop conversion, and whose HDR rows convert S, R_dim
+and R_rel in every row, with two threads for OpenROAD while other jobs shared the
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -121,36 +123,36 @@ signal ramp, with two threads for OpenROAD while other jobs shared the cores.
      - Fast
      - Judged
    * - setup slack (ns)
-     - 36.347
-     - 38.314
-     - 36.347 (logic_setup, at least 0)
+     - 36.535
+     - 38.409
+     - 36.535 (logic_setup, at least 0)
    * - hold slack (ns)
-     - 0.215
-     - 0.063
-     - 0.063 (logic_hold, at least 0)
+     - 0.205
+     - 0.044
+     - 0.044 (logic_hold, at least 0)
    * - router violations
      -
      -
      - 0 (logic_routed, at most 0)
 
+Yosys mapped 3,024 cells with 277 flip-flops (sg13g2_dfrbpq_1) in 38,592 um².
 After the clock tree, the port buffers and hold repair the routed design holds
-2,609 standard cells (fill and antenna diodes aside). On the RTL before the dim
-row's held reset, Yosys mapped 2,272 cells with 219 flip-flops (sg13g2_dfrbpq_1)
-and the routed design held 2,550 cells in 33,969 um² of a core of 73,300 um²
-(46 %), with its worst hold path from the input g_auto to the sequencer's step
-register. The
-timing sessions list no slew, capacitance or fanout violation at either corner
-(``report_check_types -violators`` in sta_slow.log and sta_fast.log of the run
-folder), but the script does not judge them.
+3,453 standard cells (fill and antenna diodes aside) in 45,692 um² of a core of
+94,940 um² (48 %), and its worst hold path runs from the input g_auto to the G
+scan's step counter (g_steps). The timing sessions list no slew, capacitance or
+fanout violation at either corner (``report_check_types -violators`` in
+sta_slow.log and sta_fast.log of the run folder), but the script does not judge
+them.
 
-The run spent 359 s of wall time and 583 s of CPU time (user and system, both
-threads) in the flow. On the RTL before the dim row's held reset the flow took
-482 s of wall time and 790 s of CPU, the detailed router 360 s of that, and the
-router's first pass left 910 violations and its later passes 332, 385, 23 and 0.
+The run spent 913 s of wall time and 1,607 s of CPU time (user and system, both
+threads) in the flow, 592 s of the wall time in the detailed router, whose passes
+left 1,171, 456, 513, 22 and 0 violations.
 
-The logic before the HDR row (1,444 cells and 149 flip-flops in Yosys) gave
-37.057 ns of setup slack and 0.097 ns of hold slack in the same flow, with 0
-router violations, in 448 to 582 s of wall time.
+The RTL before it, with a six-trial G search and one reset conversion a row, held
+2,609 cells after routing and gave 36.347 ns of setup and 0.063 ns of hold slack
+with 0 router violations, in 359 s of wall time and 583 s of CPU. The logic before
+the HDR row (1,444 cells and 149 flip-flops in Yosys) gave 37.057 ns of setup
+slack and 0.097 ns of hold slack in the same flow, in 448 to 582 s of wall time.
 
 Limits of the check
 -------------------

@@ -114,6 +114,8 @@ module atrip_model_analog #(
   bit      integrating   = 1'b0;
   real     merged_start  = 0.0;
   real     exposure_start = 0.0;
+  real     kept_cross_ns   = -1.0;
+  real     kept_release_ns = -1.0;
 
   // Last conversion and last HDR release, for benches (ns after the exposure started)
   real last_level;
@@ -290,20 +292,29 @@ module atrip_model_analog #(
   task automatic start_exposure(input real level);
     if (photo_current <= 0.0)
       return;
-    integrating    = 1'b1;
-    merged_start   = level;
-    exposure_start = $realtime;
+    integrating     = 1'b1;
+    merged_start    = level;
+    exposure_start  = $realtime;
+    kept_cross_ns   = last_cross_ns;
+    kept_release_ns = last_release_ns;
     last_cross_ns   = -1.0;
     last_release_ns = -1.0;
     if (holding)
       update_hold();
   endtask
 
+  // The reset for R_dim opens a clock ahead of the transfer gate under the held
+  // signal ramp, an exposure of one clock. An exposure that ends before its
+  // release keeps the times from before it, so the row's own release stands.
   task automatic stop_exposure();
     if (!integrating)
       return;
     fd_img = image_level_at($realtime);
     integrating = 1'b0;
+    if (last_release_ns < 0.0 || exposure_start + last_release_ns > $realtime) begin
+      last_cross_ns   = kept_cross_ns;
+      last_release_ns = kept_release_ns;
+    end
     if (holding)
       update_hold();
   endtask
@@ -316,6 +327,13 @@ module atrip_model_analog #(
     release_time = $realtime;
     release_code = code;
     held_total = 0.0;
+
+    // an HDR row's threshold ramp leaves with the merged node in reset
+    if (rstb_img === 1'b0 && txb_img === 1'b0) begin
+      last_cross_ns   = -1.0;
+      last_release_ns = -1.0;
+    end
+
     last_level = trip_level(column_level());
     last_trip_ns = 1e9 * trip_time(last_level, code);
     schedule_fall(ramp_run, last_trip_ns);

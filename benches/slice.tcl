@@ -1,9 +1,10 @@
 # Whole slice on transistors: the model's search gives trim_in, the fine search
 # runs on transistors, then an image conversion of a 200 mV photo step with
-# digital CDS and one bright HDR row at T_INT = 512. `tclsh benches/slice.tcl whole`
-# runs the whole search on transistors instead (make fullcal), `hdr` runs the
-# slice in HDR mode with the G search on transistors, a dim and a bright row
-# (make hdr), and `dark` converts with no photo charge (make dark).
+# digital CDS and one bright HDR row at T_INT = 512, after a G measurement on
+# transistors around the model's G_L. `tclsh benches/slice.tcl whole` runs the whole
+# search on transistors instead (make fullcal), `hdr` runs the slice in HDR mode
+# with a dim and a bright row (make hdr), and `dark` converts with no photo
+# charge (make dark).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -49,37 +50,35 @@ set pdCapacitance 50e-15
 set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}]
 
 # Requests wait while the logic is busy, so the image conversion is asked for
-# during the search and each HDR row during the job before it. The fine search
-# ends near 213 us, the image conversion by 248 us, and a bright HDR row at
-# T_INT = 512 takes about 80 us. Each HDR row has its own photocurrent, which
-# starts once the exposure before it has ended; the merged reset holds the node
-# until its own exposure starts.
+# during the search and each HDR row during the job before it or while the logic
+# is idle. The fine search ends near 209 us and the image conversion near 243 us.
+# Each HDR row has its own photocurrent, which starts once the rows before it
+# have ended; the merged reset holds the node until its own exposure starts.
 set mode [lindex $argv 0]
 set search fine
 set window ""
-set gAuto low
+set gLight model
 set tint 512
 set tintCode {low low}
 set lnRequest 100e-6
-# {request time, photocurrent from, photocurrent (A)} for each HDR row
+# {request time, photocurrent (A), time at which the logic takes it} for each
+# HDR row; a row taken at "" follows the one before it
 set bright 6e-9
 set dim 0.7e-9
-set hdrRows [list [list 230e-6 250e-6 $bright]]
-set stopTime 340e-6
+set hdrRows [list [list 230e-6 $bright 243.1e-6]]
+set stopTime ""
 switch -- $mode {
     "" {}
     whole {
         set search whole
-        set hdrRows [list [list 430e-6 450e-6 $bright]]
-        set stopTime 540e-6
+        set hdrRows [list [list 430e-6 $bright 430.2e-6]]
     }
     hdr {
-        # The G search (seven ramps, about 155 us) follows the fine search, then
-        # a dim row from near 368 us and a bright row from near 465 us
-        set gAuto high
+        # a dim row as the search ends and a bright row after it, with the
+        # transistors' own G in the light
+        set gLight logic
         set lnRequest ""
-        set hdrRows [list [list 100e-6 380e-6 $dim] [list 420e-6 478e-6 $bright]]
-        set stopTime 560e-6
+        set hdrRows [list [list 100e-6 $dim 209.0e-6] [list "" $bright ""]]
     }
     dark {
         # the image conversion with no photo charge, and no HDR row
@@ -102,23 +101,62 @@ switch -- $mode {
     }
 }
 
-# The result field shows each code through the run, then CDS, the time count
-# and the status for 300 ns each at the end
-set showStart [expr {$stopTime - 1e-6}]
-set showTimes [list $showStart [expr {$showStart + 300e-9}] [expr {$showStart + 600e-9}]]
-
-# The model, fitted from block runs at this corner, makes the whole search
+# The model, fitted from block runs at this corner, makes the whole search and,
+# for the HDR rows, its own G measurement. The scan's window is in the scan's own
+# G, so the logic takes the model's G_L as g_in: the model's G adds its droop
+# term of about 5 codes, which would set the transistors' G_L at the window's foot.
+set gModel ""
 if {$window eq ""} {
     if {[catch {
         lassign [model::prepare $dir $vddd hdr] modelRuns params
         set modelImage [model::compile $dir]
         lassign [model::search $modelImage $params] trimModel
+        if {[llength $hdrRows] > 0} {
+            lassign [model::hdr_rows $modelImage $params $dir {{0.0 512 1 "" ""}}] - measured
+            set gModel [lindex $measured 0]
+        }
     } message]} {
         fail "model: $message"
     }
 } else {
     set trimModel 0
 }
+
+# Timing of the logic at the calibrated trim (rtl/atrip_ctrl.sv). The G
+# measurement runs from the edge that takes the request to the reference's park
+# before the row: k_L near code 401, a scan from g_in + 4 of at most eight steps
+# of 84 clocks, and k'' a few codes under k_L. From that park the merged reset
+# starts after 35 clocks, t0 follows after 695, and the row ends 1,233 clocks
+# after its exposure (the signal ramp held at N_TH + 64 and both R conversions
+# stopped early). The rows are timed for the longest scan, whose merged reset
+# starts 1.75 us after the park, while the shortest one's t0 comes 5.35 us after
+# it, so the photocurrent starts 2.5 us after that park.
+set gIn [expr {$gModel eq "" ? 0 : [dict get $gModel g_low]}]
+if {$gIn < 0 || $gIn > 63} {
+    fail "the model's G_L of $gIn lies outside the 6 bits of g_in"
+}
+set gMeasurement [expr {(2028 - $gIn) * $clock}]
+set rows {}
+set rowEnd ""
+foreach row $hdrRows {
+    lassign $row requestTime current taken
+    set park [expr {$taken eq "" ? $rowEnd : $taken + ([llength $rows] == 0 ? $gMeasurement : 0)}]
+    if {$requestTime eq ""} {
+        set requestTime [expr {$rowEnd - 20e-6}]
+    }
+    set rowEnd [expr {$park + (695 + $tint + 1233) * $clock}]
+    lappend rows [list $requestTime [expr {$park + 2.5e-6}] $current]
+}
+set hdrRows $rows
+if {$stopTime eq ""} {
+    set stopTime [expr {$rowEnd + 6e-6}]
+}
+
+# The result field shows each code through the run, then each other field in
+# the order of result_sel for 300 ns at the end
+set fields {code cds hdr_count status g_low g_droop hdr_reset hdr_signal}
+set showStart [expr {$stopTime - 2.4e-6}]
+set showTimes [lmap index {1 2 3 4 5 6 7} {expr {$showStart + ($index - 1) * 300e-9}}]
 
 # Fine-search window around trim_in, as the logic computes it
 set windowEnds [measure::fine_window $trimModel [measure::fine_bits $rtl]]
@@ -150,15 +188,30 @@ foreach row $hdrRows {
     lappend photoPoints $from [lindex $photoPoints end] [expr {$from + 10e-9}] $current
 }
 
-# Result select, two bits: code, then cds, hdr_count and status
-set selectHigh [list 0 0 [lindex $showTimes 1] 0 [expr {[lindex $showTimes 1] + 2e-9}] $vddd]
-set selectLow [list 0 0 [lindex $showTimes 0] 0 [expr {[lindex $showTimes 0] + 2e-9}] $vddd \
-    [lindex $showTimes 1] $vddd [expr {[lindex $showTimes 1] + 2e-9}] 0 \
-    [lindex $showTimes 2] 0 [expr {[lindex $showTimes 2] + 2e-9}] $vddd]
+# Result select, three bits: code through the run, then each field at the end
+set selectPoints {}
+foreach bit {2 1 0} {
+    set points {0 0}
+    set level 0
+    foreach time $showTimes index {1 2 3 4 5 6 7} {
+        set next [expr {($index >> $bit) & 1 ? $vddd : 0}]
+        if {$next != $level} {
+            lappend points $time $level [expr {$time + 2e-9}] $next
+            set level $next
+        }
+    }
+    lappend selectPoints $points
+}
+
+# G: measured on transistors before the first HDR row, around the model's G_L
+set gAuto [expr {[llength $hdrRows] > 0 ? "high" : "low"}]
+set gLoad $gAuto
+set gBits [lmap bit {5 4 3 2 1 0} {expr {($gIn >> $bit) & 1 ? "high" : "low"}}]
 
 # d_cosim vectors, most significant bit first (rtl/atrip_cosim.sv)
 set logicIn {d_clk d_rst_n d_comp d_conv d_hdr d_tint1 d_tint0 d_g_req d_g_auto d_trim_load d_early_stop
-    d_select1 d_select0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0}
+    d_g_load d_select2 d_select1 d_select0 d_g_in5 d_g_in4 d_g_in3 d_g_in2 d_g_in1 d_g_in0
+    d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0}
 set logicOut [concat [lreverse [measure::bus_names trim 8]] \
     {ramp_rstb ramp_hold rstb_img txb_img rstb_ref rstb_rows} [lreverse [measure::bus_names rd_sel 4]] \
     [lreverse [measure::bus_names code 12]]]
@@ -169,10 +222,10 @@ set deck [string map [list \
     @VDD@ $vdd @VDDD@ $vddd @RELEASE@ $resetRelease @STOP@ $stopTime \
     @UP0@ $supplyStart @UP1@ [expr {$supplyStart + $supplyRamp}] \
     @PHOTO_POINTS@ $photoPoints @CONV_POINTS@ $convPoints @HDR_POINTS@ $hdrPoints \
-    @SELECT1@ $selectHigh @SELECT0@ $selectLow \
+    @SELECT2@ [lindex $selectPoints 0] @SELECT1@ [lindex $selectPoints 1] @SELECT0@ [lindex $selectPoints 2] \
     @PDC@ $pdCapacitance @LOGIC_IN@ [join $logicIn] @LOGIC_OUT@ [join $logicOut] \
-    @RECORDED@ [join $recorded] @TINT@ [join $tintCode] @G_AUTO@ $gAuto \
-    @TRIM_LOAD@ $trimLoad @TRIM_IN@ [join $trimBits]] {* atrip slice at one corner
+    @RECORDED@ [join $recorded] @TINT@ [join $tintCode] @G_AUTO@ $gAuto @G_LOAD@ $gLoad \
+    @G_IN@ [join $gBits] @TRIM_LOAD@ $trimLoad @TRIM_IN@ [join $trimBits]] {* atrip slice at one corner
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/ramp_gen.spice
@@ -221,6 +274,8 @@ vconv conv_s 0 pwl(@CONV_POINTS@)
 rconv conv_s conv 1k
 vhdr hdr_s 0 pwl(@HDR_POINTS@)
 rhdr hdr_s hdr 1k
+vselect2 select2_s 0 pwl(@SELECT2@)
+rselect2 select2_s select2 1k
 vselect1 select1_s 0 pwl(@SELECT1@)
 rselect1 select1_s select1 1k
 vselect0 select0_s 0 pwl(@SELECT0@)
@@ -228,7 +283,8 @@ rselect0 select0_s select0 1k
 vlow low 0 0
 vhigh high 0 @VDDD@
 
-aadc [clk rst_n compx conv hdr @TINT@ low @G_AUTO@ @TRIM_LOAD@ high select1 select0 @TRIM_IN@]
+aadc [clk rst_n compx conv hdr @TINT@ low @G_AUTO@ @TRIM_LOAD@ high @G_LOAD@ select2 select1 select0 @G_IN@
++ @TRIM_IN@]
 + [@LOGIC_IN@] bridge_in
 .model bridge_in adc_bridge(in_low={@VDDD@ / 2} in_high={@VDDD@ / 2} rise_delay=10p fall_delay=10p)
 
@@ -300,11 +356,15 @@ set events [measure::read_vcd events.vcd]
 set analog [measure::read_wrdata analog.txt {fd fd_ref pd ramp rampx line idda iddd}]
 set records [measure::conversions $events $resetRelease]
 
-# The result field at the end: CDS, time count and status
+# The result field at the end, each field read 50 ns before its window ends
 set field [measure::bus_names code 12]
-set cdsLogic [measure::signed_field [measure::bus_at $events $field [expr {[lindex $showTimes 1] - 50e-9}]] 12]
-set countLogic [measure::bus_at $events $field [expr {[lindex $showTimes 2] - 50e-9}]]
-set status [hdr::status [measure::bus_at $events $field [expr {$stopTime - 50e-9}]]]
+set shown {}
+foreach name [lrange $fields 1 end] time $showTimes {
+    dict set shown $name [measure::bus_at $events $field [expr {$time + 250e-9}]]
+}
+set cdsLogic [measure::signed_field [dict get $shown cds] 12]
+set countLogic [dict get $shown hdr_count]
+set status [hdr::status [dict get $shown status]]
 if {![dict get $status cal_done] || [dict get $status busy]} {
     fail "the logic ends with cal_done [dict get $status cal_done] and busy [dict get $status busy]"
 }
@@ -364,9 +424,9 @@ puts "fd_vrefl_v = [format %.5f $fdLow]"
 puts "fd_gap_mv = [format %.2f [expr {1000 * ($fdHigh - $fdLow)}]]"
 
 # HDR rows: each threshold hold of the ramp (t0 follows it within 16 clocks, where
-# a G trial or a dim row's held signal ramp has none), the exposure from t0
-# (rstb_img rising) to txb_img rising, and the conversions after it (S and R, or R
-# alone once released)
+# a step of the G scan or the held signal ramp has none), the exposure from t0
+# (rstb_img rising) to txb_img rising, and the conversions after it (S, R_dim and
+# R_rel in every row)
 set imageOpens [measure::changes_to [dict get $events rstb_img] 1]
 set holdTimes {}
 foreach time [measure::changes_to [dict get $events ramp_hold] 1] {
@@ -384,9 +444,11 @@ if {[llength $holdTimes] != [llength $hdrRows]} {
     fail "[llength $holdTimes] threshold holds of the ramp for [llength $hdrRows] HDR rows"
 }
 
-# Image conversion: the two conversions from VRST before the first hold
+# Image conversion: the two conversions from VRST before the first hold (the G
+# measurement's conversions come from VREFL)
 set firstHold [expr {[llength $holdTimes] ? [lindex $holdTimes 0] : $stopTime}]
-set image [lmap record $records {expr {[dict get $record start] >= $doneTime && [dict get $record end] < $firstHold ? $record : [continue]}}]
+set image [lmap record $records {expr {[dict get $record start] >= $doneTime && [dict get $record end] < $firstHold
+    && [dict get $record rd_sel] == 1 ? $record : [continue]}}]
 if {$lnRequest ne ""} {
     if {[llength $image] != 2} {
         fail "[llength $image] conversions after calibration, not the 2 of one image conversion"
@@ -459,7 +521,10 @@ if {[llength $hdrRows] > 0} {
     if {[catch {model::hdr_constants $modelImage $params $dir} constants]} {
         fail "model: $constants"
     }
-    puts "hdr_g_model = [dict get $constants g]"
+    puts "hdr_g_model = [dict get $gModel g]"
+    puts "hdr_g_low_model = [dict get $gModel g_low]"
+    puts "hdr_g_droop_model = [dict get $gModel g_droop]"
+    puts "hdr_g_edge_model = [dict get $gModel g_edge]"
     puts "hdr_latency_model = [dict get $constants latency]"
     puts "hdr_d20_model = [format %.3f [dict get $constants d_20]]"
 }
@@ -500,26 +565,45 @@ foreach holdTime $holdTimes row $hdrRows {
             lappend after $record
         }
     }
-    if {$heldRecord eq "" || [llength $after] ni {1 2}} {
-        fail "HDR row $index has [llength $after] conversions after its exposure"
+    if {$heldRecord eq "" || [llength $after] != 3} {
+        fail "HDR row $index has [llength $after] conversions after its exposure, not S, R_dim and R_rel"
     }
-    set flag [expr {[llength $after] == 1 ? "released" : "dim"}]
-    set codeReset [dict get [lindex $after end] code]
-    set codeSignal [expr {$flag eq "dim" ? [dict get [lindex $after 0] code] : ""}]
-    set count ""
-    if {$flag eq "released"} {
-        if {$index != [llength $hdrRows]} {
+    lassign $after signalRecord dimRecord releasedRecord
+
+    # The status at the end gives the last row's flag. An earlier row's comes from
+    # its signal ramp, which a pixel that has not released trips before the hold
+    # at N_TH + 64, since G is under 64.
+    set signalOverflow [expr {[dict get $signalRecord code] >= 880}]
+    if {$index == [llength $hdrRows]} {
+        if {[dict get $status early]} {
+            fail "the last HDR row's pixel was early"
+        }
+        set flag [expr {[dict get $status released] ? "released" : "dim"}]
+        if {$flag eq "dim" && $signalOverflow} {
+            fail "the logic's status has the last row dim, but its signal ramp did not trip"
+        }
+    } else {
+        set flag [expr {$signalOverflow ? "released" : "dim"}]
+        if {$flag eq "released"} {
             fail "HDR row $index released, but only the last row's time count is read"
         }
-        if {![dict get $status released] || [dict get $status early]} {
-            fail "the logic's status ([dict get $status released] released, [dict get $status early] early) disagrees with one conversion after the exposure"
-        }
-        set count $countLogic
     }
-    set lastEnd [dict get [lindex $after end] end]
+    set resetRecord [expr {$flag eq "released" ? $releasedRecord : $dimRecord}]
+    set codeReset [dict get $resetRecord code]
+    set codeSignal [expr {$flag eq "dim" ? [dict get $signalRecord code] : ""}]
+    set count [expr {$flag eq "released" ? $countLogic : ""}]
+    set lastEnd [dict get $releasedRecord end]
 
-    # G: the transistors' own search in HDR mode, else the model's
-    set g [expr {$gAuto eq "high" ? [dict get $status g] : [dict get $constants g]}]
+    # The last row's R and S as the logic shows them
+    if {$index == [llength $hdrRows]} {
+        if {[dict get $shown hdr_reset] != $codeReset || [dict get $shown hdr_signal] != [dict get $signalRecord code]} {
+            fail "the logic shows R [dict get $shown hdr_reset] and S [dict get $shown hdr_signal],\
+                the conversions $codeReset and [dict get $signalRecord code]"
+        }
+    }
+
+    # G: the transistors' own measurement in HDR mode, else the model's
+    set g [expr {$gLight eq "logic" ? [dict get $status g] : [dict get $constants g]}]
     set delay [expr {$flag eq "released" ? [hdr::delay_clocks [dict get $constants latency] \
         [dict get $constants base] [dict get $constants root] $count] : ""}]
     set light [hdr::light $flag $count $codeReset $codeSignal $g $delay $tint]
@@ -527,7 +611,7 @@ foreach holdTime $holdTimes row $hdrRows {
     # The model's row at the same photocurrent, from the levels that the
     # transistors held: the merged node at t0 and FD before the reset conversion
     set fdMerged [measure::value_at [dict get $analog fd] $t0]
-    set fdReset [measure::value_at [dict get $analog fd] [dict get [lindex $after end] start]]
+    set fdReset [measure::value_at [dict get $analog fd] [dict get $resetRecord start]]
     if {[catch {model::hdr_row $modelImage $params $dir $current $tint $fdMerged $fdReset} modelRow]} {
         fail "model: $modelRow"
     }
@@ -543,10 +627,11 @@ foreach holdTime $holdTimes row $hdrRows {
     if {$flag eq "released"} {
         puts "${prefix}n = $count"
         puts "${prefix}d = [format %.3f $delay]"
-    } else {
-        puts "${prefix}code_signal = $codeSignal"
     }
+    puts "${prefix}code_signal = [dict get $signalRecord code]"
     puts "${prefix}code_reset = $codeReset"
+    puts "${prefix}code_reset_dim = [dict get $dimRecord code]"
+    puts "${prefix}code_reset_released = [dict get $releasedRecord code]"
     puts "${prefix}g = $g"
     puts "${prefix}light_codes = [format %.2f $light]"
     puts "${prefix}light_model_codes = [format %.2f [dict get $modelRow E]]"
@@ -565,7 +650,10 @@ foreach holdTime $holdTimes row $hdrRows {
     puts "${prefix}t0_us = [format %.2f [expr {$t0 * 1e6}]]"
 }
 if {$gAuto eq "high"} {
+    puts "g_in = $gIn"
     puts "g_logic = [dict get $status g]"
+    puts "g_low = [measure::signed_field [dict get $shown g_low] 12]"
+    puts "g_droop = [measure::signed_field [dict get $shown g_droop] 12]"
     puts "g_edge = [dict get $status g_edge]"
 }
 puts "cds_logic = $cdsLogic"

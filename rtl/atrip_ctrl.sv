@@ -685,7 +685,7 @@ module atrip_ctrl #(
               end
             end
 
-            // G measurement, k_L first: the reference at VREFL converted
+            // G measurement: k_L, the reference at VREFL
             G_LOW_SELECT: begin
               rd_target <= RD_VREFL;
               op        <= OP_SELECT;
@@ -759,11 +759,11 @@ module atrip_ctrl #(
               step      <= G_STEP_READ;
             end
 
-            // The park ends 14 clocks after the pulse, past HOLD_SETTLE_CLKS, so
-            // comp is read at once. A released column means the held ramp lies
-            // above the reference's release level: that count is N*, and the
-            // ramp runs one more count for the next step. A trip ends the scan,
-            // and so does the last step.
+            // The park ends 13 clocks after the pulse, past HOLD_SETTLE_CLKS, so
+            // comp is read at the next edge. A released column means the held
+            // ramp lies above the reference's release level: that count is N*,
+            // and the ramp runs one more count for the next step. A trip ends
+            // the scan, and so does the last step.
             G_STEP_READ: begin
               if (comp_sync || scan_first) begin
                 g_low      <= g_trial;

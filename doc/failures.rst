@@ -328,3 +328,33 @@ HDR reconstruction on the model read 3 to 10 % off near n = 20
    A release that came sooner than the comparator's delay was also overwritten
    by the trip scheduled for that delay, so pixels near 1.2 uA read as dim with
    an overflowed signal. The trip is now scheduled no later than the release.
+
+G measurement and HDR rows
+--------------------------
+
+Slice's HDR row cut short by the G scan
+   The first slice run with the release scan (``signoff sim signoff/atrip.toml slice
+   --corner typ``) ended with the logic still busy, before the row's R_rel
+   conversion. The bench had timed the G measurement for a scan of five steps and
+   loaded the model's G (19) as g_in. The transistors' scan ran all eight steps of
+   its window, from G 23 down to 16 (eight holds of the scan ramp from 287.07 to
+   316.82 us), so their G_L was 16 or 17 and the measurement took 2,006 clocks
+   where the bench expected 1,758. The window counts in the scan's own G, which is
+   G_L, while the model's G adds its droop term (the model's G_L was 14 and its
+   droop term 5). The slice now loads the model's G_L and times every row for the
+   longest scan, and its photocurrent starts 2.5 us after the reference's park,
+   after the merged reset's start for a scan of eight steps and before t0 for one
+   of a single step. In the next run the scan took four steps (G_L 16 against a
+   window from 18 down to 11).
+
+Model's release taken from the R_dim reset
+   Every HDR row now resets its merged node for R_dim with the reset switch opened a
+   clock ahead of the transfer gate under the held signal ramp. The model took that
+   opening for the start of an exposure and replaced the row's release time with
+   the one that it predicted for that exposure of one clock. In the second slice
+   run the model's latency read -14 clocks and the slice's d -8.05 clocks, and the
+   model of that run, given one row of 10 nA at T_INT = 512 (vvp with its
+   atrip_model.par and a rows file), read count 101 with its release at 5,714 ns,
+   114 clocks into the exposure. The model now clears the times when a threshold
+   ramp leaves, and an exposure that ends before its release keeps the times from
+   before it. The same row then read its release at 5,088 ns and the latency 0.

@@ -17,6 +17,236 @@ count and a conversion code at the same FD, and d the release delay in clocks.
 Every figure here is from ngspice with the DAC array as its extracted layout
 and every other block as its schematic.
 
+The sequence in the logic
+-------------------------
+
+The logic (rtl/atrip_ctrl.sv) measures G on the reference pixel and runs every
+HDR row the same way in every column, because RSTB, TXB, RD and the ramp are shared
+by the row's 128 columns. All of it runs at the calibrated trim. Selecting a level
+means the usual break before make: the rows are let go a clock before RD leaves
+VSS, RD is off for a clock, settles for 10, and the rows are held again once RD is
+back at VSS. A park is a selection of VSS.
+
+G measurement
+~~~~~~~~~~~~~
+
+G is measured before a row whose request carries g_req, or g_auto while no G is
+valid. A trial that lets the column trip onto the reference reads about 19 codes
+from a release, so the measurement works in the direction in which a pixel
+releases, and it has four parts:
+
+1. k_L. The reference is reset to VREFL, parked, and converted as in calibration,
+   with the ramp stopped 8 clocks after the latch.
+2. The scan. The reference is parked at its floor, so that the column does not
+   trip on the way down, and one ramp is released and held at count
+   N_a = k_L - G_hi. Each step resets the reference to VREFH (FD at 2.3 V lies
+   above the held ramp, so the column trips), then to VREFL, parks RD, and reads
+   comp_sync once. A released column means that the held ramp at count N lies
+   above the reference's release level, so N* = N, and the ramp runs on for
+   exactly one clock (ramp_hold low) to count N + 1 for the next step. A tripped
+   column ends the scan, and G_L = k_L - N*.
+3. The droop conversion. The ramp is reset for 40 clocks, the reference is
+   reset to VREFL and its switch stays on through the ramp's release. At count
+   N0 = N_TH - N* the switch opens, and RD is parked while the ramp runs on, with
+   the same break, settling and row hold as the park after any pulse. The trip
+   gives k''.
+4. G = G_L + (k_L - k''), clipped to 0 to 63. This G goes to the status word and
+   reconstructs, and G_L and the droop term k_L - k'' can be read too.
+
+The droop term is there because a conversion code carries FD's droop along the
+ramp (FD follows about 2 % of the ramp's fall after it was set) and a release
+under a held ramp carries none. G_L, taken at VREFL, therefore lies about 5 codes
+under G at the threshold's level near 1.79 V. A conversion of VREFL whose reset
+opens at count N0 carries only the droop of the fall after N0, and with
+N0 = N_TH - N* its code lies under k_L by just the difference between G at VREFL
+and G at the threshold.
+
+The scan's window is given in the scan's own G, which is G_L. With g_load high the
+steps run from G_hi = g_in + 4 down to g_in - 3 (8 steps), else from 63 down to
+0 (64 steps). g_load and g_in are sampled when the measurement starts. A first
+step that trips, or a window whose every step releases, sets g_edge, and G_L is
+then the window's end that it reached (G_hi, or the last step). N0 is 1 if N*
+lies at or above N_TH.
+
+One step takes 84 clocks. Its clocks, counted from R, the edge that read the
+step before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Event
+   * - R
+     - comp_sync read for the step before; ramp_hold low, the count goes from N to N + 1
+   * - R + 1
+     - ramp_hold high
+   * - R + 3
+     - rstb_rows high (rows let go)
+   * - R + 4, R + 5
+     - rd_sel off, then VREFH
+   * - R + 16 to R + 36
+     - rstb_ref low (reference reset to VREFH)
+   * - R + 38, R + 39
+     - rd_sel off, then VREFL
+   * - R + 50 to R + 70
+     - rstb_ref low (reference reset to VREFL)
+   * - R + 72, R + 73
+     - rd_sel off, then VSS
+   * - R + 83
+     - rstb_rows low (rows held)
+   * - R + 84
+     - comp_sync read for this step
+
+The park thus ends 13 clocks after the VREFL pulse, and comp_sync is read at the
+next edge, which is later than the HOLD_SETTLE_CLKS (8) that the held ramp needs.
+A step that ends the scan resets the ramp at its read instead of resuming it. The
+first step follows the hold after HOLD_SETTLE_CLKS: with H the edge that holds the
+ramp, the rows are let go at H + 9 and the first read comes at H + 90. In the
+droop conversion the reference's switch opens at the edge where the ramp has run
+N0 clocks, rd_sel goes off two clocks later and to VSS a clock after that, and
+the rows are held 10 clocks later. The droop ramp leaves 41 clocks after the
+scan's ramp was reset, with the rows let go, since RD sits at VREFL.
+
+The row after its exposure
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to the end of the exposure the row is unchanged. After it every column gets
+the same three conversions, whatever its own pixel did:
+
+1. S. The signal ramp runs on to count N_TH + 64, past every trip above the
+   threshold, and holds there. A pixel that has not released trips on the way
+   down, and its code is S. A released pixel does not trip before the hold, and
+   its S reads 880 with the overflow flag.
+2. R_dim. The merged node is reset under that held ramp, the reset switch opens
+   first and the transfer gate a clock later as the ramp resets, and the reset
+   level is converted. R_dim carries the same two edges as S.
+3. R_rel. The merged node is reset again with the ramp in reset, the transfer
+   gate opens first and the reset switch 4 clocks later, and the level is
+   converted. R_rel stands for the merged node at t0.
+
+Each column then takes R_rel if its pixel released and R_dim if not. A released
+pixel gives E = (N_TH + G - R_rel) T_INT / (n + 1/2 - d) and a dim one
+E = S - R_dim, with d = a + b sqrt(n) from one table for every corner and supply
+in the logic's count frame (benches/hdr_delay.txt). The row's code is the chosen R,
+its cds S - R_dim for a dim pixel and 0 for a released one, and its ovf the
+overflow of the conversions that it used.
+
+Pins and results
+~~~~~~~~~~~~~~~~
+
+The pins that the G measurement and the row added to atrip_ctrl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Bits
+     - Meaning
+   * - g_load
+     - in
+     - 1
+     - scan 8 steps around g_in, else 64 steps from 63 down
+   * - g_in
+     - in
+     - 6
+     - the scan's G to refine around (a G_L), from the model or the host
+   * - g_low
+     - out
+     - 8, signed
+     - G_L of the last G measurement
+   * - g_droop
+     - out
+     - 11, signed
+     - k_L - k'' of the last G measurement
+   * - hdr_reset
+     - out
+     - 10
+     - R of the last HDR row, R_rel or R_dim by its flag
+   * - hdr_signal
+     - out
+     - 10
+     - S of the last HDR row
+
+G itself stays in status[5:0] beside g_edge (status[6]) and released (status[8]).
+In the d_cosim wrapper (rtl/atrip_cosim.sv) every result shares one 12-bit field
+chosen by a 3-bit result_sel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - result_sel
+     - Field
+   * - 0
+     - code
+   * - 1
+     - cds, sign-extended
+   * - 2
+     - hdr_count
+   * - 3
+     - status (cal_done, busy, ovf, released, early, g_edge, G)
+   * - 4
+     - g_low, sign-extended
+   * - 5
+     - g_droop, sign-extended
+   * - 6
+     - hdr_reset
+   * - 7
+     - hdr_signal
+
+Figures of the sequence
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench (``make logic``, tests/logic/atrip_ctrl_tb.sv around the model with
+tests/cases/model_typ.params) checks the sequence above clock by clock, with comp
+forced for the scan's window ends, for clipped G and for the R that each kind of
+pixel takes, and with the model answering two of the G measurements. It ended with
+0 failures in 43,323 checks. On the model the measurement read k_L 400, G_L 8 and
+k'' 395, so G = 13, against 11.92 for the model's G at the threshold (the code of
+a node that releases at the held threshold, less N_TH). These figures are from
+the model.
+
+The slice at typical (``signoff sim signoff/atrip.toml slice --corner typ``, the
+DAC array as its extracted layout and every other block as its schematic) ran
+the measurement on transistors before its bright row, with g_in from the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - k_L (codes)
+     -
+     - 400
+   * - G_L (codes)
+     - 14
+     - 16
+   * - k'' (codes)
+     -
+     - 395
+   * - droop term k_L - k'' (codes)
+     - 5
+     - 5
+   * - G (codes)
+     - 19
+     - 21
+   * - g_edge
+     - 0
+     - 0
+   * - scan steps, with g_in 14 (G 18 down to 11)
+     -
+     - 4
+
+The row released at n = 168 and took R_rel = 145, while R_dim read 128 and S 880.
+Its light with the model's G (19) read 1,648.37 codes, 1.848 % under the model's
+row (hdr_slice, at most 3 %) and 0.29 % under I T_INT / C (1,653.24 codes). With
+the transistors' own G of 21 the same row gives (650 + 21 - 145) / (650 + 19 - 145)
+times as much, 1,654.66 codes, 0.09 % over I T_INT / C. The slice's other rows
+held: span 255.02 codes, cds_code 200.11, model_agree 0.49 % and power 374.3 uW.
+The deck took 80,151 timepoints, 341,201 iterations and 1,228 s of CPU, and the
+model's block runs 118 s.
+
 The hold in the ramp core
 -------------------------
 

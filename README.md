@@ -80,11 +80,11 @@ which `make test` prints.
 | HDR read column's release with 127 others releasing (project row) | +-1 clock | 0 at every corner (1 at 2.7 V, typical) | hdr |
 | HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 106.0 to 106.3 dB; accurate range 46 dB measured, linear range 59 dB estimated | hdr_model |
 | dark CDS, no photo charge | none | -1 code at typ | slice (make dark) |
-| logic bench, around the model | 0 failures | 0 failures in 12,051 checks | logic |
+| logic bench, around the model | 0 failures | 0 failures in 43,323 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
 | logic routed, router violations | 0 | 0 | flow |
-| logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 36.347 ns (slow) | flow |
-| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.063 ns (fast) | flow |
+| logic setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 36.535 ns (slow) | flow |
+| logic hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.044 ns (fast) | flow |
 
 The whole slice and every block bench also ran once at the four crossings of
 sweeps/crossings.toml (`make crossings`, doc/crossings.rst), and every row held
@@ -104,14 +104,14 @@ them. CI reruns every row at every corner it names.
 | `make pex` | the extracted array with each bit's units merged (scripts/merge_units.tcl), which the slice's benches simulate |
 | `make logic` | runs the self-checking logic bench and the reset test in Icarus |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow and times it at the slow and fast Liberty (build/flow/figures.txt) |
-| `make typical` | runs the whole slice at the typical corner: the model's search at its corner gives trim_in, the fine search runs on transistors, then a reset and a signal conversion with digital CDS, converted on the model as well (model_error_pct), and one bright HDR row at T_INT = 512 judged against the model's row (hdr_error_pct) |
+| `make typical` | runs the whole slice at the typical corner: the model's search at its corner gives trim_in, the fine search runs on transistors, then a reset and a signal conversion with digital CDS, converted on the model as well (model_error_pct), then a G measurement on transistors around the model's G_L and one bright HDR row at T_INT = 512 judged against the model's row (hdr_error_pct) |
 | `make corners` | runs the slice, the inl bench (16 levels) and every block bench (ramp, buffer_ac, powerup, streak, and trip with its 40 mismatch samples) at typ, slow and fast, and writes doc/corners.rst, failures included |
 | `make fullcal` | runs the whole power-up search on transistors at typical, with the model's search at the same corner beside it (sweeps/fullcal.toml), and writes doc/fullcal.rst, failures included |
 | `make mc` | runs the trip bench over 40 fixed-seed mismatch samples at both FD levels and every corner, and writes doc/mismatch.rst (runs, mean, sigma, least and greatest) |
 | `make crossings` | runs the block benches and the whole slice once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
 | `make dark` | runs the slice's image conversion at typical with no photo charge (sweeps/dark.toml), and writes doc/dark.rst |
 | `make hdr` | runs `make hdr_slice` and `make hdr_model` |
-| `make hdr_slice` | runs the whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the fine search, the G search on transistors, a dim and a bright row at T_INT = 512, each against the model's row; writes doc/hdr_slice.rst |
+| `make hdr_slice` | runs the whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the fine search, the G measurement on transistors, a dim and a bright row at T_INT = 512, each against the model's row; writes doc/hdr_slice.rst |
 | `make hdr_model` | fits the model with its HDR block runs at the three corners, sweeps eight decades of photocurrent at T_INT = 4096 and 2048, and writes the transfer curve (doc/hdr_transfer.png) and the dynamic range (doc/hdr_model.rst) |
 | `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
 | `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |
@@ -145,11 +145,11 @@ The model follows these equations, with u the ramp core's fall from its rest lev
 | ramp core | du/dt = S (1 + e1 u + e2 u^2), S = slope_per_amp I(k) | ramp_v0, slope_per_amp, shape_e1, shape_e2 |
 | buffer and line | RAMPX = core + offset + offset_slope (core - V0) + lag S | buffer_offset, buffer_offset_slope, buffer_lag |
 | release | the core starts to fall release_delay after ramp_rstb rises | release_delay |
-| column | the ramp trips at trip_offset + trip_gain FD + trip_bow (FD - 2 V)^2, and comp falls trip_delay later | trip_offset, trip_gain, trip_bow, trip_delay |
+| column | the ramp trips at trip_offset + trip_gain FD + trip_bow (FD - 2 V)^2, and comp falls trip_delay later; an FD whose reset opens on the falling ramp at level V_set trips trip_droop (V0 - V_set) higher | trip_offset, trip_gain, trip_bow, trip_delay, trip_droop |
 | reset | FD = level + kick_offset + kick_slope (level - 2 V) | kick_offset, kick_slope |
 | merged node (HDR) | V = VRST + merged_kick - I t / C while txb_img is on and rstb_img off | merged_capacitance, merged_kick |
 | held ramp (HDR) | the ramp at the hold, plus a step, then a drift | hold_step, hold_drift |
-| release (HDR) | the column lets go when the held ramp lies static_trip_shift above the trip level of the node, and comp rises base + root sqrt(t) later, t from the exposure's start | static_trip_shift, hold_release_base, hold_release_root |
+| release (HDR) | the column lets go when the held ramp lies static_trip_shift above the trip level of the node, less trip_droop times the held ramp's height above the hold at count 650 where the shift is fitted, and comp rises base + root sqrt(t) later, t from the exposure's start | static_trip_shift, hold_release_base, hold_release_root |
 
 trip_gain carries the droop of FD during the ramp and the coupling from COL and LINE,
 since the trip runs measure the ramp against the FD level set before the ramp. The
@@ -213,7 +213,7 @@ one that the reset conversion saw.
 
 The HDR runs are made only where a bench asks for them, with `model::prepare $folder
 $vddd hdr` (the slice and make hdr_model do, inl does not). `model::hdr_constants`
-then gives the model's G, from the logic's own G search on the model, and the parts of
+then gives the model's G, from the logic's own G measurement on the model, and the parts of
 the release delay d, and `model::hdr_row` runs one HDR row at a photocurrent and T_INT,
 from the merged node's and FD's reset levels that a transistor run measured, and gives
 the flag, n, R, S, G, d and E. doc/hdr_model.rst shows the calls and the fitted

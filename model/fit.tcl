@@ -697,16 +697,12 @@ proc fit::droop_all {folder parameters} {
     return [droop [lindex [read_table [file join $folder droop.txt] 5 1] 0] $parameters]
 }
 
-# Parameters as name value lines. Those in notes are written as comments,
-# which the model skips, so that its own value stands.
-proc fit::write_parameters {path parameters source {notes {}}} {
+# Parameters as name value lines
+proc fit::write_parameters {path parameters source} {
     set channel [open $path w]
     puts $channel "# atrip model parameters, written by model/fit.tcl from the block runs in $source"
     dict for {name value} $parameters {
         puts $channel [format "%s %.9g" $name $value]
-    }
-    dict for {name value} $notes {
-        puts $channel [format "# %s %.9g" $name $value]
     }
     close $channel
 }
@@ -720,17 +716,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         lassign [fit::all $folder [blocks::ramp_schedule]] parameters residuals
-        set notes {}
         if {$vddd ne ""} {
             lassign [fit::hdr_all $folder $parameters $vddd] parameters hdrResiduals
             set residuals [dict merge $residuals $hdrResiduals]
-            set notes [dict create trip_droop [dict get [fit::droop_all $folder $parameters] droop]]
+            dict set parameters trip_droop [dict get [fit::droop_all $folder $parameters] droop]
         }
     } message]} {
         puts stderr $message
         exit 1
     }
-    fit::write_parameters $path $parameters $folder $notes
+    fit::write_parameters $path $parameters $folder
     dict for {name value} $residuals {
         puts [format "%s = %.4g" $name $value]
     }

@@ -25,8 +25,8 @@ proc model::prepare {folder vddd {mode ""}} {
         lassign [fit::hdr_all $folder $parameters $vddd] parameters hdrResiduals
         set residuals [dict merge $residuals $hdrResiduals]
 
-        # The droop run takes the trim of the model's own search. The model does
-        # not read trip_droop, so it goes in as a comment line.
+        # The droop run takes the trim of the model's own search, which trip_droop
+        # does not move
         fit::write_parameters $path $parameters $folder
         lassign [search [compile $folder] $path] trim
         lappend runs {*}[blocks::run_droop $folder $vddd $trim]
@@ -35,7 +35,8 @@ proc model::prepare {folder vddd {mode ""}} {
         dict set residuals droop_shift_mv [expr {1e3 * [dict get $droop shift]}]
         dict set residuals droop_fall_mv [expr {1e3 * [dict get $droop fall]}]
         dict set residuals droop_trim $trim
-        fit::write_parameters $path $parameters $folder [dict create trip_droop [dict get $droop droop]]
+        dict set parameters trip_droop [dict get $droop droop]
+        fit::write_parameters $path $parameters $folder
         return [list $runs $path $parameters $residuals]
     }
     fit::write_parameters $path $parameters $folder

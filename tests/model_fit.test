@@ -125,15 +125,15 @@ test droop-missing "a folder without the droop run fails" -body {
     fit::droop_all [file join $scratch no_such_runs] {trip_gain 1.0 trip_bow 0.0}
 } -returnCodes error -match glob -result {*no file*}
 
-test parameters-notes "a note is written as a comment, which the model skips" -body {
-    set path [file join $scratch notes.par]
-    fit::write_parameters $path {trip_gain 1.0066} here {trip_droop 0.0203}
+test parameters-file "each parameter is written as a name and value line" -body {
+    set path [file join $scratch written.par]
+    fit::write_parameters $path {trip_gain 1.0066 trip_droop 0.0203} here
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    list [regexp -line {^trip_gain 1.0066$} $text] [regexp -line {^# trip_droop 0.0203$} $text] \
-        [regexp -line {^trip_droop} $text]
-} -result {1 1 0}
+    list [regexp -line {^trip_gain 1.0066$} $text] [regexp -line {^trip_droop 0.0203$} $text] \
+        [regexp -line {^# atrip model parameters} $text]
+} -result {1 1 1}
 
 # ramp: a core falling at 20 mV/us with a 20 ns release delay, and a far end
 # 0.5 mV above it from the buffer's lag

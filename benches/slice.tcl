@@ -57,13 +57,14 @@ set photoCurrent [expr {0.200 * ($fdCapacitance + $pdCapacitance) / $photoWidth}
 set mode [lindex $argv 0]
 set search fine
 set window ""
-set gLight model
 set tint 512
 set tintCode {low low}
 set lnRequest 100e-6
 # {request time, photocurrent (A), time at which the logic takes it} for each
 # HDR row; a row taken at "" follows the one before it
-set bright 6e-9
+# The bright row releases near n = 25 at T_INT = 512, where the model's release
+# delay matters most, and the dim row stays under the knee
+set bright 42e-9
 set dim 0.7e-9
 set hdrRows [list [list 230e-6 $bright 243.1e-6]]
 set stopTime ""
@@ -74,9 +75,7 @@ switch -- $mode {
         set hdrRows [list [list 430e-6 $bright 430.2e-6]]
     }
     hdr {
-        # a dim row as the search ends and a bright row after it, with the
-        # transistors' own G in the light
-        set gLight logic
+        # a dim row as the search ends and a bright row after it
         set lnRequest ""
         set hdrRows [list [list 100e-6 $dim 209.0e-6] [list "" $bright ""]]
     }
@@ -258,9 +257,12 @@ xslice vdda vddd 0 ibias vstart vrst vrefh vrefl
 * ramp line, the other 127 columns and the column's other 126 rows
 xload ramp rampx col line rd rows_rstba colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 
-* photodiodes: 50 fF each, the image pixel's with its photocurrent
+* photodiodes: 50 fF each. The image pixel's photocurrent (vphoto, in amperes)
+* dies away as the diode empties near 0 V, as the hdr deck's does, so a bright
+* pixel stops there rather than going negative.
 cpd pd 0 @PDC@
-iph pd 0 pwl(@PHOTO_POINTS@)
+vphoto photo 0 pwl(@PHOTO_POINTS@)
+bph pd 0 i=v(photo) * (1 - exp(-max(v(pd), 0) / 50m))
 cpdref pd_ref 0 @PDC@
 
 * logic inputs with real edges. The clock is a sine: unlike a pulse it sets no
@@ -527,6 +529,14 @@ if {[llength $hdrRows] > 0} {
     puts "hdr_g_edge_model = [dict get $gModel g_edge]"
     puts "hdr_latency_model = [dict get $constants latency]"
     puts "hdr_d20_model = [format %.3f [dict get $constants d_20]]"
+    if {[catch {hdr::delay_table [file join $root benches hdr_delay.txt]} delayTable]} {
+        fail $delayTable
+    }
+    set mergedCapacitance [dict get [model::read_parameters $params] merged_capacitance]
+    set codesPerVolt [expr {($codeLow - $codeHigh) / ($fdHigh - $fdLow)}]
+    puts "hdr_delay_a = [dict get $delayTable a]"
+    puts "hdr_delay_b = [dict get $delayTable b]"
+    puts "hdr_merged_ff = [format %.2f [expr {$mergedCapacitance * 1e15}]]"
 }
 set lastEnd 0
 set index 0
@@ -602,20 +612,25 @@ foreach holdTime $holdTimes row $hdrRows {
         }
     }
 
-    # G: the transistors' own measurement in HDR mode, else the model's
-    set g [expr {$gLight eq "logic" ? [dict get $status g] : [dict get $constants g]}]
-    set delay [expr {$flag eq "released" ? [hdr::delay_clocks [dict get $constants latency] \
-        [dict get $constants base] [dict get $constants root] $count] : ""}]
+    # The light as a host reconstructs it: the logic's own G and the one delay table
+    set g [dict get $status g]
+    set delay [expr {$flag eq "released" ? [hdr::table_delay $delayTable $count] : ""}]
     set light [hdr::light $flag $count $codeReset $codeSignal $g $delay $tint]
 
     # The model's row at the same photocurrent, from the levels that the
     # transistors held: the merged node at t0 and FD before the reset conversion
     set fdMerged [measure::value_at [dict get $analog fd] $t0]
     set fdReset [measure::value_at [dict get $analog fd] [dict get $resetRecord start]]
-    if {[catch {model::hdr_row $modelImage $params $dir $current $tint $fdMerged $fdReset} modelRow]} {
+    if {[catch {model::hdr_row $modelImage $params $dir $current $tint $fdMerged $fdReset $delayTable} modelRow]} {
         fail "model: $modelRow"
     }
     set error [measure::model_error_pct [dict get $modelRow E] $light]
+
+    # Against the light itself, I T_INT / C in codes, with C the merged node that
+    # the model's hdr block run gives at this corner and the codes per volt of
+    # the reference pair at the found trim
+    set truth [expr {$current * $tint * $clock / $mergedCapacitance * $codesPerVolt}]
+    set truthError [expr {100.0 * ($light / $truth - 1.0)}]
 
     # Held ramp and analog power over the row
     set rampHeld [measure::value_at [dict get $analog rampx] [expr {$t0 + 100e-9}]]
@@ -639,6 +654,9 @@ foreach holdTime $holdTimes row $hdrRows {
     puts "${prefix}model_n = [dict get $modelRow n]"
     puts "${prefix}model_code_reset = [dict get $modelRow R]"
     puts "${prefix}expected_codes = [format %.2f [dict get $modelRow expected]]"
+    puts "${prefix}truth_codes = [format %.2f $truth]"
+    puts "${prefix}truth_error_pct = [format %.3f [expr {abs($truthError)}]]"
+    puts "${prefix}truth_error_signed_pct = [format %.3f $truthError]"
     puts "${prefix}error_pct = [format %.3f [expr {abs($error)}]]"
     puts "${prefix}error_signed_pct = [format %.3f $error]"
     puts "${prefix}photocurrent_na = [format %.3f [expr {$current * 1e9}]]"

@@ -34,7 +34,8 @@ set orfs [file join $work orfs]
 file delete -force $orfs
 file mkdir $orfs
 
-set threads 2
+# One thread, because signoff counts the flow as one job of its lane's cores
+set threads 1
 set results [file join $orfs results ihp-sg13g2 atrip base]
 set reports [file join $orfs reports ihp-sg13g2 atrip base]
 set logs [file join $orfs logs ihp-sg13g2 atrip base]

@@ -532,7 +532,8 @@ if {[llength $hdrRows] > 0} {
     if {[catch {hdr::delay_table [file join $root benches hdr_delay.txt]} delayTable]} {
         fail $delayTable
     }
-    set mergedCapacitance [dict get [model::read_parameters $params] merged_capacitance]
+    set fitted [model::read_parameters $params]
+    set mergedCapacitance [dict get $fitted merged_capacitance]
     set codesPerVolt [expr {($codeLow - $codeHigh) / ($fdHigh - $fdLow)}]
     puts "hdr_delay_a = [dict get $delayTable a]"
     puts "hdr_delay_b = [dict get $delayTable b]"
@@ -618,8 +619,11 @@ foreach holdTime $holdTimes row $hdrRows {
     set light [hdr::light $flag $count $codeReset $codeSignal $g $delay $tint]
 
     # The model's row at the same photocurrent, from the levels that the
-    # transistors held: the merged node at t0 and FD before the reset conversion
-    set fdMerged [measure::value_at [dict get $analog fd] $t0]
+    # transistors held: the merged node at t0 and FD before the reset conversion.
+    # The reset switch's kick comes just after t0, when a bright node already
+    # falls fast, so the merged node's start is its level at t0 plus the model's
+    # own merged kick.
+    set fdMerged [expr {[measure::value_at [dict get $analog fd] $t0] + [dict get $fitted merged_kick]}]
     set fdReset [measure::value_at [dict get $analog fd] [dict get $resetRecord start]]
     if {[catch {model::hdr_row $modelImage $params $dir $current $tint $fdMerged $fdReset $delayTable} modelRow]} {
         fail "model: $modelRow"

@@ -114,17 +114,19 @@ buffer_offset: netlists
 	mv build/buffer_offset/table.rst doc/buffer_offset.rst; \
 	exit $$status
 
-# A slice run at typical from a sweep configuration: its table, then the bench's own
-# lines (each reference pair, both trims, the figures). $(1) record, $(2) configuration,
-# $(3) title, $(4) the bench's mode
+# A slice run from a sweep configuration: its table, then the bench's own lines
+# (each reference pair, both trims, the figures) at each corner. $(1) record,
+# $(2) configuration, $(3) title, $(4) the bench's mode, $(5) corners (typ if empty)
 define slice_record
 	@rm -rf build/$(1) && mkdir -p build/$(1)
 	set -o pipefail; status=0; \
-	signoff sim $(2) slice --corner typ --out build/$(1)/first 2>&1 | tee build/$(1)/sim.log || status=1; \
+	signoff sim $(2) slice --corner $(or $(5),typ) -j $(JOBS) --out build/$(1)/first 2>&1 | tee build/$(1)/sim.log || status=1; \
 	tclsh scripts/corner_table.tcl "$(3)" build/$(1)/sim.log \
-		"signoff sim $(2) slice --corner typ" build/$(1)/first/spec/values.csv > doc/$(1).rst || exit 1; \
-	{ printf '\nThe slice bench printed these lines (benches/slice.tcl $(4))::\n\n'; \
-	  grep -hE '^(pair at trim|[a-z_0-9]+ = )' build/$(1)/first/spec/slice/typ/command.log | sed 's/^/   /'; } >> doc/$(1).rst; \
+		"signoff sim $(2) slice --corner $(or $(5),typ)" build/$(1)/first/spec/values.csv > doc/$(1).rst || exit 1; \
+	for corner in $(subst $(comma), ,$(or $(5),typ)); do \
+	  printf '\nThe slice bench printed these lines at %s (benches/slice.tcl $(4))::\n\n' $$corner; \
+	  grep -hE '^(pair at trim|[a-z_0-9]+ = )' build/$(1)/first/spec/slice/$$corner/command.log | sed 's/^/   /'; \
+	done >> doc/$(1).rst; \
 	exit $$status
 endef
 
@@ -136,10 +138,10 @@ fullcal: netlists cosim pex
 dark: netlists cosim pex
 	$(call slice_record,dark,sweeps/dark.toml,Dark image conversion at typical,dark)
 
-# The whole slice in HDR mode at typical: the G search on transistors, a dim row
-# and a bright row
+# The whole slice in HDR mode at the three corners: the G measurement on
+# transistors, a dim row and a bright row
 hdr_slice: netlists cosim pex
-	$(call slice_record,hdr_slice,sweeps/hdr_slice.toml,Whole slice in HDR mode at typical,hdr)
+	$(call slice_record,hdr_slice,sweeps/hdr_slice.toml,Whole slice in HDR mode at the three corners,hdr,typ$(comma)slow$(comma)fast)
 
 # Noise estimate from .noise at typical, one ngspice run after another. The kit's
 # own .spiceinit loads its OSDI models and finds its model files.

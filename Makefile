@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal dark hdr_slice inl model hdr_model hdr noise plots results logic_record test clean
+.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal dark hdr_slice inl model hdr_model hdr kick noise plots results logic_record test clean
 
 all: netlists
 
@@ -142,6 +142,13 @@ dark: netlists cosim pex
 # transistors, a dim row and a bright row
 hdr_slice: netlists cosim pex
 	$(call slice_record,hdr_slice,sweeps/hdr_slice.toml,Whole slice in HDR mode at the three corners,hdr,typ$(comma)slow$(comma)fast)
+
+# Reset kick on FD alone and on the merged node at the three corners, as built and
+# with the reset line slowed to a 200 ns edge
+kick: netlists
+	@rm -rf build/kick && mkdir -p build/kick
+	signoff sim sweeps/kick.toml kick --corner typ$(comma)slow$(comma)fast -j 3 --at merged=0$(comma)1 --out build/kick/built 2>&1 | tee build/kick/sim.log
+	signoff sim sweeps/kick.toml kick --corner typ$(comma)slow$(comma)fast -j 3 --at merged=0$(comma)1 --at rrow=300k --at crow=200f --out build/kick/slow_line 2>&1 | tee -a build/kick/sim.log
 
 # Noise estimate from .noise at typical, one ngspice run after another. The kit's
 # own .spiceinit loads its OSDI models and finds its model files.

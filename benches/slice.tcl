@@ -214,7 +214,7 @@ set logicIn {d_clk d_rst_n d_comp d_conv d_hdr d_tint1 d_tint0 d_g_req d_g_auto 
 set logicOut [concat [lreverse [measure::bus_names trim 8]] \
     {ramp_rstb ramp_hold rstb_img txb_img rstb_ref rstb_rows} [lreverse [measure::bus_names rd_sel 4]] \
     [lreverse [measure::bus_names code 12]]]
-set recorded $logicOut
+set recorded [concat $logicOut d_comp]
 
 set deck [string map [list \
     @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
@@ -644,7 +644,12 @@ foreach holdTime $holdTimes row $hdrRows {
     puts "${prefix}flag = $flag"
     puts "${prefix}released = [expr {$flag eq "released"}]"
     if {$flag eq "released"} {
+        set compRise [lindex [lmap time [measure::changes_to [dict get $events d_comp] 1] {expr {$time > $t0 ? $time : [continue]}}] 0]
+        if {$compRise eq ""} {
+            fail "HDR row $index released, but comp did not rise after t0"
+        }
         puts "${prefix}n = $count"
+        puts "${prefix}comp_rise_ns = [format %.2f [expr {1e9 * ($compRise - $t0)}]]"
         puts "${prefix}d = [format %.3f $delay]"
     }
     puts "${prefix}code_signal = [dict get $signalRecord code]"
@@ -656,6 +661,7 @@ foreach holdTime $holdTimes row $hdrRows {
     puts "${prefix}light_model_codes = [format %.2f [dict get $modelRow E]]"
     puts "${prefix}model_flag = [dict get $modelRow flag]"
     puts "${prefix}model_n = [dict get $modelRow n]"
+    puts "${prefix}model_release_ns = [format %.2f [dict get $modelRow release_ns]]"
     puts "${prefix}model_code_reset = [dict get $modelRow R]"
     puts "${prefix}expected_codes = [format %.2f [dict get $modelRow expected]]"
     puts "${prefix}truth_codes = [format %.2f $truth]"

@@ -265,6 +265,6 @@ proc model::hdr_row {image parameters folder current exposure {merged ""} {reset
     }
     set light [expr {$flag eq "early" ? "" : [hdr::light $flag $n $reset $signal [dict get $row g] $d $exposure]}]
     return [dict create flag $flag n $n R $reset S $signal cds [dict get $row cds] g [dict get $row g] \
-        g_edge [dict get $row g_edge] d $d E $light \
+        g_edge [dict get $row g_edge] d $d E $light release_ns [dict get $row release_ns] \
         expected [expr {$current * $exposure * $hdr::clock / [dict get $fitted merged_capacitance] * $perVolt}]]
 }

@@ -16,14 +16,24 @@ rcas icas 0 100k
 * INN is a gate, so a series source there breaks the loop for AC and keeps the DC operating point
 vin in_s 0 {vcm}
 rin in_s inp 1k
-xbuf inp inn ramp ibuf vhand vdda 0 ramp_buffer
+vbufdd vdda vdda_buf 0
+xbuf inp inn ramp ibuf vhand vdda_buf 0 ramp_buffer
 vloop inn ramp dc 0 ac 1
 
-* ramp line, the other 127 columns and the read column at the far end, its other rows parked
-xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+* Ramp line, the other 127 columns and the read column at the far end. The parked
+* rows' RD sits at 1.1 V, the level a parked FD reaches in the trip bench, because
+* with RD at VSS only junction leakage sets FD and the operating point fails.
+vpark rd_park 0 1.1
+xload ramp rampx col line rd_park 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 .control
+* The buffer's quiescent current from the same operating point that ac computes
+* first. After ac the source's current holds the small-signal solution instead.
+op
+let buffer_iq_ua = 1e6 * i(vbufdd)
+print buffer_iq_ua
+
 ac dec 20 10 1g
 let loop_gain = -v(ramp) / v(inn)
 let loop_db = db(loop_gain)

@@ -17,8 +17,11 @@ vin in_s 0 1.9
 rin in_s inp 1k
 xbuf inp ramp ramp ibuf vhand vdda 0 ramp_buffer
 
-* ramp line, the other 127 columns and the read column at the far end, its other rows parked
-xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+* Ramp line, the other 127 columns and the read column at the far end. The parked
+* rows' RD sits at 1.1 V, the level a parked FD reaches in the trip bench, because
+* with RD at VSS only junction leakage sets FD and the operating point fails.
+vpark rd_park 0 1.1
+xload ramp rampx col line rd_park 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 .control

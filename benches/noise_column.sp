@@ -9,7 +9,7 @@
 .include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2 vfd=1.7
 .temp 27
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear reltol=1e-4 itl1=1000
 
 * supplies and bias, as in the trip bench
 vdda vdda 0 {vdd}
@@ -28,9 +28,14 @@ xpix 0 vdda vdda pd fd col line vdda 0 pixel
 cpd pd 0 50f
 rpd pd 0 1g noisy=0
 
+* The parked rows' RD sits at 1.1 V, the level a parked FD reaches in the trip
+* bench, because with RD at VSS only junction leakage sets FD and the operating
+* point fails.
+vpark rd_park 0 1.1
+
 * Noiseless ramp source: the ramp's own noise is taken in the ramp bench
 vramp ramp0 0 dc {vfd}
-xload ramp0 rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vrow vddd 0 column_load
+xload ramp0 rampx col line rd_park 0 colr liner vbn vbnc vcas vbp vdda vrow vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 .csparam vddd={vddd} vfd={vfd}

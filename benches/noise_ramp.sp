@@ -13,7 +13,7 @@
 .include ../benches/column_load.spice
 .param vdd=3.3 vddd=1.2 vlevel=1.7
 .temp 27
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear reltol=1e-4 itl1=1000
 
 vdda vdda 0 {vdd}
 vrow vdda_row 0 {vdd}
@@ -35,8 +35,11 @@ xbuf rampc ramp ramp ibuf vhand vdda 0 ramp_buffer
 vhold rampc 0 dc {vlevel} ac 1
 hsense isense 0 vhold 1
 
-* ramp line, the other 127 columns and the read column at the far end, its other rows parked
-xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+* Ramp line, the other 127 columns and the read column at the far end. The parked
+* rows' RD sits at 1.1 V, the level a parked FD reaches in the trip bench, because
+* with RD at VSS only junction leakage sets FD and the operating point fails.
+vpark rd_park 0 1.1
+xload ramp rampx col line rd_park 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 .csparam vlevel={vlevel}

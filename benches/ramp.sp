@@ -32,8 +32,12 @@ rrst rstb_s rstb 1k
 xbias ibias idac icas ibuf vbn vbnc vcas vbp vhand vdda 0 bias
 xramp b0 b1 b2 b3 b4 b5 b6 b7 rstb 0 vdda ramp vstart idac icas ibuf vhand vdda 0 ramp_gen
 
-* ramp line, the other 127 columns and the read column at the far end, its other rows parked
-xload ramp rampx col line 0 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
+* Ramp line, the other 127 columns and the read column at the far end. The parked
+* rows' RD starts at 1.1 V, the level a parked FD reaches in the trip bench, and
+* falls to VSS within 1 us. With RD at VSS from the start only junction leakage
+* sets FD, and the operating point fails.
+vpark rd_park 0 pwl(0 1.1 0.5u 1.1 1u 0)
+xload ramp rampx col line rd_park 0 colr liner vbn vbnc vcas vbp vdda vdda_row vddd 0 column_load
 xcol rampx col line comp vbn vbnc vcas vbp vdda vddd 0 column
 
 * sink current: a second DAC and core at trim 255, with the capacitor node held at 2.45 V, then at 1.35 V

@@ -19,8 +19,8 @@ Band
 The column and the ramp buffer are integrated from 10 kHz to 10 MHz. The count at
 20 MHz resolves 50 ns, so noise above its Nyquist frequency of 10 MHz cannot move a code
 by more than the count's own quantisation, and the comparator passes little of it: from
-FD to the sense node the gain at the trip point is 96 with a pole at
-57 kHz and unity gain at 5.8 MHz.
+FD to the sense node the gain at the trip point is 553 with a pole at
+19 kHz and unity gain at 28.4 MHz.
 Above the pole the sense node integrates, as it does while the ramp passes FD. Below
 10 kHz a CDS pair (reset and signal conversion, about 100 us in all) sees the same
 error twice, and it cancels. The ramp's capacitor integrates the core's current from
@@ -40,7 +40,7 @@ Figures
      - At FD (mV rms, codes rms)
    * - pixel, column and bias
      - sense node, referred to FD
-     - 0.243
+     - 0.252
    * - ramp buffer, bias and ramp line
      - RAMPX under the row load
      - 0.109
@@ -49,10 +49,10 @@ Figures
      - 0.071
    * - one conversion, root sum of squares
      - 
-     - 0.276
+     - 0.283
    * - CDS pair (two conversions)
      - 
-     - 0.390
+     - 0.401
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,13 @@ Figures
    * - Operating point and check
      - Figure
    * - DC trip point, ramp less FD (FD 1.7 V)
-     - 9.95 mV
+     - 9.32 mV
    * - gain from FD to the sense node at 10 kHz
-     - 95.6
+     - 552.9
    * - its -3 dB frequency, unity-gain frequency
-     - 57.3 kHz, 5.84 MHz
+     - 19.2 kHz, 28.37 MHz
    * - noise at the sense node, 10 kHz to 10 MHz
-     - 4.19 mV rms
+     - 14.85 mV rms
    * - ramp sink current at trim 195, and its noise at 10 MHz
      - 407.4 nA, 295 fA/rtHz
    * - sink current noise from 10 Hz to 10 kHz, as a slope error
@@ -74,7 +74,7 @@ Figures
    * - rppd noise in .noise against 4kTR (one 0.5/20 resistor)
      - 1.0000
    * - rppd share of the sense node's noise (bias resistors)
-     - 0.95 % of the power
+     - 0.66 % of the power
    * - rppd share of RAMPX's noise (buffer zero resistors, bias)
      - 7.97 % of the power
 
@@ -86,21 +86,21 @@ Largest shares at the sense node (column bench):
    * - Device
      - Share of the output noise power
    * - xpix.xmpix
-     - 48.6 %
+     - 55.4 %
    * - xbias.xmn3
-     - 16.3 %
-   * - xcol.xmfolb
-     - 7.0 %
+     - 13.6 %
    * - xcol.xmfola
-     - 6.6 %
+     - 7.4 %
+   * - xcol.xmfolb
+     - 7.1 %
    * - xcol.xmload
-     - 6.2 %
+     - 4.5 %
    * - xbias.xmp8
-     - 6.2 %
+     - 4.5 %
    * - xcol.xmt
-     - 4.8 %
+     - 4.0 %
    * - xbias.xmp9
-     - 1.6 %
+     - 1.3 %
 
 Largest shares at RAMPX (ramp bench, capacitor node quiet):
 

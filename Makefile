@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal dark hdr_slice inl model hdr_model hdr noise plots results logic_record test clean
+.PHONY: all netlists cosim layout lvs pex logic flow typical corners mc crossings buffer_offset fullcal dark hdr_slice inl model hdr_model hdr hdr_delay noise plots results logic_record test clean
 
 all: netlists
 
@@ -188,6 +188,16 @@ hdr_model: netlists pex
 	mv build/hdr_model/hdr_model.rst doc/hdr_model.rst; \
 	tclsh scripts/hdr_plot.tcl build/hdr_model/first/spec/hdr_model doc/hdr_transfer.png || exit 1; \
 	exit $$status
+
+# The d table of the HDR reconstruction, one for every corner and supply: the hdr
+# deck at typ, slow and fast, and d = a + b sqrt(n) fitted on its d-fit columns.
+# The deck's own figures at this step may rest on the old table, so its status is
+# not the target's; the fit fails on any missing run.
+hdr_delay: netlists pex
+	@rm -rf build/hdr_delay && mkdir -p build/hdr_delay
+	-signoff sim signoff/hdr.toml hdr $(CORNERS) -j 3 --out build/hdr_delay/runs >build/hdr_delay/sim.log 2>&1
+	tclsh scripts/hdr_delay.tcl build/hdr_delay/runs/spec/hdr typ slow fast > build/hdr_delay/hdr_delay.txt
+	mv build/hdr_delay/hdr_delay.txt benches/hdr_delay.txt
 
 # HDR records: the whole slice in HDR mode at typical, and the model's sweep
 hdr: hdr_slice hdr_model

@@ -279,6 +279,17 @@ proc hdr::scan_release {steps half} {
     error "hdr: every step of the scan releases, up to count $previous: window edge"
 }
 
+# Mean fall of the held ramp at the far end of the line for each one-clock release
+# of the scan, in mV
+proc hdr::scan_step {steps} {
+    if {[llength $steps] < 2} {
+        error "hdr: a scan step needs two steps"
+    }
+    set first [lindex $steps 0]
+    set last [lindex $steps end]
+    return [expr {1000.0 * ([lindex $first 3] - [lindex $last 3]) / ([lindex $last 0] - [lindex $first 0])}]
+}
+
 # G from the trial, as the logic forms it: G_L = k_L - N*, and the droop term
 # k_L - k'' of a conversion whose reset opened at count nZero, scaled to the logic's
 # N0 = N_TH - N* and rounded to a code. G is clipped to 0..63.
@@ -340,9 +351,11 @@ proc hdr::g_measurement {runs} {
     }
     set kLow [count [dict get $run g_low_fall] [dict get $run g_low_start] $clk]
     set kDroop [count [dict get $run g_droop_fall] [dict get $run g_droop_start] $clk]
-    set nStar [scan_release [dict get $run scan] [dict get $run comp_half]]
+    set steps [dict get $run scan]
+    set nStar [scan_release $steps [dict get $run comp_half]]
     lassign [g_trial $kLow $nStar $kDroop [dict get $run n_zero] [dict get $run n_th]] g gLow droop
-    return [dict create g $g g_low $gLow droop $droop n_star $nStar k_low $kLow k_droop $kDroop]
+    return [dict create g $g g_low $gLow droop $droop n_star $nStar k_low $kLow k_droop $kDroop \
+        step_mv [scan_step $steps]]
 }
 
 # The instrument: codes per volt from every conversion between fitLow and fitHigh,
@@ -474,6 +487,7 @@ proc hdr::figures {runs table} {
     dict set figures scan_count [dict get $trial n_star]
     dict set figures g_low_code [dict get $trial k_low]
     dict set figures g_droop_code [dict get $trial k_droop]
+    dict set figures scan_step_mv [dict get $trial step_mv]
     dict set figures g_trial_err_codes [expr {$g - [dict get $instrument g_threshold]}]
     lassign $table a b
     dict set figures delay_a $a

@@ -161,6 +161,14 @@ test scan-garbled "a count that is not a whole count fails" -body {
     hdr::scan_release {{380.5 1.2} {381.5 0.1}} 0.6
 } -returnCodes error -match glob -result {*scan count 380.5*}
 
+test scan-step "the held ramp's fall for each one-clock release" -body {
+    fixed [hdr::scan_step {{380 1.2 2.05 2.0700} {381 1.2 2.05 2.0690} {382 0.1 2.05 2.0675}}]
+} -result 1.2500
+
+test scan-step-one "one step gives no step size" -body {
+    hdr::scan_step {{380 1.2 2.05 2.07}}
+} -returnCodes error -match glob -result {*needs two steps*}
+
 test g-trial-known "G_L plus the droop term scaled to N_TH - N* and rounded" -body {
     lmap value [hdr::g_trial 406 391 401 270 650] {fixed $value}
 } -result {20.0000 15.0000 4.7963}
@@ -186,10 +194,10 @@ test g-trial-no-n0 "a droop reset at count 0 fails" -body {
 # whole runs (tests/cases/make_hdr_runs.tcl)
 
 test figures-g "the scan's N*, k_L, k'', G from the trial and against the threshold's" -body {
-    lmap name {scan_count g_low_code g_droop_code g_low_codes g_droop_codes g_trial_codes g_codes g_trial_err_codes} {
+    lmap name {scan_count g_low_code g_droop_code g_low_codes g_droop_codes g_trial_codes g_codes g_trial_err_codes scan_step_mv} {
         fixed [figure $name]
     }
-} -result {391.0000 406.0000 401.0000 15.0000 4.7963 20.0000 20.5000 -0.5000}
+} -result {391.0000 406.0000 401.0000 15.0000 4.7963 20.0000 20.5000 -0.5000 1.0000}
 
 test figures-instrument "codes per mV, the merged node and the threshold" -body {
     lmap name {codes_per_mv merged_ff threshold_v delay_a delay_b} {fixed [figure $name]}

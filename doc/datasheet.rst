@@ -168,6 +168,10 @@ comes from COMPX.
      - input
      - 1 each
      - g_req taken with an HDR request measures G before that row; with g_auto high the first HDR row after calibration measures G
+   * - g_load, g_in
+     - input
+     - 1, 6
+     - sampled when a G measurement starts; with g_load high the scan runs 8 steps, G_L from g_in + 4 down to g_in - 3, else 64 steps from 63 down
    * - trim_load, trim_in
      - input
      - 1, 8
@@ -204,10 +208,18 @@ comes from COMPX.
      - output
      - 12
      - time count n of the last HDR row, 0 unless it released
+   * - hdr_reset, hdr_signal
+     - output
+     - 10 each
+     - R of the last HDR row (R_rel if it released, else R_dim) and its S
+   * - g_low, g_droop
+     - output
+     - 8 and 11, signed
+     - G_L and the droop term k_L - k'' of the last G measurement
    * - status
      - output
      - 12
-     - {cal_done, busy, ovf, released, early, g_edge, G[5:0]} of the last row and G search
+     - {cal_done, busy, ovf, released, early, g_edge, G[5:0]} of the last row and G measurement
    * - cal_done
      - output
      - 1
@@ -223,9 +235,9 @@ comes from COMPX.
 
 In the transistor benches the logic runs inside ngspice through d_cosim
 (rtl/atrip_cosim.sv), whose vectors hold at most 32 bits. Its output vector carries
-the results as one 12-bit field chosen by a 2-bit select: code (0), cds (1), hdr_count
-(2) or status (3). The slice bench shows code through the run and the other three
-fields for 300 ns each at its end.
+the results as one 12-bit field chosen by a 3-bit select: code (0), cds (1), hdr_count
+(2), status (3), g_low (4), g_droop (5), hdr_reset (6) or hdr_signal (7). The slice
+bench shows code through the run and the other fields for 300 ns each at its end.
 
 Operating conditions
 --------------------
@@ -649,15 +661,26 @@ through the threshold during the exposure, COMP rises, and the logic latches the
 time count n. A dim pixel has not released when the exposure ends, and it is
 converted as in an image conversion. The light in codes at the calibrated gain is
 
-   E = (N_TH + G - R) T_INT / (n + 1/2 - d) for a released pixel, and E = S - R for a dim one,
+   E = (N_TH + G - R_rel) T_INT / (n + 1/2 - d) for a released pixel, and E = S - R_dim for a dim one,
 
-with N_TH = 650 the hold count, R and S the reset and signal codes, G the offset
-between a hold count and a conversion code at the same FD, and d the release delay
-in clocks. The logic measures G on the reference pixel (the first HDR row after
-calibration with g_auto high, or any HDR row with g_req), d is fitted from runs,
-and the host computes E. For example, a pixel with R = 144 and G = 24 that releases
-at n = 200 at T_INT = 2048, with d = 4.8, reads E = 530 x 2048 / 195.7 = 5546 codes,
-about eleven times the light that fills the linear range.
+with N_TH = 650 the hold count, n the time count (hdr_count), S the signal code,
+R_rel and R_dim the two reset codes that every row converts, G the offset between a
+hold count and a conversion code at the same FD, and d the release delay in clocks.
+The logic measures G on the reference pixel (the first HDR row after calibration
+with g_auto high, or any HDR row with g_req) in the direction in which a pixel
+releases, and carries it to the threshold's level with a droop conversion (see G
+measurement below). d comes from one table for every corner and supply, in the
+logic's count frame:
+
+   d = 2.2815 + 0.0364 sqrt(n) clocks
+
+(benches/hdr_delay.txt, written by ``make hdr_delay`` from the hdr deck at typ, slow
+and fast). The host computes E from hdr_count, the flag, hdr_reset (the R that the
+flag chose), hdr_signal, G and that table. For example, a pixel with R_rel = 144 and
+G = 21 that releases at n = 200 at T_INT = 2048 has d = 2.80 and reads
+E = 527 x 2048 / 197.70 = 5459 codes, about eleven times the light that fills the
+linear range. The accurate range starts where the measured time n + 1/2 - d reaches
+20 clocks (n = 22), since below it one clock of quantisation is more than 5 %.
 
 The ramp core holds the ramp by steering the sink's current from the 20 pF capacitor
 to a dump follower (RAMP_HOLD, through a level shifter whose power-on state is off),
@@ -694,57 +717,84 @@ Conversions here run the whole 880-code window, as in the product (early_stop lo
      - t0+n+3
    * - E: txb_img opens, ramp_hold falls, the ramp resets
      - t0+T_INT
-   * - released pixel: merged reset (transfer gate opens first), R released
-     - E+18, E+60
-   * - dim pixel: signal ramp released, held at count N_TH + 64
+   * - signal ramp released (S), held at count N_TH + 64
      - E+41, E+755
-   * - dim pixel: merged reset under the held ramp, reset switch first, then the
-       transfer gate as the ramp resets; R released
-     - E+778, E+840
-   * - busy falls, results valid (released, dim)
-     - E+967, E+1747
+   * - R_dim: merged reset under the held ramp; the reset switch opens, the
+       transfer gate a clock later as the ramp resets; R_dim's ramp released
+     - E+778, E+798, E+840
+   * - R_rel: merged reset with the ramp in reset; the transfer gate opens, the
+       reset switch 4 clocks later; R_rel's ramp released
+     - E+1735, E+1755, E+1777
+   * - busy falls, results valid
+     - E+2684
 
-A dim pixel's reset for R is taken under the held signal ramp so that R carries the
-same two edges as S: the transfer gate's turn-off and the ramp's jump back to VSTART,
-which lift FD by about 13 and 12 mV at typical. A released pixel's R stands for the
-merged node at t0, so there the ramp is already reset and the transfer gate opens
-first.
+RSTB and TXB of a row are shared by its 128 columns, so every HDR row makes the
+same three conversions in every column, whatever its pixel did: S, R_dim and
+R_rel. A dim pixel takes R_dim, which is taken under the held signal ramp so that
+it carries the same two edges as S: the transfer gate's turn-off and the ramp's jump
+back to VSTART, which lift FD by about 13 and 12 mV at typical. A released pixel
+takes R_rel, which stands for the merged node at t0, so there the ramp is already
+reset and the transfer gate opens first. The logic gives the chosen R (hdr_reset),
+S (hdr_signal) and the flag; the host needs nothing else.
 
 .. list-table::
    :header-rows: 1
 
    * - T_INT (hdr_tint)
      - Exposure
-     - Row, released pixel
-     - Row, dim pixel
+     - Row
    * - 512 (0)
      - 25.6 us
-     - 108.8 us
-     - 147.8 us
+     - 194.7 us
    * - 1024 (1)
      - 51.2 us
-     - 134.4 us
-     - 173.4 us
+     - 220.3 us
    * - 2048 (2)
      - 102.4 us
-     - 185.6 us
-     - 224.6 us
+     - 271.5 us
    * - 4096 (3)
      - 204.8 us
-     - 288.0 us
-     - 327.0 us
+     - 373.9 us
 
-The 128 columns share the ramp, which runs its whole window for every row, so a row
-takes the dim row's time: 224.6 us at T_INT = 2048, and 128 rows take 28.7 ms. The G
-search adds a VREFL conversion and six held trials (about 3,000 clocks, 150 us) before
-its row. These times are from the logic testbench (make logic), which prints each
-row's timeline.
+Every row takes the same time, 3,381 clocks plus T_INT: 271.5 us at
+T_INT = 2048, and 128 rows take 34.8 ms. A G measurement before its row adds its
+VREFL conversion, the scan (84 clocks a step, 8 steps with g_load or up to 64
+without) and the droop conversion: 2,003 clocks (100.2 us) with a scan of eight
+steps. These times are from the logic testbench (make
+logic), which prints each row's timeline.
+
+G measurement
+~~~~~~~~~~~~~
+
+G is measured on the reference pixel at the calibrated trim, in four parts
+(doc/hdr.rst gives each clock):
+
+1. k_L: a conversion of VREFL, as in calibration.
+2. The scan: one ramp is released and held at count k_L - G_hi. At each step the
+   reference is reset to VREFH, which trips the column, then to VREFL under the
+   held ramp, RD is parked, and COMP is read once FD has settled. A released column
+   means that the held ramp lies above the reference's release level; the ramp then
+   runs on one clock and the next step follows. The last count that released is N*,
+   and G_L = k_L - N*. With g_load the scan covers G_L from g_in + 4 down to
+   g_in - 3 (g_in from the model or the host), else from 63 down to 0.
+3. The droop conversion: VREFL converted with the reference's reset held on until
+   count N0 = N_TH - N* of the falling ramp, code k''.
+4. G = G_L + (k_L - k''), clipped to 0..63.
+
+The droop term is there because a conversion code carries FD's droop along the
+ramp (about 2 % of the fall) while a release under a held ramp carries none, so G
+at VREFL lies about 5 codes under G at the threshold's level. A scan that trips at
+its first step or releases at every step sets g_edge. G, G_L (g_low) and the droop
+term (g_droop) can be read out.
 
 Results of the HDR mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The HDR rows are the project's own. Every transistor figure is from the schematics
 with the DAC array as its extracted layout, and the dynamic range is from the model.
+The hdr deck's figures are from ``signoff sim signoff/hdr.toml hdr --corner C``, run
+at each corner C on its own, and the slice's from ``signoff sim signoff/atrip.toml
+slice --corner typ``.
 
 .. list-table::
    :header-rows: 1
@@ -754,68 +804,87 @@ with the DAC array as its extracted layout, and the dynamic range is from the mo
      - typ
      - slow
      - fast
-   * - HDR row of the slice at T_INT = 512, light against the model's row for the same photocurrent and FD levels (slice, make corners)
+   * - HDR row of the slice at T_INT = 512, 42 nA, light against the model's row (slice)
      - <= 3 %
-     - 1.85 %
-     - 0.80 %
-     - 0.82 %
-   * - released pixels, n from 20 to T_INT at 2048 and 4096, light against I T_INT / C (hdr)
+     - 4.13 % (missed)
+     - in CI
+     - in CI
+   * - the same row against I T_INT / C (slice)
+     - <= 5 %
+     - -3.36 %
+     - in CI
+     - in CI
+   * - released pixels with a measured time of 20 clocks or more, n up to T_INT, 2048 and 4096, light against I T_INT / C (hdr)
      - +-5 %
-     - -1.35 %
-     - +1.56 %
-     - -1.40 %
+     - 1.55 %
+     - 2.04 %
+     - 1.72 %
    * - dim pixels over the linear range (hdr)
      - +-5 %
-     - -0.92 %
-     - +10.6 % (missed)
-     - -1.44 %
+     - -1.54 %
+     - -2.38 %
+     - -1.16 %
    * - step at the knee (hdr)
      - +-1 %
-     - 0.57 %
-     - 0.96 %
-     - 1.17 % (missed)
-   * - held ramp over T_INT = 4096, 127 columns releasing (hdr_hold)
-     - <= 1 mV
-     - 0.010 mV
-     - 0.011 mV
-     - 0.020 mV
+     - 1.15 % (missed)
+     - 0.97 %
+     - 1.02 % (missed)
+   * - G from the trial less G at the threshold (hdr)
+     - +-1.5 codes
+     - -1.37
+     - +2.71 (missed)
+     - +2.82 (missed)
+   * - dark merged node over T_INT = 4096 (hdr)
+     - +-1 mV
+     - -0.003 mV
+     - -0.007 mV
+     - +0.309 mV
+   * - merged node 1 us after t0 less the level that R_rel converts (hdr)
+     - +-1 mV
+     - -5.67 mV (missed)
+     - -3.70 mV (missed)
+     - -7.19 mV (missed)
    * - read column's release with the 127 others releasing, against alone (hdr)
      - +-1 clock
+     - 1
      - 0
      - 0
-     - 0
-   * - G, from the hdr deck's release threshold (hdr)
+   * - G from the trial, G_L + droop term (hdr)
      -
-     - 23.9 codes
-     - 27.4 codes
-     - 25.4 codes
-   * - release delay d (hdr)
+     - 18 + 5.91 = 24 codes
+     - 20 + 3.81 = 24 codes
+     - 17 + 7.03 = 24 codes
+   * - G at the threshold, from FD at COMP's rise (hdr)
      -
-     - 4.03 + 0.059 sqrt(n)
-     - 0.65 + 0.904 sqrt(n)
-     - 3.55 + 0.118 sqrt(n)
+     - 25.37 codes
+     - 21.29 codes
+     - 21.18 codes
    * - merged node (hdr)
      -
-     - 93.1 fF
-     - 93.3 fF
-     - 89.1 fF
-   * - analog power over the slice's HDR row (slice)
+     - 92.85 fF
+     - 96.81 fF
+     - 89.12 fF
+   * - dark signal of the merged node over T_INT = 4096 (hdr)
      -
-     - 377.7 uW
-     - 302.8 uW
-     - 414.4 uW
+     - 8.5 ke-/s
+     - 20.8 ke-/s
+     - -844 ke-/s (the node rises)
 
-The hdr figures are from ``signoff sim signoff/hdr.toml hdr hdr_hold --corner
-typ,slow,fast`` and the slice's from ``make corners``. At 2.7 and 3.6 V at typical
-process and temperature every HDR row held (doc/hdr.rst). The two missed rows are in
-signoff/pending: at slow the dimmest pixel's merged node acts as 84 fF near 2.3 V
-against 93 fF over the larger swings, and at fast the released pixels read about
-1 % high at long counts. The whole slice in HDR mode at typical (``make hdr_slice``,
-doc/hdr_slice.rst) runs the fine search, the G search on transistors, a dim row and a
-bright row at T_INT = 512. Its dim row reads 191 codes against the model's 193. The
-G search on transistors reads 5 codes where the release threshold needs about 24,
-because it trips the column on the held ramp where a released pixel lets it go, so
-the slice in CI takes G from the model fitted at its corner.
+The delay table is one for every corner and supply, d = 2.2815 + 0.0364 sqrt(n)
+clocks in the logic's count frame (n = hdr_count), fitted on four released columns
+of the deck at each of the three corners that no row judges. The dark signal is the
+dark column's fall over T_INT = 4096 times its merged node over the exposure, in
+electrons; at typ and slow the fall is 3 and 7 uV, near the resolution of the run,
+so those two figures are bounds more than values. The missed rows are in
+signoff/pending: the released pixels' R_rel stands 3.7 to 7.2 mV above the merged
+node's start, because the reset kick on FD alone is about twice that on the merged
+node, and that alone gives about 1 % at the knee; the trial's G reads about 2.7 codes
+over the threshold's at slow and fast; and the slice's row at 42 nA lands one count
+from the model's at typ. The whole slice in HDR mode at the three corners (``make
+hdr_slice``, doc/hdr_slice.rst) runs the fine search, the G measurement on
+transistors, a dim row and a bright row at T_INT = 512: the dim row reads within
+1.01 % of the model's and within 1.68 % of I T_INT / C, and the bright row within
+2.61 % of I T_INT / C, with 3.73 % from the model's at typ for the same one count.
 
 Transfer curve and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -824,8 +893,9 @@ Transfer curve and dynamic range
 
 The curve is E against photocurrent on the model at the three corners, fitted from
 block runs at each corner (``make hdr_model``, doc/hdr_model.rst), with I T_INT / C
-beside it. The dynamic range adds the accurate range, measured on the model (released
-pixels with n from 20 clocks to T_INT whose E lies within 5 %), to the linear range
+beside it, reconstructed with the delay table. The dynamic range adds the accurate
+range, measured on the model (released pixels with a measured time n + 1/2 - d of 20
+clocks or more and n up to T_INT, whose E lies within 5 %), to the linear range
 over the noise floor, which is estimated from .noise with the kTC noise of the
 merged node and of FD, since an HDR row does not cancel its reset noise.
 
@@ -837,31 +907,31 @@ merged node and of FD, since an HDR row does not cancel its reset noise.
      - slow
      - fast
    * - accurate range at T_INT = 4096, measured on the model
+     - 45.8 dB
      - 46.0 dB
-     - 46.0 dB
-     - 46.0 dB
+     - 45.8 dB
    * - largest dim E at T_INT = 4096, measured on the model
      - 492 codes
-     - 473 codes
-     - 510 codes
+     - 475 codes
+     - 509 codes
    * - noise floor of E, estimated
-     - 0.54 codes rms
-     - 0.51 codes rms
+     - 0.55 codes rms
+     - 0.52 codes rms
      - 0.58 codes rms
    * - linear range at T_INT = 4096, estimated
+     - 59.0 dB
      - 59.2 dB
-     - 59.3 dB
-     - 58.9 dB
+     - 58.8 dB
    * - dynamic range at T_INT = 4096, estimated
+     - 105.9 dB
      - 106.2 dB
-     - 106.3 dB
-     - 106.0 dB
+     - 105.7 dB
    * - dynamic range at T_INT = 2048, estimated
+     - 99.8 dB
      - 100.2 dB
-     - 100.3 dB
-     - 100.0 dB
+     - 99.7 dB
 
-The aim of 100 dB at T_INT = 4096 is met with 6 dB to spare, beyond the reference
+The aim of 100 dB at T_INT = 4096 is met with 5.7 dB to spare, beyond the reference
 paper's 100 dB with its 30 ms exposure.
 
 Known limitations
@@ -872,18 +942,21 @@ Known limitations
   sweeps/crossings.toml (doc/crossings.rst), and every row held there. That run and
   make corners used the logic before the dim HDR row's reset under its held signal
   ramp, which changes only dim HDR rows, and the CI slice runs none.
-* In the HDR mode two rows miss at one corner each: the dim pixels' light at slow
-  (+10.6 % for the dimmest pixel, whose merged node acts as 84 fF near 2.3 V) and the
-  step at the knee at fast (1.17 %, from the released pixels' R about 5 mV above the
-  merged node's start).
-* The logic's G search trips the column on a held ramp, while a released pixel lets
-  it go, and on transistors the two differ by about 19 codes at typical. A host must
-  take G from the model or from a fitted offset, not from the search alone.
+* In the HDR mode three of the hdr deck's rows miss (signoff/pending): a released
+  pixel's R_rel stands 3.7 to 7.2 mV above the merged node's start, since the reset
+  kick on FD alone is about twice that on the merged node, which puts the step at
+  the knee at 1.15 % at typ and 1.02 % at fast; and the G trial reads 2.7 to 2.8
+  codes over the threshold's G at slow and fast. The slice's HDR row at 42 nA lands
+  one count from the model's at typ (4.13 %), while it lies within 3.4 % of
+  I T_INT / C.
+* Below a measured time of 20 clocks (n about 22) the time count's quantisation is
+  more than 5 %, so the accurate range starts there; there is no finer time count.
 * The line clamp holds a tripped line 0.15 V under its trip level, not within 50 mV,
   because its current must rise from a few nA at a normal trip to the 1 uA of the
   hold. The remaining release delay is fitted (d).
-* An HDR row's time is set by the dim row, since the ramp is shared: 224.6 us at
-  T_INT = 2048, and a G search adds about 150 us once.
+* Every HDR row makes S, R_dim and R_rel, since RSTB and TXB are shared by the row's
+  columns: 271.5 us at T_INT = 2048, and a G measurement with a scan of eight steps
+  adds 100.2 us once.
 * The model's INL is only as good as its fit: a step inside the range (such as the
   buffer's input-pair handover near 1.2 V, below the range) would be smoothed by the
   straight-line buffer offset and the quadratic slope shape.

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan and worked concrete cases through it by hand. A second
 reading of the plan added cases 12 to 15. Cases 16 and later came from runs of the
 landed design, cases 23 to 25 from the model that now stands in for the whole
-search, and cases 26 to 30 from a reading of the plan for the HDR mode and the drawn
-blocks. Each row names the failing case, how much
+search, cases 26 to 30 from a reading of the plan for the HDR mode and the drawn
+blocks, cases 31 to 38 from runs of the HDR landing and cases 39 to 42 from a reading
+of the plan for its closure. Each row names the failing case, how much
 it matters, what the design does about it, and the run that shows it. Where a run
 does not exist yet, the row says so and the item is on the pending list
 (``signoff/pending``).
@@ -326,19 +327,150 @@ does not exist yet, the row says so and the item is on the pending list
        compensation, which decides buffer_pm, is not drawn either.
      - cds_code not judged in the strictest reading
      - Not fixed here. The ramp core is the next block to draw, then the buffer.
-       The item stands in signoff/pending (extracted_ramp_core).
+       The item stands in signoff/pending (ramp_core_drawn).
      - not run yet
    * - 30
      - A whole-slice HDR run (calibration, the G search and two rows, about
        560 us) costs more than any bench of CI and covers typical only.
      - CI time and corner coverage
      - Each corner's slice in CI appends one bright HDR row at T_INT = 512 after
-       its image conversion, with G and d from the model fitted at the same
-       corner, and judges its E against the model's row (hdr_slice, 3 %). The dim
-       path and long exposures run in the hdr deck at every corner, and make
-       hdr_slice records the whole HDR slice at typical.
+       its image conversion, reconstructed with the logic's own G and the d table
+       (rows 33 and 41), and judges its E against the model's row (hdr_slice, 3 %)
+       and against I T_INT / C (hdr_slice_light, 5 %). The dim path and long
+       exposures run in the hdr deck at every corner, and make hdr_slice records
+       the whole HDR slice at the three corners.
      - ``slice`` at every corner (hdr_slice); doc/cpu.rst gives its timepoints and
        iterations; ``make hdr_slice`` (doc/hdr_slice.rst).
+   * - 31
+     - CI on a clean clone with an empty HOME ran the four configurations at once,
+       each on every core, so up to 32 ngspice runs shared 8 cores and each run's
+       CPU time grew 2 to 4 times: the hdr deck at slow ran past its limit and CI
+       failed after 43.4 minutes.
+     - CI fails by its own load
+     - tests/run.tcl runs the configurations in lanes with ``signoff run -j N``,
+       5 cores for signoff/atrip.toml (whose flow is listed first, so it starts
+       beside the slice's three corners) and 3 for signoff/hdr.toml followed by
+       signoff/overflow.toml and signoff/dac_array.toml, and checks that every
+       configuration is in a lane and that the lanes add up to at most 8. Each
+       configuration's wall time is printed and recorded in doc/cpu.rst; the hdr
+       deck's minutes are 120 and the slice's and the flow's 90.
+     - ``.ci/run`` on a clean clone (doc/cpu.rst, In CI).
+   * - 32
+     - The dim pixels' +10.6 % at slow was charge drained by the simulator: the hdr
+       deck's operating point failed gmin and source stepping there, and the
+       transient operating point that followed left about 4 pS on every floating
+       node for the whole run.
+     - breaks the linear range at cold
+     - The hdr deck starts its transient from zero without an operating point
+       (uic); the AC and DC benches hold their parked rows' RD at 1.1 V and every sign-off
+       configuration sets itl1 = 1000, so no bench of CI falls back (doc/failures.rst,
+       Operating points and the HDR deck). The deck has a dark column with a row on
+       its drift (hdr_dark_drift, 1 mV over T_INT = 4096): -0.003, -0.007 and
+       +0.309 mV at typ, slow and fast, and hdr_linear_range reads -1.54, -2.38
+       and -1.16 %.
+     - ``signoff sim signoff/hdr.toml hdr`` at each corner (hdr_dark_drift,
+       hdr_linear_range); copies of the deck at slow with the three starts
+       (doc/failures.rst).
+   * - 33
+     - A G trial that holds the ramp and lets the column trip onto the reference
+       reads about 19 codes from a release, and a chip has no model to take G from.
+     - HDR reads 4 % low on silicon
+     - The logic's G measurement works in the release direction (a scan on one
+       held ramp, each step resetting the reference to VREFH, then to VREFL under
+       the held ramp, COMP read after the park), with a droop conversion that
+       carries G to the threshold's level (row 39). The slice's HDR row takes the
+       logic's own G and prints the model's beside it.
+     - ``slice`` at every corner (g_logic, hdr_g_model); ``make hdr_slice``.
+   * - 34
+     - The knee step read 0.57 to 1.17 % at the deck's photocurrents and more once
+       the judged columns moved: the released pixels' R is FD alone after its
+       reset, about 5 mV above the merged node's start.
+     - step in the transfer curve
+     - The deck judges two released and two dim columns within a factor of 1.5 of
+       the knee (1.3, 1.15, 0.85 and 0.75 times). R_rel still stands above the
+       merged node (row 40), and the knee step reads 1.15, 0.97 and 1.02 % at typ,
+       slow and fast, so it is in signoff/pending.
+     - ``signoff sim signoff/hdr.toml hdr`` at each corner (hdr_knee_step).
+   * - 35
+     - The slice's HDR row against the model grew with light, to 4.56 % at 45 nA
+       (n = 24), where the model released a clock before the transistors.
+     - the model misjudges the top of the accurate range
+     - The model's release at short counts is fitted from block columns that
+       release near n = 20, three of them a third of a clock apart (release
+       residuals within 0.012 clocks there, make hdr_model), and the CI slice's
+       HDR row sits at 42 nA, near n = 25. At typ it still reads 4.13 % from the
+       model's row: COMP rises 1,292.03 ns after t0 on transistors and the
+       model's release comes at 1,289.75 ns, and the two land on either side of a
+       clock edge (n 26 against 25), one count in 25. The row is in
+       signoff/pending; against I T_INT / C it reads -3.36 %.
+     - ``slice`` at every corner (hdr_slice, hdr_slice_light, hdr_comp_rise_ns,
+       hdr_model_release_ns).
+   * - 36
+     - The slice's photodiode was a capacitor with a current source, which fell to
+       -1.8 V after the bright row.
+     - bench not physical
+     - The slice takes the hdr deck's photodiode, whose current dies away as it
+       empties near 0 V.
+     - ``slice`` waveforms (benches/slice.tcl).
+   * - 37
+     - The HDR transfer curve on a log scale hid a 5 % error.
+     - datasheet
+     - doc/hdr_transfer.png has a second panel with the error of E against
+       I T_INT / C in %, the 5 % band, both T_INT and the three corners.
+     - ``make hdr_model``.
+   * - 38
+     - The buffer's AC bench at typical found its operating point only through
+       the transient fallback.
+     - a figure on a doubtful state
+     - The parked rows' RD sits at 1.1 V in the AC and DC benches, so the
+       operating point converges by stepping, and buffer_ac prints the buffer's
+       quiescent current beside the phase margin.
+     - ``buffer_ac`` at every corner (buffer_iq_ua, buffer_pm).
+   * - 39
+     - A trial in the release direction still reads G at VREFL's level, about
+       5.4 codes under G at the threshold's, because conversion codes carry FD's
+       droop along the ramp and a release under a held ramp does not.
+     - HDR reads low on silicon
+     - G = G_L + (k_L - k''), with k'' a VREFL conversion whose reset opens at
+       count N0 = N_TH - N*. The hdr deck runs the same trial on a reference pixel
+       of its own and reconstructs every column with it; hdr_g_trial holds the
+       trial's G within 1.5 codes of the threshold's G. It reads -1.37 codes at
+       typ but +2.71 at slow and +2.82 at fast, so it is in signoff/pending.
+     - ``signoff sim signoff/hdr.toml hdr`` at each corner (hdr_g_trial).
+   * - 40
+     - RSTB and TXB are shared by the row's 128 columns, but the logic chose the
+       row's reset order from its own column's release, and a released pixel's R
+       on FD alone carries a reset kick of 9.1 mV against about 4.2 mV on the
+       merged node.
+     - wrong R in most columns of a row; knee
+     - Every HDR row converts S, R_dim and R_rel in every column, and each column
+       takes its own by its flag. The kick is not matched: ``make kick`` and three
+       attempts (doc/failures.rst, Released pixel's R above the merged node) left
+       1.0 to 2.4 mV at best, and the deck's hdr_reset_level reads -5.67, -3.70
+       and -7.19 mV at typ, slow and fast, in signoff/pending.
+     - logic bench (both R in every row); ``signoff sim signoff/hdr.toml hdr``
+       (hdr_reset_level); ``make kick``.
+   * - 41
+     - d was fitted per corner on the run that it judged, and given in the deck's
+       count, two clocks from the logic's hdr_count.
+     - HDR wrong on silicon
+     - One table, d = 2.2815 + 0.0364 sqrt(n) clocks in the logic's count frame
+       (benches/hdr_delay.txt, make hdr_delay), fitted on four columns of the deck
+       at the three corners that no row judges. The deck, the slice and the model
+       reconstruct with it.
+     - ``signoff sim signoff/hdr.toml hdr`` (hdr_time_range 1.55, 2.04 and
+       1.72 % at typ, slow and fast); ``slice`` (hdr_slice_light).
+   * - 42
+     - At n = 20 the measured time is 16 to 18 clocks, where quantisation, the
+       delay's residual and G add to 5.4 to 6.0 %, and no judged column released
+       below n = 34.
+     - accurate range and DR overstated
+     - The accurate range starts where the measured time n + 1/2 - d reaches 20
+       clocks. The deck judges three columns near n = 22 at three phases (0.07,
+       0.43 and 0.70 of a clock at typ), and make hdr_model restates the dynamic
+       range from it: 105.9, 106.2 and 105.7 dB at T_INT = 4096.
+     - ``signoff sim signoff/hdr.toml hdr`` (hdr_time_range); ``make hdr_model``
+       (doc/hdr_model.rst).
 
 FD droop at each corner
 -----------------------

@@ -388,3 +388,82 @@ Model's release taken from the R_dim reset
    114 clocks into the exposure. The model now clears the times when a threshold
    ramp leaves, and an exposure that ends before its release keeps the times from
    before it. The same row then read its release at 5,088 ns and the latency 0.
+
+Released pixel's R above the merged node at t0
+   A released pixel's light is N_TH + G - R_rel, so R_rel must convert the merged
+   node's level at t0. R_rel resets FD alone (transfer gate opened first), and the
+   reset switch's kick on FD alone is about twice that on the 93 fF merged node. ``make kick`` (benches/kick.sp, sweeps/kick.toml, one
+   pixel with its column, the reset released from VRST) measures FD 1 us after
+   the reset opens less FD just before it: 9.08, 5.89 and 11.51 mV on FD alone and 4.88,
+   3.66 and 5.73 mV on the merged node at typ, slow and fast, so R_rel stands
+   4.21, 2.23 and 5.77 mV above the merged node's start, against 1 mV that the
+   deck's hdr_reset_level row allows. Three attempts, each in that bench:
+
+   1. The row's reset line slowed to a 200 ns edge (``make kick`` with
+      rrow = 300k and crow = 200f), so that more of the kick's charge flows back
+      through the switch while it closes: 4.18, 2.59 and 5.30 mV on FD alone and
+      2.43, 1.58 and 2.95 mV merged, 1.75, 1.01 and 2.35 mV apart. The edge also
+      moves the exposure's start by tens of ns, by corner.
+   2. A dummy NMOS (W 0.3 um, L 0.6 um, drain and source on FD) driven by the
+      complement of the reset, to take back the switch's channel charge, in a copy
+      of benches/kick.sp that was not kept: 4.14, 5.10 and 2.52 mV on FD alone and
+      1.04, 2.20 and -0.28 mV merged, 3.1, 2.9 and 2.8 mV apart. The dummy cancels
+      a share of the kick on both nodes alike, so the two nodes stay apart by about
+      the same charge.
+   3. The dummy with the slow line: the figures of attempt 2 within 0.1 mV.
+
+   The difference is a charge on two capacitances, so it is cancelled only by a
+   charge that reaches FD alone and not the merged node, or by converting R_rel
+   with the photodiode joined, which a released pixel's full photodiode forbids.
+   It stays open (signoff/pending) with its best figure, the slow line's 1.01 to
+   2.35 mV. The pixel keeps the line as built, since the slow edge was not run
+   through the slice's rows.
+
+Operating points and the HDR deck
+---------------------------------
+
+Floating nodes drained after a failed operating point
+   The hdr deck's dimmest column read 9.9 and 10.6 % high at slow (ss, 2.7 V,
+   -20 C), as if its merged node held 84 fF. The deck's operating point there, at
+   zero supply, failed gmin and source stepping (a singular matrix at the gate nodes
+   of the row's 127 other pixels, which only level shifters without supply drive),
+   and the transient operating point that ngspice runs after that left a conductance
+   to ground on every floating node for the rest of the run. The deck's dark column
+   (column 16, no photocurrent) tells the three starts apart at slow, from 1 us after
+   t0 to the end of T_INT = 2048, in two copies of the deck that run T_INT = 2048
+   alone (not kept; ``signoff sim`` at slow): with the operating point as ngspice
+   found it (gmin, true gmin and source stepping failed, then the transient
+   operating point) the node fell 9.62 mV (2.30399 to 2.29437 V); with the transient
+   operating point started directly (optran 0 0 0 100n 10u 0) it held to within
+   0.01 mV (2.30409 V at both ends). The deck now starts its transient from zero
+   without an operating point (uic), which its supplies, all at zero at t = 0, make
+   exact, and there the node held to within 0.01 mV over T_INT = 2048 and moved
+   -0.007 mV over 4096 (``signoff sim signoff/hdr.toml hdr --corner slow``).
+
+Parked rows with no DC level
+   The AC and DC benches with the row load (buffer_ac and buffer_offset at typical,
+   both noise benches) and the ramp bench at typical, -20 C fell back on the
+   transient operating point after failed stepping. Their parked rows hold RD at VSS
+   through an open reset switch, so only junction leakage sets their FD and the
+   solver finds no level. Without the row's parked pixels the buffer_offset bench at
+   typical converged by gmin stepping. The parked rows' RD now sits at 1.1 V (the
+   level that a parked FD reaches in the trip bench) in the AC and DC benches, and
+   starts there in the ramp bench, falling to VSS within 1 us, and every one of
+   those operating points converges. The phase margin at typical stays 80.99 deg
+   (vcm 1.9 V), but the noise bench's operating point at the trip point moved:
+   the gain from FD to the sense node at 10 kHz read 96 on the fallback's state and
+   553 on the converged one, and the column's noise at FD went from 0.243 to
+   0.252 mV rms (make noise).
+
+Iteration limit of the operating point
+   With RD at 1.1 V, one of the 60 mismatch samples of the buffer_offset sweep
+   (typical, sample 15) still fell back. ngspice's dynamic gmin stepping ends with
+   a plain solution at the DC iteration limit (itl1, 100 by default), which that
+   sample missed. Every configuration now sets itl1 to 1000, and the sample
+   converges by gmin stepping, as it does with RD at 1.0 or 1.2 V.
+
+Transient operating point for every bench
+   Starting every bench's transient operating point directly (optran 0 0 0 100n
+   10u 0 as an init line of the configuration) avoids the drain too, but the trip
+   bench at typical then stopped with "Transient op failed, timestep too small",
+   and signoff notes every run as a fallback. It is not used.

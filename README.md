@@ -51,7 +51,9 @@ slice, inl (16 levels), trip (40 samples) and block figures are from `make corne
 (doc/buffer_offset.rst). The INL and dynamic-range figures are from the real-number
 model, fitted at each corner from block runs of the same netlists (`make inl`,
 doc/inl.rst, and `make hdr_model`, doc/hdr_model.rst). The HDR deck's figures are
-from `signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast` (doc/hdr.rst),
+from `signoff sim signoff/hdr.toml hdr --corner C` at each corner C (doc/hdr.rst), the
+held ramp's from the last run of hdr_hold at the three corners, the CI slice's HDR
+row from `signoff sim signoff/atrip.toml slice --corner typ`,
 the logic's from `make logic` and its routing and slack from `make flow`
 (doc/flow.rst). The rows that are not met or not yet run are in `signoff/pending`,
 which `make test` prints.
@@ -72,13 +74,17 @@ which `make test` prints.
 | overflow, parked rows past the window's end (project row) | >= 20 codes | 68.8 at ss, 3.6 V, -20 C; 151.6 to 260.2 at the three corners | overflow |
 | overflow, lowest signal before the window's end (project row) | >= 20 codes | 84.9 at slow | overflow |
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
-| HDR row in the slice at T_INT = 512, light against the model's row (project row) | <= 3 % | 1.85 % at typ, 0.80 % at slow, 0.82 % at fast | slice |
-| HDR light of released pixels, n from 20 to T_INT, 2048 and 4096 (project row) | +-5 % | -1.35 % at typ, +1.56 % at slow, -1.40 % at fast | hdr |
-| HDR light of dim pixels (project row) | +-5 % | -0.92 % at typ, +10.6 % at slow (missed, pending), -1.44 % at fast | hdr |
-| HDR step at the knee (project row) | +-1 % | 0.57 % at typ, 0.96 % at slow, 1.17 % at fast (missed, pending) | hdr |
+| HDR row in the slice at T_INT = 512, 42 nA (n = 25 or 26), light with the logic's G against the model's row (project row) | <= 3 % | 4.13 % at typ (missed, pending: one count in 25 apart, 2.3 ns either side of a clock edge); slow and fast in CI | slice |
+| HDR row in the slice, light against I T_INT / C (project row) | <= 5 % | -3.36 % at typ | slice |
+| HDR light of released pixels with a measured time of 20 clocks or more, 2048 and 4096 (project row) | +-5 % | 1.55 % at typ, 2.04 % at slow, 1.72 % at fast | hdr |
+| HDR light of dim pixels (project row) | +-5 % | -1.54 % at typ, -2.38 % at slow, -1.16 % at fast | hdr |
+| HDR step at the knee, two columns a side within 1.5 times the knee (project row) | +-1 % | 1.15 % at typ (missed), 0.97 % at slow, 1.02 % at fast (missed); pending | hdr |
+| HDR G from the release-direction trial, less the threshold's G (project row) | +-1.5 codes | -1.37 at typ, +2.71 at slow (missed), +2.82 at fast (missed); pending | hdr |
+| HDR dark merged node over T_INT = 4096 (project row) | +-1 mV | -0.003 mV at typ, -0.007 mV at slow, +0.309 mV at fast | hdr |
+| HDR merged node 1 us after t0 less R_rel's level (project row) | +-1 mV | -5.67 mV at typ, -3.70 mV at slow, -7.19 mV at fast (missed, pending) | hdr |
 | HDR held ramp over T_INT = 4096, 127 columns releasing (project row) | <= 1 mV | 0.010 to 0.020 mV | hdr_hold |
-| HDR read column's release with 127 others releasing (project row) | +-1 clock | 0 at every corner (1 at 2.7 V, typical) | hdr |
-| HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 105.4 to 105.9 dB; accurate range 45.4 to 45.6 dB measured from a measured time of 20 clocks with a stand-in delay table, linear range 59 dB estimated | hdr_model |
+| HDR read column's release with 127 others releasing (project row) | +-1 clock | 1 at typ, 0 at slow and fast | hdr |
+| HDR dynamic range at T_INT = 4096 (model, estimated) | aim >= 100 dB | 105.7 to 106.2 dB; accurate range 45.8 to 46.0 dB measured from a measured time of 20 clocks with the delay table, linear range 59 dB estimated | hdr_model |
 | dark CDS, no photo charge | none | -1 code at typ | slice (make dark) |
 | logic bench, around the model | 0 failures | 0 failures in 43,323 checks | logic |
 | logic reset test | 0 unknown bits | 0 | logic |
@@ -111,7 +117,9 @@ them. CI reruns every row at every corner it names.
 | `make crossings` | runs the block benches and the whole slice once at the four crossings of sweeps/crossings.toml, and writes doc/crossings.rst |
 | `make dark` | runs the slice's image conversion at typical with no photo charge (sweeps/dark.toml), and writes doc/dark.rst |
 | `make hdr` | runs `make hdr_slice` and `make hdr_model` |
-| `make hdr_slice` | runs the whole slice in HDR mode at typical (sweeps/hdr_slice.toml): the fine search, the G measurement on transistors, a dim and a bright row at T_INT = 512, each against the model's row; writes doc/hdr_slice.rst |
+| `make hdr_slice` | runs the whole slice in HDR mode at typ, slow and fast (sweeps/hdr_slice.toml): the fine search, the G measurement on transistors, a dim and a bright row at T_INT = 512, each against the model's row and against I T_INT / C; writes doc/hdr_slice.rst |
+| `make hdr_delay` | runs the hdr deck at typ, slow and fast and fits the one delay table d = a + b sqrt(n) of every corner on its fitted columns, in the logic's count frame, into benches/hdr_delay.txt |
+| `make kick` | the reset kick on FD alone and on the merged node at typ, slow and fast, as built and with the reset line slowed to a 200 ns edge (sweeps/kick.toml, build/kick/sim.log) |
 | `make hdr_model` | fits the model with its HDR block runs at the three corners, sweeps eight decades of photocurrent at T_INT = 4096 and 2048, reconstructs them with the delay table benches/hdr_delay.txt (or the one that HDR_DELAY names), and writes the transfer curve with its error (doc/hdr_transfer.png) and the dynamic range (doc/hdr_model.rst) |
 | `make buffer_offset` | sweeps the ramp buffer's input from 1.1 to 2.45 V under the row load at typical and at 2.7 V on the slow process at -20 and 85 C, nominal and over 20 mismatch samples (sweeps/buffer_offset.toml), and writes doc/buffer_offset.rst |
 | `make noise` | the noise estimate from .noise at typical (column, ramp generator, and the rppd check), written to doc/noise.rst |

@@ -349,8 +349,9 @@ does not exist yet, the row says so and the item is on the pending list
      - CI fails by its own load
      - tests/run.tcl runs the configurations in lanes with ``signoff run -j N``,
        5 cores for signoff/atrip.toml (whose flow is listed first, so it starts
-       beside the slice's three corners) and 3 for signoff/hdr.toml followed by
-       signoff/overflow.toml and signoff/dac_array.toml, and checks that every
+       beside the slice's three corners) followed by signoff/overflow.toml and
+       signoff/dac_array.toml, and 3 for signoff/hdr.toml, whose three corners of
+       the deck run side by side, and checks that every
        configuration is in a lane and that the lanes add up to at most 8. Each
        configuration's wall time is printed and recorded in doc/cpu.rst; the hdr
        deck's minutes are 120 and the slice's and the flow's 90.

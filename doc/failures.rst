@@ -389,6 +389,43 @@ Model's release taken from the R_dim reset
    ramp leaves, and an exposure that ends before its release keeps the times from
    before it. The same row then read its release at 5,088 ns and the latency 0.
 
+G trial over the threshold's G at slow and fast
+   On the hdr deck's reference pixel the release-direction trial gave G = 24 at
+   every corner (G_L 18, 20 and 17 with droop terms 5.91, 3.81 and 7.03), against
+   25.37, 21.29 and 21.18 for the threshold's G from FD at COMP's rise, so
+   hdr_g_trial reads -1.37, +2.71 and +2.82 codes (``signoff sim signoff/hdr.toml
+   hdr`` at each corner; at most 1.5). The deck's scan also showed that the
+   model's G_L (15, 13 and 16) lies 3, 7 and 1 codes under the deck's, so the
+   logic's eight-step window around it would end at its edge at slow.
+
+   The scan's data (hdr_2048.txt of each run) split the error in two. Every
+   one-clock resume moves the held ramp by the same amount within a corner, 1.02,
+   1.21 and 0.34 mV at typ, slow and fast, while a running ramp falls about 1.02,
+   1.01 and 1.04 mV a count there (from the run's codes per mV and the droop slopes
+   of make corners). So a count reached by resumes is not a count of the held
+   threshold: with N* 7, 16 and 2 steps above the scan's start at count 377, the
+   resumes put G_L about 0, +3.2 and -1.3 codes off. What is left, -1.4, -0.5 and
+   +4.2 codes, is not from the droop term, which agrees with the droop slopes
+   (5.57, 3.81 and 7.26 codes expected against 5.91, 3.81 and 7.03). It lies either
+   in the release, whose offset may differ between VREFL's level and the
+   threshold's (the reference releases when the held ramp lies 7.0, 3.0 and 9.3 mV
+   above its FD), or in the threshold's G as the deck reads it from a moving node;
+   these runs do not tell the two apart. Neither part
+   was fixed: the first wants a scan whose every trial holds a ramp that ran
+   without a stop (or a hold switch whose one-clock resume is one count at every
+   corner), the second a trial nearer the threshold's level. The row is open
+   (signoff/pending).
+
+Slice's HDR row one count from the model's
+   The CI slice's HDR row at 42 nA (T_INT = 512) released at n = 26 on transistors
+   and at n = 25 on the model at typ, so its light read 4.13 % from the model's
+   (hdr_slice, at most 3). The slice prints COMP's rise after t0 beside the
+   model's release: 1,292.03 against 1,289.75 ns, 2.3 ns apart, on either side of
+   a clock edge, where one count at n = 25 is 4 %. make hdr_slice's bright row,
+   the same light, read 1,291.79 against 1,289.75 ns and 3.73 %. Against
+   I T_INT / C the CI row reads -3.36 %. The row keeps its light and stays open
+   (signoff/pending).
+
 Released pixel's R above the merged node at t0
    A released pixel's light is N_TH + G - R_rel, so R_rel must convert the merged
    node's level at t0. R_rel resets FD alone (transfer gate opened first), and the

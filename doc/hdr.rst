@@ -4,16 +4,17 @@ HDR mode on transistors
 In the HDR mode the ramp stops at a threshold and each column waits for its pixel
 to fall through it. The merged node (FD and the photodiode, transfer gate on) is reset
 to VRST, the ramp is released at the calibrated trim and held at count N_TH = 650,
-near 1.80 V, and the exposure starts eight clocks later (t0) in the logic and four
-clocks later in the deck. While the merged node is
-above the held ramp the pixel holds the column's tail and COMP is low. When it falls
+near 1.80 V, and the exposure starts eight clocks later (t0). While the merged node
+is above the held ramp the pixel holds the column's tail and COMP is low. When it falls
 through, COMP rises and the logic latches the time count n. A pixel that has not
 released by t0 + T_INT gets a normal signal conversion. The light in codes is
 
-   E = (N_TH + G - R) T_INT / (n + 1/2 - d) for a released pixel, and E = S - R for a dim one,
+   E = (N_TH + G - R_rel) T_INT / (n + 1/2 - d) for a released pixel, and E = S - R_dim for a dim one,
 
-with R the reset conversion of the merged node's reset, G the offset between a hold
-count and a conversion code at the same FD, and d the release delay in clocks.
+with R_rel and R_dim the two reset conversions that every row makes (The row after
+its exposure, below), G the offset between a hold count and a conversion code at the
+same FD, which the logic measures on its reference pixel, and d the release delay in
+clocks from one table for every corner and supply (benches/hdr_delay.txt).
 Every figure here is from ngspice with the DAC array as its extracted layout
 and every other block as its schematic.
 
@@ -216,36 +217,29 @@ the measurement on transistors before its bright row, with g_in from the model:
    * - Figure
      - Model
      - Transistors
-   * - k_L (codes)
-     -
-     - 400
    * - G_L (codes)
-     - 14
+     - 15
      - 16
-   * - k'' (codes)
-     -
-     - 395
    * - droop term k_L - k'' (codes)
      - 5
      - 5
    * - G (codes)
-     - 19
+     - 20
      - 21
    * - g_edge
      - 0
      - 0
-   * - scan steps, with g_in 14 (G 18 down to 11)
-     -
-     - 4
 
-The row released at n = 168 and took R_rel = 145, while R_dim read 128 and S 880.
-Its light with the model's G (19) read 1,648.37 codes, 1.848 % under the model's
-row (hdr_slice, at most 3 %) and 0.29 % under I T_INT / C (1,653.24 codes). With
-the transistors' own G of 21 the same row gives (650 + 21 - 145) / (650 + 19 - 145)
-times as much, 1,654.66 codes, 0.09 % over I T_INT / C. The slice's other rows
-held: span 255.02 codes, cds_code 200.11, model_agree 0.49 % and power 374.3 uW.
-The deck took 80,151 timepoints, 341,201 iterations and 1,228 s of CPU, and the
-model's block runs 118 s.
+The row, at 42 nA and T_INT = 512, released at n = 26 (COMP 1,292.03 ns after t0)
+and took R_rel = 145, while R_dim read 148 and S 880. The model's row released at
+n = 25 (1,289.75 ns). With d = 2.467 from the table the transistors' light reads
+11,205.97 codes against the model's 11,668.44 (hdr_slice 4.13 %, at most 3, missed)
+and I T_INT / C of 11,595.32 codes with the model's merged node of 92.74 fF
+(hdr_slice_light -3.36 %, at most 5). The 2.3 ns between the two releases put them
+on either side of a clock edge, one count in 25. The slice's other rows held: span
+256.02 codes, cds_code 200.11, model_agree 0.49 % and power 374.3 uW. The deck took
+81,912 timepoints, 347,421 iterations and 1,377 s of CPU, and the model's block runs
+268 s, with up to six other ngspice runs on the machine.
 
 The hold in the ramp core
 -------------------------
@@ -327,59 +321,200 @@ and 2 mV of trip at a 100 um resistor, see Design failures, Column and pixel).
 The hdr deck
 ------------
 
-benches/hdr.sp runs the ramp generator at trim 192 (near the calibrated 195 at typ)
-under the row load, with eleven columns side by side at the far end of the ramp
-line. Each has its own pixel, merged node and photocurrent, its 126 parked rows and
-its line wires, and column 6 is the row load's read column. The controls come from
-PWL sources with 2 ns edges on clock edges through 1 kOhm, a kit buffer and the
-slice's level shifters, and one reset-drain mux serves every column. The deck runs
-twice, with T_INT 2048 and 4096, and in the 4096 run the row's 127 other pixels carry
-the read column's photocurrent, so they release with it. The signal ramp holds at
-count 714 for the dim pixels' reset, and each reset conversion's window is cut at
-250 clocks, once every column has tripped.
+benches/hdr.sp runs the ramp generator at its corner's calibrated trim (195 at typ,
+212 at slow, 176 at fast, the slice's trim_final in make corners), which the corner
+passes as the parameter trim, under the row load and with sixteen columns side by
+side at the far end of the ramp line. Each column has its own pixel, merged node and
+photocurrent, its 126 parked rows and its line wires. Column 9 is the row load's read
+column, and column 16 also carries a reference pixel, whose transfer gate stays off.
+The controls are PWL sources with 2 ns edges on clock edges through 1 kOhm, a kit
+buffer and the slice's level shifters, and one reset-drain mux serves every column.
+The deck runs twice, with T_INT 2048 and 4096. In the 4096 run the row's 127 other
+pixels carry the read column's photocurrent, so they release with it. The 2048 run
+goes on after its row with the G measurement on the reference pixel, so G is
+measured once and both runs are reconstructed with it. The transient starts from
+zero without an operating point (see Design failures, Operating points and the HDR
+deck), and the deck uses KLU.
 
 .. list-table::
    :header-rows: 1
 
    * - Columns
-     - Photocurrent
+     - Photocurrent at T_INT 2048 (nA)
+     - At 4096
      - Role
-   * - 1, 3, 5, 7, 9
-     - 45.6, 20.3, 4.56, 0.76, 0.304 nA
-     - released; d is fitted on these
-   * - 2, 6, 8, 10
-     - 32.6, 1.82, 0.456, 0.234 nA
-     - released or dim; judged
-   * - 11, 13
-     - 0.204, 0.058 nA
-     - dim
+   * - 1 to 4
+     - 38.7, 12.1, 3.22, 0.806
+     - half
+     - released; d is fitted on them (make hdr_delay) and no row judges them
+   * - 5, 6, 7
+     - 43.96, 43.30, 42.67
+     - the same
+     - released near 22 clocks, a third of a clock apart; judged
+   * - 8, 9
+     - 19.3, 1.82
+     - 9.65, 1.82
+     - released; judged. 9 is the row load's read column
+   * - 10, 11
+     - 0.614, 0.543
+     - half
+     - released, 1.3 and 1.15 times the knee; judged
+   * - 12, 13
+     - 0.401, 0.354
+     - half
+     - dim, 0.85 and 0.75 times the knee; judged
+   * - 14
+     - 0.058
+     - the same
+     - dim; judged
+   * - 15
+     - 0.204
+     - the same
+     - dim; gives the merged node's capacitance and no row judges it
+   * - 16
+     - 0
+     - 0
+     - dark; carries the reference pixel
 
-The photodiode is 50 fF with a photocurrent that dies away as it empties near 0 V.
-The kit's junction diode was tried as that stop, but its model leaks 0.2 to 0.9 nA at
-2.3 V, which read as a merged node of 23 fF.
+The knee, the photocurrent that releases at T_INT, is about 0.47 nA at 2048 and
+0.24 nA at 4096. The columns that sit at the knee or are fitted scale with 2048 /
+T_INT, so they keep their place against it in both runs. The phase columns'
+photocurrents stand in the ratio of their release times, so their phases hold at
+every corner. The photodiode is 50 fF with a photocurrent that dies away as it
+empties near 0 V (the kit's junction diode leaks 0.2 to 0.9 nA at 2.3 V, which read
+as a merged node of 23 fF).
+
+The sequence as the deck runs it
+--------------------------------
+
+The deck copies the logic's sequence clock for clock, with its constants (break 1,
+RD settle 10, pulse 20, FD settle 4, hold settle 8, ramp reset 40, release gap 4).
+A select lets the other rows go a clock before RD leaves VSS, opens every switch of
+the mux for a clock, and lets RD settle for 10 clocks, and the rows are held again
+once RD is back at VSS. Clocks below count from the step's first edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What the deck does
+   * - merged reset
+     - VRST selected; rstb_img and txb_img on a clock before the ramp's release; the
+       ramp holds at count 650
+   * - t0
+     - 8 clocks after the hold rstb_img opens; RD goes back to VSS from the next clock
+   * - exposure
+     - T_INT clocks with the transfer gate on; then txb_img opens and the ramp resets
+   * - signal conversion
+     - ramp released after 40 clocks of reset, held at count 714; S of a dim pixel
+       is its trip on the way down
+   * - R_dim
+     - VRST selected under that held ramp; both switches on for 20 clocks; the reset
+       switch opens, and a clock later the transfer gate opens as the ramp resets;
+       park; conversion, window cut at 250 clocks
+   * - R_rel
+     - VRST selected with the ramp in reset; both on for 20 clocks; the transfer gate
+       opens, the reset switch 4 clocks later; park; conversion, cut at 250 clocks
+   * - image park
+     - (2048 run) rstb_img pulsed with RD at VSS, so the image row sits at its floor
+       through the G measurement
+   * - 1. k_L
+     - VREFL selected; reference reset for 20 clocks; park; ramp released 4 clocks
+       later and stopped at count 470; code k_L
+   * - park of the reference
+     - reference reset with RD at VSS, so the column does not trip on the scan's way
+       down
+   * - 2. scan
+     - ramp released and held at count 377. Each of 20 steps (88 clocks): VREFH
+       selected and the reference reset (the column trips), VREFL selected and the
+       reference reset, park, 8 clocks of hold settle, COMP read as the second flop
+       holds it, and the ramp released for one clock. N* is the last count that reads
+       released before the first that trips
+   * - 3. droop conversion
+     - ramp reset for 40 clocks; VREFL selected with the reference's reset switch on;
+       ramp released; the reset switch opens at count N0 = 270; park; code k''
+   * - 4. G
+     - G = (k_L - N*) + round((k_L - k'') (N_TH - N*) / N0), clipped to 0..63
+
+The deck cannot adapt its PWL to k_L, so its scan window (counts 377 to 396) is
+fixed, wide enough for the three corners and 2.7 and 3.6 V. A window whose first
+step trips or whose every step releases fails the run. The logic's droop conversion
+opens the reset at N0 = N_TH - N* itself; the deck opens it at the fixed count 270
+and scales the droop term to N_TH - N*, which is within a few counts of 270.
 
 benches/hdr.tcl reads what the deck wrote and works out each figure:
 
-- n and every conversion code are the count that the logic latches: the start edge
-  (t0, or the ramp's release) is count 0, the first flop takes COMP's new level on the
-  first clock edge after its crossing of VDDD/2, the second one edge later, and the
-  count of that edge is latched. So n is two clocks after the crossing, rounded up.
-- The code against FD line is fitted through every conversion in the deck whose FD
+- Every conversion code is the count that the logic latches: the ramp's release is
+  count 0, the first flop takes COMP's new level on the first clock edge after its
+  crossing of VDDD/2, the second one edge later, and the count of that edge is
+  latched.
+- n is the whole clocks from t0 to COMP's crossing, the logic's hdr_count.
+- The code against FD line is fitted through every conversion of the rows whose FD
   lies between 1.7 and 2.4 V, and its slope gives the codes per volt.
-- C is the merged node of the dim column with the largest swing in the 4096 run,
-  from its photocurrent and its fall over the exposure.
-- The threshold in FD terms is FD at COMP's rise on the released column with the
-  largest count, where FD moves slowest, and G is its code less N_TH.
-- Each released column's own delay makes its E exact. d = a + b sqrt(n) is fitted
-  on columns 1, 3, 5, 7 and 9, each weighted by 1/n^2, so that the fit holds the
-  reconstruction's relative error to least squares.
+- C is the merged node of column 15 in the 4096 run, from its photocurrent and its
+  fall over the exposure. The truth for every column is I T_INT / C in codes.
+- The threshold's G, the deck's instrument figure, is FD at COMP's rise on the
+  released column with the largest count of the 4096 run, where FD moves slowest,
+  through the code against FD line, less N_TH.
+- Every column is reconstructed with G from the trial, d from benches/hdr_delay.txt,
+  and the R that its released flag chooses.
+- The knee's light is N_TH + G - R_rel, the light that releases at T_INT. The knee
+  step compares the judged columns within a factor of 1.5 of it on each side, at
+  least two a side, by their mean errors.
+
+The delay table
+---------------
+
+``make hdr_delay`` runs the deck at typ, slow and fast, takes each fitted column's
+own d (the d that makes its E exact against I T_INT / C), and fits one
+d = a + b sqrt(n) through all of them, each weighted by 1/n^2 so that the fit holds
+the reconstruction's relative error to least squares (scripts/hdr_delay.tcl). The
+table as it stands, with its own lines:
+
+::
+
+   # Generated by make hdr_delay (scripts/hdr_delay.tcl) from the hdr deck at typ, slow, fast; do not edit
+   # d = a + b sqrt(n) in clocks, n = floor((t_comp - t0) / T_clk) as the logic counts it
+   # corner, T_INT, column, n, own d
+   #   typ   2048   1    27    2.077
+   #   typ   2048   2    84    3.190
+   #   typ   2048   3   309    3.955
+   #   typ   2048   4  1219   -1.164
+   #   typ   4096   1    53    2.655
+   #   typ   4096   2   166    3.879
+   #   typ   4096   3   614    3.410
+   #   typ   4096   4  2431   -9.828
+   #   slow  2048   1    28    2.583
+   #   slow  2048   2    86    3.607
+   #   slow  2048   3   314    3.008
+   #   slow  2048   4  1238   -5.922
+   #   slow  4096   1    54    2.665
+   #   slow  4096   2   169    3.714
+   #   slow  4096   3   623    0.516
+   #   slow  4096   4  2468  -20.345
+   #   fast  2048   1    27    2.530
+   #   fast  2048   2    82    2.637
+   #   fast  2048   3   301    1.394
+   #   fast  2048   4  1185  -13.433
+   #   fast  4096   1    52    2.560
+   #   fast  4096   2   162    2.774
+   #   fast  4096   3   598   -1.711
+   #   fast  4096   4  2363  -34.366
+   a 2.2815
+   b 0.0364
+
+The long counts' own d lie far from the fit (down to -34 clocks at n = 2363 at fast)
+because there a clock is under 0.05 % of the light and the own d carries every
+other error of the column; at n near 20 to 60, where d matters, the own d lie
+between 2.08 and 2.67 clocks against the table's 2.47 to 2.55.
+
 
 Figures
 -------
 
-Rows of signoff/hdr.toml at its three corners, from
-``signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast``, on the deck
-whose dim pixels are reset for R under the held signal ramp:
+Rows of signoff/hdr.toml, each from ``signoff sim signoff/hdr.toml hdr --corner C``
+run at its corner C on its own (the held ramp's row is the hdr_hold bench's, which
+runs in CI):
 
 .. list-table::
    :header-rows: 1
@@ -389,156 +524,114 @@ whose dim pixels are reset for R under the held signal ramp:
      - typ
      - slow
      - fast
-   * - hdr_time_range, judged columns
-     - +-5 %
-     - -1.35 %
-     - +1.56 %
-     - -1.40 %
-   * - hdr_linear_range
-     - +-5 %
-     - -0.92 %
-     - +10.6 % (missed)
-     - -1.44 %
-   * - hdr_knee_step
-     - +-1 %
-     - 0.57 %
-     - 0.96 %
-     - 1.17 % (missed)
-   * - hdr_crowd_release
-     - +-1 clock
-     - 0
-     - 0
-     - 0
-   * - held_ramp (hdr_hold)
-     - 1 mV
-     - 0.010 mV
-     - 0.011 mV
-     - 0.020 mV
-   * - worst residual on the fit columns
-     -
-     - 1.11 %
-     - 0.84 %
-     - 1.14 %
-   * - G
-     -
-     - 23.85 codes
-     - 27.41 codes
-     - 25.36 codes
-   * - threshold in FD terms
-     -
-     - 1.789 V
-     - 1.854 V
-     - 1.712 V
-   * - codes per mV at trim 192
-     -
-     - 1.012
-     - 1.115
-     - 0.913
-   * - d = a + b sqrt(n), clocks
-     -
-     - 4.03 + 0.059 sqrt(n)
-     - 0.65 + 0.904 sqrt(n)
-     - 3.55 + 0.118 sqrt(n)
-   * - merged node
-     -
-     - 93.1 fF
-     - 93.3 fF
-     - 89.1 fF
-   * - hold entry step on the capacitor (hdr_hold)
-     -
-     - -0.092 mV
-     - -0.105 mV
-     - -0.110 mV
-   * - hdr deck, two runs: CPU
-     -
-     - 180 + 151 s
-     - 371 + 443 s
-     - 199 + 158 s
-   * - timepoints
-     -
-     - 10,553 + 11,589
-     - 10,161 + 11,129
-     - 10,812 + 11,785
-   * - iterations
-     -
-     - 40,167 + 42,289
-     - 38,694 + 40,486
-     - 41,467 + 43,265
-
-Two rows miss at one corner each. At slow the dimmest column (58 pA, 65 codes at
-T_INT = 2048 and 130 at 4096) reads 9.9 and 10.6 % high: near 2.3 V its merged node
-falls as if it held 84 fF, against the 93 fF that the brighter dim columns show
-over their 0.22 V swing, so the node's capacitance depends on its level at 2.7 V
-and -20 C. At fast the knee step is 1.17 %, because the released pixels read about
-1 % high at long counts (their R is FD alone after the reset, about 5 mV above the
-merged node's start) while the brightest dim pixel reads 0.04 % low. Both rows
-stand in signoff/pending. The planted fault (the dump follower's drain on RAMPC in
-place of VDDA, which leaves the sink on the capacitor through the hold) moved the
-held ramp by 1798, 1859 and 1724 mV at typ, slow and fast in the whole
-``signoff run signoff/hdr.toml`` made before the dim pixels' reset changed. The
-hold bench (benches/hdr_hold.sp) has not changed since, so it fails held_ramp as
-it should, and CI reruns it. The read column's count is the
-same with the row releasing as alone at every corner.
-
-The figures at 2.7 and 3.6 V (typical process and temperature) are from
-``signoff sim signoff/hdr.toml hdr hdr_hold --corner typ --at vdd=2.7`` and
-``--at vdd=3.6``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - 2.7 V
-     - 3.3 V
-     - 3.6 V
    * - hdr_time_range
      - +-5 %
-     - -1.22 %
-     - -1.35 %
-     - -1.38 %
+     - 1.55 %
+     - 2.04 %
+     - 1.72 %
    * - hdr_linear_range
      - +-5 %
-     - -0.63 %
-     - -0.92 %
-     - -0.95 %
+     - -1.54 %
+     - -2.38 %
+     - -1.16 %
    * - hdr_knee_step
      - +-1 %
-     - 0.43 %
-     - 0.57 %
-     - 0.61 %
+     - 1.15 % (missed)
+     - 0.97 %
+     - 1.02 % (missed)
    * - hdr_crowd_release
      - +-1 clock
      - 1
      - 0
      - 0
-   * - held_ramp (hdr_hold)
-     - 1 mV
-     - 0.015 mV
-     - 0.010 mV
-     - 0.010 mV
-   * - G
+   * - hdr_g_trial
+     - +-1.5 codes
+     - -1.37
+     - +2.71 (missed)
+     - +2.82 (missed)
+   * - hdr_dark_drift
+     - +-1 mV
+     - -0.003 mV
+     - -0.007 mV
+     - +0.309 mV
+   * - hdr_reset_level
+     - +-1 mV
+     - -5.67 mV (missed)
+     - -3.70 mV (missed)
+     - -7.19 mV (missed)
+   * - k_L, N*, G_L (codes)
      -
-     - 23.83 codes
-     - 23.85 codes
-     - 23.66 codes
-   * - d = a + b sqrt(n)
+     - 402, 384, 18
+     - 413, 393, 20
+     - 396, 379, 17
+   * - k'' and the droop term scaled to N_TH - N*
      -
-     - 3.27 + 0.250 sqrt(n)
-     - 4.03 + 0.059 sqrt(n)
-     - 4.21 + 0.010 sqrt(n)
-   * - merged node
+     - 396, 5.91
+     - 409, 3.81
+     - 389, 7.03
+   * - G from the trial
      -
-     - 93.1 fF
-     - 93.1 fF
-     - 93.0 fF
-   * - hdr deck, two runs: CPU
+     - 24
+     - 24
+     - 24
+   * - G at the threshold, from FD at COMP's rise
      -
-     - 197 + 187 s
-     - 180 + 151 s
-     - 211 + 214 s
+     - 25.37
+     - 21.29
+     - 21.18
+   * - held ramp's fall for each one-clock step of the scan
+     -
+     - 1.01 mV
+     - 1.21 mV
+     - 0.34 mV
+   * - codes per mV
+     -
+     - 1.0004
+     - 1.0019
+     - 0.9868
+   * - merged node (column 15)
+     -
+     - 92.85 fF
+     - 96.81 fF
+     - 89.12 fF
+   * - phases of columns 5, 6, 7 at 2048 (of a clock)
+     -
+     - 0.70, 0.07, 0.43
+     - 0.12, 0.50, 0.86
+     - 0.38, 0.74, 0.08
+   * - worst error of columns 5 to 7 (near n = 22 to 25)
+     -
+     - 1.55 %
+     - 2.04 %
+     - -1.69 %
+   * - errors of the knee's released columns 10, 11 at 2048 and 4096
+     -
+     - +0.48, +0.51, +0.65, +0.69 %
+     - +0.85, +0.90, +1.05, +1.10 %
+     - +1.55, +1.59, +1.70, +1.72 %
+   * - errors of the knee's dim columns 12, 13 at 2048 and 4096
+     -
+     - -0.32, -0.40, -0.32, -0.65 %
+     - +0.25, -0.04, +0.25, -0.04 %
+     - +0.95, +0.65, +0.73, +0.65 %
+   * - hdr deck, the two runs: CPU, timepoints
+     -
+     - 1,893 + 436 s; 52,627 + 12,511
+     - 1,808 + 407 s; 51,629 + 11,989
+     - 1,957 + 433 s; 54,191 + 12,734
 
-The 3.3 V column is the typical corner of the table above.
+The runs shared the machine with up to six other ngspice runs. The G trial's
+scan costs most of the 2048 run: that run makes the row, k_L, twenty scan steps and
+the droop conversion, and takes about four times the timepoints of the 4096 run,
+which makes the row alone.
+
+The released pixels near the knee read high and the dim ones near zero, by about
+the share of the reset level's offset in the knee's light: at typ R_rel converts a
+level 5.67 mV above the merged node 1 us after t0, 5.7 codes in the knee's 530
+(1.07 %), against a knee step of 1.15 %. The G trial's G reads -1.37 codes from the
+threshold's at typ and 2.7 to 2.8 over it at slow and fast; why is not told apart
+yet (signoff/pending).
+
 
 Dim pixels and their reset
 --------------------------
@@ -546,13 +639,10 @@ Dim pixels and their reset
 A dim pixel's S is FD after two edges at the end of the exposure: the transfer
 gate's turn-off and the ramp's jump from the held threshold back to VSTART, which
 lifts FD through Mpix. They raise FD by about 13 and 12 mV at typical. Its R is
-therefore taken from a merged reset made under a held ramp, as at t0: the signal
-ramp runs on to count N_TH + 64, past every trip above the threshold, and holds,
-the merged node is reset, the reset switch opens, and a clock later the transfer
-gate opens as the ramp resets. R then carries the same two edges, and S - R is the
-light alone. The first cut, which took every R with the ramp in reset and the
-transfer gate opened first, read the dim pixels about 20 codes short (-30.3 % on
-the linear range and a 4.17 % knee step at typical), and opening the reset switch
-first without the held ramp left about 10 codes (-16.4 % and 2.75 %); both are in
-doc/failures.rst. A released pixel keeps the first order, because its R stands for
-the merged node at t0.
+therefore R_dim, a merged reset made under a held ramp as at t0, so that S - R_dim
+is the light alone. The first cut, which took every R with the ramp in reset and
+the transfer gate opened first, read the dim pixels about 20 codes short, and
+opening the reset switch first without the held ramp left about 10 codes; both are
+in doc/failures.rst. A released pixel's R is R_rel, which stands for the merged node
+at t0. RSTB and TXB are shared by the 128 columns of a row, so every row makes both
+conversions and each column takes its own.

@@ -43,12 +43,14 @@ cpdref pd_ref 0 50f
 vclk clk_s 0 sin({vddd / 2} {vddd / 2} 20meg 0 0 -90)
 rclk clk_s clk 1k
 vlow low 0 0
-aadc [clk low compx low low low low low low low low low low low low low low low low low low]
+aadc [clk low compx low low low low low low low low low low low low low low low low low low low low low low low low low low]
 + [d_clk d_rst_n d_comp d_conv d_hdr d_tint1 d_tint0 d_g_req d_g_auto d_trim_load d_early_stop
-+ d_sel1 d_sel0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0] bridge_in
++ d_g_load d_sel2 d_sel1 d_sel0 d_g_in5 d_g_in4 d_g_in3 d_g_in2 d_g_in1 d_g_in0
++ d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0] bridge_in
 .model bridge_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p)
 alogic [d_clk d_rst_n d_comp d_conv d_hdr d_tint1 d_tint0 d_g_req d_g_auto d_trim_load d_early_stop
-+ d_sel1 d_sel0 d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0]
++ d_g_load d_sel2 d_sel1 d_sel0 d_g_in5 d_g_in4 d_g_in3 d_g_in2 d_g_in1 d_g_in0
++ d_trim_in7 d_trim_in6 d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0]
 + [trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp_rstb ramp_hold rstb_img txb_img rstb_ref rstb_rows
 + rd_sel3 rd_sel2 rd_sel1 rd_sel0
 + res11 res10 res9 res8 res7 res6 res5 res4 res3 res2 res1 res0] logic

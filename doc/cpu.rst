@@ -229,6 +229,46 @@ twice as much per iteration, as the slice did before KLU; the deck keeps Sparse 
 The whole slice in HDR mode at typical (``make hdr_slice``, 560 us with the G
 search and two rows) took 86,715 timepoints, 374,486 iterations and 1,000 s.
 
+With the G measurement on transistors
+-------------------------------------
+
+The slice's HDR row now follows a G measurement on transistors (k_L, a scan of up
+to eight held steps and the droop conversion, about 2,000 clocks) and sits at
+42 nA, and the model's block runs gain the droop run. ``signoff sim
+signoff/atrip.toml slice --corner typ``, with up to six other ngspice runs on the
+machine, took 81,912 timepoints, 347,421 iterations and 1,377 s of CPU, and the
+model's block runs 268 s: 48 % more timepoints and 47 % more iterations than the
+run with one HDR row above, and 120 % of the first landing's 288,354 iterations.
+
+The hdr deck now makes the G measurement on a reference pixel of its own after the
+row of its 2048 run, with a fixed scan of twenty steps that holds the three corners'
+N*, and sixteen columns. ``signoff sim signoff/hdr.toml hdr --corner C``, each
+corner run on its own beside up to six other runs, took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2048 run with G: timepoints, CPU (s)
+     - 4096 run: timepoints, CPU (s)
+   * - typ
+     - 52,627; 1,893
+     - 12,511; 436
+   * - slow
+     - 51,629; 1,808
+     - 11,989; 407
+   * - fast
+     - 54,191; 1,957
+     - 12,734; 433
+
+About 36 ms a timepoint at every corner (KLU). The G measurement takes about
+40,000 of the 2048 run's timepoints: the run's 52,000 less about 12,000 for a row,
+as the 4096 run takes. That is up to 2,000 timepoints for each of the scan's twenty
+steps of 88 clocks, each with two reset pulses and three selections of RD. The whole slice in HDR mode (``make
+hdr_slice``, 3 jobs, with the G measurement, a dim and a bright row) took 90,628,
+88,264 and 97,253 timepoints, 388,708, 374,057 and 422,863 iterations and 1,565,
+1,498 and 1,667 s of CPU at typ, slow and fast.
+
 In CI
 -----
 

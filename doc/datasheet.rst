@@ -794,7 +794,8 @@ The HDR rows are the project's own. Every transistor figure is from the schemati
 with the DAC array as its extracted layout, and the dynamic range is from the model.
 The hdr deck's figures are from ``signoff sim signoff/hdr.toml hdr --corner C``, run
 at each corner C on its own, and the slice's from ``signoff sim signoff/atrip.toml
-slice --corner typ``.
+slice --corner typ`` at typ and from CI's ``signoff run signoff/atrip.toml`` at slow
+and fast (doc/cpu.rst, In CI).
 
 .. list-table::
    :header-rows: 1
@@ -807,13 +808,13 @@ slice --corner typ``.
    * - HDR row of the slice at T_INT = 512, 42 nA, light against the model's row (slice)
      - <= 3 %
      - 4.13 % (missed)
-     - in CI
-     - in CI
+     - 0.59 %
+     - 0.56 %
    * - the same row against I T_INT / C (slice)
      - <= 5 %
      - -3.36 %
-     - in CI
-     - in CI
+     - -1.93 %
+     - -1.96 %
    * - released pixels with a measured time of 20 clocks or more, n up to T_INT, 2048 and 4096, light against I T_INT / C (hdr)
      - +-5 %
      - 1.55 %

@@ -348,13 +348,13 @@ does not exist yet, the row says so and the item is on the pending list
        failed after 43.4 minutes.
      - CI fails by its own load
      - tests/run.tcl runs the configurations in lanes with ``signoff run -j N``,
-       5 cores for signoff/atrip.toml (whose flow is listed first, so it starts
-       beside the slice's three corners) followed by signoff/overflow.toml and
-       signoff/dac_array.toml, and 3 for signoff/hdr.toml, whose three corners of
-       the deck run side by side, and checks that every
+       5 cores for signoff/atrip.toml and 3 for signoff/hdr.toml (whose three
+       corners of the deck run side by side) followed by signoff/overflow.toml and
+       signoff/dac_array.toml, and checks that every
        configuration is in a lane and that the lanes add up to at most 8. Each
        configuration's wall time is printed and recorded in doc/cpu.rst; the hdr
-       deck's minutes are 120 and the slice's and the flow's 90.
+       deck's minutes are 120 and the slice's and the flow's 90. signoff starts the
+       flow after the benches with corners, so the flow routes on four threads.
      - ``.ci/run`` on a clean clone (doc/cpu.rst, In CI).
    * - 32
      - The dim pixels' +10.6 % at slow was charge drained by the simulator: the hdr

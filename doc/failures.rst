@@ -456,6 +456,23 @@ Released pixel's R above the merged node at t0
    2.35 mV. The pixel keeps the line as built, since the slow edge was not run
    through the slice's rows.
 
+Power-up bench on the old logic ports
+   The logic's d_cosim wrapper grew to 29 inputs (g_load, a third select bit and
+   g_in) while benches/powerup.sp still gave it 21, and in CI every power-up run
+   stopped with "mismatched XSPICE/co-simulator input counts: 21/29", so the
+   startup row had no value. The slice bench writes its vectors from one list in
+   benches/slice.tcl, but the power-up deck had its own copy. The deck now gives all
+   29 inputs (the new ones low), and ``signoff sim signoff/atrip.toml powerup
+   --corner typ`` reads startup 1.18 us.
+
+Flow past its limit in CI
+   In the CI run with the configurations in lanes, signoff started the flow bench
+   32 minutes in, after every bench with corners, whatever its place in
+   signoff/atrip.toml, and the stock flow on one thread ran past the script's
+   20-minute limit in detailed routing, with the hdr deck's three corners beside it.
+   The flow now routes on four threads, since little else of its lane runs by
+   then, and its limit is 60 minutes.
+
 Operating points and the HDR deck
 ---------------------------------
 

@@ -29,8 +29,8 @@ What the script does
    worst setup and hold slack and the cell count.
 4. It prints the figures below and writes them to figures.txt in its work folder.
 
-A missing report, an unread line, a failed step or a time-out (20 minutes for
-the flow and 4 for each timing session, inside the bench's 30) ends the script
+A missing report, an unread line, a failed step or a time-out (60 minutes for
+the flow and 4 for each timing session, inside the bench's 90) ends the script
 with a message on stderr and a non-zero exit. The parsing is in flow/report.tcl, and tests/flow.test
 checks it against the excerpts in tests/cases/flow_*.
 

@@ -34,8 +34,11 @@ set orfs [file join $work orfs]
 file delete -force $orfs
 file mkdir $orfs
 
-# One thread, because signoff counts the flow as one job of its lane's cores
-set threads 1
+# Four threads. signoff counts the flow as one job of its lane's cores, but it starts
+# the flow after every bench with corners (in CI, 32 minutes into the run, with
+# only the streak and inl runs of its lane left beside it), and on one thread the
+# stock flow ran past its 20-minute limit in that CI. The limit is now 60 minutes.
+set threads 4
 set results [file join $orfs results ihp-sg13g2 atrip base]
 set reports [file join $orfs reports ihp-sg13g2 atrip base]
 set logs [file join $orfs logs ihp-sg13g2 atrip base]
@@ -59,7 +62,7 @@ proc run {log minutes args} {
 # Stock flow to the routed design
 set make_log [file join $work make.log]
 set make_time [file join $work make.time]
-run $make_log 20 /usr/bin/time -f "%e %U %S" -o $make_time \
+run $make_log 60 /usr/bin/time -f "%e %U %S" -o $make_time \
   make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
   WORK_HOME=$orfs NUM_CORES=$threads route
 if {[catch {read_text $make_time} times] || ![regexp {^([\d.]+) ([\d.]+) ([\d.]+)\s*$} $times -> wall user system]} {

@@ -78,8 +78,8 @@ outcome gate_length [expr {$status == 0}]
 # Each log is shown whole once its run has ended. OPEN means that all that failed
 # is pending.
 set lanes {
-    {5 signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml}
-    {3 signoff/hdr.toml}
+    {5 signoff/atrip.toml}
+    {3 signoff/hdr.toml signoff/overflow.toml signoff/dac_array.toml}
 }
 
 set configs {}

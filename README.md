@@ -53,7 +53,8 @@ model, fitted at each corner from block runs of the same netlists (`make inl`,
 doc/inl.rst, and `make hdr_model`, doc/hdr_model.rst). The HDR deck's figures are
 from `signoff sim signoff/hdr.toml hdr --corner C` at each corner C (doc/hdr.rst), the
 held ramp's from the last run of hdr_hold at the three corners, the CI slice's HDR
-row from `signoff sim signoff/atrip.toml slice --corner typ`,
+row from `signoff sim signoff/atrip.toml slice --corner typ` and, at slow and fast,
+from the CI run that doc/cpu.rst names (In CI),
 the logic's from `make logic` and its routing and slack from `make flow`
 (doc/flow.rst). The rows that are not met or not yet run are in `signoff/pending`,
 which `make test` prints.
@@ -74,8 +75,8 @@ which `make test` prints.
 | overflow, parked rows past the window's end (project row) | >= 20 codes | 68.8 at ss, 3.6 V, -20 C; 151.6 to 260.2 at the three corners | overflow |
 | overflow, lowest signal before the window's end (project row) | >= 20 codes | 84.9 at slow | overflow |
 | DAC array DNL, code steps 165 to 229, 40 samples (project row) | <= 1.5 LSB | 0.459 LSB worst of 40 samples at typ | dnl (signoff/dac_array.toml) |
-| HDR row in the slice at T_INT = 512, 42 nA (n = 25 or 26), light with the logic's G against the model's row (project row) | <= 3 % | 4.13 % at typ (missed, pending: one count in 25 apart, 2.3 ns either side of a clock edge); slow and fast in CI | slice |
-| HDR row in the slice, light against I T_INT / C (project row) | <= 5 % | -3.36 % at typ | slice |
+| HDR row in the slice at T_INT = 512, 42 nA (n = 25 or 26), light with the logic's G against the model's row (project row) | <= 3 % | 4.13 % at typ (missed, pending: one count in 25 apart, 2.3 ns either side of a clock edge), 0.59 % at slow, 0.56 % at fast | slice |
+| HDR row in the slice, light against I T_INT / C (project row) | <= 5 % | -3.36 % at typ, -1.93 % at slow, -1.96 % at fast | slice |
 | HDR light of released pixels with a measured time of 20 clocks or more, 2048 and 4096 (project row) | +-5 % | 1.55 % at typ, 2.04 % at slow, 1.72 % at fast | hdr |
 | HDR light of dim pixels (project row) | +-5 % | -1.54 % at typ, -2.38 % at slow, -1.16 % at fast | hdr |
 | HDR step at the knee, two columns a side within 1.5 times the knee (project row) | +-1 % | 1.15 % at typ (missed), 0.97 % at slow, 1.02 % at fast (missed); pending | hdr |

@@ -67,6 +67,7 @@ tcltests tests/hdr_model.test
 tcltests tests/model_rows.test
 tcltests tests/flow.test
 tcltests tests/hdr.test
+tcltests tests/cpu_report.test
 
 # Gate lengths on VDDA-driven gates in the netlists
 lassign [run tclsh tests/gate_length.tcl] status output

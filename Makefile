@@ -232,12 +232,10 @@ logic_record:
 # made it. A row held by no folder is written as not yet run.
 RESULT_CONFIGS := signoff/atrip.limits.toml signoff/atrip.toml signoff/overflow.toml signoff/dac_array.toml signoff/hdr.toml
 RESULT_RECORDS ?= \
-	build/corners/first "make corners" \
-	build/logic_record "signoff sim signoff/atrip.toml logic" \
-	build/flow "make flow" \
-	build/signoff/overflow "signoff run signoff/overflow.toml" \
-	build/signoff/dac_array "signoff run signoff/dac_array.toml" \
-	build/hdr_corners "signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast"
+	build/signoff/atrip "signoff run signoff/atrip.toml (make test)" \
+	build/signoff/overflow "signoff run signoff/overflow.toml (make test)" \
+	build/signoff/dac_array "signoff run signoff/dac_array.toml (make test)" \
+	build/signoff/hdr "signoff run signoff/hdr.toml (make test)"
 
 results:
 	tclsh scripts/datasheet_table.tcl $(RESULT_CONFIGS) -- $(RESULT_RECORDS) > build/results.rst

@@ -272,6 +272,80 @@ hdr_slice``, 3 jobs, with the G measurement, a dim and a bright row) took 90,628
 In CI
 -----
 
+The run of ``.ci/run`` on a clean clone of 89b5b00 (the power-up deck on the
+logic's 29 inputs, the flow on four threads, and the lanes of tests/run.tcl: 5 cores
+for signoff/atrip.toml, 3 for signoff/hdr.toml followed by signoff/overflow.toml and
+signoff/dac_array.toml), with an empty HOME and ../shared beside it, took 54 minutes
+(3,242 s) on 8 cores and ended "350 passed, 0 failed". signoff/overflow.toml and
+signoff/dac_array.toml ended SIGNOFF PASS, and signoff/atrip.toml and
+signoff/hdr.toml SIGNOFF OPEN with all that failed on the pending list. Its
+configurations' wall times, from tests/run.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Lane
+     - Wall time (s)
+   * - signoff/atrip.toml
+     - 5 cores
+     - 2,895
+   * - signoff/hdr.toml
+     - 3 cores
+     - 2,536
+   * - signoff/overflow.toml
+     - 3 cores, after hdr
+     - 187
+   * - signoff/dac_array.toml
+     - 3 cores, after overflow
+     - 489
+
+The hdr lane (3,212 s) set the run's length, and the aim of 30 minutes is missed
+(signoff/pending, ci_time). In signoff/atrip.toml the slice's three corners started
+27 s in and ended after 1,688 to 1,762 s, the flow started at 1,880 s, after every
+bench with corners, and ended at 2,554 s (670 s of wall time on four threads), and
+the five planted faults took 367 s. In signoff/hdr.toml the three corners of the hdr
+deck ran side by side for 2,495 s of the spec check. The ngspice runs added up to
+301.4 core-minutes (tests/cpu_report.tcl): the slice 1,406, 1,359 and 1,461 s of CPU
+at typ, slow and fast (81,912, 77,884 and 85,055 timepoints), its model's block runs
+224, 343 and 221 s, and the hdr deck 2,362, 2,396 and 2,448 s over its two runs
+(65,138, 63,618 and 66,925 timepoints). Each bench's minutes are at least three
+times its wall time there: the hdr deck's 120 against 41, the slice's 90 against
+29, the flow's 90 against 11, and the default 30 for every other bench, whose runs
+took at most about 3 minutes.
+
+The run before it, of ``.ci/run`` on a clean clone of a73d73f (configurations in two
+lanes, 5 cores for signoff/atrip.toml followed by signoff/overflow.toml and
+signoff/dac_array.toml, 3 for signoff/hdr.toml) with an empty HOME, took 67 minutes
+(4,030 s) on 8 cores and ended "349 passed, 1 failed": signoff/atrip.toml SIGNOFF
+FAIL, because the power-up deck still gave the logic 21 inputs and the flow ran past
+its 20-minute limit on one thread (doc/failures.rst). Its configurations' wall
+times, from tests/run.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall time (s)
+   * - signoff/atrip.toml
+     - 3,494
+   * - signoff/overflow.toml
+     - 128
+   * - signoff/dac_array.toml
+     - 375
+   * - signoff/hdr.toml
+     - 2,640
+
+signoff started the slice's three corners 30 s into the run and they ended after
+1,796 to 1,893 s; the trip bench's 240 runs ran beside them. The flow bench started
+at 1,949 s, after every bench with corners, whatever its place in the file. The hdr
+deck's three corners ran side by side for 2,591 s of the configuration's spec
+check. Its ngspice runs added up to 315.2 core-minutes (tests/cpu_report.tcl, with
+both runs of the hdr deck counted): the slice 1,525, 1,487 and 1,618 s of CPU at typ,
+slow and fast with 81,912, 77,884 and 85,055 timepoints, its model's block runs 211,
+329 and 213 s, and the hdr deck 2,407, 2,375 and 2,545 s with 65,138, 63,618 and
+66,925 timepoints over its two runs.
+
 The run of ``.ci/run`` on a clean clone of 43a0e90 (the slice with its HDR row, the
 hdr configuration beside the other three), with an empty HOME and ../shared beside
 it, took 25.5 minutes on 8 cores and ended "277 passed, 0 failed". signoff/atrip.toml,

@@ -325,11 +325,10 @@ greatest figure and the number of runs. The view is the netlist that signoff rep
 A schematic run simulates the DAC array as its extracted layout, as signoff/atrip.toml
 and signoff/overflow.toml give it, and the dnl row simulates Magic's own extraction
 with one device a unit. A model row names the netlist that its block runs
-simulated. The records read now are those of the last ``make corners`` (slice, inl,
-trip with its 40 samples and the block benches), ``make logic_record``,
-``make flow``, ``signoff run`` of signoff/overflow.toml and
-signoff/dac_array.toml, and ``signoff sim signoff/hdr.toml hdr hdr_hold --corner
-typ,slow,fast``.
+simulated. The records read now are those of ``make test`` in the clean-clone CI run
+of 89b5b00 (doc/cpu.rst, In CI): ``signoff run`` of signoff/atrip.toml,
+signoff/overflow.toml, signoff/dac_array.toml and signoff/hdr.toml, where signoff/atrip.toml runs
+the inl bench at 16 levels and the trip bench over its 40 samples.
 
 .. include:: results.rst
 

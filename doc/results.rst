@@ -15,48 +15,48 @@
      - Status
    * - span
      - 253 to 259 codes
-     - 255.02
+     - 256.02
      - 256.51
      - 255.85
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - span_stretch (stretch)
      - 254 to 258 codes
-     - 255.02
+     - 256.02
      - 256.51
      - 255.85
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic (stretch)
    * - cds_code
      - 195 to 205 codes
      - 200.11
-     - 201
-     - 200.78
+     - -
+     - -
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - ramp_fall
      - >= 1.1 V
-     - 1.5816 to 1.5823 (2 runs)
+     - -
      - 1.4347 to 1.435 (2 runs)
-     - 1.7582 to 1.76 (2 runs)
+     - -
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - ramp_slope
      - <= 2 %
-     - 0.030894 to 0.032657 (2 runs)
-     - 0.02993 to 0.048171 (2 runs)
-     - 0.017556 to 0.02254 (2 runs)
+     - -
+     - 0.03041 to 0.04865 (2 runs)
+     - -
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - trip_offset
      - -60 to 60 mV
@@ -65,16 +65,16 @@
      - -29.944 to 10.799 (80 runs)
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - buffer_pm
      - >= 55 deg
-     - 80.719 to 81.169 (3 runs)
-     - 82.58 to 82.928 (3 runs)
-     - 77.803 to 78.159 (3 runs)
+     - 80.694 to 81.169 (3 runs)
+     - 82.558 to 82.927 (3 runs)
+     - 77.782 to 78.159 (3 runs)
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - startup
      - <= 20 us
@@ -83,43 +83,43 @@
      - 0 to 1.1693 (2 runs)
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - inl
      - <= 4 LSB
      - 1.029
-     - 0.612
+     - 0.824
      - 1.485
      - -
      - model, fitted on the schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - inl_stretch (stretch)
      - <= 2 LSB
      - 1.029
-     - 0.612
+     - 0.824
      - 1.485
      - -
      - model, fitted on the schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic (stretch)
    * - power
      - <= 550 uW
      - 374.3
-     - 299.7
-     - 410.9
+     - -
+     - -
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - model_agree
      - <= 2 %
      - 0.49
-     - 0.508
+     - 0
      - 0.939
      - -
      - model against the schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - logic_bench
      - <= 0 count
@@ -128,16 +128,16 @@
      - -
      - -
      - RTL
-     - signoff sim signoff/atrip.toml logic
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - logic_checks
      - >= 1 count
-     - 12051
+     - 43323
      - -
      - -
      - -
      - RTL
-     - signoff sim signoff/atrip.toml logic
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - logic_reset
      - <= 0 count
@@ -146,7 +146,7 @@
      - -
      - -
      - RTL
-     - signoff sim signoff/atrip.toml logic
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - logic_routed
      - <= 0 count
@@ -155,25 +155,25 @@
      - -
      - -
      - RTL
-     - make flow
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - logic_setup
      - >= 0 ns
-     - 36.347
+     - 36.535
      - -
      - -
      - -
      - RTL
-     - make flow
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - logic_hold
      - >= 0 ns
-     - 0.063
+     - 0.044
      - -
      - -
      - -
      - RTL
-     - make flow
+     - signoff run signoff/atrip.toml (make test)
      - met
    * - streak
      - -1 to 1 codes
@@ -182,16 +182,25 @@
      - 0.502 to 0.5094 (2 runs)
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - hdr_slice
      - <= 3 %
-     - 1.848
-     - 0.798
-     - 0.815
+     - 4.127
+     - 0.585
+     - 0.563
      - -
      - schematic
-     - make corners
+     - signoff run signoff/atrip.toml (make test)
+     - missed on the schematic
+   * - hdr_slice_light
+     - <= 5 %
+     - 3.358
+     - 1.93
+     - 1.955
+     - -
+     - schematic
+     - signoff run signoff/atrip.toml (make test)
      - met on the schematic
    * - parked_margin
      - >= 20 codes
@@ -200,7 +209,7 @@
      - 260.17
      - 68.828
      - schematic
-     - signoff run signoff/overflow.toml
+     - signoff run signoff/overflow.toml (make test)
      - met on the schematic
    * - signal_margin
      - >= 20 codes
@@ -209,7 +218,7 @@
      - 106.71
      - 97.413
      - schematic
-     - signoff run signoff/overflow.toml
+     - signoff run signoff/overflow.toml (make test)
      - met on the schematic
    * - dnl
      - <= 1.5 LSB
@@ -218,7 +227,7 @@
      - -
      - -
      - extracted layout
-     - signoff run signoff/dac_array.toml
+     - signoff run signoff/dac_array.toml (make test)
      - met
    * - held_ramp
      - <= 1 mV
@@ -227,41 +236,68 @@
      - 0.02
      - -
      - schematic
-     - signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast
+     - signoff run signoff/hdr.toml (make test)
      - met on the schematic
    * - hdr_time_range
      - -5 to 5 %
-     - -1.3538
-     - 1.5565
-     - -1.3957
+     - 1.5459
+     - 2.0375
+     - 1.7198
      - -
      - schematic
-     - signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast
+     - signoff run signoff/hdr.toml (make test)
      - met on the schematic
    * - hdr_linear_range
      - -5 to 5 %
-     - -0.91756
-     - 10.608
-     - -1.4358
+     - -1.5441
+     - -2.3832
+     - -1.1609
      - -
      - schematic
-     - signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast
-     - missed on the schematic
+     - signoff run signoff/hdr.toml (make test)
+     - met on the schematic
    * - hdr_knee_step
      - -1 to 1 %
-     - 0.56886
-     - 0.95596
-     - 1.174
+     - 1.1521
+     - 0.97234
+     - 1.016
      - -
      - schematic
-     - signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast
+     - signoff run signoff/hdr.toml (make test)
      - missed on the schematic
    * - hdr_crowd_release
      - -1 to 1 clocks
-     - 0
+     - 1
      - 0
      - 0
      - -
      - schematic
-     - signoff sim signoff/hdr.toml hdr hdr_hold --corner typ,slow,fast
+     - signoff run signoff/hdr.toml (make test)
      - met on the schematic
+   * - hdr_g_trial
+     - -1.5 to 1.5 codes
+     - -1.3668
+     - 2.7075
+     - 2.8174
+     - -
+     - schematic
+     - signoff run signoff/hdr.toml (make test)
+     - missed on the schematic
+   * - hdr_dark_drift
+     - -1 to 1 mV
+     - -0.003
+     - -0.007
+     - 0.309
+     - -
+     - schematic
+     - signoff run signoff/hdr.toml (make test)
+     - met on the schematic
+   * - hdr_reset_level
+     - -1 to 1 mV
+     - -5.67
+     - -3.7
+     - -7.19
+     - -
+     - schematic
+     - signoff run signoff/hdr.toml (make test)
+     - missed on the schematic

@@ -131,7 +131,7 @@ them. CI reruns every row at every corner it names.
 | `make test` | what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, the CPU time of every run, and the pending list |
 
 `bash .ci/run` installs what is missing, builds everything from source and runs
-`make test`, which took 25.5 minutes on 8 cores in the last clean-clone run (doc/cpu.rst). The sweeps take long (make corners about 25 minutes with 5 jobs, most of it
+`make test`, which took 54 minutes on 8 cores in the last clean-clone run (doc/cpu.rst), against an aim of 30 (signoff/pending). The sweeps take long (make corners about 25 minutes with 5 jobs, most of it
 the slice and the 240 trip runs; make fullcal about 25 minutes) and are not part of CI;
 their last results are committed in doc/.
 
